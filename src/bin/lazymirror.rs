@@ -1,0 +1,88 @@
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use lazymirror::kit::{Kit, Sg13g2, Sky130, KIT_NAMES};
+use lazymirror::{check, primitives, write};
+
+const USAGE: &str = "usage:
+  lazymirror build --kit KIT [--out DIR]          write CELL.spice, CELL.gds and CELL.lef of every cell (default DIR: build/KIT)
+  lazymirror check CELL --kit KIT [--dir DIR]     check the written views of CELL from their geometry";
+
+struct Args {
+    command: String,
+    positional: Vec<String>,
+    kit: Option<String>,
+    dir: Option<PathBuf>,
+}
+
+fn parse(mut words: impl Iterator<Item = String>) -> Result<Args, String> {
+    let command = words.next().ok_or("no command given")?;
+    let mut args = Args { command, positional: Vec::new(), kit: None, dir: None };
+    while let Some(word) = words.next() {
+        match word.as_str() {
+            "--kit" => args.kit = Some(words.next().ok_or("--kit needs a kit name")?),
+            "--out" | "--dir" => args.dir = Some(PathBuf::from(words.next().ok_or_else(|| format!("{word} needs a folder"))?)),
+            flag if flag.starts_with("--") => return Err(format!("unknown option {flag}")),
+            _ => args.positional.push(word),
+        }
+    }
+    Ok(args)
+}
+
+fn build<K: Kit>(dir: PathBuf) -> Result<(), String> {
+    let cells = primitives::cells::<K>().map_err(|error| error.to_string())?;
+    for cell in &cells {
+        write::all(cell, &dir).map_err(|error| error.to_string())?;
+        println!("wrote {} views of {}", K::NAME, cell.name);
+    }
+    Ok(())
+}
+
+fn run_check<K: Kit>(dir: PathBuf, cell: &str) -> Result<bool, String> {
+    let report = check::check::<K>(&dir, cell).map_err(|error| error.to_string())?;
+    for invariant in &report.passed {
+        println!("pass {invariant}");
+    }
+    for finding in &report.failed {
+        println!("FAIL {}: {}", finding.invariant, finding.detail);
+    }
+    println!("{} {}", if report.ok() { "CHECK PASS" } else { "CHECK FAIL" }, report.cell);
+    Ok(report.ok())
+}
+
+fn main() -> ExitCode {
+    let args = match parse(std::env::args().skip(1)) {
+        Ok(args) => args,
+        Err(reason) => {
+            eprintln!("lazymirror: {reason}\n{USAGE}");
+            return ExitCode::from(2);
+        }
+    };
+    let Some(kit) = args.kit.clone() else {
+        eprintln!("lazymirror: {} needs --kit ({})\n{USAGE}", args.command, KIT_NAMES.join(" or "));
+        return ExitCode::from(2);
+    };
+    if !KIT_NAMES.contains(&kit.as_str()) {
+        eprintln!("lazymirror: unknown kit '{kit}'; the kits are {}", KIT_NAMES.join(" and "));
+        return ExitCode::from(2);
+    }
+    let dir = args.dir.clone().unwrap_or_else(|| PathBuf::from("build").join(&kit));
+    let result = match (args.command.as_str(), kit.as_str()) {
+        ("build", "sky130") => build::<Sky130>(dir).map(|_| true),
+        ("build", _) => build::<Sg13g2>(dir).map(|_| true),
+        ("check", kit) => match args.positional.as_slice() {
+            [cell] if kit == Sky130::NAME => run_check::<Sky130>(dir, cell),
+            [cell] => run_check::<Sg13g2>(dir, cell),
+            _ => Err("check needs exactly one cell name".to_string()),
+        },
+        (other, _) => Err(format!("unknown command {other}")),
+    };
+    match result {
+        Ok(true) => ExitCode::SUCCESS,
+        Ok(false) => ExitCode::from(1),
+        Err(reason) => {
+            eprintln!("lazymirror: {reason}");
+            ExitCode::from(1)
+        }
+    }
+}

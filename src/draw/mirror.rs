@@ -1,0 +1,225 @@
+//! One matched row of a simple mirror: shared-drain finger pairs, end dummies, straps, buses and the guard ring.
+//!
+//! Fingers are vertical. The gate strap and the input bus sit above the diffusion, the
+//! rail strap of local interconnect and the output bus below it. Member 0 is the
+//! diode-connected input device, so its drain stubs also carry the gate contacts.
+
+use super::{cuts, ring, snap};
+use crate::cell::{Cell, Direction, PinUse};
+use crate::geom::Rect;
+use crate::kit::{Kit, Polarity};
+use crate::place::Slot;
+use crate::Error;
+
+pub struct MirrorRow<'a> {
+    pub polarity: Polarity,
+    pub w: i64,
+    pub l: i64,
+    pub slots: &'a [Slot],
+    pub ring: bool,
+    pub input: &'a str,
+    pub output: &'a str,
+    pub rail: &'a str,
+}
+
+#[derive(Clone, Copy, PartialEq)]
+enum Strip {
+    Rail,
+    Drain(usize),
+}
+
+pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
+    let rules = K::rules().ok_or_else(|| Error::Kit(format!("{} has no drawing rules yet", K::NAME)))?;
+    let layers = K::layers();
+    let (Some(local), Some(local_via), Some(pc_mark)) = (layers.local, layers.local_via, layers.poly_contact_mark) else {
+        return Err(Error::Kit(format!("{} has no local interconnect, which this row drawing needs", K::NAME)));
+    };
+    let grid = rules.grid;
+    let (w, l) = (row.w, row.l);
+    if w < rules.contact + 2 * rules.diff_enclose_contact {
+        return Err(Error::Size(format!("w = {w} nm leaves no room for a contact")));
+    }
+
+    // fingers and the strips between them
+    let mut gates: Vec<Option<usize>> = Vec::new();
+    let mut strips = vec![Strip::Rail];
+    for slot in row.slots {
+        match slot {
+            Slot::Dummy => {
+                gates.push(None);
+                strips.push(Strip::Rail);
+            }
+            Slot::Member(member) => {
+                gates.extend([Some(*member), Some(*member)]);
+                strips.extend([Strip::Drain(*member), Strip::Rail]);
+            }
+        }
+    }
+    let fingers = gates.len() as i64;
+    let inner = rules.contact + 2 * rules.contact_to_gate;
+    let end = (rules.contact + rules.contact_to_gate + rules.diff_end_enclose_contact).max(rules.diff_past_poly);
+    let finger_x = |k: i64| end + k * (l + inner);
+    let contact_x = |s: i64| if s == 0 { end - rules.contact_to_gate - rules.contact } else { finger_x(s - 1) + l + rules.contact_to_gate };
+    let width = 2 * end + fingers * l + (fingers - 1) * inner;
+
+    // diffusion and its contacts
+    let diff = Rect::new(0, 0, width, w);
+    cell.add(layers.diff, diff);
+    let rows = cuts(rules.diff_enclose_contact, w - rules.diff_enclose_contact, rules.contact, rules.contact_space, grid);
+    let contact_top = rows.last().unwrap() + rules.contact;
+    let strip_local = (rows[0] - rules.local_enclose_contact_end, contact_top + rules.local_enclose_contact_end);
+
+    // gate strap above, dummy gate contacts below
+    let pc_low = w + rules.poly_contact_to_diff;
+    let pc_high = pc_low + rules.contact;
+    let strap = (pc_low - rules.poly_enclose_contact, pc_high + rules.poly_enclose_contact);
+    let rail_pc_high = -rules.poly_contact_to_diff;
+    let rail_pc_low = rail_pc_high - rules.contact;
+    let rail_local = Rect::new(0, rail_pc_low, width, rail_pc_high);
+
+    let first_active = gates.iter().position(|gate| gate.is_some()).ok_or_else(|| Error::Place("the row has no device".into()))? as i64;
+    let last_active = gates.iter().rposition(|gate| gate.is_some()).unwrap() as i64;
+    for (k, gate) in gates.iter().enumerate() {
+        let x = finger_x(k as i64);
+        match gate {
+            Some(_) => cell.add(layers.poly, Rect::new(x, -rules.poly_endcap, x + l, strap.0)),
+            None => {
+                let pc_x = x + snap((l - rules.contact) / 2, grid);
+                cell.add(layers.poly, Rect::new(x, rail_pc_high + rules.poly_enclose_contact, x + l, w + rules.poly_endcap));
+                cell.add(layers.poly, Rect::new(pc_x - rules.poly_enclose_contact, rail_pc_low - rules.poly_enclose_contact_end,
+                    pc_x + rules.contact + rules.poly_enclose_contact, rail_pc_high + rules.poly_enclose_contact_end));
+                cell.add(layers.contact, Rect::new(pc_x, rail_pc_low, pc_x + rules.contact, rail_pc_high));
+                cell.add(pc_mark, Rect::new(pc_x, rail_pc_low, pc_x + rules.contact, rail_pc_high).grow(rules.poly_contact_mark_enclose));
+            }
+        }
+    }
+    cell.add(layers.poly, Rect::new(finger_x(first_active), strap.0, finger_x(last_active) + l, strap.1));
+
+    let strap_contacts: Vec<i64> = (first_active + 1..=last_active).map(contact_x).collect();
+    for &x in &strap_contacts {
+        cell.add(layers.contact, Rect::new(x, pc_low, x + rules.contact, pc_high));
+    }
+    let strap_span = Rect::new(strap_contacts[0], pc_low, strap_contacts.last().unwrap() + rules.contact, pc_high);
+    cell.add(local, Rect::new(strap_span.x0 - rules.local_enclose_contact_end, pc_low, strap_span.x1 + rules.local_enclose_contact_end, pc_high));
+    cell.add(pc_mark, strap_span.grow(rules.poly_contact_mark_enclose));
+
+    // buses
+    let via_pitch_end = rules.metal1_enclose_via_end;
+    let top_bus_low = pc_high + rules.poly_enclose_contact + rules.metal1_space;
+    let top_bus = (top_bus_low, top_bus_low + rules.bus_width);
+    let bottom_bus_high = rail_pc_low - rules.poly_enclose_contact - rules.metal1_space;
+    let bottom_bus = (bottom_bus_high - rules.bus_width, bottom_bus_high);
+    let mut input_stubs: Vec<Rect> = Vec::new();
+    let mut output_stubs: Vec<Rect> = Vec::new();
+
+    // strips: contacts, local interconnect, and drain stubs
+    for (s, strip) in strips.iter().enumerate() {
+        let x = contact_x(s as i64);
+        for &y in &rows {
+            cell.add(layers.contact, Rect::new(x, y, x + rules.contact, y + rules.contact));
+        }
+        match strip {
+            Strip::Rail => cell.add(local, Rect::new(x, rail_local.y0, x + rules.contact, strip_local.1)),
+            Strip::Drain(member) => {
+                cell.add(local, Rect::new(x, strip_local.0, x + rules.contact, strip_local.1));
+                let vias = cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid);
+                for &y in &vias {
+                    cell.add(local_via, Rect::new(x, y, x + rules.via, y + rules.via));
+                }
+                let (low, high) = (vias[0] - via_pitch_end, vias.last().unwrap() + rules.via + via_pitch_end);
+                let (x0, x1) = (x - rules.metal1_enclose_via, x + rules.via + rules.metal1_enclose_via);
+                if *member == 0 {
+                    cell.add(local_via, Rect::new(x, pc_low, x + rules.via, pc_high));
+                    input_stubs.push(Rect::new(x0, low, x1, top_bus.0));
+                } else {
+                    output_stubs.push(Rect::new(x0, bottom_bus.1, x1, high));
+                }
+            }
+        }
+    }
+    if input_stubs.is_empty() || output_stubs.is_empty() {
+        return Err(Error::Place("a mirror row needs an input and an output device".into()));
+    }
+    for stub in input_stubs.iter().chain(&output_stubs) {
+        cell.add(layers.metal1, *stub);
+    }
+    let span = |stubs: &[Rect]| (stubs.iter().map(|r| r.x0).min().unwrap(), stubs.iter().map(|r| r.x1).max().unwrap());
+    let (in_x0, in_x1) = span(&input_stubs);
+    let (out_x0, out_x1) = span(&output_stubs);
+    let input_bus = Rect::new(in_x0, top_bus.0, in_x1, top_bus.1);
+    let output_bus = Rect::new(out_x0, bottom_bus.0, out_x1, bottom_bus.1);
+    cell.add(layers.metal1, input_bus);
+    cell.add(layers.metal1, output_bus);
+
+    // implant and well of the devices
+    let (device_implant, tap_implant) = match row.polarity {
+        Polarity::N => (layers.nimplant, layers.pimplant),
+        Polarity::P => (layers.pimplant, layers.nimplant),
+    };
+    if let Some(implant) = device_implant {
+        cell.add(implant, diff.grow(rules.implant_enclose));
+    }
+
+    // guard ring of taps around everything drawn so far
+    let drawn = cell.bbox().unwrap();
+    let inner_ring = Rect::new(
+        (-rules.diff_to_tap).min(drawn.x0 - rules.metal1_space),
+        (-rules.diff_to_tap).min(bottom_bus.0 - rules.metal1_space).min(drawn.y0 - rules.poly_to_tap),
+        (width + rules.diff_to_tap).max(drawn.x1 + rules.metal1_space),
+        (w + rules.diff_to_tap).max(top_bus.1 + rules.metal1_space).max(drawn.y1 + rules.poly_to_tap),
+    );
+    let inner_ring = Rect::new(snap(inner_ring.x0, grid), snap(inner_ring.y0, grid), -snap(-inner_ring.x1, grid), -snap(-inner_ring.y1, grid));
+    let mut rail_shapes = Vec::new();
+    if row.ring {
+        let sides = ring(inner_ring, rules.tap_width);
+        for side in sides {
+            cell.add(layers.tap, side);
+            cell.add(local, side);
+            cell.add(layers.metal1, side);
+            if let Some(implant) = tap_implant {
+                cell.add(implant, side.grow(rules.implant_enclose));
+            }
+        }
+        let outer = inner_ring.grow(rules.tap_width);
+        let offset = (rules.tap_width - rules.contact) / 2;
+        let via_offset = (rules.tap_width - rules.via) / 2;
+        let end_margin = rules.tap_enclose_contact_end;
+        for (edge, along) in [(outer.y0, true), (inner_ring.y1, true), (outer.x0, false), (inner_ring.x1, false)] {
+            let (from, to) = if along { (outer.x0 + end_margin, outer.x1 - end_margin) } else { (inner_ring.y0 + end_margin, inner_ring.y1 - end_margin) };
+            for position in cuts(from, to, rules.contact, rules.contact_space, grid) {
+                let cut = if along { Rect::new(position, edge + offset, position + rules.contact, edge + offset + rules.contact) }
+                    else { Rect::new(edge + offset, position, edge + offset + rules.contact, position + rules.contact) };
+                cell.add(layers.contact, cut);
+            }
+            for position in cuts(from, to, rules.via, rules.via_space, grid) {
+                let cut = if along { Rect::new(position, edge + via_offset, position + rules.via, edge + via_offset + rules.via) }
+                    else { Rect::new(edge + via_offset, position, edge + via_offset + rules.via, position + rules.via) };
+                cell.add(local_via, cut);
+            }
+        }
+        cell.add(local, Rect::new(inner_ring.x0, rail_local.y0, inner_ring.x1, rail_local.y1));
+        rail_shapes = sides.to_vec();
+        if row.polarity == Polarity::P {
+            cell.add(layers.nwell, outer.grow(rules.nwell_enclose_tap));
+        }
+    } else {
+        cell.add(local, rail_local);
+        rail_shapes.push(rail_local);
+    }
+    if !row.ring && row.polarity == Polarity::P {
+        cell.add(layers.nwell, diff.grow(rules.nwell_enclose_diff));
+    }
+
+    // pins
+    let rail_use = if row.polarity == Polarity::N { PinUse::Ground } else { PinUse::Power };
+    let rail_layer = if row.ring { "met1" } else { "li1" };
+    cell.add_pin(row.input, PinUse::Signal, Direction::Input, vec![("met1", input_bus)]);
+    cell.add_pin(row.output, PinUse::Signal, Direction::Output, vec![("met1", output_bus)]);
+    cell.add_pin(row.rail, rail_use, Direction::Inout, rail_shapes.into_iter().map(|rect| (rail_layer, rect)).collect());
+
+    // outline, and the origin at its lower left
+    let outline = cell.bbox().unwrap();
+    cell.add(layers.boundary, outline);
+    cell.shift(-outline.x0, -outline.y0);
+    Ok(())
+}

@@ -1,0 +1,180 @@
+//! Process kits as types. A kit carries its layer map, grid, drawing rules,
+//! device names and supply, so a cell of one kit can only hold its own devices.
+
+pub mod sg13g2;
+pub mod sky130;
+
+pub use sg13g2::Sg13g2;
+pub use sky130::Sky130;
+
+use std::fmt::Debug;
+
+/// A GDS layer and datatype.
+pub type Layer = (i16, i16);
+
+/// Channel type of a MOS device.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+/// The drawing layers the crate uses. Layers a kit lacks are `None`.
+#[derive(Clone, Debug)]
+pub struct LayerMap {
+    pub diff: Layer,
+    pub tap: Layer,
+    pub poly: Layer,
+    pub contact: Layer,
+    pub local: Option<Layer>,
+    pub local_via: Option<Layer>,
+    pub metal1: Layer,
+    pub nimplant: Option<Layer>,
+    pub pimplant: Option<Layer>,
+    pub nwell: Layer,
+    pub poly_contact_mark: Option<Layer>,
+    pub boundary: Layer,
+    /// Label and pin purposes of the routing layers, by LEF name.
+    pub routing: Vec<RoutingLayer>,
+}
+
+/// A conductor that can carry a pin, with its drawing, pin and label purposes.
+#[derive(Clone, Debug)]
+pub struct RoutingLayer {
+    pub name: &'static str,
+    pub drawing: Layer,
+    pub pin: Layer,
+    pub label: Layer,
+}
+
+impl LayerMap {
+    pub fn routing(&self, name: &str) -> Option<&RoutingLayer> {
+        self.routing.iter().find(|layer| layer.name == name)
+    }
+
+    pub fn routing_by_drawing(&self, drawing: Layer) -> Option<&RoutingLayer> {
+        self.routing.iter().find(|layer| layer.drawing == drawing)
+    }
+}
+
+/// The design rules the drawing code needs, in nm.
+#[derive(Clone, Debug)]
+pub struct Rules {
+    pub grid: i64,
+    pub min_w: i64,
+    pub min_l: i64,
+    pub contact: i64,
+    pub contact_space: i64,
+    pub contact_to_gate: i64,
+    pub diff_enclose_contact: i64,
+    pub diff_end_enclose_contact: i64,
+    pub diff_past_poly: i64,
+    pub poly_endcap: i64,
+    pub poly_space: i64,
+    pub poly_to_diff: i64,
+    pub poly_to_tap: i64,
+    pub poly_enclose_contact: i64,
+    pub poly_enclose_contact_end: i64,
+    pub poly_contact_to_diff: i64,
+    pub poly_contact_mark_enclose: i64,
+    pub local_width: i64,
+    pub local_space: i64,
+    pub local_enclose_contact_end: i64,
+    pub via: i64,
+    pub via_space: i64,
+    pub metal1_width: i64,
+    pub metal1_space: i64,
+    pub metal1_enclose_via: i64,
+    pub metal1_enclose_via_end: i64,
+    pub diff_to_tap: i64,
+    pub tap_width: i64,
+    pub tap_enclose_contact_end: i64,
+    pub implant_enclose: i64,
+    pub nwell_enclose_diff: i64,
+    pub nwell_enclose_tap: i64,
+    pub bus_width: i64,
+}
+
+/// A device flavour of one kit.
+pub trait MosFlavour: Copy + Debug + PartialEq + Eq + 'static {
+    fn polarity(&self) -> Polarity;
+    /// The kit's device name, for example `nfet_01v8`.
+    fn device(&self) -> &'static str;
+    /// The model or subcircuit name the netlist instantiates.
+    fn model(&self) -> &'static str;
+}
+
+/// A process kit.
+pub trait Kit: Copy + Debug + Default + PartialEq + 'static {
+    type Mos: MosFlavour;
+
+    /// The kit name signoff uses.
+    const NAME: &'static str;
+    /// Nominal supply in mV.
+    const SUPPLY_MV: i64;
+    /// The netlist keyword for the finger count.
+    const FINGER_KEY: &'static str;
+    /// The core NMOS and PMOS flavours, so one description serves every kit.
+    const NMOS: Self::Mos;
+    const PMOS: Self::Mos;
+
+    fn layers() -> LayerMap;
+    /// The drawing rules, or `None` for a kit that nothing is drawn for yet.
+    fn rules() -> Option<Rules>;
+    /// A length in nm as the kit's models take it in a netlist.
+    fn spice_length(nm: i64) -> String;
+    /// The number a netlist length stands for, in nm.
+    fn parse_spice_length(text: &str) -> Option<i64>;
+}
+
+/// Kit names the binary accepts.
+pub const KIT_NAMES: [&str; 2] = [Sky130::NAME, Sg13g2::NAME];
+
+/// Formats nm as a decimal number of microns without trailing zeros.
+pub fn microns(nm: i64) -> String {
+    let sign = if nm < 0 { "-" } else { "" };
+    let whole = nm.abs() / 1000;
+    let frac = nm.abs() % 1000;
+    if frac == 0 {
+        format!("{sign}{whole}")
+    } else {
+        let digits = format!("{frac:03}");
+        format!("{sign}{whole}.{}", digits.trim_end_matches('0'))
+    }
+}
+
+/// Parses a decimal number of microns into nm, exactly.
+pub fn parse_microns(text: &str) -> Option<i64> {
+    let text = text.trim();
+    let (sign, body) = match text.strip_prefix('-') {
+        Some(rest) => (-1, rest),
+        None => (1, text),
+    };
+    let (whole, frac) = body.split_once('.').unwrap_or((body, ""));
+    if whole.is_empty() && frac.is_empty() || frac.len() > 3 {
+        return None;
+    }
+    if !whole.chars().chain(frac.chars()).all(|c| c.is_ascii_digit()) {
+        return None;
+    }
+    let whole: i64 = if whole.is_empty() { 0 } else { whole.parse().ok()? };
+    let frac: i64 = if frac.is_empty() { 0 } else { format!("{frac:0<3}").parse().ok()? };
+    Some(sign * (whole * 1000 + frac))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn microns_round_trip() {
+        for nm in [0, 5, 150, 1000, 2005, 12340, -420] {
+            assert_eq!(parse_microns(&microns(nm)), Some(nm), "{nm}");
+        }
+        assert_eq!(microns(2000), "2");
+        assert_eq!(microns(420), "0.42");
+        assert_eq!(parse_microns("1.0005"), None);
+        assert_eq!(parse_microns("x1"), None);
+        assert_eq!(parse_microns(""), None);
+    }
+}

@@ -1,0 +1,127 @@
+//! SkyWater SKY130 at 1.8 V.
+
+use super::{microns, parse_microns, Kit, Layer, LayerMap, MosFlavour, Polarity, RoutingLayer, Rules};
+
+#[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
+pub struct Sky130;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Mos {
+    Nfet01v8,
+    Pfet01v8,
+}
+
+impl MosFlavour for Mos {
+    fn polarity(&self) -> Polarity {
+        match self {
+            Mos::Nfet01v8 => Polarity::N,
+            Mos::Pfet01v8 => Polarity::P,
+        }
+    }
+
+    fn device(&self) -> &'static str {
+        match self {
+            Mos::Nfet01v8 => "nfet_01v8",
+            Mos::Pfet01v8 => "pfet_01v8",
+        }
+    }
+
+    fn model(&self) -> &'static str {
+        match self {
+            Mos::Nfet01v8 => "sky130_fd_pr__nfet_01v8",
+            Mos::Pfet01v8 => "sky130_fd_pr__pfet_01v8",
+        }
+    }
+}
+
+pub const DIFF: Layer = (65, 20);
+pub const TAP: Layer = (65, 44);
+pub const NWELL: Layer = (64, 20);
+pub const POLY: Layer = (66, 20);
+pub const LICON: Layer = (66, 44);
+pub const LI1: Layer = (67, 20);
+pub const MCON: Layer = (67, 44);
+pub const MET1: Layer = (68, 20);
+pub const NSDM: Layer = (93, 44);
+pub const PSDM: Layer = (94, 20);
+pub const NPC: Layer = (95, 20);
+pub const BOUNDARY: Layer = (235, 4);
+
+impl Kit for Sky130 {
+    type Mos = Mos;
+
+    const NAME: &'static str = "sky130";
+    const SUPPLY_MV: i64 = 1800;
+    const FINGER_KEY: &'static str = "nf";
+
+    const NMOS: Mos = Mos::Nfet01v8;
+    const PMOS: Mos = Mos::Pfet01v8;
+
+    fn layers() -> LayerMap {
+        LayerMap {
+            diff: DIFF,
+            tap: TAP,
+            poly: POLY,
+            contact: LICON,
+            local: Some(LI1),
+            local_via: Some(MCON),
+            metal1: MET1,
+            nimplant: Some(NSDM),
+            pimplant: Some(PSDM),
+            nwell: NWELL,
+            poly_contact_mark: Some(NPC),
+            boundary: BOUNDARY,
+            routing: vec![
+                RoutingLayer { name: "li1", drawing: LI1, pin: (67, 16), label: (67, 5) },
+                RoutingLayer { name: "met1", drawing: MET1, pin: (68, 16), label: (68, 5) },
+                RoutingLayer { name: "met2", drawing: (69, 20), pin: (69, 16), label: (69, 5) },
+            ],
+        }
+    }
+
+    fn rules() -> Option<Rules> {
+        Some(Rules {
+            grid: 5,
+            min_w: 420,
+            min_l: 150,
+            contact: 170,
+            contact_space: 170,
+            contact_to_gate: 55,
+            diff_enclose_contact: 60,
+            diff_end_enclose_contact: 60,
+            diff_past_poly: 250,
+            poly_endcap: 130,
+            poly_space: 210,
+            poly_to_diff: 75,
+            poly_to_tap: 55,
+            poly_enclose_contact: 50,
+            poly_enclose_contact_end: 80,
+            poly_contact_to_diff: 235,
+            poly_contact_mark_enclose: 100,
+            local_width: 170,
+            local_space: 170,
+            local_enclose_contact_end: 80,
+            via: 170,
+            via_space: 190,
+            metal1_width: 140,
+            metal1_space: 140,
+            metal1_enclose_via: 30,
+            metal1_enclose_via_end: 60,
+            diff_to_tap: 270,
+            tap_width: 330,
+            tap_enclose_contact_end: 120,
+            implant_enclose: 125,
+            nwell_enclose_diff: 180,
+            nwell_enclose_tap: 180,
+            bus_width: 300,
+        })
+    }
+
+    fn spice_length(nm: i64) -> String {
+        microns(nm)
+    }
+
+    fn parse_spice_length(text: &str) -> Option<i64> {
+        parse_microns(text)
+    }
+}

@@ -1,0 +1,41 @@
+//! The primitives, each described by a plain value and built into a `Cell<K>`.
+
+pub mod simple_mirror;
+
+pub use simple_mirror::SimpleMirror;
+
+use crate::cell::Cell;
+use crate::device::check_size;
+use crate::kit::Kit;
+use crate::place::Style;
+use crate::Error;
+
+/// A matched group of one device flavour: finger size, fingers per unit, units per member.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Matched<K: Kit> {
+    pub flavour: K::Mos,
+    pub w: i64,
+    pub l: i64,
+    pub fingers: u32,
+    pub ratio: Vec<u32>,
+    pub style: Style,
+    /// One dummy finger at both ends of every row. Switched off only in test cases.
+    pub dummies: bool,
+    /// A closed guard ring of taps. Switched off only in test cases.
+    pub ring: bool,
+}
+
+impl<K: Kit> Matched<K> {
+    pub fn new(flavour: K::Mos, w: i64, l: i64, fingers: u32, ratio: &[u32]) -> Matched<K> {
+        Matched { flavour, w, l, fingers, ratio: ratio.to_vec(), style: Style::Interdigitated, dummies: true, ring: true }
+    }
+
+    pub fn check(&self, what: &str) -> Result<(), Error> {
+        check_size::<K>(what, self.w, self.l, self.fingers)
+    }
+}
+
+/// Every cell that `lazymirror build` writes for a kit.
+pub fn cells<K: Kit>() -> Result<Vec<Cell<K>>, Error> {
+    simple_mirror::catalogue::<K>().iter().map(SimpleMirror::build).collect()
+}
