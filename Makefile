@@ -1,0 +1,35 @@
+# lazymirror: views of every cell, tests and sign-off
+
+KITS := sky130
+CONFIGS := $(KITS:%=signoff/primitives_%.toml)
+CORES ?= $(shell nproc)
+BIN := target/release/lazymirror
+TIMES := build/signoff-times.txt
+
+.PHONY: all views test rust-test signoff clean
+
+all: views
+
+$(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+	cargo build --release --locked
+
+views: $(BIN)
+	@for kit in $(KITS); do $(BIN) build --kit $$kit --out build/$$kit || exit 1; done
+
+rust-test:
+	cargo test --release --locked
+
+# Each run's wall time goes to $(TIMES), which CI prints.
+signoff: views
+	@mkdir -p build
+	@: > $(TIMES)
+	@status=0; for config in $(CONFIGS); do \
+		start=$$(date +%s); \
+		signoff run $$config -j $(CORES) || status=1; \
+		echo "$$config $$(( $$(date +%s) - start )) s" >> $(TIMES); \
+	done; exit $$status
+
+test: rust-test views signoff
+
+clean:
+	rm -rf build

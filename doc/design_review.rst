@@ -1,0 +1,89 @@
+Design review
+=============
+
+The design review of the architecture found twelve failures in the plan before any design work began, and the plan now contains the fix for each of them. The table gives every finding's failing case, its fix, the test or run that covers it and its state at step 1. Step numbers are those of the architecture, section Order of work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 8 30 25 20 10
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - State
+   * - DR-1
+     - serious
+     - S1 joined the hold node to Mm's drain instead of the cell node. On SKY130 typical that node sits at 0.65 to 0.73 V, so Mc with its gate at vss is 0.2 to 0.3 V below threshold and carries only nanoamps. SG13G2 at slow_hot fails the same way.
+     - S1 closes between the hold node and Mc's drain (the cell node), so Mm and Mc form a cascoded diode. Mc's gate is biased from a replica that keeps it saturated in both phases at every corner.
+     - The sizing module's ``.op`` comparison, which checks the saturation margin of every device in both phases at all three corners.
+     - Open, step 6, pending row ``lazymirror:study:design_review:DR-1``.
+   * - DR-2
+     - serious
+     - With their body on vss, the bottom-plate switch and the gate pull-down cascode see the boosted node, 0.68 + 1.62 = 2.30 V at SKY130 typical. ``stress.margin_mv`` is then about −500 on SKY130 and −380 on SG13G2, and a doubler-driven charging NMOS would see about 3.6 V from gate to body.
+     - A charging PMOS with its n-well on the top plate, bottom-plate transmission gates on the plain clock and a VDD-gated pull-down cascode in its own isolated p-well. Every loop device is netlisted with its body net.
+     - The stress bench of the bootstrapped switch, with the locked ``stress`` row at three corners over both phases and every transition, and our ``stress.junction_mv`` row.
+     - Open, step 5, pending row ``lazymirror:study:design_review:DR-2``.
+   * - DR-3
+     - serious
+     - A minimum SKY130 S1 (0.42 × 0.15 µm) puts about 0.29 fC on the hold node, and a half-width dummy on the plain clock absorbs only 0.16 fC. The 0.13 fC left gives 0.13 µA of pedestal at τ = 1 ns and a sampled error of 2.0 % of FS against 1.5 %.
+     - S1 at minimum area with the lowest boost that settling allows, and a dummy bootstrapped in antiphase from the hold-voltage replica so that its overdrive follows S1's. After three recorded attempts above budget the cell moves to two-step (S²I) fine sampling.
+     - Our ``error.pedestal_pct`` row at every corner and the locked ``sampled_error`` row, on the schematic in step 6 and after extraction in step 7.
+     - Open, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-3``.
+   * - DR-4
+     - serious
+     - With the bootstrap capacitor referred to the hold node, its bottom-plate switch turns off with S1 and drops about 0.34 fC on the hold node. That is 0.33 to 0.49 µA of pedestal for τ0 between 1.0 and 1.5 ns, two to three times the whole sampled-error budget, and every track start also draws charge from the hold node.
+     - The capacitor and its switches are referred to the cell node side. Only S1 and its dummy touch the hold node.
+     - The ``error.pedestal_pct`` and ``settling`` rows, whose benches include the track-start kick, on the switch cell, the schematic and the extracted layout.
+     - Open, steps 5 to 7, pending row ``lazymirror:study:design_review:DR-4``.
+   * - DR-5
+     - serious
+     - With S1's body on the hold node, the junction at S1's far terminal is forward-biased by about 0.33 V in hold at ff, 1.98 V and 85 °C. Its 1.4 nA moves 0.2 pF by 1.4 mV in 200 ns, a droop of 2 % of FS against 0.2 %. A body on the other side fails the same way at ss and 1.62 V.
+     - S1 and S1b form a T-switch with one bootstrapped gate in one isolated p-well, whose body is their midpoint. During hold the midpoint is driven to a replica of the hold voltage.
+     - The locked ``droop`` row at 85 °C at every corner, ff at 1.98 V included, and our ``stress.junction_mv`` row.
+     - Open, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-5``.
+   * - DR-6
+     - serious
+     - At 20 µm² per lower mirror device and gm/I = 12.4 /V, SKY130's ``vth0_slope`` of 3.356 mV·µm gives σ(ΔI/I) = 1.32 %, a 3σ offset of 0.79 µA against 0.5 µA. SG13G2 gives 0.76 µA, and a 40-sample estimate spreads by about 11 %.
+     - The sizing module sizes the mirror from the kits' mismatch parameters for σ ≤ 0.65 %, with the lower devices near 0.3 V of overdrive and about 25 µm² each.
+     - A test that compares the sizing module's predicted σ with one sign-off Monte Carlo (step 6), and the locked ``offset`` row over 40 samples (step 7).
+     - Open, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-6``.
+   * - DR-7
+     - serious
+     - A SKY130 mirror sized for offset carries at least 0.6 pF on its gate node, so τ = 3.4 ns at −FS. The 10 µA step from a fixed 20 µA keep-alive leaves 52 nA after 18 ns (a droop reading of 0.52 %). On SG13G2 no overdrive meets offset, tail and the 1.08 V headroom together.
+     - A tracking keep-alive Mk, a cascoded PMOS copy of Mm with its gate on the hold node, feeds the mirror during track. The hold-start step is then only the mismatch between Mk and Mm.
+     - Our ``error.tail_pct`` and ``supply.compliance_mv`` rows at three corners.
+     - Open, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-7``.
+   * - DR-8
+     - serious
+     - The writer emitted the per-finger ``w`` with ``nf``, but both kits take ``w`` as the total width. A 1:4 SKY130 mirror of 2 µm × 2-finger units was drawn with 16 µm of gate and netlisted as 8 µm, so LVS failed and ngspice simulated half the drawn width. SG13G2's models take ``ng``, not ``nf``.
+     - The writer emits fingers × finger width, with ``nf`` on SKY130 and ``ng`` on SG13G2 from the ``Kit`` trait. The layout check compares each drawn gate with the total ``w`` divided by the finger count.
+     - On SKY130, a Rust integration test on ``simple_mirror_n1x4`` (xm2 is written ``w=16 l=1 nf=8`` and drawn as eight 2 µm fingers), the ``sizes`` invariant of ``lazymirror check``, and LVS of that cell in the SKY130 primitives configuration. The same on SG13G2 in step 2.
+     - Covered on SKY130. Open for SG13G2, step 2, pending row ``lazymirror:study:design_review:DR-8``.
+   * - DR-9
+     - moderate
+     - Widening all four devices of the output mirror keeps its ratio at 1.000 and moves the output by less than 1 nA. ``spec:sampled_error`` would then pass, and the fault entry would fail CI.
+     - The patch widens only the output-side lower and cascode devices in the drawing. That gives 3 µA of error at +FS (30 % of FS) and an LVS size difference, kept as two named fault entries.
+     - The two ``[[fault]]`` entries (``spec:sampled_error`` and ``lvs``) on both kits.
+     - Open, step 8, pending row ``lazymirror:study:design_review:DR-9``.
+   * - DR-10
+     - moderate
+     - The dummy and centroid rules were written on gates, and ``cap_array`` has none. A deleted dummy unit or two swapped units of different groups would pass the layout check, LVS and DRC.
+     - The rules work on matched units (gate regions for MOS, top-plate shapes for MIM). A capacitor array needs a closed ring of dummy units.
+     - For MOS, the check's tests that delete a dummy and a ring segment. For MIM, tests that delete a ``cap_array`` dummy unit and swap two units, both of which must fail (step 4).
+     - MOS half covered. Capacitor half open, step 4, pending row ``lazymirror:study:design_review:DR-10``.
+   * - DR-11
+     - serious
+     - The budgets were closed at typical only, and the settling line itself summed to 20.3 ns. At slow_hot (gm about 0.84 times typical) the track-start kick needs 8.5 τ for 0.1 %, so τ0 must be at most 1.26 ns, and the plan's 1.5 ns left 0.3 dB of SFDR margin. At fast_cold the pedestal allows only 0.055 fC of net charge.
+     - Each budget is closed at its binding corner (the architecture, section Budgets).
+     - A test that prints the sizing module's τ0 window per corner, and the ``settling``, ``sfdr`` and ``sampled_error`` rows at three corners.
+     - Open, step 6, pending row ``lazymirror:study:design_review:DR-11``.
+   * - DR-12
+     - moderate
+     - Four configurations with DRC, LVS, extraction, benches at three corners, a 40-sample Monte Carlo and four faults per kit came to about 119 CPU-minutes by estimate. That is 67 minutes of wall time on two cores, against a limit of 60.
+     - A time table in the plan, measured at steps 1, 6 and 7. Benches use a maximum time step set by a step-halving check, and the primitives' Monte Carlo runs at typical only.
+     - ``.ci/run`` prints the elapsed time of each sign-off run, and the measured times go in the closing note of each step.
+     - Open until steps 6 and 7 give measured times, pending row ``lazymirror:study:design_review:DR-12``.
+
+A finding is closed when its covering test or run passes in CI, and its pending row is then dropped.
