@@ -1,8 +1,9 @@
 //! One matched row of a simple mirror: shared-drain finger pairs, end dummies, straps, buses and the guard ring.
 //!
-//! Fingers are vertical. The gate strap and the input bus sit above the diffusion, the
-//! rail strap of local interconnect and the output bus below it. Member 0 is the
-//! diode-connected input device, so its drain stubs also carry the gate contacts.
+//! Fingers are vertical. The gate strap, the input bus on metal1 and the output bus on
+//! metal2 sit above the diffusion, and every rail strip drops on metal1 into a plate that
+//! joins the ring below it. Member 0 is the diode-connected input device, so its drain
+//! stubs also carry the gate contacts.
 
 use super::{cuts, ring, snap};
 use crate::cell::{Cell, Direction, PinUse};
@@ -73,7 +74,9 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     let pc_low = w + rules.poly_contact_to_diff;
     let pc_high = pc_low + rules.contact;
     let strap = (pc_low - rules.poly_enclose_contact, pc_high + rules.poly_enclose_contact);
-    let rail_pc_high = -rules.poly_contact_to_diff;
+    let strip_vias = cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid);
+    let lowest_stub = strip_vias[0] - rules.metal1_enclose_via_end;
+    let rail_pc_high = snap((-rules.poly_contact_to_diff).min(lowest_stub - rules.metal1_space - rules.metal1_enclose_via), grid);
     let rail_pc_low = rail_pc_high - rules.contact;
     let rail_local = Rect::new(0, rail_pc_low, width, rail_pc_high);
 
@@ -103,53 +106,61 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     cell.add(local, Rect::new(strap_span.x0 - rules.local_enclose_contact_end, pc_low, strap_span.x1 + rules.local_enclose_contact_end, pc_high));
     cell.add(pc_mark, strap_span.grow(rules.poly_contact_mark_enclose));
 
-    // buses
-    let via_pitch_end = rules.metal1_enclose_via_end;
-    let top_bus_low = pc_high + rules.poly_enclose_contact + rules.metal1_space;
-    let top_bus = (top_bus_low, top_bus_low + rules.bus_width);
-    let bottom_bus_high = rail_pc_low - rules.poly_enclose_contact - rules.metal1_space;
-    let bottom_bus = (bottom_bus_high - rules.bus_width, bottom_bus_high);
+    // stubs: drain and rail strips all carry a column of vias under a metal1 stub
+    let stub_half = (rules.via1 / 2 + rules.metal_enclose_via1).max(rules.via / 2 + rules.metal1_enclose_via);
+    let via1_low = pc_high + rules.poly_enclose_contact + rules.metal1_space;
+    let via1_high = via1_low + rules.via1;
+    let output_stub_top = via1_high + rules.metal_enclose_via1_end;
+    let input_bus_low = output_stub_top + rules.metal1_space;
+    let input_bus = (input_bus_low, input_bus_low + rules.bus_width);
+    let output_bus_low = input_bus.1 + rules.metal1_space;
+    let output_bus = (output_bus_low, output_bus_low + rules.bus_width);
+    let rail_metal_top = rail_pc_high + rules.metal1_enclose_via;
     let mut input_stubs: Vec<Rect> = Vec::new();
     let mut output_stubs: Vec<Rect> = Vec::new();
+    let mut rail_stubs: Vec<Rect> = Vec::new();
 
-    // strips: contacts, local interconnect, and drain stubs
     for (s, strip) in strips.iter().enumerate() {
         let x = contact_x(s as i64);
         for &y in &rows {
             cell.add(layers.contact, Rect::new(x, y, x + rules.contact, y + rules.contact));
         }
+        let local_low = if *strip == Strip::Rail { rail_local.y0 } else { strip_local.0 };
+        cell.add(local, Rect::new(x, local_low, x + rules.contact, strip_local.1));
+        let vias = &strip_vias;
+        for &y in vias {
+            cell.add(local_via, Rect::new(x, y, x + rules.via, y + rules.via));
+        }
+        let centre = x + rules.contact / 2;
+        let (x0, x1) = (centre - stub_half, centre + stub_half);
+        let (low, high) = (vias[0] - rules.metal1_enclose_via_end, vias.last().unwrap() + rules.via + rules.metal1_enclose_via_end);
         match strip {
-            Strip::Rail => cell.add(local, Rect::new(x, rail_local.y0, x + rules.contact, strip_local.1)),
-            Strip::Drain(member) => {
-                cell.add(local, Rect::new(x, strip_local.0, x + rules.contact, strip_local.1));
-                let vias = cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid);
-                for &y in &vias {
-                    cell.add(local_via, Rect::new(x, y, x + rules.via, y + rules.via));
-                }
-                let (low, high) = (vias[0] - via_pitch_end, vias.last().unwrap() + rules.via + via_pitch_end);
-                let (x0, x1) = (x - rules.metal1_enclose_via, x + rules.via + rules.metal1_enclose_via);
-                if *member == 0 {
-                    cell.add(local_via, Rect::new(x, pc_low, x + rules.via, pc_high));
-                    input_stubs.push(Rect::new(x0, low, x1, top_bus.0));
-                } else {
-                    output_stubs.push(Rect::new(x0, bottom_bus.1, x1, high));
-                }
+            Strip::Rail => rail_stubs.push(Rect::new(x0, rail_metal_top, x1, high)),
+            Strip::Drain(0) => {
+                cell.add(local_via, Rect::new(x, pc_low, x + rules.via, pc_high));
+                input_stubs.push(Rect::new(x0, low, x1, input_bus.0));
+            }
+            Strip::Drain(_) => {
+                let via1_x = centre - rules.via1 / 2;
+                cell.add(layers.via1, Rect::new(via1_x, via1_low, via1_x + rules.via1, via1_high));
+                output_stubs.push(Rect::new(x0, low, x1, output_stub_top));
+                cell.add(layers.metal2, Rect::new(x0, via1_low - rules.metal_enclose_via1_end, x1, output_bus.0));
             }
         }
     }
     if input_stubs.is_empty() || output_stubs.is_empty() {
         return Err(Error::Place("a mirror row needs an input and an output device".into()));
     }
-    for stub in input_stubs.iter().chain(&output_stubs) {
+    for stub in input_stubs.iter().chain(&output_stubs).chain(&rail_stubs) {
         cell.add(layers.metal1, *stub);
     }
     let span = |stubs: &[Rect]| (stubs.iter().map(|r| r.x0).min().unwrap(), stubs.iter().map(|r| r.x1).max().unwrap());
     let (in_x0, in_x1) = span(&input_stubs);
     let (out_x0, out_x1) = span(&output_stubs);
-    let input_bus = Rect::new(in_x0, top_bus.0, in_x1, top_bus.1);
-    let output_bus = Rect::new(out_x0, bottom_bus.0, out_x1, bottom_bus.1);
+    let input_bus = Rect::new(in_x0, input_bus.0, in_x1, input_bus.1);
+    let output_bus = Rect::new(out_x0, output_bus.0, out_x1, output_bus.1);
     cell.add(layers.metal1, input_bus);
-    cell.add(layers.metal1, output_bus);
+    cell.add(layers.metal2, output_bus);
 
     // implant and well of the devices
     let (device_implant, tap_implant) = match row.polarity {
@@ -164,9 +175,9 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     let drawn = cell.bbox().unwrap();
     let inner_ring = Rect::new(
         (-rules.diff_to_tap).min(drawn.x0 - rules.metal1_space),
-        (-rules.diff_to_tap).min(bottom_bus.0 - rules.metal1_space).min(drawn.y0 - rules.poly_to_tap),
+        (-rules.diff_to_tap).min(drawn.y0 - rules.poly_to_tap).min(rail_pc_low - rules.poly_contact_to_diff.max(rules.local_space)),
         (width + rules.diff_to_tap).max(drawn.x1 + rules.metal1_space),
-        (w + rules.diff_to_tap).max(top_bus.1 + rules.metal1_space).max(drawn.y1 + rules.poly_to_tap),
+        (w + rules.diff_to_tap).max(input_bus.y1 + rules.metal1_space).max(drawn.y1 + rules.poly_to_tap),
     );
     let inner_ring = Rect::new(snap(inner_ring.x0, grid), snap(inner_ring.y0, grid), -snap(-inner_ring.x1, grid), -snap(-inner_ring.y1, grid));
     let mut rail_shapes = Vec::new();
@@ -197,14 +208,25 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
                 cell.add(local_via, cut);
             }
         }
-        cell.add(local, Rect::new(inner_ring.x0, rail_local.y0, inner_ring.x1, rail_local.y1));
+        // the rail strap joins the ring on both layers, with vias all along it
+        let strap = Rect::new(inner_ring.x0, rail_local.y0, inner_ring.x1, rail_local.y1);
+        cell.add(local, strap);
+        for x in cuts(strap.x0 + rules.via_space, strap.x1 - rules.via_space, rules.via, rules.via_space, grid) {
+            cell.add(local_via, Rect::new(x, strap.y0, x + rules.via, strap.y1));
+        }
+        cell.add(layers.metal1, Rect::new(inner_ring.x0, inner_ring.y0, inner_ring.x1, rail_metal_top));
         rail_shapes = sides.to_vec();
         if row.polarity == Polarity::P {
             cell.add(layers.nwell, outer.grow(rules.nwell_enclose_tap));
         }
     } else {
         cell.add(local, rail_local);
-        rail_shapes.push(rail_local);
+        let plate = Rect::new(rail_local.x0, rail_local.y0, rail_local.x1, rail_metal_top);
+        for x in cuts(plate.x0 + rules.via_space, plate.x1 - rules.via_space, rules.via, rules.via_space, grid) {
+            cell.add(local_via, Rect::new(x, plate.y0, x + rules.via, plate.y1));
+        }
+        cell.add(layers.metal1, plate);
+        rail_shapes.push(plate);
     }
     if !row.ring && row.polarity == Polarity::P {
         cell.add(layers.nwell, diff.grow(rules.nwell_enclose_diff));
@@ -212,10 +234,9 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
 
     // pins
     let rail_use = if row.polarity == Polarity::N { PinUse::Ground } else { PinUse::Power };
-    let rail_layer = if row.ring { "met1" } else { "li1" };
     cell.add_pin(row.input, PinUse::Signal, Direction::Input, vec![("met1", input_bus)]);
-    cell.add_pin(row.output, PinUse::Signal, Direction::Output, vec![("met1", output_bus)]);
-    cell.add_pin(row.rail, rail_use, Direction::Inout, rail_shapes.into_iter().map(|rect| (rail_layer, rect)).collect());
+    cell.add_pin(row.output, PinUse::Signal, Direction::Output, vec![("met2", output_bus)]);
+    cell.add_pin(row.rail, rail_use, Direction::Inout, rail_shapes.into_iter().map(|rect| ("met1", rect)).collect());
 
     // outline, and the origin at its lower left
     let outline = cell.bbox().unwrap();

@@ -35,6 +35,8 @@ pub const ACTIV: Layer = (1, 0);
 pub const GATPOLY: Layer = (5, 0);
 pub const CONT: Layer = (6, 0);
 pub const METAL1: Layer = (8, 0);
+pub const VIA1: Layer = (19, 0);
+pub const METAL2: Layer = (10, 0);
 pub const NSD: Layer = (7, 0);
 pub const PSD: Layer = (14, 0);
 pub const NWELL: Layer = (31, 0);
@@ -60,6 +62,8 @@ impl Kit for Sg13g2 {
             local: None,
             local_via: None,
             metal1: METAL1,
+            via1: VIA1,
+            metal2: METAL2,
             nimplant: Some(NSD),
             pimplant: Some(PSD),
             nwell: NWELL,
@@ -67,7 +71,7 @@ impl Kit for Sg13g2 {
             boundary: BOUNDARY,
             routing: vec![
                 RoutingLayer { name: "Metal1", drawing: METAL1, pin: (8, 2), label: (8, 25) },
-                RoutingLayer { name: "Metal2", drawing: (10, 0), pin: (10, 2), label: (10, 25) },
+                RoutingLayer { name: "Metal2", drawing: METAL2, pin: (10, 2), label: (10, 25) },
             ],
         }
     }

@@ -42,6 +42,8 @@ pub const LICON: Layer = (66, 44);
 pub const LI1: Layer = (67, 20);
 pub const MCON: Layer = (67, 44);
 pub const MET1: Layer = (68, 20);
+pub const VIA: Layer = (68, 44);
+pub const MET2: Layer = (69, 20);
 pub const NSDM: Layer = (93, 44);
 pub const PSDM: Layer = (94, 20);
 pub const NPC: Layer = (95, 20);
@@ -66,6 +68,8 @@ impl Kit for Sky130 {
             local: Some(LI1),
             local_via: Some(MCON),
             metal1: MET1,
+            via1: VIA,
+            metal2: MET2,
             nimplant: Some(NSDM),
             pimplant: Some(PSDM),
             nwell: NWELL,
@@ -74,7 +78,7 @@ impl Kit for Sky130 {
             routing: vec![
                 RoutingLayer { name: "li1", drawing: LI1, pin: (67, 16), label: (67, 5) },
                 RoutingLayer { name: "met1", drawing: MET1, pin: (68, 16), label: (68, 5) },
-                RoutingLayer { name: "met2", drawing: (69, 20), pin: (69, 16), label: (69, 5) },
+                RoutingLayer { name: "met2", drawing: MET2, pin: (69, 16), label: (69, 5) },
             ],
         }
     }
@@ -107,6 +111,10 @@ impl Kit for Sky130 {
             metal1_space: 140,
             metal1_enclose_via: 30,
             metal1_enclose_via_end: 60,
+            via1: 150,
+            via1_space: 170,
+            metal_enclose_via1: 55,
+            metal_enclose_via1_end: 85,
             diff_to_tap: 270,
             tap_width: 330,
             tap_enclose_contact_end: 120,
