@@ -6,7 +6,7 @@ CORES ?= $(shell nproc)
 BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
 
-.PHONY: all views test rust-test signoff clean
+.PHONY: all views check test rust-test signoff clean
 
 all: views
 
@@ -15,6 +15,14 @@ $(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
 
 views: $(BIN)
 	@for kit in $(KITS); do $(BIN) build --kit $$kit --out build/$$kit || exit 1; done
+
+# Layout invariants of every written cell, read back from its files
+check: views
+	@for kit in $(KITS); do \
+		for spice in build/$$kit/*.spice; do \
+			$(BIN) check $$(basename $$spice .spice) --kit $$kit --dir build/$$kit || exit 1; \
+		done; \
+	done
 
 rust-test:
 	cargo test --release --locked
@@ -29,7 +37,7 @@ signoff: views
 		echo "$$config $$(( $$(date +%s) - start )) s" >> $(TIMES); \
 	done; exit $$status
 
-test: rust-test views signoff
+test: rust-test check signoff
 
 clean:
 	rm -rf build

@@ -1,12 +1,36 @@
 //! Layout invariants read back from the written GDS, LEF and SPICE.
 
-use crate::kit::Kit;
+mod extract;
+mod identify;
+mod ring;
+mod views;
 
+use std::collections::{BTreeMap, BTreeSet, HashSet};
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use crate::geom::Rect;
+use crate::kit::{microns, Kit};
+use extract::{Extraction, Sets};
+use identify::Owner;
+use views::{Abstract, Layout, Netlist};
+
+/// The invariants in the order they are reported.
+pub const INVARIANTS: [&str; 5] = ["pins", "sizes", "centroids", "dummies", "ring"];
+
+#[derive(Clone, Debug, PartialEq)]
 pub struct Finding {
     pub invariant: &'static str,
     pub detail: String,
 }
 
+impl fmt::Display for Finding {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        write!(f, "{}: {}", self.invariant, self.detail)
+    }
+}
+
+#[derive(Clone, Debug)]
 pub struct Report {
     pub cell: String,
     pub passed: Vec<&'static str>,
@@ -17,19 +41,274 @@ impl Report {
     pub fn ok(&self) -> bool {
         self.failed.is_empty()
     }
+
+    /// True when `invariant` has at least one finding.
+    pub fn fails(&self, invariant: &str) -> bool {
+        self.failed.iter().any(|finding| finding.invariant == invariant)
+    }
 }
 
+/// A view that could not be read, so nothing was checked.
 #[derive(Debug)]
-pub struct CheckError(pub String);
+pub enum CheckError {
+    Missing { cell: String, file: PathBuf },
+    Unreadable { cell: String, file: PathBuf, reason: String },
+    Garbled { cell: String, file: PathBuf, reason: String },
+}
 
-impl std::fmt::Display for CheckError {
-    fn fmt(&self, f: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
-        write!(f, "{}", self.0)
+impl fmt::Display for CheckError {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            CheckError::Missing { cell, file } => write!(f, "{cell}: {} is missing", file.display()),
+            CheckError::Unreadable { cell, file, reason } => write!(f, "{cell}: can't read {}: {reason}", file.display()),
+            CheckError::Garbled { cell, file, reason } => write!(f, "{cell}: {}: {reason}", file.display()),
+        }
     }
 }
 
 impl std::error::Error for CheckError {}
 
-pub fn check<K: Kit>(_dir: &std::path::Path, cell: &str) -> Result<Report, CheckError> {
-    Err(CheckError(format!("{cell}: the check is not written yet")))
+/// Checks the cell `cell` from `DIR/CELL.spice`, `DIR/CELL.lef` and `DIR/CELL.gds`.
+pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
+    let layers = K::layers();
+    let file = |extension: &str| dir.join(format!("{cell}.{extension}"));
+    let netlist = views::read_netlist::<K>(&file("spice"), cell)?;
+    let abstract_view = views::read_abstract(&file("lef"), cell)?;
+    let layout = views::read_layout(&file("gds"), cell, &layers)?;
+    let extraction = extract::extract(&layout, &layers);
+
+    let (names, pin_problems) = pins(&netlist, &abstract_view, &layout, &extraction);
+    let supplies = supplies(&netlist, &abstract_view);
+    let (_, owners) = identify::identify(&extraction.gates, &netlist.devices, names, &supplies);
+    let checked = Checked { netlist: &netlist, extraction: &extraction, owners: &owners };
+
+    let results =
+        [pin_problems, checked.sizes::<K>(), checked.centroids(), checked.dummies(), ring::ring(&extraction.taps, &extraction.diffusion)];
+    let mut report = Report { cell: cell.to_string(), passed: Vec::new(), failed: Vec::new() };
+    for (invariant, problems) in INVARIANTS.into_iter().zip(results) {
+        if problems.is_empty() {
+            report.passed.push(invariant);
+        }
+        report.failed.extend(problems.into_iter().map(|detail| Finding { invariant, detail }));
+    }
+    Ok(report)
+}
+
+/// A rectangle in microns, for findings.
+fn at(rect: &Rect) -> String {
+    format!("({}, {})-({}, {}) um", microns(rect.x0), microns(rect.y0), microns(rect.x1), microns(rect.y1))
+}
+
+fn point(x: i64, y: i64) -> String {
+    format!("({}, {}) um", microns(x), microns(y))
+}
+
+/// Supply pins are those the LEF marks as power or ground, or else those named vss and vdd.
+fn supplies(netlist: &Netlist, abstract_view: &Abstract) -> HashSet<String> {
+    let marked: HashSet<String> = abstract_view.pins.iter().filter(|pin| pin.supply).map(|pin| pin.name.clone()).collect();
+    if !marked.is_empty() {
+        return marked;
+    }
+    let named = abstract_view.pins.iter().map(|pin| &pin.name).chain(&netlist.pins);
+    named.filter(|name| name.eq_ignore_ascii_case("vss") || name.eq_ignore_ascii_case("vdd")).cloned().collect()
+}
+
+/// Pin order and labels. Also names the layout nets that carry a pin label.
+fn pins(netlist: &Netlist, abstract_view: &Abstract, layout: &Layout, extraction: &Extraction) -> (Vec<Option<String>>, Vec<String>) {
+    let mut problems = Vec::new();
+    let spice: Vec<&str> = netlist.pins.iter().map(String::as_str).collect();
+    let lef: Vec<&str> = abstract_view.pins.iter().map(|pin| pin.name.as_str()).collect();
+    if spice != lef {
+        problems.push(format!("the SPICE pins ({}) differ from the LEF pins ({})", spice.join(" "), lef.join(" ")));
+    }
+    for (view, list) in [("SPICE", &spice), ("LEF", &lef)] {
+        let mut seen = HashSet::new();
+        for name in list.iter().filter(|name| !seen.insert(**name)) {
+            problems.push(format!("pin {name} appears twice in the {view} pins"));
+        }
+    }
+
+    let every: BTreeSet<&str> = spice.iter().chain(&lef).copied().collect();
+    let mut carriers: BTreeMap<usize, BTreeSet<&str>> = BTreeMap::new();
+    for name in &every {
+        let labels: Vec<usize> = (0..layout.labels.len()).filter(|&index| layout.labels[index].text == *name).collect();
+        match labels.len() {
+            0 => problems.push(format!("pin {name} has no label")),
+            1 => {}
+            count => {
+                let places: Vec<String> = labels.iter().map(|&index| point(layout.labels[index].x, layout.labels[index].y)).collect();
+                problems.push(format!("pin {name} has {count} labels, at {}", places.join(" and ")));
+            }
+        }
+        for index in labels {
+            let label = &layout.labels[index];
+            match extraction.labels[index].as_slice() {
+                [] => problems.push(format!("label {name} at {} is not on {}", point(label.x, label.y), label.layer)),
+                [net] => {
+                    carriers.entry(*net).or_default().insert(name);
+                }
+                _ => problems.push(format!("label {name} at {} sits where separate {} shapes meet", point(label.x, label.y), label.layer)),
+            }
+        }
+    }
+    for label in layout.labels.iter().filter(|label| !every.contains(label.text.as_str())) {
+        problems.push(format!("label {} at {} on {} names no pin", label.text, point(label.x, label.y), label.layer));
+    }
+
+    let mut names = vec![None; extraction.nets];
+    for (net, pins) in carriers {
+        if pins.len() > 1 {
+            let list: Vec<&str> = pins.iter().copied().collect();
+            problems.push(format!("pins {} are joined in the layout", list.join(" and ")));
+        }
+        names[net] = pins.first().map(|pin| pin.to_string());
+    }
+    (names, problems)
+}
+
+/// The extraction with every gate region's owner.
+struct Checked<'a> {
+    netlist: &'a Netlist,
+    extraction: &'a Extraction,
+    owners: &'a [Owner],
+}
+
+impl Checked<'_> {
+    fn gates_of(&self, device: usize) -> impl Iterator<Item = &extract::Gate> {
+        self.extraction.gates.iter().zip(self.owners).filter(move |(_, owner)| **owner == Owner::Device(device)).map(|(gate, _)| gate)
+    }
+
+    fn sizes<K: Kit>(&self) -> Vec<String> {
+        let mut problems = Vec::new();
+        if self.netlist.devices.is_empty() {
+            problems.push("the netlist has no MOS device to measure".into());
+        }
+        for (gate, owner) in self.extraction.gates.iter().zip(self.owners) {
+            if let Owner::Stray(why) = owner {
+                problems.push(format!("gate {} {why}", at(&gate.rect)));
+            }
+        }
+
+        for (index, device) in self.netlist.devices.iter().enumerate() {
+            let sizes: Vec<(i64, i64)> = self.gates_of(index).map(|gate| gate.size().expect("device gates are plain channels")).collect();
+            if sizes.is_empty() {
+                problems.push(format!("{} has no gate region", device.name));
+                continue;
+            }
+            if sizes.len() != device.fingers as usize {
+                problems.push(format!(
+                    "{} has {} gate regions, the netlist {}={}",
+                    device.name,
+                    sizes.len(),
+                    K::FINGER_KEY,
+                    device.fingers
+                ));
+            }
+            let lengths: BTreeSet<i64> = sizes.iter().map(|(_, l)| *l).collect();
+            if lengths.iter().any(|l| *l != device.l) {
+                let drawn: Vec<String> = lengths.iter().map(|l| microns(*l)).collect();
+                problems.push(format!(
+                    "{} is drawn with l = {} um, the netlist l = {} um",
+                    device.name,
+                    drawn.join(", "),
+                    microns(device.l)
+                ));
+            }
+            let width: i64 = sizes.iter().map(|(w, _)| w).sum();
+            if width != device.w {
+                problems.push(format!(
+                    "{} is drawn with {} um of gate width, the netlist w = {} um",
+                    device.name,
+                    microns(width),
+                    microns(device.w)
+                ));
+            }
+        }
+        problems
+    }
+
+    /// Members of a matched group are the devices with gates in one row, or in rows that share a device.
+    fn centroids(&self) -> Vec<String> {
+        let rows = self.extraction.rows.len();
+        let mut groups = Sets::new(rows);
+        for index in 0..self.netlist.devices.len() {
+            let rows: Vec<usize> = self.gates_of(index).map(|gate| gate.row).collect();
+            for pair in rows.windows(2) {
+                groups.join(pair[0], pair[1]);
+            }
+        }
+
+        // twice the centre summed over each member's gates, and their count
+        let mut sums: BTreeMap<usize, BTreeMap<&str, (i128, i128, i128)>> = BTreeMap::new();
+        for (gate, owner) in self.extraction.gates.iter().zip(self.owners) {
+            if let Owner::Device(index) = owner {
+                let (x, y) = gate.rect.centre2();
+                let sum = sums.entry(groups.find(gate.row)).or_default().entry(&self.netlist.devices[*index].name).or_default();
+                *sum = (sum.0 + x as i128, sum.1 + y as i128, sum.2 + 1);
+            }
+        }
+
+        let mut problems = Vec::new();
+        for (row, members) in sums {
+            let (_, first) = members.iter().next().expect("a group has a member");
+            let equal = members.values().all(|other| other.0 * first.2 == first.0 * other.2 && other.1 * first.2 == first.1 * other.2);
+            if !equal {
+                let list: Vec<String> = members
+                    .iter()
+                    .map(|(name, (x, y, count))| {
+                        let nm = |sum: i128| format!("{:.3}", sum as f64 / (2 * count) as f64);
+                        format!("{name} at ({}, {}) nm", nm(*x), nm(*y))
+                    })
+                    .collect();
+                problems.push(format!("the centroids in the row {} differ: {}", at(&self.extraction.rows[row]), list.join(", ")));
+            }
+        }
+        problems
+    }
+
+    fn dummies(&self) -> Vec<String> {
+        let mut problems = Vec::new();
+        for (row, bbox) in self.extraction.rows.iter().enumerate() {
+            let mut gates: Vec<(&extract::Gate, &Owner)> =
+                self.extraction.gates.iter().zip(self.owners).filter(|(gate, _)| gate.row == row).collect();
+            if gates.is_empty() {
+                problems.push(format!("the diffusion {} has no gate", at(bbox)));
+                continue;
+            }
+            let directions: BTreeSet<bool> = gates.iter().filter_map(|(gate, _)| gate.along_x).collect();
+            if directions.len() > 1 {
+                problems.push(format!("the row {} has gates in both directions", at(bbox)));
+                continue;
+            }
+            let along_x = directions.first().copied().unwrap_or(bbox.width() >= bbox.height());
+            gates.sort_by_key(|(gate, _)| if along_x { gate.rect.centre2() } else { (gate.rect.centre2().1, gate.rect.centre2().0) });
+
+            let ends =
+                if gates.len() == 1 { vec![("only", gates[0])] } else { vec![("first", gates[0]), ("last", gates[gates.len() - 1])] };
+            for (end, (gate, owner)) in ends {
+                let what = match owner {
+                    Owner::Dummy => continue,
+                    Owner::Device(index) => format!("belongs to {}", self.netlist.devices[*index].name),
+                    Owner::Stray(why) => why.clone(),
+                };
+                problems.push(format!("the {end} gate {} of the row {} is not a tied-off dummy, it {what}", at(&gate.rect), at(bbox)));
+            }
+        }
+        problems
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn errors_name_cell_and_file() {
+        let error = CheckError::Garbled {
+            cell: "m".into(),
+            file: PathBuf::from("out/m.gds"),
+            reason: "boundary on 66/20 is not a rectangle".into(),
+        };
+        assert_eq!(error.to_string(), "m: out/m.gds: boundary on 66/20 is not a rectangle");
+    }
 }

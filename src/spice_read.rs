@@ -90,7 +90,7 @@ pub fn parse(text: &str) -> Result<Deck, SpiceError> {
             }
             ".end" => {
                 if let Some(subckt) = &open {
-                    return Err(fail(format!(".end inside .subckt {}", subckt.name)));
+                    return Err(fail(format!(".subckt {} has no .ends before .end", subckt.name)));
                 }
                 ended = true;
             }
@@ -155,13 +155,7 @@ fn instance(tokens: &[&str], line: usize) -> Result<Instance, String> {
     if nets.is_empty() {
         return Err(format!("{name} has no nets"));
     }
-    Ok(Instance {
-        name: name.to_string(),
-        nets: nets.iter().map(|net| net.to_string()).collect(),
-        model: model.to_string(),
-        params,
-        line,
-    })
+    Ok(Instance { name: name.to_string(), nets: nets.iter().map(|net| net.to_string()).collect(), model: model.to_string(), params, line })
 }
 
 #[cfg(test)]

@@ -125,3 +125,16 @@ fn views_are_repeatable() {
     let _ = std::fs::remove_dir_all(&first);
     let _ = std::fs::remove_dir_all(&second);
 }
+
+#[test]
+fn written_lef_reads_back() {
+    let dir = scratch("lef_back");
+    assert!(binary().args(["build", "--kit", "sky130", "--out"]).arg(&dir).output().unwrap().status.success());
+    for cell in ["simple_mirror_n1x1", "simple_mirror_n1x4", "simple_mirror_p1x1"] {
+        let library = lef21::LefLibrary::open(dir.join(format!("{cell}.lef"))).unwrap_or_else(|error| panic!("{cell}: {error:?}"));
+        let names: Vec<&str> = library.macros[0].pins.iter().map(|pin| pin.name.as_str()).collect();
+        let rail = if cell.contains("_p") { "vdd" } else { "vss" };
+        assert_eq!(names, ["iin", "iout", rail], "{cell}");
+    }
+    let _ = std::fs::remove_dir_all(&dir);
+}

@@ -1,5 +1,6 @@
 //! Conductors and gate regions of the top cell, derived from the kit's layer map.
 
+use std::collections::hash_map::Entry;
 use std::collections::HashMap;
 use std::ops::Range;
 
@@ -255,14 +256,13 @@ pub fn extract(layout: &Layout, layers: &LayerMap) -> Extraction {
 
     // conductors of one layer
     let tap_plane = Plane::new(taps.clone(), &mut sets);
-    let mut conductor_layers = vec![layers.poly, layers.metal1];
+    let mut conductor_layers = vec![layers.poly, layers.metal1, layers.metal2];
     conductor_layers.extend(layers.local);
     conductor_layers.extend(layers.routing.iter().map(|routing| routing.drawing));
     let mut planes: HashMap<Layer, Plane> = HashMap::new();
     for layer in conductor_layers {
-        if !planes.contains_key(&layer) {
-            let plane = Plane::new(layout.rects(layer).to_vec(), &mut sets);
-            planes.insert(layer, plane);
+        if let Entry::Vacant(slot) = planes.entry(layer) {
+            slot.insert(Plane::new(layout.rects(layer).to_vec(), &mut sets));
         }
     }
 
@@ -294,6 +294,11 @@ pub fn extract(layout: &Layout, layers: &LayerMap) -> Extraction {
             joined.extend(planes[&layers.metal1].overlapping(cut));
             sets.join_all(&joined);
         }
+    }
+    for cut in layout.rects(layers.via1) {
+        let mut joined: Vec<usize> = planes[&layers.metal1].overlapping(cut).collect();
+        joined.extend(planes[&layers.metal2].overlapping(cut));
+        sets.join_all(&joined);
     }
 
     // nets, numbered densely
@@ -350,7 +355,11 @@ fn split_diffusion(layout: &Layout, layers: &LayerMap, poly: &[Rect]) -> (Vec<Re
     }
     let (mut diffusion, mut taps) = (Vec::new(), Vec::new());
     for (rect, group) in shapes.iter().zip(&group) {
-        if crossed[*group] { diffusion.push(*rect) } else { taps.push(*rect) }
+        if crossed[*group] {
+            diffusion.push(*rect)
+        } else {
+            taps.push(*rect)
+        }
     }
     (diffusion, taps)
 }
@@ -401,10 +410,8 @@ fn split_row(members: &[Rect], poly: &[Rect], sets: &mut Sets) -> (Row, Vec<Chan
     }
 
     let side = |positions: Vec<Option<(usize, usize)>>| {
-        let kinds: Vec<Cell> = positions
-            .into_iter()
-            .map(|position| position.map_or(Cell::Outside, |(column, row)| cells[grid.index(column, row)]))
-            .collect();
+        let kinds: Vec<Cell> =
+            positions.into_iter().map(|position| position.map_or(Cell::Outside, |(column, row)| cells[grid.index(column, row)])).collect();
         match kinds[0] {
             Cell::Outside if kinds.iter().all(|kind| *kind == Cell::Outside) => Side::Open,
             Cell::Piece(id) if kinds.iter().all(|kind| *kind == Cell::Piece(id)) => Side::Piece(id),

@@ -50,7 +50,12 @@ fn fit<'a>(terminals: &[(usize, &'a str); 3], names: &[Option<String>], taken: &
 
 /// Names the unlabelled nets that only one device can explain (internal nets, or a pin whose label
 /// is missing), then gives every gate region its owner.
-pub fn identify(gates: &[Gate], devices: &[MosDevice], mut names: Vec<Option<String>>, supplies: &HashSet<String>) -> (Vec<Option<String>>, Vec<Owner>) {
+pub fn identify(
+    gates: &[Gate],
+    devices: &[MosDevice],
+    mut names: Vec<Option<String>>,
+    supplies: &HashSet<String>,
+) -> (Vec<Option<String>>, Vec<Owner>) {
     loop {
         let taken: HashMap<&str, usize> = names.iter().enumerate().filter_map(|(net, name)| Some((name.as_deref()?, net))).collect();
         let mut learned: Option<Vec<(usize, String)>> = None;
@@ -92,7 +97,8 @@ pub fn identify(gates: &[Gate], devices: &[MosDevice], mut names: Vec<Option<Str
                 .filter(|(_, device)| {
                     let name = |net: &Option<String>, wanted: &str| net.as_deref() == Some(wanted);
                     name(gate_name, &device.gate)
-                        && ((name(a_name, &device.drain) && name(b_name, &device.source)) || (name(a_name, &device.source) && name(b_name, &device.drain)))
+                        && ((name(a_name, &device.drain) && name(b_name, &device.source))
+                            || (name(a_name, &device.source) && name(b_name, &device.drain)))
                 })
                 .map(|(index, _)| index)
                 .collect();
@@ -102,7 +108,12 @@ pub fn identify(gates: &[Gate], devices: &[MosDevice], mut names: Vec<Option<Str
                     Some(name) if supplies.contains(name) => Owner::Dummy,
                     _ => Owner::Stray(format!("is tied off to {}, which is not a supply pin", describe(a))),
                 },
-                [] => Owner::Stray(format!("matches no netlist device (gate {}, source/drain {} and {})", describe(gate.gate), describe(a), describe(b))),
+                [] => Owner::Stray(format!(
+                    "matches no netlist device (gate {}, source/drain {} and {})",
+                    describe(gate.gate),
+                    describe(a),
+                    describe(b)
+                )),
                 _ => {
                     let list: Vec<&str> = owners.iter().map(|index| devices[*index].name.as_str()).collect();
                     Owner::Stray(format!("fits {} alike, so it can't be told which it belongs to", list.join(" and ")))

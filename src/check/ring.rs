@@ -37,7 +37,8 @@ pub fn ring(taps: &[Rect], diffusion: &[Rect]) -> Vec<String> {
 
     for rect in diffusion {
         let (columns, rows) = grid.span(rect);
-        let cells: Vec<usize> = rows.flat_map(|row| columns.clone().map(move |column| (column, row))).map(|(column, row)| grid.index(column, row)).collect();
+        let cells: Vec<usize> =
+            rows.flat_map(|row| columns.clone().map(move |column| (column, row))).map(|(column, row)| grid.index(column, row)).collect();
         if cells.iter().any(|&cell| tap[cell]) {
             problems.push(format!("diffusion {} overlaps a tap", at(rect)));
         } else if cells.iter().any(|&cell| region[cell] == outside) {
@@ -77,12 +78,8 @@ mod tests {
     #[test]
     fn ring_meeting_at_a_corner_is_open() {
         // the right side stops one tap width short, touching the top side only at its corner
-        let taps = vec![
-            Rect::new(0, 0, 3000, 330),
-            Rect::new(0, 2670, 2670, 3000),
-            Rect::new(0, 0, 330, 3000),
-            Rect::new(2670, 0, 3000, 2670),
-        ];
+        let taps =
+            vec![Rect::new(0, 0, 3000, 330), Rect::new(0, 2670, 2670, 3000), Rect::new(0, 0, 330, 3000), Rect::new(2670, 0, 3000, 2670)];
         let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
         assert!(!ring(&taps, &diffusion).is_empty());
     }

@@ -187,10 +187,7 @@ pub fn read_abstract(path: &Path, cell: &str) -> Result<Abstract, CheckError> {
     let pins = lef_macro
         .pins
         .iter()
-        .map(|pin| AbstractPin {
-            name: pin.name.clone(),
-            supply: matches!(pin.use_, Some(LefPinUse::Power) | Some(LefPinUse::Ground)),
-        })
+        .map(|pin| AbstractPin { name: pin.name.clone(), supply: matches!(pin.use_, Some(LefPinUse::Power) | Some(LefPinUse::Ground)) })
         .collect();
     Ok(Abstract { pins })
 }

@@ -91,6 +91,21 @@ pub fn library<K: Kit>(cell: &Cell<K>) -> Result<LefLibrary, Error> {
     Ok(library)
 }
 
+/// The LEF text. lef21 0.2.0 writes `MACRO name ;`, which the format and its own reader
+/// refuse, so the semicolon is taken off that line.
 pub fn text<K: Kit>(cell: &Cell<K>) -> Result<String, Error> {
-    library(cell)?.to_string().map_err(|error| Error::Write { cell: cell.name.clone(), view: "lef", reason: format!("{error:?}") })
+    let written = library(cell)?.to_string().map_err(|error| Error::Write { cell: cell.name.clone(), view: "lef", reason: format!("{error:?}") })?;
+    let header = format!("MACRO {} ;", cell.name);
+    let mut lines: Vec<String> = Vec::new();
+    for line in written.lines() {
+        if line.trim_end() == header {
+            lines.push(format!("MACRO {}", cell.name));
+        } else {
+            lines.push(line.trim_end().to_string());
+        }
+    }
+    if lines.iter().filter(|line| **line == format!("MACRO {}", cell.name)).count() != 1 {
+        return Err(Error::Write { cell: cell.name.clone(), view: "lef", reason: "the macro line is not the one lef21 writes".into() });
+    }
+    Ok(lines.join("\n") + "\n")
 }

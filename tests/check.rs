@@ -1,0 +1,851 @@
+//! The layout check on synthetic mirrors written here, and on the cells the binary builds.
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
+
+use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
+use lazymirror::check::{check, CheckError, Report, INVARIANTS};
+use lazymirror::geom::Rect;
+use lazymirror::kit::{microns, parse_microns, sky130, Kit, Layer, Sky130};
+
+// scratch folders
+
+struct Scratch(PathBuf);
+
+impl Scratch {
+    fn new(label: &str) -> Scratch {
+        static COUNT: AtomicUsize = AtomicUsize::new(0);
+        let number = COUNT.fetch_add(1, Ordering::Relaxed);
+        let path = std::env::temp_dir().join(format!("lazymirror-check-{}-{number}-{label}", std::process::id()));
+        let _ = fs::remove_dir_all(&path);
+        fs::create_dir_all(&path).unwrap();
+        Scratch(path)
+    }
+}
+
+impl Drop for Scratch {
+    fn drop(&mut self) {
+        let _ = fs::remove_dir_all(&self.0);
+    }
+}
+
+// synthetic mirror
+
+const PIECE: i64 = 600;
+const MET1_LABEL: Layer = (68, 5);
+const MET1_PIN: Layer = (68, 16);
+
+/// A simple mirror drawn like the crate draws one: a row of finger pairs between two dummies, a
+/// poly strap for the gates, met1 buses and a tap ring. `pairs` names the member of each pair,
+/// `a` for xm1 (drain iin) and `b` for xm2 (drain iout).
+#[derive(Clone)]
+struct Mirror {
+    cell: &'static str,
+    pmos: bool,
+    rail: &'static str,
+    rail_is_supply: bool,
+    pairs: &'static str,
+    finger_w: i64,
+    l: i64,
+}
+
+const N1X1: Mirror =
+    Mirror { cell: "synthetic_n1x1", pmos: false, rail: "vss", rail_is_supply: true, pairs: "abba", finger_w: 2000, l: 1000 };
+const N1X4: Mirror =
+    Mirror { cell: "synthetic_n1x4", pmos: false, rail: "vss", rail_is_supply: true, pairs: "bbabb", finger_w: 2000, l: 1000 };
+const P1X1: Mirror =
+    Mirror { cell: "synthetic_p1x1", pmos: true, rail: "vdd", rail_is_supply: true, pairs: "abbaabba", finger_w: 5000, l: 1000 };
+
+struct Drawing {
+    shapes: Vec<(Layer, Rect)>,
+    pins: Vec<(&'static str, Rect)>,
+    outline: Rect,
+}
+
+impl Mirror {
+    fn fingers(&self, member: char) -> i64 {
+        2 * self.pairs.chars().filter(|pair| *pair == member).count() as i64
+    }
+
+    fn draw(&self) -> Drawing {
+        let mut shapes = Vec::new();
+        let pitch = self.l + PIECE;
+        let mut fingers: Vec<Option<char>> = vec![None];
+        for member in self.pairs.chars() {
+            fingers.extend([Some(member), Some(member)]);
+        }
+        fingers.push(None);
+        let count = fingers.len() as i64;
+        let w = self.finger_w;
+        let right = count * pitch + PIECE;
+
+        let iin = Rect::new(0, w + 1000, right, w + 1300);
+        let iout = Rect::new(0, w + 1600, right, w + 1900);
+        let rail = Rect::new(-1500, -2000, right, -1700);
+        shapes.extend([(sky130::MET1, iin), (sky130::MET1, iout), (sky130::MET1, rail)]);
+        shapes.push((sky130::DIFF, Rect::new(0, 0, right, w)));
+
+        let cut = |x: i64, y: i64| Rect::new(x - 85, y - 85, x + 85, y + 85);
+        let via_on = |x: i64, bus: Rect| cut(x, bus.y0 + 150);
+
+        // source and drain pieces
+        for k in 0..=count {
+            let x0 = k * pitch;
+            let centre = x0 + PIECE / 2;
+            let middle = k >= 2 && k % 2 == 0 && k <= count - 2;
+            shapes.push((sky130::LICON, cut(centre, w / 2)));
+            let bus = match (middle, fingers.get(k as usize).copied().flatten()) {
+                (true, Some('a')) => iin,
+                (true, Some(_)) => iout,
+                _ => rail,
+            };
+            let strip = if bus == rail {
+                Rect::new(x0 + 100, rail.y0, x0 + PIECE - 100, w - 100)
+            } else {
+                Rect::new(x0 + 100, 100, x0 + PIECE - 100, bus.y1)
+            };
+            shapes.extend([(sky130::LI1, strip), (sky130::MCON, via_on(centre, bus))]);
+        }
+
+        // fingers, dummies tied to the rail from below
+        let finger_x = |index: i64| PIECE + index * pitch;
+        for (index, member) in fingers.iter().enumerate() {
+            let x0 = finger_x(index as i64);
+            let (x1, centre) = (x0 + self.l, x0 + self.l / 2);
+            match member {
+                Some(_) => shapes.push((sky130::POLY, Rect::new(x0, -200, x1, w + 500))),
+                None => shapes.extend([
+                    (sky130::POLY, Rect::new(x0, -1200, x1, w + 200)),
+                    (sky130::LICON, Rect::new(centre - 85, -1100, centre + 85, -930)),
+                    (sky130::LI1, Rect::new(x0 + 50, rail.y0, x1 - 50, -900)),
+                    (sky130::MCON, via_on(centre, rail)),
+                ]),
+            }
+        }
+
+        // gate strap, contacted over the first device finger
+        let (first, last) = (finger_x(1), finger_x(count - 2) + self.l);
+        let centre = first + self.l / 2;
+        shapes.extend([
+            (sky130::POLY, Rect::new(first, w + 300, last, w + 500)),
+            (sky130::LICON, Rect::new(centre - 85, w + 315, centre + 85, w + 485)),
+            (sky130::LI1, Rect::new(first + 50, w + 300, first + self.l - 50, iin.y1)),
+            (sky130::MCON, via_on(centre, iin)),
+        ]);
+
+        // tap ring, tied to the rail on its left side
+        let ring = Rect::new(-1500, -3000, right + 1500, w + 2600);
+        let side = 330;
+        shapes.extend([
+            (sky130::TAP, Rect::new(ring.x0, ring.y0, ring.x1, ring.y0 + side)),
+            (sky130::TAP, Rect::new(ring.x0, ring.y1 - side, ring.x1, ring.y1)),
+            (sky130::TAP, Rect::new(ring.x0, ring.y0, ring.x0 + side, ring.y1)),
+            (sky130::TAP, Rect::new(ring.x1 - side, ring.y0, ring.x1, ring.y1)),
+            (sky130::LICON, cut(ring.x0 + side / 2, rail.y0 + 150)),
+            (sky130::LI1, Rect::new(ring.x0, rail.y0, ring.x0 + side, rail.y1)),
+            (sky130::MCON, cut(ring.x0 + side / 2, rail.y0 + 150)),
+        ]);
+        if self.pmos {
+            shapes.push((sky130::NWELL, ring.grow(500)));
+        }
+        shapes.push((sky130::BOUNDARY, ring));
+
+        Drawing { shapes, pins: vec![("iin", iin), ("iout", iout), (self.rail, rail)], outline: ring }
+    }
+
+    fn write(&self, dir: &Path) {
+        let drawing = self.draw();
+
+        let mut top = GdsStruct::new(self.cell);
+        for (layer, rect) in &drawing.shapes {
+            top.elems.push(boundary(*layer, rect));
+        }
+        for (name, rect) in &drawing.pins {
+            top.elems.push(boundary(MET1_PIN, rect));
+            top.elems.push(text(name, MET1_LABEL, (rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2));
+        }
+        let mut library = GdsLibrary::new(self.cell);
+        library.structs.push(top);
+        library.save(dir.join(format!("{}.gds", self.cell))).unwrap();
+
+        let um = microns;
+        let mut lef = format!(
+            "VERSION 5.8 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\nMACRO {0}\n  CLASS BLOCK ;\n  ORIGIN 0 0 ;\n  SIZE {1} BY {2} ;\n",
+            self.cell,
+            um(drawing.outline.width()),
+            um(drawing.outline.height())
+        );
+        for (name, rect) in &drawing.pins {
+            let use_ = match (*name == self.rail, self.rail_is_supply, self.pmos) {
+                (true, true, false) => "GROUND",
+                (true, true, true) => "POWER",
+                _ => "SIGNAL",
+            };
+            lef += &format!(
+                "  PIN {name}\n    DIRECTION INOUT ;\n    USE {use_} ;\n    PORT\n      LAYER met1 ;\n        RECT {} {} {} {} ;\n    END\n  END {name}\n",
+                um(rect.x0),
+                um(rect.y0),
+                um(rect.x1),
+                um(rect.y1)
+            );
+        }
+        let outline = drawing.outline;
+        lef += &format!(
+            "  OBS\n    LAYER li1 ;\n      RECT {} {} {} {} ;\n  END\nEND {}\nEND LIBRARY\n",
+            um(outline.x0),
+            um(outline.y0),
+            um(outline.x1),
+            um(outline.y1),
+            self.cell
+        );
+        fs::write(dir.join(format!("{}.lef", self.cell)), lef).unwrap();
+
+        let model = if self.pmos { "sky130_fd_pr__pfet_01v8" } else { "sky130_fd_pr__nfet_01v8" };
+        let rail = self.rail;
+        let device = |name: &str, drain: &str, member: char| {
+            let fingers = self.fingers(member);
+            format!("{name} {drain} iin {rail} {rail} {model} w={} l={} nf={fingers}\n", microns(fingers * self.finger_w), microns(self.l))
+        };
+        let spice = format!(
+            "* {0}\n.subckt {0} iin iout {rail}\n{1}{2}.ends {0}\n",
+            self.cell,
+            device("xm1", "iin", 'a'),
+            device("xm2", "iout", 'b')
+        );
+        fs::write(dir.join(format!("{}.spice", self.cell)), spice).unwrap();
+    }
+
+    fn fresh(&self) -> (Scratch, &'static str) {
+        let scratch = Scratch::new(self.cell);
+        self.write(&scratch.0);
+        (scratch, self.cell)
+    }
+}
+
+fn boundary(layer: Layer, rect: &Rect) -> GdsElement {
+    let points = [(rect.x0, rect.y0), (rect.x0, rect.y1), (rect.x1, rect.y1), (rect.x1, rect.y0), (rect.x0, rect.y0)];
+    let points: Vec<(i32, i32)> = points.iter().map(|(x, y)| (*x as i32, *y as i32)).collect();
+    GdsElement::GdsBoundary(GdsBoundary { layer: layer.0, datatype: layer.1, xy: GdsPoint::vec(&points), ..Default::default() })
+}
+
+fn text(string: &str, layer: Layer, x: i64, y: i64) -> GdsElement {
+    GdsElement::GdsTextElem(GdsTextElem {
+        string: string.into(),
+        layer: layer.0,
+        texttype: layer.1,
+        xy: GdsPoint::new(x as i32, y as i32),
+        ..Default::default()
+    })
+}
+
+// built cells
+
+const BUILT: [&str; 3] = ["simple_mirror_n1x1", "simple_mirror_n1x4", "simple_mirror_p1x1"];
+
+/// The cells `lazymirror build` writes, built once per test run.
+fn built_dir() -> &'static Path {
+    static DIR: std::sync::OnceLock<PathBuf> = std::sync::OnceLock::new();
+    DIR.get_or_init(|| {
+        let dir = std::env::temp_dir().join(format!("lazymirror-check-{}-built", std::process::id()));
+        let _ = fs::remove_dir_all(&dir);
+        let status = std::process::Command::new(env!("CARGO_BIN_EXE_lazymirror"))
+            .args(["build", "--kit", "sky130", "--out"])
+            .arg(&dir)
+            .status()
+            .expect("lazymirror runs");
+        assert!(status.success(), "lazymirror build --kit sky130 failed");
+        dir
+    })
+}
+
+fn built(cell: &'static str) -> (Scratch, &'static str) {
+    let scratch = Scratch::new(cell);
+    for extension in ["spice", "gds", "lef"] {
+        let name = format!("{cell}.{extension}");
+        fs::copy(built_dir().join(&name), scratch.0.join(&name)).unwrap_or_else(|error| panic!("{name}: {error}"));
+    }
+    (scratch, cell)
+}
+
+// helpers
+
+fn run(dir: &Path, cell: &str) -> Report {
+    check::<Sky130>(dir, cell).unwrap_or_else(|error| panic!("{error}"))
+}
+
+fn failing(report: &Report) -> Vec<&'static str> {
+    INVARIANTS.into_iter().filter(|invariant| report.fails(invariant)).collect()
+}
+
+fn assert_passes(dir: &Path, cell: &str) {
+    let report = run(dir, cell);
+    assert!(report.ok(), "{cell}: {:#?}", report.failed);
+    assert_eq!(report.passed, INVARIANTS);
+}
+
+fn assert_fails_only(dir: &Path, cell: &str, invariant: &str) {
+    let report = run(dir, cell);
+    assert_eq!(failing(&report), [invariant], "{cell}: {:#?}", report.failed);
+    assert!(!report.ok());
+}
+
+fn edit_gds(dir: &Path, cell: &str, edit: impl FnOnce(&mut Vec<GdsElement>)) {
+    let path = dir.join(format!("{cell}.gds"));
+    let mut library = GdsLibrary::load(&path).unwrap();
+    let top = library.structs.iter_mut().find(|strukt| strukt.name == cell).unwrap();
+    edit(&mut top.elems);
+    library.save(&path).unwrap();
+}
+
+fn edit_text(dir: &Path, file: &str, edit: impl FnOnce(String) -> String) {
+    let path = dir.join(file);
+    let text = fs::read_to_string(&path).unwrap();
+    let edited = edit(text.clone());
+    assert_ne!(edited, text, "the edit of {file} changed nothing");
+    fs::write(&path, edited).unwrap();
+}
+
+fn rect_of(element: &GdsElement) -> Option<(Layer, Rect)> {
+    match element {
+        GdsElement::GdsBoundary(shape) => {
+            let xs = shape.xy.iter().map(|point| point.x as i64);
+            let ys = shape.xy.iter().map(|point| point.y as i64);
+            Some(((shape.layer, shape.datatype), Rect::new(xs.clone().min()?, ys.clone().min()?, xs.max()?, ys.max()?)))
+        }
+        _ => None,
+    }
+}
+
+/// Indices of the poly rectangles that cross diffusion, from left to right.
+fn fingers(elements: &[GdsElement]) -> Vec<usize> {
+    let diffusion: Vec<Rect> =
+        elements.iter().filter_map(rect_of).filter(|(layer, _)| *layer == sky130::DIFF).map(|(_, rect)| rect).collect();
+    let mut found: Vec<(i64, usize)> = elements
+        .iter()
+        .enumerate()
+        .filter_map(|(index, element)| Some((index, rect_of(element)?)))
+        .filter(|(_, (layer, rect))| *layer == sky130::POLY && diffusion.iter().any(|diff| diff.intersect(rect).is_some()))
+        .map(|(index, (_, rect))| (rect.x0, index))
+        .collect();
+    found.sort();
+    found.into_iter().map(|(_, index)| index).collect()
+}
+
+fn shift(element: &mut GdsElement, dx: i32) {
+    if let GdsElement::GdsBoundary(shape) = element {
+        shape.xy.iter_mut().for_each(|point| point.x += dx);
+    }
+}
+
+fn remove_top_ring_side(dir: &Path, cell: &str) {
+    edit_gds(dir, cell, |elements| {
+        let top = (0..elements.len())
+            .filter_map(|index| Some((index, rect_of(&elements[index])?)))
+            .filter(|(_, (layer, rect))| *layer == sky130::TAP && rect.width() > rect.height())
+            .max_by_key(|(_, (_, rect))| rect.y1)
+            .expect("a tap ring");
+        elements.remove(top.0);
+    });
+}
+
+fn remove_first_dummy(dir: &Path, cell: &str) {
+    edit_gds(dir, cell, |elements| {
+        let first = fingers(elements)[0];
+        elements.remove(first);
+    });
+}
+
+fn shift_finger(dir: &Path, cell: &str, finger: usize, dx: i32) {
+    edit_gds(dir, cell, |elements| {
+        let index = fingers(elements)[finger];
+        shift(&mut elements[index], dx);
+    });
+}
+
+/// Changes parameter `key` of `device` on its own line of the netlist.
+fn edit_param(dir: &Path, cell: &str, device: &str, key: &str, change: impl Fn(&str) -> String) {
+    edit_text(dir, &format!("{cell}.spice"), |text| {
+        let lines: Vec<String> = text
+            .lines()
+            .map(|line| {
+                if !line.starts_with(&format!("{device} ")) {
+                    return line.to_string();
+                }
+                let tokens: Vec<String> = line
+                    .split_whitespace()
+                    .map(|token| match token.split_once('=') {
+                        Some((name, value)) if name == key => format!("{name}={}", change(value)),
+                        _ => token.to_string(),
+                    })
+                    .collect();
+                tokens.join(" ")
+            })
+            .collect();
+        lines.join("\n") + "\n"
+    });
+}
+
+fn swap_lines(dir: &Path, file: &str, first: &str, second: &str) {
+    edit_text(dir, file, |text| {
+        let mut lines: Vec<&str> = text.lines().collect();
+        let a = lines.iter().position(|line| line.starts_with(first)).unwrap();
+        let b = lines.iter().position(|line| line.starts_with(second)).unwrap();
+        lines.swap(a, b);
+        lines.join("\n") + "\n"
+    });
+}
+
+fn swap_spice_pins(dir: &Path, cell: &str) {
+    edit_text(dir, &format!("{cell}.spice"), |text| {
+        text.lines()
+            .map(|line| {
+                let mut tokens: Vec<&str> = line.split_whitespace().collect();
+                if tokens.first().is_some_and(|token| token.eq_ignore_ascii_case(".subckt")) {
+                    tokens.swap(2, 3);
+                    return tokens.join(" ");
+                }
+                line.to_string()
+            })
+            .collect::<Vec<_>>()
+            .join("\n")
+            + "\n"
+    });
+}
+
+/// Swaps the first two PIN blocks of the LEF as text, so that nothing else in the file changes.
+fn swap_lef_pins(dir: &Path, cell: &str) {
+    edit_text(dir, &format!("{cell}.lef"), |text| {
+        let lines: Vec<&str> = text.lines().collect();
+        let mut blocks: Vec<(usize, usize)> = Vec::new();
+        for (start, line) in lines.iter().enumerate() {
+            if let Some(name) = line.trim().strip_prefix("PIN ") {
+                let end_line = format!("END {}", name.trim());
+                let length = lines[start..].iter().position(|line| line.trim() == end_line).expect("the pin ends");
+                blocks.push((start, start + length + 1));
+            }
+        }
+        let [(a0, a1), (b0, b1), ..] = blocks[..] else { panic!("{cell}.lef has fewer than two pins") };
+        let swapped = [&lines[..a0], &lines[b0..b1], &lines[a1..b0], &lines[a0..a1], &lines[b1..]].concat();
+        swapped.join("\n") + "\n"
+    });
+}
+
+fn labels(elements: &[GdsElement], string: &str) -> Vec<usize> {
+    (0..elements.len()).filter(|index| matches!(&elements[*index], GdsElement::GdsTextElem(text) if text.string == string)).collect()
+}
+
+fn move_label(dir: &Path, cell: &str, string: &str, to: impl Fn(&Rect) -> (i32, i32)) {
+    edit_gds(dir, cell, |elements| {
+        let index = labels(elements, string)[0];
+        let GdsElement::GdsTextElem(label) = &elements[index] else { unreachable!() };
+        let (x, y) = (label.xy.x as i64, label.xy.y as i64);
+        let layers = Sky130::layers();
+        let drawing =
+            layers.routing.iter().find(|routing| routing.label == (label.layer, label.texttype)).expect("a label purpose").drawing;
+        let metal = elements
+            .iter()
+            .filter_map(rect_of)
+            .find(|(layer, rect)| *layer == drawing && rect.contains_point(x, y))
+            .map(|(_, rect)| rect)
+            .expect("the label sits on its metal");
+        let (x, y) = to(&metal);
+        let GdsElement::GdsTextElem(label) = &mut elements[index] else { unreachable!() };
+        label.xy = GdsPoint::new(x, y);
+    });
+}
+
+/// Every report of a cell, with its shapes in reverse order and its device lines swapped.
+fn reorder_reports(dir: &Path, cell: &str) -> Vec<Report> {
+    let mut reports = vec![run(dir, cell)];
+    edit_gds(dir, cell, |elements| elements.reverse());
+    reports.push(run(dir, cell));
+    swap_lines(dir, &format!("{cell}.spice"), "xm1 ", "xm2 ");
+    reports.push(run(dir, cell));
+    reports
+}
+
+fn assert_same(reports: &[Report]) {
+    for report in &reports[1..] {
+        assert_eq!(report.passed, reports[0].passed);
+        assert_eq!(report.failed, reports[0].failed);
+    }
+}
+
+// scenarios, each run on a synthetic cell and on a built one
+
+type Fresh<'a> = &'a dyn Fn() -> (Scratch, &'static str);
+
+macro_rules! on_both {
+    ($scenario:ident, $synthetic:expr, $built:expr) => {
+        mod $scenario {
+            use super::*;
+
+            #[test]
+            fn synthetic() {
+                super::$scenario(&|| $synthetic.fresh());
+            }
+
+            #[test]
+            fn built() {
+                super::$scenario(&|| super::built($built));
+            }
+        }
+    };
+}
+
+fn ring_side_removed(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    remove_top_ring_side(&scratch.0, cell);
+    assert_fails_only(&scratch.0, cell, "ring");
+}
+
+/// The right side of the ring moved out until it only shares an edge with the top and bottom
+/// sides passes, one grid step further fails.
+fn ring_gap_of_one_grid_step(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    let taps = |elements: &[GdsElement]| -> Vec<(usize, Rect)> {
+        (0..elements.len())
+            .filter_map(|index| match rect_of(&elements[index]) {
+                Some((layer, rect)) if layer == sky130::TAP => Some((index, rect)),
+                _ => None,
+            })
+            .collect()
+    };
+    let right_side = |elements: &[GdsElement]| {
+        taps(elements).into_iter().filter(|(_, rect)| rect.height() > rect.width()).max_by_key(|(_, rect)| rect.x0).unwrap()
+    };
+
+    edit_gds(&scratch.0, cell, |elements| {
+        let (index, right) = right_side(elements);
+        let top = taps(elements).into_iter().filter(|(_, rect)| rect.width() > rect.height()).map(|(_, rect)| rect.x1).max().unwrap();
+        shift(&mut elements[index], (top - right.x0) as i32);
+    });
+    assert_passes(&scratch.0, cell);
+
+    edit_gds(&scratch.0, cell, |elements| {
+        let (index, _) = right_side(elements);
+        shift(&mut elements[index], 5);
+    });
+    assert_fails_only(&scratch.0, cell, "ring");
+}
+
+fn dummy_removed(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    remove_first_dummy(&scratch.0, cell);
+    assert_fails_only(&scratch.0, cell, "dummies");
+}
+
+/// The first device finger and the one in the middle of the row, 5 nm either way.
+fn centroid_one_grid_step_off(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    let count = fingers(&GdsLibrary::load(scratch.0.join(format!("{cell}.gds"))).unwrap().structs[0].elems).len();
+    for finger in [1, count / 2] {
+        for dx in [5, -5] {
+            let (scratch, cell) = fresh();
+            shift_finger(&scratch.0, cell, finger, dx);
+            assert_fails_only(&scratch.0, cell, "centroids");
+        }
+    }
+}
+
+fn sizes_one_step_off(fresh: Fresh) {
+    let step = |delta: i64| move |value: &str| microns(parse_microns(value).unwrap() + delta);
+    let count = |delta: i64| move |value: &str| (value.parse::<i64>().unwrap() + delta).to_string();
+    for device in ["xm1", "xm2"] {
+        for delta in [5, -5] {
+            for key in ["w", "l"] {
+                let (scratch, cell) = fresh();
+                edit_param(&scratch.0, cell, device, key, step(delta));
+                assert_fails_only(&scratch.0, cell, "sizes");
+            }
+        }
+        for delta in [1, -1] {
+            let (scratch, cell) = fresh();
+            edit_param(&scratch.0, cell, device, "nf", count(delta));
+            assert_fails_only(&scratch.0, cell, "sizes");
+        }
+    }
+}
+
+fn device_without_gates_and_gates_without_device(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_text(&scratch.0, &format!("{cell}.spice"), |text| {
+        text.replace(".ends", "xm3 iout iout mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1\n.ends")
+    });
+    let report = run(&scratch.0, cell);
+    assert_eq!(failing(&report), ["sizes"], "{:#?}", report.failed);
+    assert!(report.failed.iter().any(|finding| finding.detail.contains("xm3 has no gate region")), "{:#?}", report.failed);
+
+    let (scratch, cell) = fresh();
+    edit_text(&scratch.0, &format!("{cell}.spice"), |text| {
+        text.lines().filter(|line| !line.starts_with("xm2")).map(|line| format!("{line}\n")).collect()
+    });
+    let report = run(&scratch.0, cell);
+    assert!(
+        report.failed.iter().any(|finding| finding.invariant == "sizes" && finding.detail.contains("matches no netlist device")),
+        "{:#?}",
+        report.failed
+    );
+}
+
+fn pins_out_of_order(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    swap_lef_pins(&scratch.0, cell);
+    assert_fails_only(&scratch.0, cell, "pins");
+
+    let (scratch, cell) = fresh();
+    swap_spice_pins(&scratch.0, cell);
+    assert_fails_only(&scratch.0, cell, "pins");
+}
+
+fn missing_and_doubled_labels(fresh: Fresh) {
+    for pin in ["iin", "iout", "vss"] {
+        let (scratch, cell) = fresh();
+        edit_gds(&scratch.0, cell, |elements| {
+            let index = labels(elements, pin)[0];
+            elements.remove(index);
+        });
+        assert_fails_only(&scratch.0, cell, "pins");
+
+        let (scratch, cell) = fresh();
+        edit_gds(&scratch.0, cell, |elements| {
+            let index = labels(elements, pin)[0];
+            let copy = elements[index].clone();
+            elements.push(copy);
+        });
+        assert_fails_only(&scratch.0, cell, "pins");
+    }
+}
+
+/// A label on the corner of its metal passes, one grid step past it fails.
+fn label_just_off_metal(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    move_label(&scratch.0, cell, "iout", |metal| (metal.x1 as i32, metal.y0 as i32));
+    assert_passes(&scratch.0, cell);
+    move_label(&scratch.0, cell, "iout", |metal| (metal.x1 as i32 + 5, metal.y0 as i32));
+    assert!(run(&scratch.0, cell).fails("pins"));
+}
+
+fn orders_give_one_verdict(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    let reports = reorder_reports(&scratch.0, cell);
+    assert!(reports[0].ok(), "{:#?}", reports[0].failed);
+    assert_same(&reports);
+
+    let (scratch, cell) = fresh();
+    shift_finger(&scratch.0, cell, 1, 5);
+    let reports = reorder_reports(&scratch.0, cell);
+    assert_eq!(failing(&reports[0]), ["centroids"]);
+    assert_same(&reports);
+}
+
+fn missing_views(fresh: Fresh) {
+    for extension in ["spice", "gds", "lef"] {
+        let (scratch, cell) = fresh();
+        let file = format!("{cell}.{extension}");
+        fs::remove_file(scratch.0.join(&file)).unwrap();
+        match check::<Sky130>(&scratch.0, cell) {
+            Err(error @ CheckError::Missing { .. }) => assert!(error.to_string().contains(&file)),
+            other => panic!("{file}: expected a missing-file error, got {other:?}"),
+        }
+    }
+}
+
+fn assert_garbled(dir: &Path, cell: &str, file: &str, words: &str) {
+    match check::<Sky130>(dir, cell) {
+        Err(error @ CheckError::Garbled { .. }) => {
+            let message = error.to_string();
+            assert!(message.contains(cell) && message.contains(file) && message.contains(words), "{message}");
+        }
+        other => panic!("{file}: expected a garbled-file error, got {other:?}"),
+    }
+}
+
+fn garbled_gds(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    let path = scratch.0.join(format!("{cell}.gds"));
+    let bytes = fs::read(&path).unwrap();
+    fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
+    assert_garbled(&scratch.0, cell, ".gds", "GDS reader");
+
+    fs::write(&path, b"this is not a GDS file at all").unwrap();
+    assert_garbled(&scratch.0, cell, ".gds", "GDS");
+
+    let mut flipped = bytes.clone();
+    for byte in &mut flipped[40..80] {
+        *byte ^= 0x5a;
+    }
+    fs::write(&path, &flipped).unwrap();
+    assert!(matches!(check::<Sky130>(&scratch.0, cell), Err(CheckError::Garbled { .. })));
+}
+
+fn gds_outside_the_format(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        let notch = GdsPoint::vec(&[(0, 0), (0, 500), (200, 500), (200, 250), (400, 250), (400, 0), (0, 0)]);
+        elements.push(GdsElement::GdsBoundary(GdsBoundary { layer: 68, datatype: 20, xy: notch, ..Default::default() }));
+    });
+    assert_garbled(&scratch.0, cell, ".gds", "boundary on 68/20 is not a rectangle");
+
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        elements.push(GdsElement::GdsStructRef(GdsStructRef { name: "other".into(), xy: GdsPoint::new(0, 0), ..Default::default() }));
+    });
+    assert_garbled(&scratch.0, cell, ".gds", "not flat");
+
+    let (scratch, cell) = fresh();
+    let path = scratch.0.join(format!("{cell}.gds"));
+    let mut library = GdsLibrary::load(&path).unwrap();
+    library.structs[0].name = "renamed".into();
+    library.save(&path).unwrap();
+    assert_garbled(&scratch.0, cell, ".gds", "no structure");
+}
+
+fn garbled_lef(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    let file = format!("{cell}.lef");
+    edit_text(&scratch.0, &file, |text| text[..text.len() / 2].to_string());
+    assert_garbled(&scratch.0, cell, ".lef", "LEF reader");
+
+    let (scratch, cell) = fresh();
+    edit_text(&scratch.0, &file, |text| text.replacen("PORT", "PORTS", 1));
+    assert_garbled(&scratch.0, cell, ".lef", "LEF reader");
+
+    let (scratch, cell) = fresh();
+    edit_text(&scratch.0, &file, |text| text.replace(cell, "renamed"));
+    assert_garbled(&scratch.0, cell, ".lef", "no MACRO");
+}
+
+fn garbled_spice(fresh: Fresh) {
+    let cases: [(&dyn Fn(String) -> String, &str); 5] = [
+        (&|text| text.lines().filter(|line| !line.starts_with(".ends")).map(|line| format!("{line}\n")).collect(), "no .ends"),
+        (&|text| text.replacen(" nf=", " m=2 nf=", 1), "unknown parameter m=2"),
+        (&|text| text.replacen(" l=1 ", " l=1u ", 1), "l=1u is not a length"),
+        (&|text| text + "this is not spice\n", "unsupported element"),
+        (&|text| text.replacen(" nf=", " ng=", 1), "unknown parameter ng="),
+    ];
+    for (edit, words) in cases {
+        let (scratch, cell) = fresh();
+        edit_text(&scratch.0, &format!("{cell}.spice"), edit);
+        assert_garbled(&scratch.0, cell, ".spice", words);
+    }
+}
+
+on_both!(ring_side_removed, N1X4, "simple_mirror_n1x4");
+on_both!(ring_gap_of_one_grid_step, N1X1, "simple_mirror_n1x1");
+on_both!(dummy_removed, N1X1, "simple_mirror_n1x1");
+on_both!(centroid_one_grid_step_off, N1X1, "simple_mirror_n1x1");
+on_both!(sizes_one_step_off, N1X4, "simple_mirror_n1x4");
+on_both!(device_without_gates_and_gates_without_device, N1X1, "simple_mirror_n1x1");
+on_both!(pins_out_of_order, N1X4, "simple_mirror_n1x4");
+on_both!(missing_and_doubled_labels, N1X4, "simple_mirror_n1x4");
+on_both!(label_just_off_metal, N1X1, "simple_mirror_n1x1");
+on_both!(orders_give_one_verdict, N1X4, "simple_mirror_n1x4");
+on_both!(missing_views, N1X1, "simple_mirror_n1x1");
+on_both!(garbled_gds, N1X1, "simple_mirror_n1x1");
+on_both!(gds_outside_the_format, N1X1, "simple_mirror_n1x1");
+on_both!(garbled_lef, N1X1, "simple_mirror_n1x1");
+on_both!(garbled_spice, N1X1, "simple_mirror_n1x1");
+
+#[test]
+fn synthetic_cells_pass() {
+    for mirror in [N1X1, N1X4, P1X1] {
+        let (scratch, cell) = mirror.fresh();
+        assert_passes(&scratch.0, cell);
+    }
+}
+
+#[test]
+fn built_cells_pass() {
+    for cell in BUILT {
+        let (scratch, cell) = built(cell);
+        assert_passes(&scratch.0, cell);
+    }
+}
+
+// cases the built cells do not have
+
+#[test]
+fn dummy_on_a_signal_rail_fails_dummies() {
+    let supply = Mirror { cell: "synthetic_gnd", rail: "gnd", ..N1X1 };
+    let (scratch, cell) = supply.fresh();
+    assert_passes(&scratch.0, cell);
+
+    let signal = Mirror { cell: "synthetic_gnd_signal", rail: "gnd", rail_is_supply: false, ..N1X1 };
+    let (scratch, cell) = signal.fresh();
+    let report = run(&scratch.0, cell);
+    assert!(report.fails("dummies") && report.fails("sizes"), "{:#?}", report.failed);
+    assert!(!report.fails("pins") && !report.fails("centroids") && !report.fails("ring"));
+}
+
+#[test]
+fn shorted_pins_fail_pins() {
+    let (scratch, cell) = N1X1.fresh();
+    edit_gds(&scratch.0, cell, |elements| elements.push(boundary(sky130::MET1, &Rect::new(0, 3000, 300, 4000))));
+    let report = run(&scratch.0, cell);
+    assert!(
+        report.failed.iter().any(|finding| finding.invariant == "pins" && finding.detail.contains("iin and iout are joined")),
+        "{:#?}",
+        report.failed
+    );
+}
+
+#[test]
+fn gds_reader_stop_is_an_error() {
+    // a LIBNAME record without a string makes gds21 0.2 index out of bounds
+    let (scratch, cell) = N1X1.fresh();
+    let mut bytes = vec![0x00, 0x06, 0x00, 0x02, 0x00, 0x03, 0x00, 0x1c, 0x01, 0x02];
+    bytes.extend([0; 24]);
+    bytes.extend([0x00, 0x04, 0x02, 0x06]);
+    fs::write(scratch.0.join(format!("{cell}.gds")), bytes).unwrap();
+    assert_garbled(&scratch.0, cell, ".gds", "stopped on a broken record");
+}
+
+#[test]
+fn unknown_cell_is_missing() {
+    let (scratch, _) = N1X1.fresh();
+    assert!(matches!(check::<Sky130>(&scratch.0, "nocell"), Err(CheckError::Missing { .. })));
+}
+
+// the binary
+
+fn check_command(dir: &Path, cell: &str) -> (bool, String) {
+    let output = std::process::Command::new(env!("CARGO_BIN_EXE_lazymirror"))
+        .args(["check", cell, "--kit", "sky130", "--dir"])
+        .arg(dir)
+        .output()
+        .expect("lazymirror runs");
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    (output.status.success(), text)
+}
+
+type Mutation<'a> = (&'a str, &'a dyn Fn(&Path, &str));
+
+#[test]
+fn binary_exits_non_zero_on_every_failure() {
+    for cell in BUILT {
+        let (scratch, cell) = built(cell);
+        let (success, text) = check_command(&scratch.0, cell);
+        assert!(success, "{text}");
+    }
+
+    let fresh = || built("simple_mirror_n1x4");
+    let mutations: [Mutation; 9] = [
+        ("FAIL ring", &remove_top_ring_side),
+        ("FAIL dummies", &remove_first_dummy),
+        ("FAIL centroids", &|dir, cell| shift_finger(dir, cell, 1, 5)),
+        ("FAIL sizes", &|dir, cell| edit_param(dir, cell, "xm2", "nf", |value| (value.parse::<i64>().unwrap() + 1).to_string())),
+        ("FAIL pins", &swap_lef_pins),
+        ("FAIL pins", &swap_spice_pins),
+        ("is missing", &|dir, cell| fs::remove_file(dir.join(format!("{cell}.gds"))).unwrap()),
+        ("GDS reader", &|dir, cell| fs::write(dir.join(format!("{cell}.gds")), b"garbage").unwrap()),
+        ("LEF reader", &|dir, cell| edit_text(dir, &format!("{cell}.lef"), |text| text[..text.len() / 2].to_string())),
+    ];
+    for (expected, mutate) in mutations {
+        let (scratch, cell) = fresh();
+        mutate(&scratch.0, cell);
+        let (success, text) = check_command(&scratch.0, cell);
+        assert!(!success && text.contains(expected), "{expected}: {text}");
+    }
+}
