@@ -2,7 +2,7 @@
 
 lazymirror is a Rust crate that draws matched-device layout primitives from typed descriptions and writes the SPICE netlist, GDS and LEF of each cell from one Rust object. It serves SKY130 at 1.8 V (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`) and SG13G2 at 1.2 V (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`). The first block it builds toward is a fast current-mode track-and-hold.
 
-Today it draws the simple current mirror of the thesis (section 2.3.1) on SKY130, as an interdigitated row of shared-drain finger pairs with a dummy finger at each end and a closed guard ring.
+Today it draws the simple current mirror of the thesis (section 2.3.1) on SKY130, as an interdigitated row of shared-drain finger pairs with a dummy finger at each end and a closed guard ring. `doc/simple_mirror.rst` describes its layout and signed-off figures, and `doc/design_review.rst` tracks the findings of the design review.
 
 | cell | devices | ratio |
 |---|---|---|
