@@ -20,16 +20,16 @@ pub enum Slot {
 
 /// The finger-pair pattern of one row, dummies included.
 ///
-/// Every member gets `ratio[i] * fingers / 2` pairs. The pattern is a palindrome,
-/// so every member's centroid is the row's centre.
+/// Every member gets `ratio[i] * fingers / 2` pairs, and the row ends in a dummy at both
+/// sides. The pattern is a palindrome, so every member's centroid is the row's centre.
 ///
 /// ```
 /// use lazymirror::place::{pattern, Slot, Style};
-/// let row = pattern(&[1, 1], 4, Style::CommonCentroid, false).unwrap();
+/// let row = pattern(&[1, 1], 4, Style::CommonCentroid).unwrap();
 /// let text: String = row.iter().map(|slot| match slot { Slot::Member(0) => 'A', Slot::Member(_) => 'B', Slot::Dummy => 'D' }).collect();
-/// assert_eq!(text, "ABBA");
+/// assert_eq!(text, "DABBAD");
 /// ```
-pub fn pattern(ratio: &[u32], fingers: u32, style: Style, dummies: bool) -> Result<Vec<Slot>, Error> {
+pub fn pattern(ratio: &[u32], fingers: u32, style: Style) -> Result<Vec<Slot>, Error> {
     if ratio.is_empty() || ratio.iter().any(|&units| units == 0) {
         return Err(Error::Place(format!("ratio {ratio:?} needs a positive number of units for every member")));
     }
@@ -55,11 +55,9 @@ pub fn pattern(ratio: &[u32], fingers: u32, style: Style, dummies: bool) -> Resu
             "ratio {ratio:?} with {fingers} fingers per unit gives {pairs:?} finger pairs; a {style:?} row needs at most one member with an odd count"
         ))
     })?;
-    let mut row: Vec<Slot> = core.into_iter().map(Slot::Member).collect();
-    if dummies {
-        row.insert(0, Slot::Dummy);
-        row.push(Slot::Dummy);
-    }
+    let mut row = vec![Slot::Dummy];
+    row.extend(core.into_iter().map(Slot::Member));
+    row.push(Slot::Dummy);
     Ok(row)
 }
 
@@ -104,25 +102,25 @@ mod tests {
 
     #[test]
     fn patterns() {
-        assert_eq!(text(&pattern(&[1, 1], 4, Style::Interdigitated, true).unwrap()), "DABBAD");
-        assert_eq!(text(&pattern(&[1, 1], 8, Style::Interdigitated, false).unwrap()), "ABABBABA");
-        assert_eq!(text(&pattern(&[1, 1], 8, Style::CommonCentroid, true).unwrap()), "DABBAABBAD");
-        assert_eq!(text(&pattern(&[1, 4], 2, Style::Interdigitated, false).unwrap()), "BBABB");
-        assert_eq!(text(&pattern(&[4, 1], 2, Style::Interdigitated, false).unwrap()), "AABAA");
+        assert_eq!(text(&pattern(&[1, 1], 4, Style::Interdigitated).unwrap()), "DABBAD");
+        assert_eq!(text(&pattern(&[1, 1], 8, Style::Interdigitated).unwrap()), "DABABBABAD");
+        assert_eq!(text(&pattern(&[1, 1], 8, Style::CommonCentroid).unwrap()), "DABBAABBAD");
+        assert_eq!(text(&pattern(&[1, 4], 2, Style::Interdigitated).unwrap()), "DBBABBD");
+        assert_eq!(text(&pattern(&[4, 1], 2, Style::Interdigitated).unwrap()), "DAABAAD");
     }
 
     #[test]
     fn unplaceable() {
-        assert!(pattern(&[1, 1], 2, Style::Interdigitated, true).is_err());
-        assert!(pattern(&[1, 1], 3, Style::Interdigitated, true).is_err());
-        assert!(pattern(&[1, 0], 2, Style::Interdigitated, true).is_err());
-        assert!(pattern(&[], 2, Style::Interdigitated, true).is_err());
+        assert!(pattern(&[1, 1], 2, Style::Interdigitated).is_err());
+        assert!(pattern(&[1, 1], 3, Style::Interdigitated).is_err());
+        assert!(pattern(&[1, 0], 2, Style::Interdigitated).is_err());
+        assert!(pattern(&[], 2, Style::Interdigitated).is_err());
     }
 
     #[test]
     fn centroids_are_central() {
         for ratio in [[1u32, 1], [1, 4], [2, 3], [4, 1]] {
-            let Ok(row) = pattern(&ratio, 4, Style::Interdigitated, false) else { continue };
+            let Ok(row) = pattern(&ratio, 4, Style::Interdigitated) else { continue };
             let length = row.len() as i64;
             for member in 0..2 {
                 let spots: Vec<i64> = (0..row.len()).filter(|&i| row[i] == Slot::Member(member)).map(|i| i as i64).collect();

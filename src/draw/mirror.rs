@@ -3,7 +3,8 @@
 //! Fingers are vertical. The gate strap, the input bus on metal1 and the output bus on
 //! metal2 sit above the diffusion, and every rail strip drops on metal1 into a plate that
 //! joins the ring below it. Member 0 is the diode-connected input device, so its drain
-//! stubs also carry the gate contacts.
+//! stubs also carry the gate contacts. Where the kit has local interconnect, contacts land
+//! on it and vias take them up to metal1; elsewhere metal1 sits on the contacts.
 
 use super::{cuts, ring, snap};
 use crate::cell::{Cell, Direction, PinUse};
@@ -17,7 +18,6 @@ pub struct MirrorRow<'a> {
     pub w: i64,
     pub l: i64,
     pub slots: &'a [Slot],
-    pub ring: bool,
     pub input: &'a str,
     pub output: &'a str,
     pub rail: &'a str,
@@ -32,9 +32,7 @@ enum Strip {
 pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     let rules = K::rules().ok_or_else(|| Error::Kit(format!("{} has no drawing rules yet", K::NAME)))?;
     let layers = K::layers();
-    let (Some(local), Some(local_via), Some(pc_mark)) = (layers.local, layers.local_via, layers.poly_contact_mark) else {
-        return Err(Error::Kit(format!("{} has no local interconnect, which this row drawing needs", K::NAME)));
-    };
+    let local = layers.local.zip(layers.local_via);
     let grid = rules.grid;
     let (w, l) = (row.w, row.l);
     if w < rules.contact + 2 * rules.diff_enclose_contact {
@@ -69,16 +67,29 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     let rows = cuts(rules.diff_enclose_contact, w - rules.diff_enclose_contact, rules.contact, rules.contact_space, grid);
     let contact_top = rows.last().unwrap() + rules.contact;
     let strip_local = (rows[0] - rules.local_enclose_contact_end, contact_top + rules.local_enclose_contact_end);
+    let strip_vias = match local {
+        Some(_) => cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid),
+        None => rows.clone(),
+    };
 
     // gate strap above, dummy gate contacts below
     let pc_low = w + rules.poly_contact_to_diff;
     let pc_high = pc_low + rules.contact;
     let strap = (pc_low - rules.poly_enclose_contact, pc_high + rules.poly_enclose_contact);
-    let strip_vias = cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid);
     let lowest_stub = strip_vias[0] - rules.metal1_enclose_via_end;
-    let rail_pc_high = snap((-rules.poly_contact_to_diff).min(lowest_stub - rules.metal1_space - rules.metal1_enclose_via), grid);
+    let rail_pc_high = snap(
+        (-rules.poly_contact_to_diff)
+            .min(-rules.poly_endcap - rules.poly_enclose_contact)
+            .min(lowest_stub - rules.metal1_space - rules.metal1_enclose_via),
+        grid,
+    );
     let rail_pc_low = rail_pc_high - rules.contact;
     let rail_local = Rect::new(0, rail_pc_low, width, rail_pc_high);
+    let mark = |cell: &mut Cell<K>, cut: Rect| {
+        if let Some(pc_mark) = layers.poly_contact_mark {
+            cell.add(pc_mark, cut.grow(rules.poly_contact_mark_enclose));
+        }
+    };
 
     let first_active = gates.iter().position(|gate| gate.is_some()).ok_or_else(|| Error::Place("the row has no device".into()))? as i64;
     let last_active = gates.iter().rposition(|gate| gate.is_some()).unwrap() as i64;
@@ -88,25 +99,33 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
             Some(_) => cell.add(layers.poly, Rect::new(x, -rules.poly_endcap, x + l, strap.0)),
             None => {
                 let pc_x = x + snap((l - rules.contact) / 2, grid);
+                let cut = Rect::new(pc_x, rail_pc_low, pc_x + rules.contact, rail_pc_high);
                 cell.add(layers.poly, Rect::new(x, rail_pc_high + rules.poly_enclose_contact, x + l, w + rules.poly_endcap));
-                cell.add(layers.poly, Rect::new(pc_x - rules.poly_enclose_contact, rail_pc_low - rules.poly_enclose_contact_end,
-                    pc_x + rules.contact + rules.poly_enclose_contact, rail_pc_high + rules.poly_enclose_contact_end));
-                cell.add(layers.contact, Rect::new(pc_x, rail_pc_low, pc_x + rules.contact, rail_pc_high));
-                cell.add(pc_mark, Rect::new(pc_x, rail_pc_low, pc_x + rules.contact, rail_pc_high).grow(rules.poly_contact_mark_enclose));
+                cell.add(layers.poly, Rect::new(cut.x0 - rules.poly_enclose_contact, cut.y0 - rules.poly_enclose_contact_end,
+                    cut.x1 + rules.poly_enclose_contact, cut.y1 + rules.poly_enclose_contact_end));
+                cell.add(layers.contact, cut);
+                mark(cell, cut);
             }
         }
     }
     cell.add(layers.poly, Rect::new(finger_x(first_active), strap.0, finger_x(last_active) + l, strap.1));
 
-    let strap_contacts: Vec<i64> = (first_active + 1..=last_active).map(contact_x).collect();
+    // The strap is contacted at every strip under local interconnect, but without it only under
+    // the input stubs, because the other stubs cross the strap on the contacts' own metal.
+    let strap_contacts: Vec<i64> = match local {
+        Some(_) => (first_active + 1..=last_active).map(contact_x).collect(),
+        None => (0..strips.len()).filter(|&s| strips[s] == Strip::Drain(0)).map(|s| contact_x(s as i64)).collect(),
+    };
     for &x in &strap_contacts {
         cell.add(layers.contact, Rect::new(x, pc_low, x + rules.contact, pc_high));
     }
     let strap_span = Rect::new(strap_contacts[0], pc_low, strap_contacts.last().unwrap() + rules.contact, pc_high);
-    cell.add(local, Rect::new(strap_span.x0 - rules.local_enclose_contact_end, pc_low, strap_span.x1 + rules.local_enclose_contact_end, pc_high));
-    cell.add(pc_mark, strap_span.grow(rules.poly_contact_mark_enclose));
+    if let Some((local_layer, _)) = local {
+        cell.add(local_layer, Rect::new(strap_span.x0 - rules.local_enclose_contact_end, pc_low, strap_span.x1 + rules.local_enclose_contact_end, pc_high));
+    }
+    mark(cell, strap_span);
 
-    // stubs: drain and rail strips all carry a column of vias under a metal1 stub
+    // stubs: drain and rail strips all carry a column of cuts under a metal1 stub
     let stub_half = (rules.via1 / 2 + rules.metal_enclose_via1).max(rules.via / 2 + rules.metal1_enclose_via);
     let via1_low = pc_high + rules.poly_enclose_contact + rules.metal1_space;
     let via1_high = via1_low + rules.via1;
@@ -125,21 +144,22 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
         for &y in &rows {
             cell.add(layers.contact, Rect::new(x, y, x + rules.contact, y + rules.contact));
         }
-        let local_low = if *strip == Strip::Rail { rail_local.y0 } else { strip_local.0 };
-        cell.add(local, Rect::new(x, local_low, x + rules.contact, strip_local.1));
-        let vias = &strip_vias;
-        for &y in vias {
-            cell.add(local_via, Rect::new(x, y, x + rules.via, y + rules.via));
+        if let Some((local_layer, local_via)) = local {
+            let local_low = if *strip == Strip::Rail { rail_local.y0 } else { strip_local.0 };
+            cell.add(local_layer, Rect::new(x, local_low, x + rules.contact, strip_local.1));
+            for &y in &strip_vias {
+                cell.add(local_via, Rect::new(x, y, x + rules.via, y + rules.via));
+            }
+            if *strip == Strip::Drain(0) {
+                cell.add(local_via, Rect::new(x, pc_low, x + rules.via, pc_high));
+            }
         }
         let centre = x + rules.contact / 2;
         let (x0, x1) = (centre - stub_half, centre + stub_half);
-        let (low, high) = (vias[0] - rules.metal1_enclose_via_end, vias.last().unwrap() + rules.via + rules.metal1_enclose_via_end);
+        let (low, high) = (lowest_stub, strip_vias.last().unwrap() + rules.via + rules.metal1_enclose_via_end);
         match strip {
             Strip::Rail => rail_stubs.push(Rect::new(x0, rail_metal_top, x1, high)),
-            Strip::Drain(0) => {
-                cell.add(local_via, Rect::new(x, pc_low, x + rules.via, pc_high));
-                input_stubs.push(Rect::new(x0, low, x1, input_bus.0));
-            }
+            Strip::Drain(0) => input_stubs.push(Rect::new(x0, low, x1, input_bus.0)),
             Strip::Drain(_) => {
                 let via1_x = centre - rules.via1 / 2;
                 cell.add(layers.via1, Rect::new(via1_x, via1_low, via1_x + rules.via1, via1_high));
@@ -162,7 +182,7 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     cell.add(layers.metal1, input_bus);
     cell.add(layers.metal2, output_bus);
 
-    // implant and well of the devices
+    // implant of the devices
     let (device_implant, tap_implant) = match row.polarity {
         Polarity::N => (layers.nimplant, layers.pimplant),
         Polarity::P => (layers.pimplant, layers.nimplant),
@@ -172,71 +192,69 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     }
 
     // guard ring of taps around everything drawn so far
+    let local_space = local.map_or(0, |_| rules.local_space);
     let drawn = cell.bbox().unwrap();
     let inner_ring = Rect::new(
         (-rules.diff_to_tap).min(drawn.x0 - rules.metal1_space),
-        (-rules.diff_to_tap).min(drawn.y0 - rules.poly_to_tap).min(rail_pc_low - rules.poly_contact_to_diff.max(rules.local_space)),
+        (-rules.diff_to_tap).min(drawn.y0 - rules.poly_to_tap).min(rail_pc_low - rules.poly_contact_to_diff.max(local_space)),
         (width + rules.diff_to_tap).max(drawn.x1 + rules.metal1_space),
         (w + rules.diff_to_tap).max(input_bus.y1 + rules.metal1_space).max(drawn.y1 + rules.poly_to_tap),
     );
     let inner_ring = Rect::new(snap(inner_ring.x0, grid), snap(inner_ring.y0, grid), -snap(-inner_ring.x1, grid), -snap(-inner_ring.y1, grid));
-    let mut rail_shapes = Vec::new();
-    if row.ring {
-        let sides = ring(inner_ring, rules.tap_width);
-        for side in sides {
-            cell.add(layers.tap, side);
-            cell.add(local, side);
-            cell.add(layers.metal1, side);
-            if let Some(implant) = tap_implant {
-                cell.add(implant, side.grow(rules.implant_enclose));
-            }
+    let sides = ring(inner_ring, rules.tap_width);
+    for side in sides {
+        cell.add(layers.tap, side);
+        if let Some((local_layer, _)) = local {
+            cell.add(local_layer, side);
         }
-        let outer = inner_ring.grow(rules.tap_width);
-        let offset = (rules.tap_width - rules.contact) / 2;
-        let via_offset = (rules.tap_width - rules.via) / 2;
-        let end_margin = rules.tap_enclose_contact_end;
-        for (edge, along) in [(outer.y0, true), (inner_ring.y1, true), (outer.x0, false), (inner_ring.x1, false)] {
-            let (from, to) = if along { (outer.x0 + end_margin, outer.x1 - end_margin) } else { (inner_ring.y0 + end_margin, inner_ring.y1 - end_margin) };
-            for position in cuts(from, to, rules.contact, rules.contact_space, grid) {
-                let cut = if along { Rect::new(position, edge + offset, position + rules.contact, edge + offset + rules.contact) }
-                    else { Rect::new(edge + offset, position, edge + offset + rules.contact, position + rules.contact) };
-                cell.add(layers.contact, cut);
-            }
+        cell.add(layers.metal1, side);
+        if let Some(implant) = tap_implant {
+            cell.add(implant, side.grow(rules.implant_enclose));
+        }
+    }
+    let outer = inner_ring.grow(rules.tap_width);
+    let offset = (rules.tap_width - rules.contact) / 2;
+    let via_offset = (rules.tap_width - rules.via) / 2;
+    let end_margin = rules.tap_enclose_contact_end;
+    for (edge, along) in [(outer.y0, true), (inner_ring.y1, true), (outer.x0, false), (inner_ring.x1, false)] {
+        let (from, to) = if along { (outer.x0 + end_margin, outer.x1 - end_margin) } else { (inner_ring.y0 + end_margin, inner_ring.y1 - end_margin) };
+        let place = |position: i64, size: i64, offset: i64| {
+            if along { Rect::new(position, edge + offset, position + size, edge + offset + size) }
+            else { Rect::new(edge + offset, position, edge + offset + size, position + size) }
+        };
+        for position in cuts(from, to, rules.contact, rules.contact_space, grid) {
+            cell.add(layers.contact, place(position, rules.contact, offset));
+        }
+        if let Some((_, local_via)) = local {
             for position in cuts(from, to, rules.via, rules.via_space, grid) {
-                let cut = if along { Rect::new(position, edge + via_offset, position + rules.via, edge + via_offset + rules.via) }
-                    else { Rect::new(edge + via_offset, position, edge + via_offset + rules.via, position + rules.via) };
-                cell.add(local_via, cut);
+                cell.add(local_via, place(position, rules.via, via_offset));
             }
         }
-        // the rail strap joins the ring on both layers, with vias all along it
+    }
+
+    // The rail plate joins the ring on metal1 and covers the dummy gate contacts where metal1 lands
+    // on them. Under local interconnect a strap along the dummy contacts joins the ring as well.
+    if let Some((local_layer, local_via)) = local {
         let strap = Rect::new(inner_ring.x0, rail_local.y0, inner_ring.x1, rail_local.y1);
-        cell.add(local, strap);
+        cell.add(local_layer, strap);
         for x in cuts(strap.x0 + rules.via_space, strap.x1 - rules.via_space, rules.via, rules.via_space, grid) {
             cell.add(local_via, Rect::new(x, strap.y0, x + rules.via, strap.y1));
         }
-        cell.add(layers.metal1, Rect::new(inner_ring.x0, inner_ring.y0, inner_ring.x1, rail_metal_top));
-        rail_shapes = sides.to_vec();
-        if row.polarity == Polarity::P {
-            cell.add(layers.nwell, outer.grow(rules.nwell_enclose_tap));
-        }
-    } else {
-        cell.add(local, rail_local);
-        let plate = Rect::new(rail_local.x0, rail_local.y0, rail_local.x1, rail_metal_top);
-        for x in cuts(plate.x0 + rules.via_space, plate.x1 - rules.via_space, rules.via, rules.via_space, grid) {
-            cell.add(local_via, Rect::new(x, plate.y0, x + rules.via, plate.y1));
-        }
-        cell.add(layers.metal1, plate);
-        rail_shapes.push(plate);
     }
-    if !row.ring && row.polarity == Polarity::P {
-        cell.add(layers.nwell, diff.grow(rules.nwell_enclose_diff));
+    cell.add(layers.metal1, Rect::new(inner_ring.x0, inner_ring.y0, inner_ring.x1, rail_metal_top));
+    if row.polarity == Polarity::P {
+        cell.add(layers.nwell, outer.grow(rules.nwell_enclose_tap));
     }
 
     // pins
     let rail_use = if row.polarity == Polarity::N { PinUse::Ground } else { PinUse::Power };
-    cell.add_pin(row.input, PinUse::Signal, Direction::Input, vec![("met1", input_bus)]);
-    cell.add_pin(row.output, PinUse::Signal, Direction::Output, vec![("met2", output_bus)]);
-    cell.add_pin(row.rail, rail_use, Direction::Inout, rail_shapes.into_iter().map(|rect| ("met1", rect)).collect());
+    let (metal1, metal2) = (layers.routing_by_drawing(layers.metal1), layers.routing_by_drawing(layers.metal2));
+    let (Some(metal1), Some(metal2)) = (metal1.map(|layer| layer.name), metal2.map(|layer| layer.name)) else {
+        return Err(Error::Kit(format!("{} has no routing layer for metal1 or metal2", K::NAME)));
+    };
+    cell.add_pin(row.input, PinUse::Signal, Direction::Input, vec![(metal1, input_bus)]);
+    cell.add_pin(row.output, PinUse::Signal, Direction::Output, vec![(metal2, output_bus)]);
+    cell.add_pin(row.rail, rail_use, Direction::Inout, sides.into_iter().map(|rect| (metal1, rect)).collect());
 
     // outline, and the origin at its lower left
     let outline = cell.bbox().unwrap();

@@ -34,6 +34,8 @@ pub struct LayerMap {
     pub nimplant: Option<Layer>,
     pub pimplant: Option<Layer>,
     pub nwell: Layer,
+    /// The buried n-type layer that isolates a p-well (deep n-well, nBuLay).
+    pub buried_well: Layer,
     pub poly_contact_mark: Option<Layer>,
     pub boundary: Layer,
     /// Label and pin purposes of the routing layers, by LEF name.
@@ -60,6 +62,10 @@ impl LayerMap {
 }
 
 /// The design rules the drawing code needs, in nm.
+///
+/// The `via` rules belong to the cut that lands metal1 on a strip: the local-interconnect via
+/// where the kit has local interconnect, and the contact itself where it has none. The
+/// `local` and `poly_contact_mark` rules are unused on a kit without those layers.
 #[derive(Clone, Debug)]
 pub struct Rules {
     pub grid: i64,
@@ -96,7 +102,6 @@ pub struct Rules {
     pub tap_width: i64,
     pub tap_enclose_contact_end: i64,
     pub implant_enclose: i64,
-    pub nwell_enclose_diff: i64,
     pub nwell_enclose_tap: i64,
     pub bus_width: i64,
 }

@@ -1,4 +1,4 @@
-//! IHP SG13G2 at 1.2 V. The flavours, names and layers are here; it has no drawing rules yet, so nothing is drawn for it.
+//! IHP SG13G2 at 1.2 V.
 
 use super::{microns, parse_microns, Kit, Layer, LayerMap, MosFlavour, Polarity, RoutingLayer, Rules};
 
@@ -35,13 +35,12 @@ pub const ACTIV: Layer = (1, 0);
 pub const GATPOLY: Layer = (5, 0);
 pub const CONT: Layer = (6, 0);
 pub const METAL1: Layer = (8, 0);
-pub const VIA1: Layer = (19, 0);
 pub const METAL2: Layer = (10, 0);
-pub const NSD: Layer = (7, 0);
 pub const PSD: Layer = (14, 0);
+pub const VIA1: Layer = (19, 0);
 pub const NWELL: Layer = (31, 0);
 pub const NBULAY: Layer = (32, 0);
-pub const BOUNDARY: Layer = (189, 0);
+pub const PRBOUNDARY: Layer = (189, 0);
 
 impl Kit for Sg13g2 {
     type Mos = Mos;
@@ -53,6 +52,8 @@ impl Kit for Sg13g2 {
     const NMOS: Mos = Mos::LvNmos;
     const PMOS: Mos = Mos::LvPmos;
 
+    // Activ outside pSD is N+, so nSD is never drawn. Devices and taps share Activ, and a
+    // contact lands on Metal1 directly.
     fn layers() -> LayerMap {
         LayerMap {
             diff: ACTIV,
@@ -64,11 +65,12 @@ impl Kit for Sg13g2 {
             metal1: METAL1,
             via1: VIA1,
             metal2: METAL2,
-            nimplant: Some(NSD),
+            nimplant: None,
             pimplant: Some(PSD),
             nwell: NWELL,
+            buried_well: NBULAY,
             poly_contact_mark: None,
-            boundary: BOUNDARY,
+            boundary: PRBOUNDARY,
             routing: vec![
                 RoutingLayer { name: "Metal1", drawing: METAL1, pin: (8, 2), label: (8, 25) },
                 RoutingLayer { name: "Metal2", drawing: METAL2, pin: (10, 2), label: (10, 25) },
@@ -77,7 +79,48 @@ impl Kit for Sg13g2 {
     }
 
     fn rules() -> Option<Rules> {
-        None
+        Some(Rules {
+            grid: 5,
+            min_w: 150,
+            min_l: 130,
+            contact: 160,
+            contact_space: 180,
+            contact_to_gate: 110,
+            diff_enclose_contact: 70,
+            diff_end_enclose_contact: 70,
+            diff_past_poly: 230,
+            poly_endcap: 180,
+            poly_space: 180,
+            poly_to_diff: 70,
+            poly_to_tap: 70,
+            poly_enclose_contact: 70,
+            poly_enclose_contact_end: 70,
+            // Cnt.e asks 140; 150 keeps the gate strap 80 nm off Activ (Gat.d is 70)
+            poly_contact_to_diff: 150,
+            poly_contact_mark_enclose: 0,
+            local_width: 0,
+            local_space: 0,
+            local_enclose_contact_end: 0,
+            via: 160,
+            via_space: 180,
+            metal1_width: 160,
+            // M1.e: 0.22 beside a line wider than 0.3 um, and the ring and plate are wider
+            metal1_space: 220,
+            metal1_enclose_via: 50,
+            metal1_enclose_via_end: 50,
+            via1: 190,
+            via1_space: 220,
+            metal_enclose_via1: 10,
+            metal_enclose_via1_end: 50,
+            // pSD.j: the substrate tie's pSD stays 300 nm off every NFET gate
+            diff_to_tap: 600,
+            tap_width: 400,
+            tap_enclose_contact_end: 70,
+            // pSD.i: pSD reaches 300 nm past a PFET gate
+            implant_enclose: 300,
+            nwell_enclose_tap: 240,
+            bus_width: 300,
+        })
     }
 
     fn spice_length(nm: i64) -> String {

@@ -37,6 +37,7 @@ impl MosFlavour for Mos {
 pub const DIFF: Layer = (65, 20);
 pub const TAP: Layer = (65, 44);
 pub const NWELL: Layer = (64, 20);
+pub const DNWELL: Layer = (64, 18);
 pub const POLY: Layer = (66, 20);
 pub const LICON: Layer = (66, 44);
 pub const LI1: Layer = (67, 20);
@@ -73,6 +74,7 @@ impl Kit for Sky130 {
             nimplant: Some(NSDM),
             pimplant: Some(PSDM),
             nwell: NWELL,
+            buried_well: DNWELL,
             poly_contact_mark: Some(NPC),
             boundary: BOUNDARY,
             routing: vec![
@@ -119,7 +121,6 @@ impl Kit for Sky130 {
             tap_width: 330,
             tap_enclose_contact_end: 120,
             implant_enclose: 125,
-            nwell_enclose_diff: 180,
             nwell_enclose_tap: 180,
             bus_width: 300,
         })

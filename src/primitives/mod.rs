@@ -19,15 +19,11 @@ pub struct Matched<K: Kit> {
     pub fingers: u32,
     pub ratio: Vec<u32>,
     pub style: Style,
-    /// One dummy finger at both ends of every row. Switched off only in test cases.
-    pub dummies: bool,
-    /// A closed guard ring of taps. Switched off only in test cases.
-    pub ring: bool,
 }
 
 impl<K: Kit> Matched<K> {
     pub fn new(flavour: K::Mos, w: i64, l: i64, fingers: u32, ratio: &[u32]) -> Matched<K> {
-        Matched { flavour, w, l, fingers, ratio: ratio.to_vec(), style: Style::Interdigitated, dummies: true, ring: true }
+        Matched { flavour, w, l, fingers, ratio: ratio.to_vec(), style: Style::Interdigitated }
     }
 
     pub fn check(&self, what: &str) -> Result<(), Error> {

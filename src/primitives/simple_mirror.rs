@@ -44,7 +44,7 @@ impl<K: Kit> SimpleMirror<K> {
         if matched.ratio.len() != 2 {
             return Err(Error::Place(format!("{}: a simple mirror has two members, not {}", self.name, matched.ratio.len())));
         }
-        let slots = pattern(&matched.ratio, matched.fingers, matched.style, matched.dummies)
+        let slots = pattern(&matched.ratio, matched.fingers, matched.style)
             .map_err(|error| Error::Place(format!("{}: {error}", self.name)))?;
         let rail = self.rail();
         let mut cell = Cell::new(self.name.clone());
@@ -58,7 +58,6 @@ impl<K: Kit> SimpleMirror<K> {
             w: matched.w,
             l: matched.l,
             slots: &slots,
-            ring: matched.ring,
             input: "iin",
             output: "iout",
             rail,
