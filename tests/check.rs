@@ -1,4 +1,4 @@
-//! The layout check on synthetic mirrors written here, and on the cells the binary builds.
+//! The layout check on synthetic mirrors written here, and on the cells the binary builds for both kits.
 
 use std::fs;
 use std::path::{Path, PathBuf};
@@ -7,7 +7,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructRef, GdsTextElem};
 use lazymirror::check::{check, CheckError, Report, INVARIANTS};
 use lazymirror::geom::Rect;
-use lazymirror::kit::{microns, parse_microns, sky130, Kit, Layer, Sky130};
+use lazymirror::kit::{microns, sky130, Kit, Layer, MosFlavour, Sg13g2, Sky130};
 
 // scratch folders
 
@@ -243,49 +243,51 @@ fn text(string: &str, layer: Layer, x: i64, y: i64) -> GdsElement {
 
 const BUILT: [&str; 3] = ["simple_mirror_n1x1", "simple_mirror_n1x4", "simple_mirror_p1x1"];
 
-/// The cells `lazymirror build` writes, built once per test run.
-fn built_dir() -> &'static Path {
-    static DIR: std::sync::OnceLock<PathBuf> = std::sync::OnceLock::new();
-    DIR.get_or_init(|| {
-        let dir = std::env::temp_dir().join(format!("lazymirror-check-{}-built", std::process::id()));
+/// The cells `lazymirror build` writes for kit `K`, built once per test run.
+fn built_dir<K: Kit>() -> &'static Path {
+    static SKY130: std::sync::OnceLock<PathBuf> = std::sync::OnceLock::new();
+    static SG13G2: std::sync::OnceLock<PathBuf> = std::sync::OnceLock::new();
+    let once = if K::NAME == Sky130::NAME { &SKY130 } else { &SG13G2 };
+    once.get_or_init(|| {
+        let dir = std::env::temp_dir().join(format!("lazymirror-check-{}-built-{}", std::process::id(), K::NAME));
         let _ = fs::remove_dir_all(&dir);
         let status = std::process::Command::new(env!("CARGO_BIN_EXE_lazymirror"))
-            .args(["build", "--kit", "sky130", "--out"])
+            .args(["build", "--kit", K::NAME, "--out"])
             .arg(&dir)
             .status()
             .expect("lazymirror runs");
-        assert!(status.success(), "lazymirror build --kit sky130 failed");
+        assert!(status.success(), "lazymirror build --kit {} failed", K::NAME);
         dir
     })
 }
 
-fn built(cell: &'static str) -> (Scratch, &'static str) {
+fn built<K: Kit>(cell: &'static str) -> (Scratch, &'static str) {
     let scratch = Scratch::new(cell);
     for extension in ["spice", "gds", "lef"] {
         let name = format!("{cell}.{extension}");
-        fs::copy(built_dir().join(&name), scratch.0.join(&name)).unwrap_or_else(|error| panic!("{name}: {error}"));
+        fs::copy(built_dir::<K>().join(&name), scratch.0.join(&name)).unwrap_or_else(|error| panic!("{name}: {error}"));
     }
     (scratch, cell)
 }
 
 // helpers
 
-fn run(dir: &Path, cell: &str) -> Report {
-    check::<Sky130>(dir, cell).unwrap_or_else(|error| panic!("{error}"))
+fn run<K: Kit>(dir: &Path, cell: &str) -> Report {
+    check::<K>(dir, cell).unwrap_or_else(|error| panic!("{error}"))
 }
 
 fn failing(report: &Report) -> Vec<&'static str> {
     INVARIANTS.into_iter().filter(|invariant| report.fails(invariant)).collect()
 }
 
-fn assert_passes(dir: &Path, cell: &str) {
-    let report = run(dir, cell);
+fn assert_passes<K: Kit>(dir: &Path, cell: &str) {
+    let report = run::<K>(dir, cell);
     assert!(report.ok(), "{cell}: {:#?}", report.failed);
     assert_eq!(report.passed, INVARIANTS);
 }
 
-fn assert_fails_only(dir: &Path, cell: &str, invariant: &str) {
-    let report = run(dir, cell);
+fn assert_fails_only<K: Kit>(dir: &Path, cell: &str, invariant: &str) {
+    let report = run::<K>(dir, cell);
     assert_eq!(failing(&report), [invariant], "{cell}: {:#?}", report.failed);
     assert!(!report.ok());
 }
@@ -318,14 +320,15 @@ fn rect_of(element: &GdsElement) -> Option<(Layer, Rect)> {
 }
 
 /// Indices of the poly rectangles that cross diffusion, from left to right.
-fn fingers(elements: &[GdsElement]) -> Vec<usize> {
+fn fingers<K: Kit>(elements: &[GdsElement]) -> Vec<usize> {
+    let layers = K::layers();
     let diffusion: Vec<Rect> =
-        elements.iter().filter_map(rect_of).filter(|(layer, _)| *layer == sky130::DIFF).map(|(_, rect)| rect).collect();
+        elements.iter().filter_map(rect_of).filter(|(layer, _)| *layer == layers.diff).map(|(_, rect)| rect).collect();
     let mut found: Vec<(i64, usize)> = elements
         .iter()
         .enumerate()
         .filter_map(|(index, element)| Some((index, rect_of(element)?)))
-        .filter(|(_, (layer, rect))| *layer == sky130::POLY && diffusion.iter().any(|diff| diff.intersect(rect).is_some()))
+        .filter(|(_, (layer, rect))| *layer == layers.poly && diffusion.iter().any(|diff| diff.intersect(rect).is_some()))
         .map(|(index, (_, rect))| (rect.x0, index))
         .collect();
     found.sort();
@@ -338,27 +341,28 @@ fn shift(element: &mut GdsElement, dx: i32) {
     }
 }
 
-fn remove_top_ring_side(dir: &Path, cell: &str) {
+fn remove_top_ring_side<K: Kit>(dir: &Path, cell: &str) {
+    let tap = K::layers().tap;
     edit_gds(dir, cell, |elements| {
         let top = (0..elements.len())
             .filter_map(|index| Some((index, rect_of(&elements[index])?)))
-            .filter(|(_, (layer, rect))| *layer == sky130::TAP && rect.width() > rect.height())
+            .filter(|(_, (layer, rect))| *layer == tap && rect.width() > rect.height())
             .max_by_key(|(_, (_, rect))| rect.y1)
             .expect("a tap ring");
         elements.remove(top.0);
     });
 }
 
-fn remove_first_dummy(dir: &Path, cell: &str) {
+fn remove_first_dummy<K: Kit>(dir: &Path, cell: &str) {
     edit_gds(dir, cell, |elements| {
-        let first = fingers(elements)[0];
+        let first = fingers::<K>(elements)[0];
         elements.remove(first);
     });
 }
 
-fn shift_finger(dir: &Path, cell: &str, finger: usize, dx: i32) {
+fn shift_finger<K: Kit>(dir: &Path, cell: &str, finger: usize, dx: i32) {
     edit_gds(dir, cell, |elements| {
-        let index = fingers(elements)[finger];
+        let index = fingers::<K>(elements)[finger];
         shift(&mut elements[index], dx);
     });
 }
@@ -435,12 +439,12 @@ fn labels(elements: &[GdsElement], string: &str) -> Vec<usize> {
     (0..elements.len()).filter(|index| matches!(&elements[*index], GdsElement::GdsTextElem(text) if text.string == string)).collect()
 }
 
-fn move_label(dir: &Path, cell: &str, string: &str, to: impl Fn(&Rect) -> (i32, i32)) {
+fn move_label<K: Kit>(dir: &Path, cell: &str, string: &str, to: impl Fn(&Rect) -> (i32, i32)) {
     edit_gds(dir, cell, |elements| {
         let index = labels(elements, string)[0];
         let GdsElement::GdsTextElem(label) = &elements[index] else { unreachable!() };
         let (x, y) = (label.xy.x as i64, label.xy.y as i64);
-        let layers = Sky130::layers();
+        let layers = K::layers();
         let drawing =
             layers.routing.iter().find(|routing| routing.label == (label.layer, label.texttype)).expect("a label purpose").drawing;
         let metal = elements
@@ -456,12 +460,12 @@ fn move_label(dir: &Path, cell: &str, string: &str, to: impl Fn(&Rect) -> (i32, 
 }
 
 /// Every report of a cell, with its shapes in reverse order and its device lines swapped.
-fn reorder_reports(dir: &Path, cell: &str) -> Vec<Report> {
-    let mut reports = vec![run(dir, cell)];
+fn reorder_reports<K: Kit>(dir: &Path, cell: &str) -> Vec<Report> {
+    let mut reports = vec![run::<K>(dir, cell)];
     edit_gds(dir, cell, |elements| elements.reverse());
-    reports.push(run(dir, cell));
+    reports.push(run::<K>(dir, cell));
     swap_lines(dir, &format!("{cell}.spice"), "xm1 ", "xm2 ");
-    reports.push(run(dir, cell));
+    reports.push(run::<K>(dir, cell));
     reports
 }
 
@@ -472,42 +476,47 @@ fn assert_same(reports: &[Report]) {
     }
 }
 
-// scenarios, each run on a synthetic cell and on a built one
+// scenarios, each run on a synthetic SKY130 cell and on a built cell of each kit
 
 type Fresh<'a> = &'a dyn Fn() -> (Scratch, &'static str);
 
-macro_rules! on_both {
+macro_rules! scenario {
     ($scenario:ident, $synthetic:expr, $built:expr) => {
         mod $scenario {
             use super::*;
 
             #[test]
             fn synthetic() {
-                super::$scenario(&|| $synthetic.fresh());
+                super::$scenario::<Sky130>(&|| $synthetic.fresh());
             }
 
             #[test]
-            fn built() {
-                super::$scenario(&|| super::built($built));
+            fn built_sky130() {
+                super::$scenario::<Sky130>(&|| super::built::<Sky130>($built));
+            }
+
+            #[test]
+            fn built_sg13g2() {
+                super::$scenario::<Sg13g2>(&|| super::built::<Sg13g2>($built));
             }
         }
     };
 }
 
-fn ring_side_removed(fresh: Fresh) {
+fn ring_side_removed<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
-    remove_top_ring_side(&scratch.0, cell);
-    assert_fails_only(&scratch.0, cell, "ring");
+    remove_top_ring_side::<K>(&scratch.0, cell);
+    assert_fails_only::<K>(&scratch.0, cell, "ring");
 }
 
 /// The right side of the ring moved out until it only shares an edge with the top and bottom
 /// sides passes, one grid step further fails.
-fn ring_gap_of_one_grid_step(fresh: Fresh) {
+fn ring_gap_of_one_grid_step<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
     let taps = |elements: &[GdsElement]| -> Vec<(usize, Rect)> {
         (0..elements.len())
             .filter_map(|index| match rect_of(&elements[index]) {
-                Some((layer, rect)) if layer == sky130::TAP => Some((index, rect)),
+                Some((layer, rect)) if layer == K::layers().tap => Some((index, rect)),
                 _ => None,
             })
             .collect()
@@ -521,59 +530,60 @@ fn ring_gap_of_one_grid_step(fresh: Fresh) {
         let top = taps(elements).into_iter().filter(|(_, rect)| rect.width() > rect.height()).map(|(_, rect)| rect.x1).max().unwrap();
         shift(&mut elements[index], (top - right.x0) as i32);
     });
-    assert_passes(&scratch.0, cell);
+    assert_passes::<K>(&scratch.0, cell);
 
     edit_gds(&scratch.0, cell, |elements| {
         let (index, _) = right_side(elements);
         shift(&mut elements[index], 5);
     });
-    assert_fails_only(&scratch.0, cell, "ring");
+    assert_fails_only::<K>(&scratch.0, cell, "ring");
 }
 
-fn dummy_removed(fresh: Fresh) {
+fn dummy_removed<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
-    remove_first_dummy(&scratch.0, cell);
-    assert_fails_only(&scratch.0, cell, "dummies");
+    remove_first_dummy::<K>(&scratch.0, cell);
+    assert_fails_only::<K>(&scratch.0, cell, "dummies");
 }
 
 /// The first device finger and the one in the middle of the row, 5 nm either way.
-fn centroid_one_grid_step_off(fresh: Fresh) {
+fn centroid_one_grid_step_off<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
-    let count = fingers(&GdsLibrary::load(scratch.0.join(format!("{cell}.gds"))).unwrap().structs[0].elems).len();
+    let count = fingers::<K>(&GdsLibrary::load(scratch.0.join(format!("{cell}.gds"))).unwrap().structs[0].elems).len();
     for finger in [1, count / 2] {
         for dx in [5, -5] {
             let (scratch, cell) = fresh();
-            shift_finger(&scratch.0, cell, finger, dx);
-            assert_fails_only(&scratch.0, cell, "centroids");
+            shift_finger::<K>(&scratch.0, cell, finger, dx);
+            assert_fails_only::<K>(&scratch.0, cell, "centroids");
         }
     }
 }
 
-fn sizes_one_step_off(fresh: Fresh) {
-    let step = |delta: i64| move |value: &str| microns(parse_microns(value).unwrap() + delta);
+fn sizes_one_step_off<K: Kit>(fresh: Fresh) {
+    let step = |delta: i64| move |value: &str| K::spice_length(K::parse_spice_length(value).unwrap() + delta);
     let count = |delta: i64| move |value: &str| (value.parse::<i64>().unwrap() + delta).to_string();
     for device in ["xm1", "xm2"] {
         for delta in [5, -5] {
             for key in ["w", "l"] {
                 let (scratch, cell) = fresh();
                 edit_param(&scratch.0, cell, device, key, step(delta));
-                assert_fails_only(&scratch.0, cell, "sizes");
+                assert_fails_only::<K>(&scratch.0, cell, "sizes");
             }
         }
         for delta in [1, -1] {
             let (scratch, cell) = fresh();
-            edit_param(&scratch.0, cell, device, "nf", count(delta));
-            assert_fails_only(&scratch.0, cell, "sizes");
+            edit_param(&scratch.0, cell, device, K::FINGER_KEY, count(delta));
+            assert_fails_only::<K>(&scratch.0, cell, "sizes");
         }
     }
 }
 
-fn device_without_gates_and_gates_without_device(fresh: Fresh) {
+fn device_without_gates_and_gates_without_device<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
     edit_text(&scratch.0, &format!("{cell}.spice"), |text| {
-        text.replace(".ends", "xm3 iout iout mid vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1\n.ends")
+        let length = K::spice_length(1000);
+        text.replace(".ends", &format!("xm3 iout iout mid vss {} w={length} l={length} {}=1\n.ends", K::NMOS.model(), K::FINGER_KEY))
     });
-    let report = run(&scratch.0, cell);
+    let report = run::<K>(&scratch.0, cell);
     assert_eq!(failing(&report), ["sizes"], "{:#?}", report.failed);
     assert!(report.failed.iter().any(|finding| finding.detail.contains("xm3 has no gate region")), "{:#?}", report.failed);
 
@@ -581,7 +591,7 @@ fn device_without_gates_and_gates_without_device(fresh: Fresh) {
     edit_text(&scratch.0, &format!("{cell}.spice"), |text| {
         text.lines().filter(|line| !line.starts_with("xm2")).map(|line| format!("{line}\n")).collect()
     });
-    let report = run(&scratch.0, cell);
+    let report = run::<K>(&scratch.0, cell);
     assert!(
         report.failed.iter().any(|finding| finding.invariant == "sizes" && finding.detail.contains("matches no netlist device")),
         "{:#?}",
@@ -589,24 +599,24 @@ fn device_without_gates_and_gates_without_device(fresh: Fresh) {
     );
 }
 
-fn pins_out_of_order(fresh: Fresh) {
+fn pins_out_of_order<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
     swap_lef_pins(&scratch.0, cell);
-    assert_fails_only(&scratch.0, cell, "pins");
+    assert_fails_only::<K>(&scratch.0, cell, "pins");
 
     let (scratch, cell) = fresh();
     swap_spice_pins(&scratch.0, cell);
-    assert_fails_only(&scratch.0, cell, "pins");
+    assert_fails_only::<K>(&scratch.0, cell, "pins");
 }
 
-fn missing_and_doubled_labels(fresh: Fresh) {
+fn missing_and_doubled_labels<K: Kit>(fresh: Fresh) {
     for pin in ["iin", "iout", "vss"] {
         let (scratch, cell) = fresh();
         edit_gds(&scratch.0, cell, |elements| {
             let index = labels(elements, pin)[0];
             elements.remove(index);
         });
-        assert_fails_only(&scratch.0, cell, "pins");
+        assert_fails_only::<K>(&scratch.0, cell, "pins");
 
         let (scratch, cell) = fresh();
         edit_gds(&scratch.0, cell, |elements| {
@@ -614,46 +624,46 @@ fn missing_and_doubled_labels(fresh: Fresh) {
             let copy = elements[index].clone();
             elements.push(copy);
         });
-        assert_fails_only(&scratch.0, cell, "pins");
+        assert_fails_only::<K>(&scratch.0, cell, "pins");
     }
 }
 
 /// A label on the corner of its metal passes, one grid step past it fails.
-fn label_just_off_metal(fresh: Fresh) {
+fn label_just_off_metal<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
-    move_label(&scratch.0, cell, "iout", |metal| (metal.x1 as i32, metal.y0 as i32));
-    assert_passes(&scratch.0, cell);
-    move_label(&scratch.0, cell, "iout", |metal| (metal.x1 as i32 + 5, metal.y0 as i32));
-    assert!(run(&scratch.0, cell).fails("pins"));
+    move_label::<K>(&scratch.0, cell, "iout", |metal| (metal.x1 as i32, metal.y0 as i32));
+    assert_passes::<K>(&scratch.0, cell);
+    move_label::<K>(&scratch.0, cell, "iout", |metal| (metal.x1 as i32 + 5, metal.y0 as i32));
+    assert!(run::<K>(&scratch.0, cell).fails("pins"));
 }
 
-fn orders_give_one_verdict(fresh: Fresh) {
+fn orders_give_one_verdict<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
-    let reports = reorder_reports(&scratch.0, cell);
+    let reports = reorder_reports::<K>(&scratch.0, cell);
     assert!(reports[0].ok(), "{:#?}", reports[0].failed);
     assert_same(&reports);
 
     let (scratch, cell) = fresh();
-    shift_finger(&scratch.0, cell, 1, 5);
-    let reports = reorder_reports(&scratch.0, cell);
+    shift_finger::<K>(&scratch.0, cell, 1, 5);
+    let reports = reorder_reports::<K>(&scratch.0, cell);
     assert_eq!(failing(&reports[0]), ["centroids"]);
     assert_same(&reports);
 }
 
-fn missing_views(fresh: Fresh) {
+fn missing_views<K: Kit>(fresh: Fresh) {
     for extension in ["spice", "gds", "lef"] {
         let (scratch, cell) = fresh();
         let file = format!("{cell}.{extension}");
         fs::remove_file(scratch.0.join(&file)).unwrap();
-        match check::<Sky130>(&scratch.0, cell) {
+        match check::<K>(&scratch.0, cell) {
             Err(error @ CheckError::Missing { .. }) => assert!(error.to_string().contains(&file)),
             other => panic!("{file}: expected a missing-file error, got {other:?}"),
         }
     }
 }
 
-fn assert_garbled(dir: &Path, cell: &str, file: &str, words: &str) {
-    match check::<Sky130>(dir, cell) {
+fn assert_garbled<K: Kit>(dir: &Path, cell: &str, file: &str, words: &str) {
+    match check::<K>(dir, cell) {
         Err(error @ CheckError::Garbled { .. }) => {
             let message = error.to_string();
             assert!(message.contains(cell) && message.contains(file) && message.contains(words), "{message}");
@@ -662,105 +672,111 @@ fn assert_garbled(dir: &Path, cell: &str, file: &str, words: &str) {
     }
 }
 
-fn garbled_gds(fresh: Fresh) {
+fn garbled_gds<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
     let path = scratch.0.join(format!("{cell}.gds"));
     let bytes = fs::read(&path).unwrap();
     fs::write(&path, &bytes[..bytes.len() / 2]).unwrap();
-    assert_garbled(&scratch.0, cell, ".gds", "GDS reader");
+    assert_garbled::<K>(&scratch.0, cell, ".gds", "GDS reader");
 
     fs::write(&path, b"this is not a GDS file at all").unwrap();
-    assert_garbled(&scratch.0, cell, ".gds", "GDS");
+    assert_garbled::<K>(&scratch.0, cell, ".gds", "GDS");
 
     let mut flipped = bytes.clone();
     for byte in &mut flipped[40..80] {
         *byte ^= 0x5a;
     }
     fs::write(&path, &flipped).unwrap();
-    assert!(matches!(check::<Sky130>(&scratch.0, cell), Err(CheckError::Garbled { .. })));
+    assert!(matches!(check::<K>(&scratch.0, cell), Err(CheckError::Garbled { .. })));
 }
 
-fn gds_outside_the_format(fresh: Fresh) {
+fn gds_outside_the_format<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
+    let (layer, datatype) = K::layers().metal1;
     edit_gds(&scratch.0, cell, |elements| {
         let notch = GdsPoint::vec(&[(0, 0), (0, 500), (200, 500), (200, 250), (400, 250), (400, 0), (0, 0)]);
-        elements.push(GdsElement::GdsBoundary(GdsBoundary { layer: 68, datatype: 20, xy: notch, ..Default::default() }));
+        elements.push(GdsElement::GdsBoundary(GdsBoundary { layer, datatype, xy: notch, ..Default::default() }));
     });
-    assert_garbled(&scratch.0, cell, ".gds", "boundary on 68/20 is not a rectangle");
+    assert_garbled::<K>(&scratch.0, cell, ".gds", &format!("boundary on {layer}/{datatype} is not a rectangle"));
 
     let (scratch, cell) = fresh();
     edit_gds(&scratch.0, cell, |elements| {
         elements.push(GdsElement::GdsStructRef(GdsStructRef { name: "other".into(), xy: GdsPoint::new(0, 0), ..Default::default() }));
     });
-    assert_garbled(&scratch.0, cell, ".gds", "not flat");
+    assert_garbled::<K>(&scratch.0, cell, ".gds", "not flat");
 
     let (scratch, cell) = fresh();
     let path = scratch.0.join(format!("{cell}.gds"));
     let mut library = GdsLibrary::load(&path).unwrap();
     library.structs[0].name = "renamed".into();
     library.save(&path).unwrap();
-    assert_garbled(&scratch.0, cell, ".gds", "no structure");
+    assert_garbled::<K>(&scratch.0, cell, ".gds", "no structure");
 }
 
-fn garbled_lef(fresh: Fresh) {
+fn garbled_lef<K: Kit>(fresh: Fresh) {
     let (scratch, cell) = fresh();
     let file = format!("{cell}.lef");
     edit_text(&scratch.0, &file, |text| text[..text.len() / 2].to_string());
-    assert_garbled(&scratch.0, cell, ".lef", "LEF reader");
+    assert_garbled::<K>(&scratch.0, cell, ".lef", "LEF reader");
 
     let (scratch, cell) = fresh();
     edit_text(&scratch.0, &file, |text| text.replacen("PORT", "PORTS", 1));
-    assert_garbled(&scratch.0, cell, ".lef", "LEF reader");
+    assert_garbled::<K>(&scratch.0, cell, ".lef", "LEF reader");
 
     let (scratch, cell) = fresh();
     edit_text(&scratch.0, &file, |text| text.replace(cell, "renamed"));
-    assert_garbled(&scratch.0, cell, ".lef", "no MACRO");
+    assert_garbled::<K>(&scratch.0, cell, ".lef", "no MACRO");
 }
 
-fn garbled_spice(fresh: Fresh) {
-    let cases: [(&dyn Fn(String) -> String, &str); 5] = [
-        (&|text| text.lines().filter(|line| !line.starts_with(".ends")).map(|line| format!("{line}\n")).collect(), "no .ends"),
-        (&|text| text.replacen(" nf=", " m=2 nf=", 1), "unknown parameter m=2"),
-        (&|text| text.replacen(" l=1 ", " l=1u ", 1), "l=1u is not a length"),
-        (&|text| text + "this is not spice\n", "unsupported element"),
-        (&|text| text.replacen(" nf=", " ng=", 1), "unknown parameter ng="),
+fn garbled_spice<K: Kit>(fresh: Fresh) {
+    let fingers = format!(" {}=", K::FINGER_KEY);
+    let other = if K::FINGER_KEY == "nf" { " ng=" } else { " nf=" };
+    let length = format!(" l={} ", K::spice_length(1000));
+    let cases: [(&dyn Fn(String) -> String, String); 5] = [
+        (&|text| text.lines().filter(|line| !line.starts_with(".ends")).map(|line| format!("{line}\n")).collect(), "no .ends".into()),
+        (&|text| text.replacen(&fingers, &format!(" m=2{fingers}"), 1), "unknown parameter m=2".into()),
+        (&|text| text.replacen(&length, " l=1um ", 1), "l=1um is not a length".into()),
+        (&|text| text + "this is not spice\n", "unsupported element".into()),
+        (&|text| text.replacen(&fingers, other, 1), format!("unknown parameter{other}")),
     ];
     for (edit, words) in cases {
         let (scratch, cell) = fresh();
         edit_text(&scratch.0, &format!("{cell}.spice"), edit);
-        assert_garbled(&scratch.0, cell, ".spice", words);
+        assert_garbled::<K>(&scratch.0, cell, ".spice", &words);
     }
 }
 
-on_both!(ring_side_removed, N1X4, "simple_mirror_n1x4");
-on_both!(ring_gap_of_one_grid_step, N1X1, "simple_mirror_n1x1");
-on_both!(dummy_removed, N1X1, "simple_mirror_n1x1");
-on_both!(centroid_one_grid_step_off, N1X1, "simple_mirror_n1x1");
-on_both!(sizes_one_step_off, N1X4, "simple_mirror_n1x4");
-on_both!(device_without_gates_and_gates_without_device, N1X1, "simple_mirror_n1x1");
-on_both!(pins_out_of_order, N1X4, "simple_mirror_n1x4");
-on_both!(missing_and_doubled_labels, N1X4, "simple_mirror_n1x4");
-on_both!(label_just_off_metal, N1X1, "simple_mirror_n1x1");
-on_both!(orders_give_one_verdict, N1X4, "simple_mirror_n1x4");
-on_both!(missing_views, N1X1, "simple_mirror_n1x1");
-on_both!(garbled_gds, N1X1, "simple_mirror_n1x1");
-on_both!(gds_outside_the_format, N1X1, "simple_mirror_n1x1");
-on_both!(garbled_lef, N1X1, "simple_mirror_n1x1");
-on_both!(garbled_spice, N1X1, "simple_mirror_n1x1");
+scenario!(ring_side_removed, N1X4, "simple_mirror_n1x4");
+scenario!(ring_gap_of_one_grid_step, N1X1, "simple_mirror_n1x1");
+scenario!(dummy_removed, N1X1, "simple_mirror_n1x1");
+scenario!(centroid_one_grid_step_off, N1X1, "simple_mirror_n1x1");
+scenario!(sizes_one_step_off, N1X4, "simple_mirror_n1x4");
+scenario!(device_without_gates_and_gates_without_device, N1X1, "simple_mirror_n1x1");
+scenario!(pins_out_of_order, N1X4, "simple_mirror_n1x4");
+scenario!(missing_and_doubled_labels, N1X4, "simple_mirror_n1x4");
+scenario!(label_just_off_metal, N1X1, "simple_mirror_n1x1");
+scenario!(orders_give_one_verdict, N1X4, "simple_mirror_n1x4");
+scenario!(missing_views, N1X1, "simple_mirror_n1x1");
+scenario!(garbled_gds, N1X1, "simple_mirror_n1x1");
+scenario!(gds_outside_the_format, N1X1, "simple_mirror_n1x1");
+scenario!(garbled_lef, N1X1, "simple_mirror_n1x1");
+scenario!(garbled_spice, N1X1, "simple_mirror_n1x1");
 
 #[test]
 fn synthetic_cells_pass() {
     for mirror in [N1X1, N1X4, P1X1] {
         let (scratch, cell) = mirror.fresh();
-        assert_passes(&scratch.0, cell);
+        assert_passes::<Sky130>(&scratch.0, cell);
     }
 }
 
 #[test]
 fn built_cells_pass() {
     for cell in BUILT {
-        let (scratch, cell) = built(cell);
-        assert_passes(&scratch.0, cell);
+        let (scratch, cell) = built::<Sky130>(cell);
+        assert_passes::<Sky130>(&scratch.0, cell);
+        let (scratch, cell) = built::<Sg13g2>(cell);
+        assert_passes::<Sg13g2>(&scratch.0, cell);
     }
 }
 
@@ -770,11 +786,11 @@ fn built_cells_pass() {
 fn dummy_on_a_signal_rail_fails_dummies() {
     let supply = Mirror { cell: "synthetic_gnd", rail: "gnd", ..N1X1 };
     let (scratch, cell) = supply.fresh();
-    assert_passes(&scratch.0, cell);
+    assert_passes::<Sky130>(&scratch.0, cell);
 
     let signal = Mirror { cell: "synthetic_gnd_signal", rail: "gnd", rail_is_supply: false, ..N1X1 };
     let (scratch, cell) = signal.fresh();
-    let report = run(&scratch.0, cell);
+    let report = run::<Sky130>(&scratch.0, cell);
     assert!(report.fails("dummies") && report.fails("sizes"), "{:#?}", report.failed);
     assert!(!report.fails("pins") && !report.fails("centroids") && !report.fails("ring"));
 }
@@ -783,7 +799,7 @@ fn dummy_on_a_signal_rail_fails_dummies() {
 fn shorted_pins_fail_pins() {
     let (scratch, cell) = N1X1.fresh();
     edit_gds(&scratch.0, cell, |elements| elements.push(boundary(sky130::MET1, &Rect::new(0, 3000, 300, 4000))));
-    let report = run(&scratch.0, cell);
+    let report = run::<Sky130>(&scratch.0, cell);
     assert!(
         report.failed.iter().any(|finding| finding.invariant == "pins" && finding.detail.contains("iin and iout are joined")),
         "{:#?}",
@@ -799,7 +815,7 @@ fn gds_reader_stop_is_an_error() {
     bytes.extend([0; 24]);
     bytes.extend([0x00, 0x04, 0x02, 0x06]);
     fs::write(scratch.0.join(format!("{cell}.gds")), bytes).unwrap();
-    assert_garbled(&scratch.0, cell, ".gds", "stopped on a broken record");
+    assert_garbled::<Sky130>(&scratch.0, cell, ".gds", "stopped on a broken record");
 }
 
 #[test]
@@ -810,9 +826,9 @@ fn unknown_cell_is_missing() {
 
 // the binary
 
-fn check_command(dir: &Path, cell: &str) -> (bool, String) {
+fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {
     let output = std::process::Command::new(env!("CARGO_BIN_EXE_lazymirror"))
-        .args(["check", cell, "--kit", "sky130", "--dir"])
+        .args(["check", cell, "--kit", K::NAME, "--dir"])
         .arg(dir)
         .output()
         .expect("lazymirror runs");
@@ -822,20 +838,19 @@ fn check_command(dir: &Path, cell: &str) -> (bool, String) {
 
 type Mutation<'a> = (&'a str, &'a dyn Fn(&Path, &str));
 
-#[test]
-fn binary_exits_non_zero_on_every_failure() {
+fn binary_exits_non_zero_on_every_failure<K: Kit>() {
     for cell in BUILT {
-        let (scratch, cell) = built(cell);
-        let (success, text) = check_command(&scratch.0, cell);
+        let (scratch, cell) = built::<K>(cell);
+        let (success, text) = check_command::<K>(&scratch.0, cell);
         assert!(success, "{text}");
     }
 
-    let fresh = || built("simple_mirror_n1x4");
+    let fresh = || built::<K>("simple_mirror_n1x4");
     let mutations: [Mutation; 9] = [
-        ("FAIL ring", &remove_top_ring_side),
-        ("FAIL dummies", &remove_first_dummy),
-        ("FAIL centroids", &|dir, cell| shift_finger(dir, cell, 1, 5)),
-        ("FAIL sizes", &|dir, cell| edit_param(dir, cell, "xm2", "nf", |value| (value.parse::<i64>().unwrap() + 1).to_string())),
+        ("FAIL ring", &remove_top_ring_side::<K>),
+        ("FAIL dummies", &remove_first_dummy::<K>),
+        ("FAIL centroids", &|dir, cell| shift_finger::<K>(dir, cell, 1, 5)),
+        ("FAIL sizes", &|dir, cell| edit_param(dir, cell, "xm2", K::FINGER_KEY, |value| (value.parse::<i64>().unwrap() + 1).to_string())),
         ("FAIL pins", &swap_lef_pins),
         ("FAIL pins", &swap_spice_pins),
         ("is missing", &|dir, cell| fs::remove_file(dir.join(format!("{cell}.gds"))).unwrap()),
@@ -845,7 +860,17 @@ fn binary_exits_non_zero_on_every_failure() {
     for (expected, mutate) in mutations {
         let (scratch, cell) = fresh();
         mutate(&scratch.0, cell);
-        let (success, text) = check_command(&scratch.0, cell);
+        let (success, text) = check_command::<K>(&scratch.0, cell);
         assert!(!success && text.contains(expected), "{expected}: {text}");
     }
+}
+
+#[test]
+fn binary_exits_non_zero_on_every_failure_sky130() {
+    binary_exits_non_zero_on_every_failure::<Sky130>();
+}
+
+#[test]
+fn binary_exits_non_zero_on_every_failure_sg13g2() {
+    binary_exits_non_zero_on_every_failure::<Sg13g2>();
 }
