@@ -1,27 +1,83 @@
-// Output resistance of the SKY130 1:1 NMOS mirror against R_o = 1/(lambda I_out)
+// Output resistance of the 1:1 NMOS mirror on each kit against R_o = 1/(lambda I_out)
 
 use std::fs::{self, File};
 use std::path::{Path, PathBuf};
-use std::process::{Child, Command, Stdio};
+use std::process::{Command, Stdio};
 
-const BENCH: &str = "tb/simple_mirror.sp";
-const SWEEP: &str = "tests/cases/lambda_nfet_sweep.sp";
 const CELLS: [&str; 3] = [
     "simple_mirror_n1x1",
     "simple_mirror_n1x4",
     "simple_mirror_p1x1",
 ];
 const INPUT_CURRENT: &str = "20u";
-
-// lambda is fitted in saturation, well above Vdsat (about 0.2 V at 20 uA)
-const FIT_VDS_MIN: f64 = 0.6;
-const FIT_VDS_MAX: f64 = 1.2;
-const FIT_POINTS_MIN: usize = 50;
 const FIT_RESIDUAL_MAX: f64 = 0.01;
-
-// midpoint of the bench's two output voltages (0.9 V and 1.0 V)
-const OUTPUT_VDS: f64 = 0.95;
 const TOLERANCE: f64 = 0.25;
+
+// kits
+
+struct Kit {
+    name: &'static str,
+    pdk: &'static str,
+    library: &'static str,
+    corner: &'static str,
+    vdd: f64,
+    osdi: &'static [&'static str],
+    options: &'static str,
+    bench: &'static str,
+    sweep: &'static str,
+    nmos: &'static str,
+    finger_key: &'static str,
+    length_suffix: &'static str,
+    fit_vds_min: f64,
+    fit_vds_max: f64,
+    fit_points_min: usize,
+    output_vds: f64,
+}
+
+// Each fit window lies well above Vdsat at 20 uA, and each output Vds is the
+// midpoint of the bench's two output voltages.
+const SKY130: Kit = Kit {
+    name: "sky130",
+    pdk: "sky130A",
+    library: "libs.tech/combined/sky130.lib.spice",
+    corner: "tt",
+    vdd: 1.8,
+    osdi: &[],
+    // The kit's models need ngspice's HSPICE compatibility, else nf does not split w into fingers.
+    options: "set ngbehavior=hsa\nset ng_nomodcheck\n",
+    bench: "tb/simple_mirror.sp",
+    sweep: "tests/cases/lambda_nfet_sweep.sp",
+    nmos: "sky130_fd_pr__nfet_01v8",
+    finger_key: "nf",
+    length_suffix: "",
+    fit_vds_min: 0.6,
+    fit_vds_max: 1.2,
+    fit_points_min: 50,
+    output_vds: 0.95,
+};
+
+const SG13G2: Kit = Kit {
+    name: "sg13g2",
+    pdk: "ihp-sg13g2",
+    library: "libs.tech/ngspice/models/cornerMOSlv.lib",
+    corner: "mos_tt",
+    vdd: 1.2,
+    // The library also declares the RF variants, which need the NQS build of PSP.
+    osdi: &[
+        "libs.tech/ngspice/osdi/psp103.osdi",
+        "libs.tech/ngspice/osdi/psp103_nqs.osdi",
+    ],
+    options: "",
+    bench: "tb/simple_mirror_sg13g2.sp",
+    sweep: "tests/cases/lambda_sg13g2_sweep.sp",
+    nmos: "sg13_lv_nmos",
+    finger_key: "ng",
+    length_suffix: "u",
+    fit_vds_min: 0.35,
+    fit_vds_max: 0.75,
+    fit_points_min: 35,
+    output_vds: 0.55,
+};
 
 // figures
 
@@ -52,8 +108,18 @@ fn figure(log: &str, name: &str) -> Result<f64, String> {
 // lambda fit
 
 struct Fit {
-    lambda: f64,
+    slope: f64,
     current_at_zero: f64,
+}
+
+impl Fit {
+    fn current(&self, vds: f64) -> f64 {
+        self.current_at_zero + self.slope * vds
+    }
+
+    fn lambda(&self, vds: f64) -> f64 {
+        self.slope / self.current(vds)
+    }
 }
 
 fn read_sweep(text: &str) -> Result<Vec<(f64, f64)>, String> {
@@ -80,16 +146,18 @@ fn read_sweep(text: &str) -> Result<Vec<(f64, f64)>, String> {
     Ok(points)
 }
 
-fn fit_lambda(points: &[(f64, f64)]) -> Result<Fit, String> {
+fn fit_lambda(points: &[(f64, f64)], kit: &Kit) -> Result<Fit, String> {
+    let (low, high) = (kit.fit_vds_min, kit.fit_vds_max);
     let chosen: Vec<(f64, f64)> = points
         .iter()
         .copied()
-        .filter(|&(vds, _)| (FIT_VDS_MIN - 1e-9..=FIT_VDS_MAX + 1e-9).contains(&vds))
+        .filter(|&(vds, _)| (low - 1e-9..=high + 1e-9).contains(&vds))
         .collect();
-    if chosen.len() < FIT_POINTS_MIN {
+    if chosen.len() < kit.fit_points_min {
         return Err(format!(
-            "{} sweep points between {FIT_VDS_MIN} V and {FIT_VDS_MAX} V, {FIT_POINTS_MIN} needed",
-            chosen.len()
+            "{} sweep points between {low} V and {high} V, {} needed",
+            chosen.len(),
+            kit.fit_points_min
         ));
     }
 
@@ -101,7 +169,11 @@ fn fit_lambda(points: &[(f64, f64)]) -> Result<Fit, String> {
     let sxx: f64 = chosen.iter().map(|p| (p.0 - mean_v).powi(2)).sum();
     let slope = sxy / sxx;
     let current_at_zero = mean_i - slope * mean_v;
-    let lambda = slope / current_at_zero;
+    let fit = Fit {
+        slope,
+        current_at_zero,
+    };
+    let lambda = fit.lambda(0.0);
     if !(lambda.is_finite() && lambda > 0.0 && current_at_zero > 0.0) {
         return Err(format!(
             "fit gives lambda {lambda} /V and I0 {current_at_zero} A"
@@ -110,8 +182,7 @@ fn fit_lambda(points: &[(f64, f64)]) -> Result<Fit, String> {
 
     // a straight line only fits if every point is in saturation
     for &(vds, id) in &chosen {
-        let line = current_at_zero * (1.0 + lambda * vds);
-        if ((line - id) / id).abs() > FIT_RESIDUAL_MAX {
+        if ((fit.current(vds) - id) / id).abs() > FIT_RESIDUAL_MAX {
             return Err(format!(
                 "fit misses {id:e} A at {vds} V by more than {} %",
                 100.0 * FIT_RESIDUAL_MAX
@@ -119,15 +190,14 @@ fn fit_lambda(points: &[(f64, f64)]) -> Result<Fit, String> {
         }
     }
 
-    Ok(Fit {
-        lambda,
-        current_at_zero,
-    })
+    Ok(fit)
 }
 
-fn hand_rout_kohm(fit: &Fit) -> f64 {
-    let output_current = fit.current_at_zero * (1.0 + fit.lambda * OUTPUT_VDS);
-    1.0 / (fit.lambda * output_current) / 1e3
+// We refer lambda to the output current at the bench's midpoint, so the hand
+// value is the fitted slope itself. Referred to I0 instead it reads 30 % low on
+// SG13G2, where lambda is about 0.5 /V.
+fn hand_rout_kohm(fit: &Fit, vds: f64) -> f64 {
+    1.0 / (fit.lambda(vds) * fit.current(vds)) / 1e3
 }
 
 fn agree(bench_kohm: f64, hand_kohm: f64) -> Result<(), String> {
@@ -149,13 +219,14 @@ fn agree(bench_kohm: f64, hand_kohm: f64) -> Result<(), String> {
 
 // netlists
 
+#[derive(Debug, PartialEq)]
 struct Size {
     w: String,
     l: String,
-    nf: String,
+    fingers: String,
 }
 
-fn device_on_drain(netlist: &str, cell: &str, drain: &str) -> Result<Size, String> {
+fn device_on_drain(netlist: &str, cell: &str, drain: &str, kit: &Kit) -> Result<Size, String> {
     // join continuation lines first
     let mut lines: Vec<String> = Vec::new();
     for line in netlist.lines() {
@@ -186,7 +257,7 @@ fn device_on_drain(netlist: &str, cell: &str, drain: &str) -> Result<Size, Strin
         if words.len() < 6 || !words[0].to_lowercase().starts_with('x') || words[1] != drain {
             continue;
         }
-        if words[5] != "sky130_fd_pr__nfet_01v8" {
+        if words[5] != kit.nmos {
             return Err(format!("{} of {cell} is a {}", words[0], words[5]));
         }
         let parameter = |key: &str| {
@@ -199,10 +270,34 @@ fn device_on_drain(netlist: &str, cell: &str, drain: &str) -> Result<Size, Strin
                 .map(str::to_string)
                 .ok_or_else(|| format!("{} of {cell} has no {key}", words[0]))
         };
+
+        // A bare number is microns on SKY130 and metres on SG13G2, so every
+        // length must carry the kit's own suffix.
+        let length = |key: &str| {
+            let value = parameter(key)?;
+            let number = value
+                .strip_suffix(kit.length_suffix)
+                .and_then(|text| text.parse::<f64>().ok());
+            match number {
+                Some(number) if number.is_finite() && number > 0.0 => Ok(value),
+                _ => Err(format!(
+                    "{} of {cell} has {key}={value}, not a {} length such as 8{}",
+                    words[0], kit.name, kit.length_suffix
+                )),
+            }
+        };
+
+        let fingers = parameter(kit.finger_key)?;
+        if !matches!(fingers.parse::<u32>(), Ok(count) if count > 0) {
+            return Err(format!(
+                "{} of {cell} has {}={fingers}, not a finger count",
+                words[0], kit.finger_key
+            ));
+        }
         found.push(Size {
-            w: parameter("w")?,
-            l: parameter("l")?,
-            nf: parameter("nf")?,
+            w: length("w")?,
+            l: length("l")?,
+            fingers,
         });
     }
     match found.len() {
@@ -215,12 +310,44 @@ fn device_on_drain(netlist: &str, cell: &str, drain: &str) -> Result<Size, Strin
 
 // ngspice runs
 
-fn models_header(pdk_root: &str) -> Result<String, String> {
-    let library = format!("{pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice");
-    if !Path::new(&library).is_file() {
-        return Err(format!("no SKY130 model library at {library}"));
+struct Models {
+    header: String,
+    spiceinit: String,
+    pdk_root: PathBuf,
+    pdk: &'static str,
+}
+
+fn models(kit: &Kit, pdk_root: &Path) -> Result<Models, String> {
+    let folder = pdk_root.join(kit.pdk);
+    let library = folder.join(kit.library);
+    if !library.is_file() {
+        return Err(format!(
+            "no {} model library at {}",
+            kit.name,
+            library.display()
+        ));
     }
-    Ok(format!(".lib {library} tt\n.param vdd=1.8\n.temp 27\n"))
+
+    let mut spiceinit = kit.options.to_string();
+    for osdi in kit.osdi {
+        let path = folder.join(osdi);
+        if !path.is_file() {
+            return Err(format!("no {} OSDI model at {}", kit.name, path.display()));
+        }
+        spiceinit.push_str(&format!("osdi '{}'\n", path.display()));
+    }
+
+    Ok(Models {
+        header: format!(
+            ".lib {} {}\n.param vdd={}\n.temp 27\n",
+            library.display(),
+            kit.corner,
+            kit.vdd
+        ),
+        spiceinit,
+        pdk_root: pdk_root.to_path_buf(),
+        pdk: kit.pdk,
+    })
 }
 
 fn with_header(deck: &str, header: &str) -> Result<String, String> {
@@ -230,32 +357,25 @@ fn with_header(deck: &str, header: &str) -> Result<String, String> {
     Ok(format!("{title}\n{header}{body}"))
 }
 
-fn start_ngspice(folder: &Path, deck: &str) -> Child {
+fn run_ngspice(folder: &Path, deck: &str, models: &Models) -> String {
     fs::create_dir_all(folder).unwrap();
-
-    // The kit's models need ngspice's HSPICE compatibility, else nf does not split w into fingers.
-    fs::write(
-        folder.join(".spiceinit"),
-        "set ngbehavior=hsa\nset ng_nomodcheck\n",
-    )
-    .unwrap();
+    fs::write(folder.join(".spiceinit"), &models.spiceinit).unwrap();
     fs::write(folder.join("deck.sp"), deck).unwrap();
 
     let log = File::create(folder.join("ngspice.log")).unwrap();
-    Command::new("ngspice")
+    let status = Command::new("ngspice")
         .args(["-b", "deck.sp"])
         .current_dir(folder)
         .env("OMP_NUM_THREADS", "1")
+        .env("PDK_ROOT", &models.pdk_root)
+        .env("PDK", models.pdk)
         .stdout(Stdio::from(log.try_clone().unwrap()))
         .stderr(Stdio::from(log))
-        .spawn()
+        .status()
         .unwrap_or_else(|error| {
             panic!("ngspice could not be started ({error}); it must be on PATH")
-        })
-}
+        });
 
-fn finish_ngspice(folder: &Path, mut child: Child) -> String {
-    let status = child.wait().unwrap();
     let log = fs::read_to_string(folder.join("ngspice.log")).unwrap();
     let failed = log
         .lines()
@@ -266,27 +386,35 @@ fn finish_ngspice(folder: &Path, mut child: Child) -> String {
     log
 }
 
-#[test]
-fn rout_matches_hand_calculation() {
+fn rout_matches_hand_calculation(kit: &Kit) {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var("PDK_ROOT")
-        .unwrap_or_else(|_| panic!("PDK_ROOT is not set, so the SKY130 models cannot be found"));
-    let header = models_header(&pdk_root).unwrap_or_else(|error| panic!("{error}"));
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| {
+        panic!(
+            "PDK_ROOT is not set, so the {} models cannot be found",
+            kit.name
+        )
+    });
+    let models = models(kit, Path::new(&pdk_root)).unwrap_or_else(|error| panic!("{error}"));
 
-    let work = std::env::temp_dir().join(format!("lazymirror_rout_hand_{}", std::process::id()));
+    let work = std::env::temp_dir().join(format!(
+        "lazymirror_rout_hand_{}_{}",
+        kit.name,
+        std::process::id()
+    ));
     let _ = fs::remove_dir_all(&work);
     let built = work.join("build");
     fs::create_dir_all(&built).unwrap();
 
     // schematic netlists from the crate
     let output = Command::new(env!("CARGO_BIN_EXE_lazymirror"))
-        .args(["build", "--kit", "sky130", "--out"])
+        .args(["build", "--kit", kit.name, "--out"])
         .arg(&built)
         .output()
         .unwrap();
     assert!(
         output.status.success(),
-        "lazymirror build failed:\n{}{}",
+        "lazymirror build --kit {} failed:\n{}{}",
+        kit.name,
         String::from_utf8_lossy(&output.stdout),
         String::from_utf8_lossy(&output.stderr)
     );
@@ -294,23 +422,25 @@ fn rout_matches_hand_calculation() {
     for cell in CELLS {
         assert!(
             netlist_path(cell).is_file(),
-            "lazymirror build wrote no {cell}.spice"
+            "lazymirror build --kit {} wrote no {cell}.spice",
+            kit.name
         );
     }
     let netlist = fs::read_to_string(netlist_path("simple_mirror_n1x1")).unwrap();
-    let input = device_on_drain(&netlist, "simple_mirror_n1x1", "iin").unwrap();
-    let output = device_on_drain(&netlist, "simple_mirror_n1x1", "iout").unwrap();
+    let input = device_on_drain(&netlist, "simple_mirror_n1x1", "iin", kit).unwrap();
+    let output = device_on_drain(&netlist, "simple_mirror_n1x1", "iout", kit).unwrap();
 
     // bench, with the gate voltage printed as well
-    let mut bench_header = header.clone();
+    let mut bench_header = models.header.clone();
     for cell in CELLS {
         bench_header.push_str(&format!(".include {}\n", netlist_path(cell).display()));
     }
-    let bench = fs::read_to_string(root.join(BENCH)).unwrap();
+    let bench = fs::read_to_string(root.join(kit.bench)).unwrap();
     assert_eq!(
         bench.matches("\n.endc").count(),
         1,
-        "{BENCH} must hold one .endc"
+        "{} must hold one .endc",
+        kit.bench
     );
     let bench = bench.replace(
         "\n.endc",
@@ -319,20 +449,18 @@ fn rout_matches_hand_calculation() {
     let bench = with_header(&bench, &bench_header).unwrap();
 
     // lone output device, gate set by a diode of the input device at the same current
+    let key = kit.finger_key;
     let sweep_header = format!(
-        "{header}.param iin={INPUT_CURRENT} w_in={} l_in={} nf_in={} w_out={} l_out={} nf_out={}\n",
-        input.w, input.l, input.nf, output.w, output.l, output.nf
+        "{}.param iin={INPUT_CURRENT} w_in={} l_in={} {key}_in={} w_out={} l_out={} {key}_out={}\n",
+        models.header, input.w, input.l, input.fingers, output.w, output.l, output.fingers
     );
-    let sweep = fs::read_to_string(root.join(SWEEP)).unwrap();
+    let sweep = fs::read_to_string(root.join(kit.sweep)).unwrap();
     let sweep = with_header(&sweep, &sweep_header).unwrap();
 
-    // both decks at once, because loading the models takes most of the time
-    let bench_folder = work.join("bench");
+    // The kits are separate tests and run side by side, so each runs its two decks in turn.
     let sweep_folder = work.join("sweep");
-    let bench_run = start_ngspice(&bench_folder, &bench);
-    let sweep_run = start_ngspice(&sweep_folder, &sweep);
-    let bench_log = finish_ngspice(&bench_folder, bench_run);
-    let sweep_log = finish_ngspice(&sweep_folder, sweep_run);
+    let bench_log = run_ngspice(&work.join("bench"), &bench, &models);
+    let sweep_log = run_ngspice(&sweep_folder, &sweep, &models);
 
     let bench_kohm = figure(&bench_log, "n1x1_rout_kohm").unwrap();
     let bench_vgs = figure(&bench_log, "n1x1_vgs").unwrap();
@@ -344,15 +472,27 @@ fn rout_matches_hand_calculation() {
 
     let sweep_data = fs::read_to_string(sweep_folder.join("lambda_sweep.txt"))
         .unwrap_or_else(|error| panic!("the sweep wrote no data ({error})"));
-    let fit = fit_lambda(&read_sweep(&sweep_data).unwrap()).unwrap();
-    let hand_kohm = hand_rout_kohm(&fit);
+    let fit = fit_lambda(&read_sweep(&sweep_data).unwrap(), kit).unwrap();
+    let hand_kohm = hand_rout_kohm(&fit, kit.output_vds);
     println!(
-        "vgs {bench_vgs:.4} V, lambda {:.4} /V, hand {hand_kohm:.1} kOhm, bench {bench_kohm:.1} kOhm",
-        fit.lambda
+        "{}: vgs {bench_vgs:.4} V, lambda {:.4} /V at {} V, hand {hand_kohm:.1} kOhm, bench {bench_kohm:.1} kOhm",
+        kit.name,
+        fit.lambda(kit.output_vds),
+        kit.output_vds
     );
     agree(bench_kohm, hand_kohm).unwrap();
 
     fs::remove_dir_all(&work).unwrap();
+}
+
+#[test]
+fn rout_matches_hand_calculation_sky130() {
+    rout_matches_hand_calculation(&SKY130);
+}
+
+#[test]
+fn rout_matches_hand_calculation_sg13g2() {
+    rout_matches_hand_calculation(&SG13G2);
 }
 
 // helpers on made-up inputs
@@ -394,12 +534,36 @@ fn synthetic_sweep(lambda: f64, current_at_zero: f64) -> Vec<(f64, f64)> {
         .collect()
 }
 
+fn bent_at(at: f64, factor: f64) -> Vec<(f64, f64)> {
+    synthetic_sweep(0.5, 17e-6)
+        .into_iter()
+        .map(|(vds, id)| {
+            (
+                vds,
+                if (vds - at).abs() < 1e-6 {
+                    id * factor
+                } else {
+                    id
+                },
+            )
+        })
+        .collect()
+}
+
 #[test]
 fn fit_recovers_lambda() {
-    let fit = fit_lambda(&synthetic_sweep(0.1, 20e-6)).unwrap();
-    assert!((fit.lambda - 0.1).abs() < 1e-9);
-    let expected = 1.0 / (0.1 * 20e-6 * (1.0 + 0.1 * OUTPUT_VDS)) / 1e3;
-    assert!((hand_rout_kohm(&fit) - expected).abs() < 1e-6);
+    let fit = fit_lambda(&synthetic_sweep(0.1, 20e-6), &SKY130).unwrap();
+    assert!((fit.lambda(0.0) - 0.1).abs() < 1e-9);
+    let expected = 1.0 / (0.1 * 20e-6) / 1e3;
+    assert!((hand_rout_kohm(&fit, SKY130.output_vds) - expected).abs() < 1e-6);
+}
+
+#[test]
+fn hand_rout_is_fitted_slope() {
+    let fit = fit_lambda(&synthetic_sweep(0.5371, 16.811e-6), &SG13G2).unwrap();
+    assert!((fit.lambda(SG13G2.output_vds) - 0.5371 / (1.0 + 0.5371 * 0.55)).abs() < 1e-9);
+    assert!((hand_rout_kohm(&fit, SG13G2.output_vds) - 110.75).abs() < 0.01);
+    assert!((hand_rout_kohm(&fit, 0.0) - 110.75).abs() < 0.01);
 }
 
 #[test]
@@ -418,13 +582,60 @@ fn fit_fails_outside_saturation() {
             )
         })
         .collect();
-    assert!(fit_lambda(&bent).is_err());
+    assert!(fit_lambda(&bent, &SKY130).is_err());
 
     let short: Vec<(f64, f64)> = synthetic_sweep(0.1, 20e-6).into_iter().step_by(2).collect();
-    assert!(fit_lambda(&short).is_err());
+    assert!(fit_lambda(&short, &SKY130).is_err());
 
     let flat = synthetic_sweep(0.0, 20e-6);
-    assert!(fit_lambda(&flat).is_err());
+    assert!(fit_lambda(&flat, &SKY130).is_err());
+}
+
+#[test]
+fn fit_needs_enough_points() {
+    for kit in [&SKY130, &SG13G2] {
+        let window = |count: usize| -> Vec<(f64, f64)> {
+            (0..count)
+                .map(|step| {
+                    let vds = kit.fit_vds_min + step as f64 * 0.01;
+                    (vds, 17e-6 * (1.0 + 0.5 * vds))
+                })
+                .collect()
+        };
+        for (count, accepted) in [(kit.fit_points_min, true), (kit.fit_points_min - 1, false)] {
+            assert_eq!(
+                fit_lambda(&window(count), kit).is_ok(),
+                accepted,
+                "{} with {count} points",
+                kit.name
+            );
+        }
+    }
+}
+
+#[test]
+fn fit_holds_window_and_residual() {
+    for kit in [&SKY130, &SG13G2] {
+        let (low, high) = (kit.fit_vds_min, kit.fit_vds_max);
+        let middle = (low + high) / 2.0;
+        for (at, factor, accepted) in [
+            (low - 0.01, 0.95, true),
+            (high + 0.01, 0.95, true),
+            (low, 0.95, false),
+            (high, 0.95, false),
+            (middle, 1.009, true),
+            (middle, 0.991, true),
+            (middle, 1.011, false),
+            (middle, 0.989, false),
+        ] {
+            assert_eq!(
+                fit_lambda(&bent_at(at, factor), kit).is_ok(),
+                accepted,
+                "{} with the point at {at} V scaled by {factor}",
+                kit.name
+            );
+        }
+    }
 }
 
 #[test]
@@ -455,4 +666,156 @@ fn agree_catches_factor_and_sense() {
     assert!(agree(-100.0, 100.0).is_err());
     assert!(agree(100.0, 0.0).is_err());
     assert!(agree(f64::NAN, 100.0).is_err());
+}
+
+fn mirror_netlist(kit: &Kit, output: &str) -> String {
+    let unit = kit.length_suffix;
+    format!(
+        "* simple_mirror_n1x1 (written by lazymirror)\n\
+         .subckt simple_mirror_n1x1 iin iout vss\n\
+         xm1 iin iin vss vss {} w=8{unit} l=1{unit} {}=4\n\
+         {output}\n\
+         .ends simple_mirror_n1x1\n",
+        kit.nmos, kit.finger_key
+    )
+}
+
+fn read_output(kit: &Kit, output: &str) -> Result<Size, String> {
+    device_on_drain(
+        &mirror_netlist(kit, output),
+        "simple_mirror_n1x1",
+        "iout",
+        kit,
+    )
+}
+
+fn size(w: &str, l: &str, fingers: &str) -> Size {
+    Size {
+        w: w.to_string(),
+        l: l.to_string(),
+        fingers: fingers.to_string(),
+    }
+}
+
+#[test]
+fn device_reads_each_kit() {
+    let netlist = mirror_netlist(&SG13G2, "xm2 iout iin vss vss sg13_lv_nmos w=16u l=1u ng=8");
+    assert_eq!(
+        device_on_drain(&netlist, "simple_mirror_n1x1", "iin", &SG13G2),
+        Ok(size("8u", "1u", "4"))
+    );
+
+    for (kit, output, expected) in [
+        (
+            &SG13G2,
+            "xm2 iout iin vss vss sg13_lv_nmos w=16u l=1u ng=8",
+            size("16u", "1u", "8"),
+        ),
+        (
+            &SG13G2,
+            "xm2 iout iin vss vss sg13_lv_nmos w=16u\n+ l=1u ng=8",
+            size("16u", "1u", "8"),
+        ),
+        (
+            &SKY130,
+            "xm2 iout iin vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=8",
+            size("16", "1", "8"),
+        ),
+    ] {
+        assert_eq!(read_output(kit, output), Ok(expected), "{output}");
+    }
+}
+
+#[test]
+fn device_fails_on_other_kit() {
+    for (kit, output) in [
+        (
+            &SG13G2,
+            "xm2 iout iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=4",
+        ),
+        (&SKY130, "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u ng=4"),
+        (&SG13G2, "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u nf=4"),
+        (
+            &SKY130,
+            "xm2 iout iin vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 ng=4",
+        ),
+        (
+            &SKY130,
+            "xm2 iout iin vss vss sky130_fd_pr__nfet_01v8 w=8u l=1 nf=4",
+        ),
+    ] {
+        assert!(
+            read_output(kit, output).is_err(),
+            "{} read {output}",
+            kit.name
+        );
+    }
+}
+
+#[test]
+fn device_fails_when_garbled() {
+    for output in [
+        "xm2 iout iin vss vss sg13_lv_nmos w=8 l=1u ng=4",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1 ng=4",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8x u l=1u ng=4",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8xu l=1u ng=4",
+        "xm2 iout iin vss vss sg13_lv_nmos w=-8u l=1u ng=4",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u ng=",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u ng=0",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u ng=2.5",
+        "xm2 iout iin vss vss sg13_lv_nmos l=1u ng=4",
+        "xm2 vss iin vss vss sg13_lv_nmos w=8u l=1u ng=4",
+        "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u ng=4\nxm3 iout iin vss vss sg13_lv_nmos w=8u l=1u ng=4",
+    ] {
+        assert!(read_output(&SG13G2, output).is_err(), "{output}");
+    }
+
+    let renamed = mirror_netlist(&SG13G2, "xm2 iout iin vss vss sg13_lv_nmos w=8u l=1u ng=4")
+        .replace(".subckt simple_mirror_n1x1", ".subckt simple_mirror_n1x4");
+    assert!(device_on_drain(&renamed, "simple_mirror_n1x1", "iout", &SG13G2).is_err());
+}
+
+#[test]
+fn models_need_every_file() {
+    let root = std::env::temp_dir().join(format!("lazymirror_rout_models_{}", std::process::id()));
+    let _ = fs::remove_dir_all(&root);
+    let place = |kit: &Kit, file: &str| {
+        let path = root.join(kit.pdk).join(file);
+        fs::create_dir_all(path.parent().unwrap()).unwrap();
+        fs::write(path, "").unwrap();
+    };
+
+    let missing = |kit: &Kit, file: &str| {
+        let error = models(kit, &root).err().expect(kit.name);
+        let path = root.join(kit.pdk).join(file);
+        assert!(error.contains(&path.display().to_string()), "{error}");
+    };
+
+    for kit in [&SKY130, &SG13G2] {
+        missing(kit, kit.library);
+        place(kit, kit.library);
+    }
+    assert_eq!(models(&SKY130, &root).unwrap().spiceinit, SKY130.options);
+    missing(&SG13G2, SG13G2.osdi[0]);
+    place(&SG13G2, SG13G2.osdi[0]);
+    missing(&SG13G2, SG13G2.osdi[1]);
+    place(&SG13G2, SG13G2.osdi[1]);
+
+    let found = models(&SG13G2, &root).unwrap();
+    let library = root.join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");
+    assert!(found.header.starts_with(&format!(
+        ".lib {} mos_tt\n.param vdd=1.2\n",
+        library.display()
+    )));
+    let osdi = root.join("ihp-sg13g2/libs.tech/ngspice/osdi");
+    assert_eq!(
+        found.spiceinit,
+        format!(
+            "osdi '{0}/psp103.osdi'\nosdi '{0}/psp103_nqs.osdi'\n",
+            osdi.display()
+        )
+    );
+
+    fs::remove_dir_all(&root).unwrap();
 }
