@@ -1,12 +1,13 @@
 # lazymirror: views of every cell, tests and sign-off
 
-KITS := sky130
+KITS := sky130 sg13g2
 CONFIGS := $(KITS:%=signoff/primitives_%.toml)
 CORES ?= $(shell nproc)
 BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
+PYTHON_EXE ?= python3
 
-.PHONY: all views check test rust-test signoff clean
+.PHONY: all views check test rust-test python-test ihp-rules signoff clean
 
 all: views
 
@@ -27,6 +28,13 @@ check: views
 rust-test:
 	cargo test --release --locked
 
+python-test:
+	$(PYTHON_EXE) -m unittest discover -s tests/ihp_rules
+
+# Own LU.b and wide-metal spacing margins of every SG13G2 cell
+ihp-rules: views
+	$(PYTHON_EXE) scripts/ihp_rules.py build/sg13g2/*.gds
+
 # Each run's wall time goes to $(TIMES), which CI prints.
 signoff: views
 	@mkdir -p build
@@ -37,7 +45,7 @@ signoff: views
 		echo "$$config $$(( $$(date +%s) - start )) s" >> $(TIMES); \
 	done; exit $$status
 
-test: rust-test check signoff
+test: rust-test python-test check ihp-rules signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found twelve failures in the plan before any design work began, and the plan now contains the fix for each of them. The table gives every finding's failing case, its fix, the test or run that covers it and its state at step 1. Step numbers are those of the architecture, section Order of work.
+The design review of the architecture found twelve failures in the plan before any design work began, and a second reading of the plan against the specification found two more (DR-13 and DR-14). The plan now contains the fix for each of them. The table gives every finding's failing case, its fix, the test or run that covers it and its state at step 2. Step numbers are those of the architecture, section Order of work.
 
 .. list-table::
    :header-rows: 1
@@ -59,8 +59,8 @@ The design review of the architecture found twelve failures in the plan before a
      - serious
      - The writer emitted the per-finger ``w`` with ``nf``, but both kits take ``w`` as the total width. A 1:4 SKY130 mirror of 2 µm × 2-finger units was drawn with 16 µm of gate and netlisted as 8 µm, so LVS failed and ngspice simulated half the drawn width. SG13G2's models take ``ng``, not ``nf``.
      - The writer emits fingers × finger width, with ``nf`` on SKY130 and ``ng`` on SG13G2 from the ``Kit`` trait. The layout check compares each drawn gate with the total ``w`` divided by the finger count.
-     - On SKY130, a Rust integration test on ``simple_mirror_n1x4`` (xm2 is written ``w=16 l=1 nf=8`` and drawn as eight 2 µm fingers), the ``sizes`` invariant of ``lazymirror check``, and LVS of that cell in the SKY130 primitives configuration. The same on SG13G2 in step 2.
-     - Covered on SKY130. Open for SG13G2, step 2, pending row ``lazymirror:study:design_review:DR-8``.
+     - A Rust integration test on ``simple_mirror_n1x4`` of each kit (xm2 is written ``w=16 l=1 nf=8`` on SKY130 and ``w=16u l=1u ng=8`` on SG13G2, and drawn as eight 2 µm fingers), the ``sizes`` invariant of ``lazymirror check`` on both kits, and LVS of that cell in both primitives configurations.
+     - Covered on both kits.
    * - DR-9
      - moderate
      - Widening all four devices of the output mirror keeps its ratio at 1.000 and moves the output by less than 1 nA. ``spec:sampled_error`` would then pass, and the fault entry would fail CI.
@@ -85,5 +85,17 @@ The design review of the architecture found twelve failures in the plan before a
      - A time table in the plan, measured at steps 1, 6 and 7. Benches use a maximum time step set by a step-halving check, and the primitives' Monte Carlo runs at typical only.
      - ``.ci/run`` prints the elapsed time of each sign-off run, and the measured times go in the closing note of each step.
      - Open until steps 6 and 7 give measured times, pending row ``lazymirror:study:design_review:DR-12``.
+   * - DR-13
+     - serious
+     - Every bench held the input still during hold, so a block that never holds would pass every row. The likelier fault is a hold-voltage replica taken from the input's dump branch. On SG13G2 an input step from 10 to 30 µA during hold moves that branch by about 140 mV, and 0.4 fF of coupling through the dummy switch's gate puts 0.056 fC on the hold node, the whole pedestal budget. Estimated from the plan, not simulated.
+     - The ``droop`` bench steps the input to the opposite full scale just after its 20 ns reading, with the limit of 0.2 % unchanged. The replica is a diode-connected copy of Mm's operating point fed by Mk's dump branch, so it follows the held current and never the input.
+     - The locked ``droop`` row with the stepped input, at every corner on the schematic (step 6) and after extraction (step 7).
+     - Not built yet, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-13``.
+   * - DR-14
+     - serious
+     - An output mirror with 4 × 25 µm² of gate (about 0.55 pF on SKY130) at 0.3 V of overdrive has gm ≈ 94 µS at 10 µA, so τ ≈ 6 ns, or 7 ns at slow_hot. After a step from 30 to 10 µA, 18 ns of track and 20 ns of hold leave the output about 0.05 µA off, 0.5 % of FS against 0.1 %. A ``settle`` bench that reads after a long hold, and ``error.tail_pct`` with its DC inputs, would both miss it. Estimated from the plan, not simulated.
+     - ``settle`` reads at the end of a 20 ns hold, after the 20 ns track and after a 200 ns reference track. The settling budget holds the output mirror's own time constant to 5 ns at slow_hot, and the sizing module chooses the mirror's overdrive and area together with the offset budget.
+     - The locked ``settling`` row with that reading, at three corners on the schematic (step 6) and after extraction (step 7).
+     - Not built yet, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-14``.
 
 A finding is closed when its covering test or run passes in CI, and its pending row is then dropped.

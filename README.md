@@ -2,13 +2,13 @@
 
 lazymirror is a Rust crate that draws matched-device layout primitives from typed descriptions and writes the SPICE netlist, GDS and LEF of each cell from one Rust object. It serves SKY130 at 1.8 V (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`) and SG13G2 at 1.2 V (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`). The first block it builds toward is a fast current-mode track-and-hold.
 
-Today it draws the simple current mirror of the thesis (section 2.3.1) on SKY130, as an interdigitated row of shared-drain finger pairs with a dummy finger at each end and a closed guard ring. `doc/simple_mirror.rst` describes its layout and signed-off figures, and `doc/design_review.rst` tracks the findings of the design review.
+Today it draws the simple current mirror of the thesis (section 2.3.1) on both kits, from one description per cell, as an interdigitated row of shared-drain finger pairs with a dummy finger at each end and a closed guard ring. `doc/simple_mirror.rst` describes its layout and signed-off figures, and `doc/design_review.rst` tracks the findings of the design review.
 
-| cell | devices | ratio |
+| cell | devices (SKY130, SG13G2) | ratio |
 |---|---|---|
-| `simple_mirror_n1x1` | `nfet_01v8`, 2 µm × 1 µm fingers, 4 per device | 1:1 |
-| `simple_mirror_n1x4` | `nfet_01v8`, 2 µm × 1 µm fingers, 2 per unit | 1:4 |
-| `simple_mirror_p1x1` | `pfet_01v8`, 5 µm × 1 µm fingers, 8 per device | 1:1 |
+| `simple_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 4 per device | 1:1 |
+| `simple_mirror_n1x4` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 2 per unit | 1:4 |
+| `simple_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, 5 µm × 1 µm fingers, 8 per device | 1:1 |
 
 The ports are `iin iout vss` on the NMOS mirrors and `iin iout vdd` on the PMOS mirror, in that order in every view.
 
@@ -18,17 +18,23 @@ The main job writes every netlist, GDS and LEF into `build/KIT/`:
 
     make
 
-The tests run the Rust tests, `make` and every sign-off run, and fail when any of them fails:
+The tests run the Rust and Python tests, `make`, the layout check of every cell, our own SG13G2 rule measurements and every sign-off run, and fail when any of them fails:
 
     make test
 
 ## Tools
 
-The crate's only layout libraries are `gds21` 0.2.0 and `lef21` 0.2.0. The project also needs Rust, ngspice, Magic, Netgen, KLayout, the open PDKs under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff` runs the kits' DRC, LVS, extraction and our testbenches on the extracted netlists over the locked corners. Its last line decides, and only `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, which CI prints.
+The crate's only layout libraries are `gds21` 0.2.0 and `lef21` 0.2.0. The project also needs Rust, ngspice, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, or else `python3`), the open PDKs `sky130A` and `ihp-sg13g2` under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff` runs the kits' DRC, LVS, extraction and our testbenches on the extracted netlists over the locked corners. Its last line decides, and only `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Commands
 
-    lazymirror build --kit sky130 [--out DIR]
-    lazymirror check CELL --kit sky130 [--dir DIR]
+    lazymirror build --kit KIT [--out DIR]
+    lazymirror check CELL --kit KIT [--dir DIR]
+
+KIT is `sky130` or `sg13g2`.
 
 `check` reads the written GDS, LEF and SPICE of a cell back and checks from the geometry that the pins agree, that the drawn gates equal the netlist, that matched centroids coincide, that every row ends in dummies and that the guard ring is closed.
+
+    $PYTHON_EXE scripts/ihp_rules.py FILE.gds [FILE.gds ...]
+
+`ihp_rules.py` (run on every SG13G2 cell by `make ihp-rules`) prints the margin of each SG13G2 layout to two rules, LU.b (every part of an N+ area outside an NWell within 20 µm of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and the worst margin of each over all files. It exits 1 when a margin is negative and 2 when a file can't be measured. The kit's DRC deck, which `signoff` runs, checks the same rules as pass or fail only.
