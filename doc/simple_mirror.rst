@@ -14,7 +14,7 @@ The gate strap and the input bus (metal1) sit above the diffusion, and the outpu
 
 SG13G2 has no local interconnect, so its contacts land on Metal1 directly. Every metal1 stub then crosses the gate strap on the contacts' own metal, and the strap is contacted only under the input stubs, which also makes the diode connection. The dummy gates are contacted below the diffusion, right under the Metal1 plate. The NMOS ring is a substrate tie in pSD and the PMOS ring an N+ tie in the NWell, both 0.4 µm wide. The ring keeps 0.6 µm from the device Activ because the tie's pSD must stay 0.3 µm off every NFET gate (rule pSD.j). Metal1 is spaced 0.22 µm throughout, because the ring and the plate are wider than 0.3 µm (rule M1.e).
 
-We draw no PCell of the kit, but two of its known PCell traps have twins here. A finger narrower than 0.3 µm leaves no room for a contact, so the crate refuses it. The ntap1 PCell must be 1 µm wide to pass NBL.a, because the deck derives an nBuLay from every NWell (shrunk by 1.5 µm and grown by 0.5 µm). The PMOS ring's NWell is one rectangle of 27.6 µm × 8.8 µm, so its derived nBuLay is always wide enough, and the 0.4 µm tie ring is clean in the kit's full deck.
+We draw no PCell of the kit, but two of its known PCell traps have twins here. The PCells draw a finger under 0.3 µm without contacts, and the crate refuses such a finger because it leaves no room for one. The ntap1 PCell must be drawn 1 µm wide to pass NBL.a, whereas our own N+ tie ring is 0.4 µm wide inside one rectangular NWell and is clean in the kit's full deck.
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +45,7 @@ On SG13G2 the devices are ``sg13_lv_nmos`` and ``sg13_lv_pmos`` with the same fi
 Characterisation
 ----------------
 
-The testbenches ``tb/simple_mirror.sp`` (SKY130) and ``tb/simple_mirror_sg13g2.sp`` (SG13G2) feed 20 µA into the 1:1 mirrors and 5 µA into the 1:4 mirror. The ratio error is read with the output forced to the input's voltage, so channel-length modulation drops out and only the layout and its wiring remain. The output resistance comes from two output voltages 0.1 V apart, 0.9 V and 1.0 V from the rail on SKY130 and 0.5 V and 0.6 V on SG13G2. A Rust test (``tests/rout_hand.rs``) compares the bench's output resistance of ``simple_mirror_n1x1`` at the typical corner of each kit with 1/(λ·I_out) and requires agreement within 25 %. λ comes from a line I = I0 + g·V_DS fitted to a DC sweep of a lone output device with its gate at the diode's voltage, and it is referred to the output current at the bench's midpoint, so the hand value is 1/g. The test printed 567.6 kΩ by hand against 592.9 kΩ from the bench on SKY130, and 110.7 kΩ against 111.2 kΩ on SG13G2.
+The testbenches ``tb/simple_mirror.sp`` (SKY130) and ``tb/simple_mirror_sg13g2.sp`` (SG13G2) feed 20 µA into the 1:1 mirrors and 5 µA into the 1:4 mirror. The ratio error is read with the output forced to the input's voltage, so channel-length modulation drops out and only the layout and its wiring remain. The output resistance comes from two output voltages 0.1 V apart, 0.9 V and 1.0 V from the rail on SKY130 and 0.5 V and 0.6 V on SG13G2. A Rust test (``tests/rout_hand.rs``) compares the bench's output resistance of ``simple_mirror_n1x1`` at the typical corner of each kit with 1/(λ·I_out) and requires agreement within 25 %. λ comes from a line I = I0 + g·V_DS fitted to a DC sweep of a lone output device with its gate at the diode's voltage, and it is referred to the output current at the bench's midpoint, so the hand value is 1/g. The test printed a hand value of 567.6 kΩ against 592.9 kΩ from the bench on SKY130, and 110.7 kΩ against 111.2 kΩ on SG13G2.
 
 SKY130
 ~~~~~~
