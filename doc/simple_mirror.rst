@@ -14,7 +14,7 @@ The gate strap and the input bus (metal1) sit above the diffusion, and the outpu
 
 SG13G2 has no local interconnect, so its contacts land on Metal1 directly. Every metal1 stub then crosses the gate strap on the contacts' own metal, and the strap is contacted only under the input stubs, which also makes the diode connection. The dummy gates are contacted below the diffusion, right under the Metal1 plate. The NMOS ring is a substrate tie in pSD and the PMOS ring an N+ tie in the NWell, both 0.4 µm wide. The ring keeps 0.6 µm from the device Activ because the tie's pSD must stay 0.3 µm off every NFET gate (rule pSD.j). Metal1 is spaced 0.22 µm throughout, because the ring and the plate are wider than 0.3 µm (rule M1.e).
 
-We draw no PCell of the kit, but two of its known PCell traps have twins here. The PCells draw a finger under 0.3 µm without contacts, and the crate refuses such a finger because it leaves no room for one. The ntap1 PCell must be drawn 1 µm wide to pass NBL.a, whereas our own N+ tie ring is 0.4 µm wide inside one rectangular NWell and is clean in the kit's full deck.
+We draw no PCell of the kit, but two of its known PCell traps have twins here. The PCells draw a finger under 0.3 µm that is no multiple of 10 nm without contacts, and the crate refuses every finger under 0.3 µm because it leaves no room for a contact. The ntap1 PCell must be drawn 1 µm wide to pass NBL.a, whereas our own N+ tie ring is 0.4 µm wide inside one rectangular NWell and is clean in the kit's full deck.
 
 .. list-table::
    :header-rows: 1
