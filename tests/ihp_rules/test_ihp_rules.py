@@ -2,6 +2,7 @@
 
 import math
 import os
+import random
 import re
 import subprocess
 import sys
@@ -33,13 +34,16 @@ class IhpRules(unittest.TestCase):
         self.addCleanup(folder.cleanup)
         self.folder = Path(folder.name)
 
+    def save(self, layout, name):
+        path = self.folder / f"{name}.gds"
+        layout.write(str(path))
+        return path
+
     def gds(self, case):
         layout = db.Layout()
         layout.dbu = 0.001
         draw(layout, layout.create_cell(case), case)
-        path = self.folder / f"{case}.gds"
-        layout.write(str(path))
-        return path
+        return self.save(layout, case)
 
     def run_script(self, *paths, env=None):
         return subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)],
@@ -221,9 +225,7 @@ class IhpRules(unittest.TestCase):
         draw(layout, child, "m1e_gap_0p25")
         top = layout.create_cell("placed")
         top.insert(db.CellInstArray(child.cell_index(), db.Trans(100000, 0)))
-        path = self.folder / "placed.gds"
-        layout.write(str(path))
-        result = self.run_script(path)
+        result = self.run_script(self.save(layout, "placed"))
         self.assertIn("placed wide_metal_margin_um = 0.030", result.stdout)
         self.assertIn("at (101.000, 0.625) um", result.stdout)
 
@@ -231,9 +233,7 @@ class IhpRules(unittest.TestCase):
         layout = db.Layout()
         layout.dbu = 0.005
         draw(layout, layout.create_cell("coarse"), "m1e_gap_0p215")
-        path = self.folder / "coarse.gds"
-        layout.write(str(path))
-        result = self.run_script(path)
+        result = self.run_script(self.save(layout, "coarse"))
         self.assertIn("coarse wide_metal_margin_um = -0.005", result.stdout)
         self.assertEqual(result.returncode, 1)
 
@@ -247,7 +247,7 @@ class IhpRules(unittest.TestCase):
 
     def test_random_bytes_exit_2(self):
         path = self.folder / "random.gds"
-        path.write_bytes(os.urandom(4096))
+        path.write_bytes(random.Random(1).randbytes(4096))
         self.assertUnmeasurable(self.run_script(path))
 
     def test_truncated_gds_exits_2(self):
@@ -259,22 +259,16 @@ class IhpRules(unittest.TestCase):
         layout = db.Layout()
         for name in ("first", "second"):
             draw(layout, layout.create_cell(name), "m1e_gap_0p25")
-        path = self.folder / "two_tops.gds"
-        layout.write(str(path))
-        self.assertUnmeasurable(self.run_script(path))
+        self.assertUnmeasurable(self.run_script(self.save(layout, "two_tops")))
 
     def test_no_top_cell_exits_2(self):
-        path = self.folder / "empty.gds"
-        db.Layout().write(str(path))
-        self.assertUnmeasurable(self.run_script(path))
+        self.assertUnmeasurable(self.run_script(self.save(db.Layout(), "empty")))
 
     def test_non_manhattan_metal_exits_2(self):
         layout = db.Layout()
         cell = layout.create_cell("slanted")
         cell.shapes(layout.layer(8, 0)).insert(db.Polygon([db.Point(0, 0), db.Point(1000, 1000), db.Point(2000, 0)]))
-        path = self.folder / "slanted.gds"
-        layout.write(str(path))
-        self.assertUnmeasurable(self.run_script(path))
+        self.assertUnmeasurable(self.run_script(self.save(layout, "slanted")))
 
     def test_missing_kit_exits_2(self):
         env = dict(os.environ, PDK_ROOT=str(self.folder / "nokit"))
