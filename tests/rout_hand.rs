@@ -1,8 +1,12 @@
 // Output resistance of the 1:1 NMOS mirror on each kit against R_o = 1/(lambda I_out)
 
-use std::fs::{self, File};
+mod common;
+
+use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::{Command, Stdio};
+use std::process::Command;
+
+use common::{figure, run_ngspice, with_header, ModelSet, Models};
 
 const CELLS: [&str; 3] = [
     "simple_mirror_n1x1",
@@ -78,32 +82,6 @@ const SG13G2: Kit = Kit {
     fit_points_min: 35,
     output_vds: 0.55,
 };
-
-// figures
-
-fn figure(log: &str, name: &str) -> Result<f64, String> {
-    let mut found = None;
-    for line in log.lines() {
-        let Some((left, right)) = line.split_once('=') else {
-            continue;
-        };
-        if left.trim() != name {
-            continue;
-        }
-        if found.is_some() {
-            return Err(format!("{name} is printed more than once"));
-        }
-        let text = right.trim();
-        let value: f64 = text
-            .parse()
-            .map_err(|_| format!("{name} = {text:?} is not a number"))?;
-        if !value.is_finite() {
-            return Err(format!("{name} = {text} is not finite"));
-        }
-        found = Some(value);
-    }
-    found.ok_or_else(|| format!("{name} is not in the output"))
-}
 
 // lambda fit
 
@@ -310,80 +288,17 @@ fn device_on_drain(netlist: &str, cell: &str, drain: &str, kit: &Kit) -> Result<
 
 // ngspice runs
 
-struct Models {
-    header: String,
-    spiceinit: String,
-    pdk_root: PathBuf,
-    pdk: &'static str,
-}
-
 fn models(kit: &Kit, pdk_root: &Path) -> Result<Models, String> {
-    let folder = pdk_root.join(kit.pdk);
-    let library = folder.join(kit.library);
-    if !library.is_file() {
-        return Err(format!(
-            "no {} model library at {}",
-            kit.name,
-            library.display()
-        ));
-    }
-
-    let mut spiceinit = kit.options.to_string();
-    for osdi in kit.osdi {
-        let path = folder.join(osdi);
-        if !path.is_file() {
-            return Err(format!("no {} OSDI model at {}", kit.name, path.display()));
-        }
-        spiceinit.push_str(&format!("osdi '{}'\n", path.display()));
-    }
-
-    Ok(Models {
-        header: format!(
-            ".lib {} {}\n.param vdd={}\n.temp 27\n",
-            library.display(),
-            kit.corner,
-            kit.vdd
-        ),
-        spiceinit,
-        pdk_root: pdk_root.to_path_buf(),
+    let set = ModelSet {
+        name: kit.name,
         pdk: kit.pdk,
-    })
-}
-
-fn with_header(deck: &str, header: &str) -> Result<String, String> {
-    let (title, body) = deck
-        .split_once('\n')
-        .ok_or_else(|| "the deck has no title line".to_string())?;
-    Ok(format!("{title}\n{header}{body}"))
-}
-
-fn run_ngspice(folder: &Path, deck: &str, models: &Models) -> String {
-    fs::create_dir_all(folder).unwrap();
-    fs::write(folder.join(".spiceinit"), &models.spiceinit).unwrap();
-    fs::write(folder.join("deck.sp"), deck).unwrap();
-
-    let log = File::create(folder.join("ngspice.log")).unwrap();
-    let status = Command::new("ngspice")
-        .args(["-b", "deck.sp"])
-        .current_dir(folder)
-        .env("OMP_NUM_THREADS", "1")
-        .env("PDK_ROOT", &models.pdk_root)
-        .env("PDK", models.pdk)
-        .stdout(Stdio::from(log.try_clone().unwrap()))
-        .stderr(Stdio::from(log))
-        .status()
-        .unwrap_or_else(|error| {
-            panic!("ngspice could not be started ({error}); it must be on PATH")
-        });
-
-    let log = fs::read_to_string(folder.join("ngspice.log")).unwrap();
-    let failed = log
-        .lines()
-        .any(|line| line.contains("Error") || line.contains("Fatal") || line.contains("aborted"));
-    if !status.success() || failed {
-        panic!("ngspice failed in {} ({status}):\n{log}", folder.display());
-    }
-    log
+        library: kit.library,
+        corner: kit.corner,
+        vdd: kit.vdd,
+        osdi: kit.osdi,
+        options: kit.options,
+    };
+    common::models(&set, pdk_root)
 }
 
 fn rout_matches_hand_calculation(kit: &Kit) {

@@ -1,0 +1,121 @@
+// ngspice runs and printed figures for the hand-calculation tests
+
+use std::fs::{self, File};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+// figures
+
+pub fn figure(log: &str, name: &str) -> Result<f64, String> {
+    let mut found = None;
+    for line in log.lines() {
+        let Some((left, right)) = line.split_once('=') else {
+            continue;
+        };
+        if left.trim() != name {
+            continue;
+        }
+        if found.is_some() {
+            return Err(format!("{name} is printed more than once"));
+        }
+        let text = right.trim();
+        let value: f64 = text
+            .parse()
+            .map_err(|_| format!("{name} = {text:?} is not a number"))?;
+        if !value.is_finite() {
+            return Err(format!("{name} = {text} is not finite"));
+        }
+        found = Some(value);
+    }
+    found.ok_or_else(|| format!("{name} is not in the output"))
+}
+
+// models
+
+pub struct ModelSet {
+    pub name: &'static str,
+    pub pdk: &'static str,
+    pub library: &'static str,
+    pub corner: &'static str,
+    pub vdd: f64,
+    pub osdi: &'static [&'static str],
+    pub options: &'static str,
+}
+
+pub struct Models {
+    pub header: String,
+    pub spiceinit: String,
+    pub pdk_root: PathBuf,
+    pub pdk: &'static str,
+}
+
+pub fn models(set: &ModelSet, pdk_root: &Path) -> Result<Models, String> {
+    let folder = pdk_root.join(set.pdk);
+    let library = folder.join(set.library);
+    if !library.is_file() {
+        return Err(format!(
+            "no {} model library at {}",
+            set.name,
+            library.display()
+        ));
+    }
+
+    let mut spiceinit = set.options.to_string();
+    for osdi in set.osdi {
+        let path = folder.join(osdi);
+        if !path.is_file() {
+            return Err(format!("no {} OSDI model at {}", set.name, path.display()));
+        }
+        spiceinit.push_str(&format!("osdi '{}'\n", path.display()));
+    }
+
+    Ok(Models {
+        header: format!(
+            ".lib {} {}\n.param vdd={}\n.temp 27\n",
+            library.display(),
+            set.corner,
+            set.vdd
+        ),
+        spiceinit,
+        pdk_root: pdk_root.to_path_buf(),
+        pdk: set.pdk,
+    })
+}
+
+// ngspice runs
+
+pub fn with_header(deck: &str, header: &str) -> Result<String, String> {
+    let (title, body) = deck
+        .split_once('\n')
+        .ok_or_else(|| "the deck has no title line".to_string())?;
+    Ok(format!("{title}\n{header}{body}"))
+}
+
+pub fn run_ngspice(folder: &Path, deck: &str, models: &Models) -> String {
+    fs::create_dir_all(folder).unwrap();
+    fs::write(folder.join(".spiceinit"), &models.spiceinit).unwrap();
+    fs::write(folder.join("deck.sp"), deck).unwrap();
+
+    let log = File::create(folder.join("ngspice.log")).unwrap();
+    let status = Command::new("ngspice")
+        .args(["-b", "deck.sp"])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .env("PDK_ROOT", &models.pdk_root)
+        .env("PDK", models.pdk)
+        .stdout(Stdio::from(log.try_clone().unwrap()))
+        .stderr(Stdio::from(log))
+        .status()
+        .unwrap_or_else(|error| {
+            panic!("ngspice could not be started ({error}); it must be on PATH")
+        });
+
+    let log = fs::read_to_string(folder.join("ngspice.log")).unwrap();
+    let failed = log
+        .lines()
+        .any(|line| line.contains("Error") || line.contains("Fatal") || line.contains("aborted"));
+    if !status.success() || failed {
+        panic!("ngspice failed in {} ({status}):\n{log}", folder.display());
+    }
+    log
+}
