@@ -796,7 +796,7 @@ fn finger_subckt(slot: &str, device: &Device, pmos: bool) -> String {
 
 // With the output forced to the input's voltage, a threshold step in either
 // device moves the ratio by gm/I times the step, with gm taken at a fixed V_DS.
-// A diode's own change of V_GS with current would give (gm + gds)/I, about 4 %
+// A diode's own change of V_GS with current would give (gm + gds)/I, 3 to 4 %
 // high on SG13G2, so the deck steps the gate of a copy with its drain held.
 fn transconductance(log: &str, slot: &str, current: f64, pmos: bool) -> Result<f64, String> {
     let low = figure(log, "step_low")?;
