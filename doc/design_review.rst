@@ -45,7 +45,7 @@ The design review of the architecture found twelve failures in the plan before a
      - Open, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-5``.
    * - DR-6
      - serious
-     - At 20 µm² per lower mirror device and gm/I = 12.4 /V, SKY130's ``vth0_slope`` of 3.356 mV·µm gives σ(ΔI/I) = 1.32 %, a 3σ offset of 0.79 µA against 0.5 µA. SG13G2 gives 0.76 µA, and a 40-sample estimate spreads by about 11 %.
+     - At 20 µm² per lower mirror device and gm/I = 12.4 /V, SKY130's threshold mismatch constant (``sw_mm_vth0`` of ``nfet_01v8``, 3.356 mV·µm, which the architecture calls ``vth0_slope``) gives σ(ΔI/I) = 1.32 %, a 3σ offset of 0.79 µA against 0.5 µA. SG13G2 gives 0.76 µA, and a 40-sample estimate spreads by about 11 %.
      - The sizing module sizes the mirror from the kits' mismatch parameters for σ ≤ 0.65 %, with the lower devices near 0.3 V of overdrive and about 25 µm² each.
      - A test that compares the sizing module's predicted σ with one sign-off Monte Carlo (step 6), and the locked ``offset`` row over 40 samples (step 7).
      - Open, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-6``.
