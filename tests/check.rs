@@ -33,137 +33,203 @@ impl Drop for Scratch {
 // synthetic mirror
 
 const PIECE: i64 = 600;
-const MET1_LABEL: Layer = (68, 5);
-const MET1_PIN: Layer = (68, 16);
+const ROW_GAP: i64 = 1500;
 
-/// A simple mirror drawn like the crate draws one: a row of finger pairs between two dummies, a
-/// poly strap for the gates, met1 buses and a tap ring. `pairs` names the member of each pair,
-/// `a` for xm1 (drain iin) and `b` for xm2 (drain iout).
+/// One diffusion row: the member of each finger pair, `a` for xm1 (drain iin) and `b` for xm2
+/// (drain iout), with the finger width and length.
+#[derive(Clone, Copy)]
+struct Row {
+    pairs: &'static str,
+    w: i64,
+    l: i64,
+}
+
+/// A simple mirror drawn like the crate draws one: rows of finger pairs, each between two
+/// dummies, side by side under shared buses, with a poly strap for each row's gates and one tap
+/// ring around everything.
 #[derive(Clone)]
 struct Mirror {
     cell: &'static str,
     pmos: bool,
     rail: &'static str,
     rail_is_supply: bool,
-    pairs: &'static str,
-    finger_w: i64,
-    l: i64,
+    rows: &'static [Row],
 }
 
-const N1X1: Mirror =
-    Mirror { cell: "synthetic_n1x1", pmos: false, rail: "vss", rail_is_supply: true, pairs: "abba", finger_w: 2000, l: 1000 };
-const N1X4: Mirror =
-    Mirror { cell: "synthetic_n1x4", pmos: false, rail: "vss", rail_is_supply: true, pairs: "bbabb", finger_w: 2000, l: 1000 };
-const P1X1: Mirror =
-    Mirror { cell: "synthetic_p1x1", pmos: true, rail: "vdd", rail_is_supply: true, pairs: "abbaabba", finger_w: 5000, l: 1000 };
+const ABBA: Row = Row { pairs: "abba", w: 2000, l: 1000 };
+const N1X1: Mirror = Mirror { cell: "synthetic_n1x1", pmos: false, rail: "vss", rail_is_supply: true, rows: &[ABBA] };
+const N1X4: Mirror = Mirror {
+    cell: "synthetic_n1x4",
+    pmos: false,
+    rail: "vss",
+    rail_is_supply: true,
+    rows: &[Row { pairs: "bbabb", ..ABBA }],
+};
+const P1X1: Mirror = Mirror {
+    cell: "synthetic_p1x1",
+    pmos: true,
+    rail: "vdd",
+    rail_is_supply: true,
+    rows: &[Row { pairs: "abbaabba", w: 5000, l: 1000 }],
+};
+
+/// What a synthetic shape is. The kit decides the layer: strips are local interconnect where the
+/// kit has it and metal1 where it has not, and the buses sit one level above the strips.
+#[derive(Clone, Copy, PartialEq, Debug)]
+enum Role {
+    Diff,
+    Tap,
+    Poly,
+    Contact,
+    Strip,
+    StripVia,
+    Bus,
+    Nwell,
+    Boundary,
+}
+
+impl Role {
+    fn layer<K: Kit>(self) -> Layer {
+        let layers = K::layers();
+        match self {
+            Role::Diff => layers.diff,
+            Role::Tap => layers.tap,
+            Role::Poly => layers.poly,
+            Role::Contact => layers.contact,
+            Role::Strip => layers.local.unwrap_or(layers.metal1),
+            Role::StripVia => layers.local_via.unwrap_or(layers.via1),
+            Role::Bus => layers.local.map_or(layers.metal2, |_| layers.metal1),
+            Role::Nwell => layers.nwell,
+            Role::Boundary => layers.boundary,
+        }
+    }
+}
 
 struct Drawing {
-    shapes: Vec<(Layer, Rect)>,
+    shapes: Vec<(Role, Rect)>,
     pins: Vec<(&'static str, Rect)>,
     outline: Rect,
 }
 
 impl Mirror {
     fn fingers(&self, member: char) -> i64 {
-        2 * self.pairs.chars().filter(|pair| *pair == member).count() as i64
+        self.rows.iter().map(|row| 2 * row.pairs.chars().filter(|pair| *pair == member).count() as i64).sum()
+    }
+
+    fn total_w(&self, member: char) -> i64 {
+        self.rows.iter().map(|row| 2 * row.w * row.pairs.chars().filter(|pair| *pair == member).count() as i64).sum()
+    }
+
+    fn l(&self, member: char) -> i64 {
+        self.rows.iter().find(|row| row.pairs.contains(member)).expect("every member has a row").l
     }
 
     fn draw(&self) -> Drawing {
         let mut shapes = Vec::new();
-        let pitch = self.l + PIECE;
-        let mut fingers: Vec<Option<char>> = vec![None];
-        for member in self.pairs.chars() {
-            fingers.extend([Some(member), Some(member)]);
-        }
-        fingers.push(None);
-        let count = fingers.len() as i64;
-        let w = self.finger_w;
-        let right = count * pitch + PIECE;
+        let w_max = self.rows.iter().map(|row| row.w).max().expect("a mirror has a row");
+        let widths: Vec<i64> = self.rows.iter().map(|row| (2 * row.pairs.len() as i64 + 2) * (row.l + PIECE) + PIECE).collect();
+        let right = widths.iter().sum::<i64>() + ROW_GAP * (widths.len() as i64 - 1);
 
-        let iin = Rect::new(0, w + 1000, right, w + 1300);
-        let iout = Rect::new(0, w + 1600, right, w + 1900);
+        let iin = Rect::new(0, w_max + 1000, right, w_max + 1300);
+        let iout = Rect::new(0, w_max + 1600, right, w_max + 1900);
         let rail = Rect::new(-1500, -2000, right, -1700);
-        shapes.extend([(sky130::MET1, iin), (sky130::MET1, iout), (sky130::MET1, rail)]);
-        shapes.push((sky130::DIFF, Rect::new(0, 0, right, w)));
+        shapes.extend([(Role::Bus, iin), (Role::Bus, iout), (Role::Bus, rail)]);
 
         let cut = |x: i64, y: i64| Rect::new(x - 85, y - 85, x + 85, y + 85);
         let via_on = |x: i64, bus: Rect| cut(x, bus.y0 + 150);
 
-        // source and drain pieces
-        for k in 0..=count {
-            let x0 = k * pitch;
-            let centre = x0 + PIECE / 2;
-            let middle = k >= 2 && k % 2 == 0 && k <= count - 2;
-            shapes.push((sky130::LICON, cut(centre, w / 2)));
-            let bus = match (middle, fingers.get(k as usize).copied().flatten()) {
-                (true, Some('a')) => iin,
-                (true, Some(_)) => iout,
-                _ => rail,
-            };
-            let strip = if bus == rail {
-                Rect::new(x0 + 100, rail.y0, x0 + PIECE - 100, w - 100)
-            } else {
-                Rect::new(x0 + 100, 100, x0 + PIECE - 100, bus.y1)
-            };
-            shapes.extend([(sky130::LI1, strip), (sky130::MCON, via_on(centre, bus))]);
-        }
-
-        // fingers, dummies tied to the rail from below
-        let finger_x = |index: i64| PIECE + index * pitch;
-        for (index, member) in fingers.iter().enumerate() {
-            let x0 = finger_x(index as i64);
-            let (x1, centre) = (x0 + self.l, x0 + self.l / 2);
-            match member {
-                Some(_) => shapes.push((sky130::POLY, Rect::new(x0, -200, x1, w + 500))),
-                None => shapes.extend([
-                    (sky130::POLY, Rect::new(x0, -1200, x1, w + 200)),
-                    (sky130::LICON, Rect::new(centre - 85, -1100, centre + 85, -930)),
-                    (sky130::LI1, Rect::new(x0 + 50, rail.y0, x1 - 50, -900)),
-                    (sky130::MCON, via_on(centre, rail)),
-                ]),
+        let mut origin = 0;
+        for (row, width) in self.rows.iter().zip(&widths) {
+            let (w, l) = (row.w, row.l);
+            let pitch = l + PIECE;
+            let mut fingers: Vec<Option<char>> = vec![None];
+            for member in row.pairs.chars() {
+                fingers.extend([Some(member), Some(member)]);
             }
-        }
+            fingers.push(None);
+            let count = fingers.len() as i64;
+            shapes.push((Role::Diff, Rect::new(origin, 0, origin + width, w)));
 
-        // gate strap, contacted over the first device finger
-        let (first, last) = (finger_x(1), finger_x(count - 2) + self.l);
-        let centre = first + self.l / 2;
-        shapes.extend([
-            (sky130::POLY, Rect::new(first, w + 300, last, w + 500)),
-            (sky130::LICON, Rect::new(centre - 85, w + 315, centre + 85, w + 485)),
-            (sky130::LI1, Rect::new(first + 50, w + 300, first + self.l - 50, iin.y1)),
-            (sky130::MCON, via_on(centre, iin)),
-        ]);
+            // source and drain pieces
+            for k in 0..=count {
+                let x0 = origin + k * pitch;
+                let centre = x0 + PIECE / 2;
+                let middle = k >= 2 && k % 2 == 0 && k <= count - 2;
+                shapes.push((Role::Contact, cut(centre, w / 2)));
+                let bus = match (middle, fingers.get(k as usize).copied().flatten()) {
+                    (true, Some('a')) => iin,
+                    (true, Some(_)) => iout,
+                    _ => rail,
+                };
+                let strip = if bus == rail {
+                    Rect::new(x0 + 100, rail.y0, x0 + PIECE - 100, w - 100)
+                } else {
+                    Rect::new(x0 + 100, 100, x0 + PIECE - 100, bus.y1)
+                };
+                shapes.extend([(Role::Strip, strip), (Role::StripVia, via_on(centre, bus))]);
+            }
+
+            // fingers, dummies tied to the rail from below
+            let finger_x = |index: i64| origin + PIECE + index * pitch;
+            for (index, member) in fingers.iter().enumerate() {
+                let x0 = finger_x(index as i64);
+                let (x1, centre) = (x0 + l, x0 + l / 2);
+                match member {
+                    Some(_) => shapes.push((Role::Poly, Rect::new(x0, -200, x1, w + 500))),
+                    None => shapes.extend([
+                        (Role::Poly, Rect::new(x0, -1200, x1, w + 200)),
+                        (Role::Contact, Rect::new(centre - 85, -1100, centre + 85, -930)),
+                        (Role::Strip, Rect::new(x0 + 50, rail.y0, x1 - 50, -900)),
+                        (Role::StripVia, via_on(centre, rail)),
+                    ]),
+                }
+            }
+
+            // gate strap, contacted over the first device finger
+            let (first, last) = (finger_x(1), finger_x(count - 2) + l);
+            let centre = first + l / 2;
+            shapes.extend([
+                (Role::Poly, Rect::new(first, w + 300, last, w + 500)),
+                (Role::Contact, Rect::new(centre - 85, w + 315, centre + 85, w + 485)),
+                (Role::Strip, Rect::new(first + 50, w + 300, first + l - 50, iin.y1)),
+                (Role::StripVia, via_on(centre, iin)),
+            ]);
+            origin += width + ROW_GAP;
+        }
 
         // tap ring, tied to the rail on its left side
-        let ring = Rect::new(-1500, -3000, right + 1500, w + 2600);
+        let ring = Rect::new(-1500, -3000, right + 1500, w_max + 2600);
         let side = 330;
         shapes.extend([
-            (sky130::TAP, Rect::new(ring.x0, ring.y0, ring.x1, ring.y0 + side)),
-            (sky130::TAP, Rect::new(ring.x0, ring.y1 - side, ring.x1, ring.y1)),
-            (sky130::TAP, Rect::new(ring.x0, ring.y0, ring.x0 + side, ring.y1)),
-            (sky130::TAP, Rect::new(ring.x1 - side, ring.y0, ring.x1, ring.y1)),
-            (sky130::LICON, cut(ring.x0 + side / 2, rail.y0 + 150)),
-            (sky130::LI1, Rect::new(ring.x0, rail.y0, ring.x0 + side, rail.y1)),
-            (sky130::MCON, cut(ring.x0 + side / 2, rail.y0 + 150)),
+            (Role::Tap, Rect::new(ring.x0, ring.y0, ring.x1, ring.y0 + side)),
+            (Role::Tap, Rect::new(ring.x0, ring.y1 - side, ring.x1, ring.y1)),
+            (Role::Tap, Rect::new(ring.x0, ring.y0, ring.x0 + side, ring.y1)),
+            (Role::Tap, Rect::new(ring.x1 - side, ring.y0, ring.x1, ring.y1)),
+            (Role::Contact, cut(ring.x0 + side / 2, rail.y0 + 150)),
+            (Role::Strip, Rect::new(ring.x0, rail.y0, ring.x0 + side, rail.y1)),
+            (Role::StripVia, cut(ring.x0 + side / 2, rail.y0 + 150)),
         ]);
         if self.pmos {
-            shapes.push((sky130::NWELL, ring.grow(500)));
+            shapes.push((Role::Nwell, ring.grow(500)));
         }
-        shapes.push((sky130::BOUNDARY, ring));
+        shapes.push((Role::Boundary, ring));
 
         Drawing { shapes, pins: vec![("iin", iin), ("iout", iout), (self.rail, rail)], outline: ring }
     }
 
-    fn write(&self, dir: &Path) {
+    fn write<K: Kit>(&self, dir: &Path) {
         let drawing = self.draw();
+        let layers = K::layers();
+        let bus = layers.routing_by_drawing(Role::Bus.layer::<K>()).expect("the bus layer carries pins");
+        let strip = layers.routing_by_drawing(Role::Strip.layer::<K>()).expect("the strip layer is a routing layer");
 
         let mut top = GdsStruct::new(self.cell);
-        for (layer, rect) in &drawing.shapes {
-            top.elems.push(boundary(*layer, rect));
+        for (role, rect) in &drawing.shapes {
+            top.elems.push(boundary(role.layer::<K>(), rect));
         }
         for (name, rect) in &drawing.pins {
-            top.elems.push(boundary(MET1_PIN, rect));
-            top.elems.push(text(name, MET1_LABEL, (rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2));
+            top.elems.push(boundary(bus.pin, rect));
+            top.elems.push(text(name, bus.label, (rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2));
         }
         let mut library = GdsLibrary::new(self.cell);
         library.structs.push(top);
@@ -183,7 +249,8 @@ impl Mirror {
                 _ => "SIGNAL",
             };
             lef += &format!(
-                "  PIN {name}\n    DIRECTION INOUT ;\n    USE {use_} ;\n    PORT\n      LAYER met1 ;\n        RECT {} {} {} {} ;\n    END\n  END {name}\n",
+                "  PIN {name}\n    DIRECTION INOUT ;\n    USE {use_} ;\n    PORT\n      LAYER {} ;\n        RECT {} {} {} {} ;\n    END\n  END {name}\n",
+                bus.name,
                 um(rect.x0),
                 um(rect.y0),
                 um(rect.x1),
@@ -192,7 +259,8 @@ impl Mirror {
         }
         let outline = drawing.outline;
         lef += &format!(
-            "  OBS\n    LAYER li1 ;\n      RECT {} {} {} {} ;\n  END\nEND {}\nEND LIBRARY\n",
+            "  OBS\n    LAYER {} ;\n      RECT {} {} {} {} ;\n  END\nEND {}\nEND LIBRARY\n",
+            strip.name,
             um(outline.x0),
             um(outline.y0),
             um(outline.x1),
@@ -201,11 +269,16 @@ impl Mirror {
         );
         fs::write(dir.join(format!("{}.lef", self.cell)), lef).unwrap();
 
-        let model = if self.pmos { "sky130_fd_pr__pfet_01v8" } else { "sky130_fd_pr__nfet_01v8" };
+        let model = if self.pmos { K::PMOS.model() } else { K::NMOS.model() };
         let rail = self.rail;
         let device = |name: &str, drain: &str, member: char| {
-            let fingers = self.fingers(member);
-            format!("{name} {drain} iin {rail} {rail} {model} w={} l={} nf={fingers}\n", microns(fingers * self.finger_w), microns(self.l))
+            format!(
+                "{name} {drain} iin {rail} {rail} {model} w={} l={} {}={}\n",
+                K::spice_length(self.total_w(member)),
+                K::spice_length(self.l(member)),
+                K::FINGER_KEY,
+                self.fingers(member)
+            )
         };
         let spice = format!(
             "* {0}\n.subckt {0} iin iout {rail}\n{1}{2}.ends {0}\n",
@@ -216,9 +289,9 @@ impl Mirror {
         fs::write(dir.join(format!("{}.spice", self.cell)), spice).unwrap();
     }
 
-    fn fresh(&self) -> (Scratch, &'static str) {
+    fn fresh<K: Kit>(&self) -> (Scratch, &'static str) {
         let scratch = Scratch::new(self.cell);
-        self.write(&scratch.0);
+        self.write::<K>(&scratch.0);
         (scratch, self.cell)
     }
 }
@@ -476,7 +549,7 @@ fn assert_same(reports: &[Report]) {
     }
 }
 
-// scenarios, each run on a synthetic SKY130 cell and on a built cell of each kit
+// scenarios, each run on a synthetic cell and on a built cell of each kit
 
 type Fresh<'a> = &'a dyn Fn() -> (Scratch, &'static str);
 
@@ -487,7 +560,12 @@ macro_rules! scenario {
 
             #[test]
             fn synthetic() {
-                super::$scenario::<Sky130>(&|| $synthetic.fresh());
+                super::$scenario::<Sky130>(&|| $synthetic.fresh::<Sky130>());
+            }
+
+            #[test]
+            fn synthetic_sg13g2() {
+                super::$scenario::<Sg13g2>(&|| $synthetic.fresh::<Sg13g2>());
             }
 
             #[test]
@@ -765,8 +843,10 @@ scenario!(garbled_spice, N1X1, "simple_mirror_n1x1");
 #[test]
 fn synthetic_cells_pass() {
     for mirror in [N1X1, N1X4, P1X1] {
-        let (scratch, cell) = mirror.fresh();
+        let (scratch, cell) = mirror.fresh::<Sky130>();
         assert_passes::<Sky130>(&scratch.0, cell);
+        let (scratch, cell) = mirror.fresh::<Sg13g2>();
+        assert_passes::<Sg13g2>(&scratch.0, cell);
     }
 }
 
@@ -785,11 +865,11 @@ fn built_cells_pass() {
 #[test]
 fn dummy_on_a_signal_rail_fails_dummies() {
     let supply = Mirror { cell: "synthetic_gnd", rail: "gnd", ..N1X1 };
-    let (scratch, cell) = supply.fresh();
+    let (scratch, cell) = supply.fresh::<Sky130>();
     assert_passes::<Sky130>(&scratch.0, cell);
 
     let signal = Mirror { cell: "synthetic_gnd_signal", rail: "gnd", rail_is_supply: false, ..N1X1 };
-    let (scratch, cell) = signal.fresh();
+    let (scratch, cell) = signal.fresh::<Sky130>();
     let report = run::<Sky130>(&scratch.0, cell);
     assert!(report.fails("dummies") && report.fails("sizes"), "{:#?}", report.failed);
     assert!(!report.fails("pins") && !report.fails("centroids") && !report.fails("ring"));
@@ -797,7 +877,7 @@ fn dummy_on_a_signal_rail_fails_dummies() {
 
 #[test]
 fn shorted_pins_fail_pins() {
-    let (scratch, cell) = N1X1.fresh();
+    let (scratch, cell) = N1X1.fresh::<Sky130>();
     edit_gds(&scratch.0, cell, |elements| elements.push(boundary(sky130::MET1, &Rect::new(0, 3000, 300, 4000))));
     let report = run::<Sky130>(&scratch.0, cell);
     assert!(
@@ -810,7 +890,7 @@ fn shorted_pins_fail_pins() {
 #[test]
 fn gds_reader_stop_is_an_error() {
     // a LIBNAME record without a string makes gds21 0.2 index out of bounds
-    let (scratch, cell) = N1X1.fresh();
+    let (scratch, cell) = N1X1.fresh::<Sky130>();
     let mut bytes = vec![0x00, 0x06, 0x00, 0x02, 0x00, 0x03, 0x00, 0x1c, 0x01, 0x02];
     bytes.extend([0; 24]);
     bytes.extend([0x00, 0x04, 0x02, 0x06]);
@@ -820,7 +900,7 @@ fn gds_reader_stop_is_an_error() {
 
 #[test]
 fn unknown_cell_is_missing() {
-    let (scratch, _) = N1X1.fresh();
+    let (scratch, _) = N1X1.fresh::<Sky130>();
     assert!(matches!(check::<Sky130>(&scratch.0, "nocell"), Err(CheckError::Missing { .. })));
 }
 
