@@ -4,6 +4,7 @@ mod extract;
 mod identify;
 mod ring;
 mod views;
+mod wells;
 
 use std::collections::{BTreeMap, BTreeSet, HashSet};
 use std::fmt;
@@ -16,7 +17,7 @@ use identify::Owner;
 use views::{Abstract, Layout, Netlist};
 
 /// The invariants in the order they are reported.
-pub const INVARIANTS: [&str; 5] = ["pins", "sizes", "centroids", "dummies", "ring"];
+pub const INVARIANTS: [&str; 6] = ["pins", "sizes", "centroids", "dummies", "ring", "wells"];
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Finding {
@@ -79,11 +80,17 @@ pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
 
     let (names, pin_problems) = pins(&netlist, &abstract_view, &layout, &extraction);
     let supplies = supplies(&netlist, &abstract_view);
-    let (_, owners) = identify::identify(&extraction.gates, &netlist.devices, names, &supplies);
+    let (names, owners) = identify::identify(&extraction.gates, &netlist.devices, names, &supplies);
     let checked = Checked { netlist: &netlist, extraction: &extraction, owners: &owners };
 
-    let results =
-        [pin_problems, checked.sizes::<K>(), checked.centroids(), checked.dummies(), ring::ring(&extraction.taps, &extraction.diffusion)];
+    let results = [
+        pin_problems,
+        checked.sizes::<K>(),
+        checked.centroids(),
+        checked.dummies(),
+        ring::ring(&extraction.taps, &extraction.diffusion),
+        wells::wells(&extraction, &netlist.devices, &owners, &names),
+    ];
     let mut report = Report { cell: cell.to_string(), passed: Vec::new(), failed: Vec::new() };
     for (invariant, problems) in INVARIANTS.into_iter().zip(results) {
         if problems.is_empty() {

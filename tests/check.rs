@@ -58,20 +58,10 @@ struct Mirror {
 
 const ABBA: Row = Row { pairs: "abba", w: 2000, l: 1000 };
 const N1X1: Mirror = Mirror { cell: "synthetic_n1x1", pmos: false, rail: "vss", rail_is_supply: true, rows: &[ABBA] };
-const N1X4: Mirror = Mirror {
-    cell: "synthetic_n1x4",
-    pmos: false,
-    rail: "vss",
-    rail_is_supply: true,
-    rows: &[Row { pairs: "bbabb", ..ABBA }],
-};
-const P1X1: Mirror = Mirror {
-    cell: "synthetic_p1x1",
-    pmos: true,
-    rail: "vdd",
-    rail_is_supply: true,
-    rows: &[Row { pairs: "abbaabba", w: 5000, l: 1000 }],
-};
+const N1X4: Mirror =
+    Mirror { cell: "synthetic_n1x4", pmos: false, rail: "vss", rail_is_supply: true, rows: &[Row { pairs: "bbabb", ..ABBA }] };
+const P1X1: Mirror =
+    Mirror { cell: "synthetic_p1x1", pmos: true, rail: "vdd", rail_is_supply: true, rows: &[Row { pairs: "abbaabba", w: 5000, l: 1000 }] };
 
 /// What a synthetic shape is. The kit decides the layer: strips are local interconnect where the
 /// kit has it and metal1 where it has not, and the buses sit one level above the strips.
@@ -555,7 +545,10 @@ type Fresh<'a> = &'a dyn Fn() -> (Scratch, &'static str);
 
 macro_rules! scenario {
     ($scenario:ident, $synthetic:expr, $built:expr) => {
-        mod $scenario {
+        scenario!($scenario = $scenario, $synthetic, $built);
+    };
+    ($name:ident = $scenario:ident, $synthetic:expr, $built:expr) => {
+        mod $name {
             use super::*;
 
             #[test]
@@ -904,6 +897,147 @@ fn unknown_cell_is_missing() {
     assert!(matches!(check::<Sky130>(&scratch.0, "nocell"), Err(CheckError::Missing { .. })));
 }
 
+// wells, bodies and models
+
+/// The shapes of `layer`, replaced by what `change` makes of them and of the device diffusion.
+fn redraw_layer<K: Kit>(dir: &Path, cell: &str, layer: Layer, change: impl FnOnce(&[Rect], &[Rect]) -> Vec<Rect>) {
+    edit_gds(dir, cell, |elements| {
+        let old: Vec<Rect> = elements.iter().filter_map(rect_of).filter(|(on, _)| *on == layer).map(|(_, rect)| rect).collect();
+        let diffusion = device_diffusion::<K>(elements);
+        elements.retain(|element| !matches!(rect_of(element), Some((on, _)) if on == layer));
+        for rect in change(&old, &diffusion) {
+            elements.push(boundary(layer, &rect));
+        }
+    });
+}
+
+/// Diffusion that poly crosses, which on SG13G2 tells it from the taps on the same layer.
+fn device_diffusion<K: Kit>(elements: &[GdsElement]) -> Vec<Rect> {
+    let layers = K::layers();
+    let shapes: Vec<(Layer, Rect)> = elements.iter().filter_map(rect_of).collect();
+    let poly: Vec<Rect> = shapes.iter().filter(|(layer, _)| *layer == layers.poly).map(|(_, rect)| *rect).collect();
+    shapes
+        .iter()
+        .filter(|(layer, rect)| *layer == layers.diff && poly.iter().any(|poly| poly.intersect(rect).is_some()))
+        .map(|(_, rect)| *rect)
+        .collect()
+}
+
+fn bounding_box(dir: &Path, cell: &str) -> Rect {
+    let library = GdsLibrary::load(dir.join(format!("{cell}.gds"))).unwrap();
+    Rect::bounding(library.structs[0].elems.iter().filter_map(rect_of).map(|(_, rect)| rect)).unwrap()
+}
+
+/// Changes the token at `position` (0 is the instance name) on the line of `device`.
+fn edit_token(dir: &Path, cell: &str, device: &str, position: usize, change: impl Fn(&str) -> String) {
+    edit_text(dir, &format!("{cell}.spice"), |text| {
+        let lines: Vec<String> = text
+            .lines()
+            .map(|line| {
+                if !line.starts_with(&format!("{device} ")) {
+                    return line.to_string();
+                }
+                let mut tokens: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+                tokens[position] = change(&tokens[position]);
+                tokens.join(" ")
+            })
+            .collect();
+        lines.join("\n") + "\n"
+    });
+}
+
+const BODY: usize = 4;
+const MODEL: usize = 5;
+
+fn pmos_without_nwell<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |old, _| {
+        assert!(!old.is_empty(), "{cell} has an n-well");
+        Vec::new()
+    });
+    assert_fails_only::<K>(&scratch.0, cell, "wells");
+}
+
+/// The n-well's lower edge on the lower edge of the gates passes, one grid step higher fails.
+fn nwell_edge_at_the_pmos_gates<K: Kit>(fresh: Fresh) {
+    for (step, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |old, diffusion| {
+            let bottom = diffusion.iter().map(|rect| rect.y0).min().unwrap() + step;
+            old.iter().map(|well| Rect::new(well.x0, bottom, well.x1, well.y1)).collect()
+        });
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "wells"),
+        }
+    }
+}
+
+/// An n-well below an NMOS row that ends on the lower edge of its gates passes, one grid step
+/// higher fails.
+fn nwell_edge_at_the_nmos_gates<K: Kit>(fresh: Fresh) {
+    for (step, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        let cell_box = bounding_box(&scratch.0, cell);
+        redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |old, diffusion| {
+            assert!(old.is_empty());
+            let top = diffusion.iter().map(|rect| rect.y0).min().unwrap() + step;
+            vec![Rect::new(cell_box.x0, cell_box.y0, cell_box.x1, top)]
+        });
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "wells"),
+        }
+    }
+}
+
+fn nmos_in_nwell<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    let cell_box = bounding_box(&scratch.0, cell);
+    redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |_, _| vec![cell_box.grow(500)]);
+    assert_fails_only::<K>(&scratch.0, cell, "wells");
+}
+
+fn body_on_another_net<K: Kit>(fresh: Fresh) {
+    for device in ["xm1", "xm2"] {
+        let (scratch, cell) = fresh();
+        edit_token(&scratch.0, cell, device, BODY, |_| "iin".into());
+        assert_fails_only::<K>(&scratch.0, cell, "wells");
+    }
+}
+
+/// Either device netlisted with the model of the other polarity.
+fn model_of_the_other_polarity<K: Kit>(fresh: Fresh) {
+    for device in ["xm1", "xm2"] {
+        let (scratch, cell) = fresh();
+        edit_token(&scratch.0, cell, device, MODEL, |model| {
+            if model == K::NMOS.model() { K::PMOS.model() } else { K::NMOS.model() }.to_string()
+        });
+        assert_fails_only::<K>(&scratch.0, cell, "wells");
+    }
+}
+
+fn unknown_or_missing_model<K: Kit>(fresh: Fresh) {
+    let other_kit = if K::NAME == Sky130::NAME { Sg13g2::NMOS.model() } else { Sky130::NMOS.model() };
+    let cases: [(&dyn Fn(&str) -> String, &str); 3] =
+        [(&|_| other_kit.to_string(), "unknown model"), (&|model| format!("{model}x"), "unknown model"), (&|_| String::new(), "nets")];
+    for (change, words) in cases {
+        let (scratch, cell) = fresh();
+        edit_token(&scratch.0, cell, "xm2", MODEL, change);
+        assert_garbled::<K>(&scratch.0, cell, ".spice", words);
+    }
+}
+
+scenario!(pmos_without_nwell, P1X1, "simple_mirror_p1x1");
+scenario!(nwell_edge_at_the_pmos_gates, P1X1, "simple_mirror_p1x1");
+scenario!(nwell_edge_at_the_nmos_gates, N1X1, "simple_mirror_n1x1");
+scenario!(nmos_in_nwell, N1X4, "simple_mirror_n1x4");
+scenario!(body_on_another_net, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_body_on_another_net = body_on_another_net, P1X1, "simple_mirror_p1x1");
+scenario!(model_of_the_other_polarity, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_model_of_the_other_polarity = model_of_the_other_polarity, P1X1, "simple_mirror_p1x1");
+scenario!(unknown_or_missing_model, N1X1, "simple_mirror_n1x1");
+
 // the binary
 
 fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {
@@ -926,13 +1060,14 @@ fn binary_exits_non_zero_on_every_failure<K: Kit>() {
     }
 
     let fresh = || built::<K>("simple_mirror_n1x4");
-    let mutations: [Mutation; 9] = [
+    let mutations: [Mutation; 10] = [
         ("FAIL ring", &remove_top_ring_side::<K>),
         ("FAIL dummies", &remove_first_dummy::<K>),
         ("FAIL centroids", &|dir, cell| shift_finger::<K>(dir, cell, 1, 5)),
         ("FAIL sizes", &|dir, cell| edit_param(dir, cell, "xm2", K::FINGER_KEY, |value| (value.parse::<i64>().unwrap() + 1).to_string())),
         ("FAIL pins", &swap_lef_pins),
         ("FAIL pins", &swap_spice_pins),
+        ("FAIL wells", &|dir, cell| edit_token(dir, cell, "xm2", BODY, |_| "iin".into())),
         ("is missing", &|dir, cell| fs::remove_file(dir.join(format!("{cell}.gds"))).unwrap()),
         ("GDS reader", &|dir, cell| fs::write(dir.join(format!("{cell}.gds")), b"garbage").unwrap()),
         ("LEF reader", &|dir, cell| edit_text(dir, &format!("{cell}.lef"), |text| text[..text.len() / 2].to_string())),

@@ -241,6 +241,9 @@ impl Gate {
 pub struct Extraction {
     pub diffusion: Vec<Rect>,
     pub taps: Vec<Rect>,
+    /// The net of each tap shape, in the order of `taps`.
+    pub tap_nets: Vec<usize>,
+    pub nwell: Vec<Rect>,
     /// The extent of each diffusion row.
     pub rows: Vec<Rect>,
     pub gates: Vec<Gate>,
@@ -336,7 +339,17 @@ pub fn extract(layout: &Layout, layers: &LayerMap) -> Extraction {
         labels.push(under);
     }
 
-    Extraction { diffusion, taps, rows: rows.iter().map(|row| row.bbox).collect(), gates, labels, nets: numbers.len() }
+    let tap_nets = tap_plane.ids.iter().map(|id| net(&mut sets, *id)).collect();
+    Extraction {
+        diffusion,
+        taps,
+        tap_nets,
+        nwell: layout.rects(layers.nwell).to_vec(),
+        rows: rows.iter().map(|row| row.bbox).collect(),
+        gates,
+        labels,
+        nets: numbers.len(),
+    }
 }
 
 /// Device diffusion and taps. A kit that draws both on one layer has its taps told apart as the

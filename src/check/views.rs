@@ -9,7 +9,7 @@ use lef21::{LefLibrary, LefPinUse};
 
 use super::CheckError;
 use crate::geom::Rect;
-use crate::kit::{Kit, Layer, LayerMap};
+use crate::kit::{Kit, Layer, LayerMap, MosFlavour, Polarity};
 use crate::spice_read;
 
 /// A pin label on a routing layer's label purpose.
@@ -50,6 +50,8 @@ pub struct MosDevice {
     pub drain: String,
     pub gate: String,
     pub source: String,
+    pub body: String,
+    pub polarity: Polarity,
     /// Total width of every finger, in nm.
     pub w: i64,
     pub l: i64,
@@ -201,8 +203,18 @@ pub fn read_netlist<K: Kit>(path: &Path, cell: &str) -> Result<Netlist, CheckErr
     let mut devices = Vec::new();
     for instance in &subckt.instances {
         let fail = |reason: String| garbled(path, cell, format!("line {}: {}: {reason}", instance.line, instance.name));
-        let [drain, gate, source, _body] = instance.nets.as_slice() else {
+        let [drain, gate, source, body] = instance.nets.as_slice() else {
             return Err(fail(format!("{} nets, a MOS device has drain, gate, source and body", instance.nets.len())));
+        };
+        let flavour = [K::NMOS, K::PMOS].into_iter().find(|flavour| flavour.model().eq_ignore_ascii_case(&instance.model));
+        let Some(flavour) = flavour else {
+            return Err(fail(format!(
+                "unknown model {} (the {} MOS models are {} and {})",
+                instance.model,
+                K::NAME,
+                K::NMOS.model(),
+                K::PMOS.model()
+            )));
         };
 
         let (mut w, mut l, mut fingers) = (None, None, None);
@@ -224,6 +236,8 @@ pub fn read_netlist<K: Kit>(path: &Path, cell: &str) -> Result<Netlist, CheckErr
             drain: drain.clone(),
             gate: gate.clone(),
             source: source.clone(),
+            body: body.clone(),
+            polarity: flavour.polarity(),
             w: w.ok_or_else(|| missing("w"))?,
             l: l.ok_or_else(|| missing("l"))?,
             fingers: fingers.ok_or_else(|| missing(K::FINGER_KEY))?,
