@@ -14,7 +14,7 @@ use crate::geom::Rect;
 use crate::kit::{microns, Kit};
 use extract::{Extraction, Sets};
 use identify::Owner;
-use views::{Abstract, Layout, Netlist};
+use views::{Abstract, Layout, MosDevice, Netlist};
 
 /// The invariants in the order they are reported.
 pub const INVARIANTS: [&str; 6] = ["pins", "sizes", "centroids", "dummies", "ring", "wells"];
@@ -81,7 +81,7 @@ pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
     let (names, pin_problems) = pins(&netlist, &abstract_view, &layout, &extraction);
     let supplies = supplies(&netlist, &abstract_view);
     let (names, owners) = identify::identify(&extraction.gates, &netlist.devices, names, &supplies);
-    let checked = Checked { netlist: &netlist, extraction: &extraction, owners: &owners };
+    let checked = Checked { netlist: &netlist, supplies: &supplies, extraction: &extraction, owners: &owners };
 
     let results = [
         pin_problems,
@@ -173,9 +173,27 @@ fn pins(netlist: &Netlist, abstract_view: &Abstract, layout: &Layout, extraction
     (names, problems)
 }
 
+/// The netlist group of every device. Devices of one polarity, length and finger width are
+/// matched when they share their gate, as in a mirror, or a source that is not a supply, as in a
+/// pair. A cascode's lower and upper devices share the gate but differ in size, so they stay apart.
+fn matched_groups(devices: &[MosDevice], supplies: &HashSet<String>) -> Vec<usize> {
+    let mut sets = Sets::new(devices.len());
+    for (index, one) in devices.iter().enumerate() {
+        for (other_index, other) in devices.iter().enumerate().skip(index + 1) {
+            let alike = one.polarity == other.polarity && one.l == other.l && one.w * other.fingers as i64 == other.w * one.fingers as i64;
+            let shared = one.gate == other.gate || (one.source == other.source && !supplies.contains(&one.source));
+            if alike && shared {
+                sets.join(index, other_index);
+            }
+        }
+    }
+    (0..devices.len()).map(|index| sets.find(index)).collect()
+}
+
 /// The extraction with every gate region's owner.
 struct Checked<'a> {
     netlist: &'a Netlist,
+    supplies: &'a HashSet<String>,
     extraction: &'a Extraction,
     owners: &'a [Owner],
 }
@@ -234,14 +252,16 @@ impl Checked<'_> {
         problems
     }
 
-    /// Members of a matched group are the devices with gates in one row, or in rows that share a device.
+    /// Members of a matched group are the devices with gates in one row, in rows that share a
+    /// device, or in rows that hold devices of one netlist group.
     fn centroids(&self) -> Vec<String> {
         let rows = self.extraction.rows.len();
         let mut groups = Sets::new(rows);
-        for index in 0..self.netlist.devices.len() {
-            let rows: Vec<usize> = self.gates_of(index).map(|gate| gate.row).collect();
-            for pair in rows.windows(2) {
-                groups.join(pair[0], pair[1]);
+        let mut first_row: BTreeMap<usize, usize> = BTreeMap::new();
+        for (index, group) in matched_groups(&self.netlist.devices, self.supplies).into_iter().enumerate() {
+            for gate in self.gates_of(index) {
+                let first = *first_row.entry(group).or_insert(gate.row);
+                groups.join(first, gate.row);
             }
         }
 
@@ -267,7 +287,13 @@ impl Checked<'_> {
                         format!("{name} at ({}, {}) nm", nm(*x), nm(*y))
                     })
                     .collect();
-                problems.push(format!("the centroids in the row {} differ: {}", at(&self.extraction.rows[row]), list.join(", ")));
+                let places: Vec<String> =
+                    (0..rows).filter(|&other| groups.find(other) == row).map(|other| at(&self.extraction.rows[other])).collect();
+                let place = match places.as_slice() {
+                    [one] => format!("the row {one}"),
+                    _ => format!("the rows {}", places.join(" and ")),
+                };
+                problems.push(format!("the centroids in {place} differ: {}", list.join(", ")));
             }
         }
         problems
@@ -308,6 +334,62 @@ impl Checked<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::Polarity;
+
+    fn mos(name: &str, [drain, gate, source]: [&str; 3], w: i64, fingers: u32) -> MosDevice {
+        let [drain, gate, source] = [drain, gate, source].map(String::from);
+        MosDevice { name: name.into(), drain, gate, source, body: "vss".into(), polarity: Polarity::N, w, l: 1000, fingers }
+    }
+
+    fn grouped(devices: &[MosDevice]) -> Vec<Vec<&str>> {
+        let supplies: HashSet<String> = ["vss".to_string()].into();
+        let groups = matched_groups(devices, &supplies);
+        let mut found: BTreeMap<usize, Vec<&str>> = BTreeMap::new();
+        for (device, group) in devices.iter().zip(groups) {
+            found.entry(group).or_default().push(&device.name);
+        }
+        found.into_values().collect()
+    }
+
+    #[test]
+    fn mirror_pair_and_cascode_groups() {
+        let mirror = [mos("xm1", ["iin", "iin", "vss"], 4000, 2), mos("xm2", ["iout", "iin", "vss"], 16000, 8)];
+        assert_eq!(grouped(&mirror), [["xm1", "xm2"]]);
+
+        let pair = [mos("xm1", ["outp", "inp", "tail"], 8000, 4), mos("xm2", ["outn", "inn", "tail"], 8000, 4)];
+        assert_eq!(grouped(&pair), [["xm1", "xm2"]]);
+
+        // lower devices 2 um fingers, upper ones 1 um, all four gates on one net
+        let cascode = [
+            mos("xm1", ["a", "iin", "vss"], 8000, 4),
+            mos("xm2", ["b", "iin", "vss"], 8000, 4),
+            mos("xm3", ["iin", "iin", "a"], 4000, 4),
+            mos("xm4", ["iout", "iin", "b"], 4000, 4),
+        ];
+        assert_eq!(grouped(&cascode), [["xm1", "xm2"], ["xm3", "xm4"]]);
+        let mut reversed = cascode.clone();
+        reversed.reverse();
+        assert_eq!(grouped(&reversed), [["xm4", "xm3"], ["xm2", "xm1"]]);
+    }
+
+    #[test]
+    fn groups_need_one_size_and_a_shared_net() {
+        // a shared supply source alone does not make a pair
+        assert_eq!(grouped(&[mos("xm1", ["a", "g1", "vss"], 8000, 4), mos("xm2", ["b", "g2", "vss"], 8000, 4)]).len(), 2);
+
+        // one grid step of finger width or length apart, in both orders
+        for (first, second) in [(8000, 8020), (8020, 8000)] {
+            assert_eq!(grouped(&[mos("xm1", ["a", "g", "vss"], first, 4), mos("xm2", ["b", "g", "vss"], second, 4)]).len(), 2);
+        }
+        let mut longer = mos("xm2", ["b", "g", "vss"], 8000, 4);
+        longer.l = 1005;
+        assert_eq!(grouped(&[mos("xm1", ["a", "g", "vss"], 8000, 4), longer.clone()]).len(), 2);
+        assert_eq!(grouped(&[longer, mos("xm1", ["a", "g", "vss"], 8000, 4)]).len(), 2);
+
+        let mut pmos = mos("xm2", ["b", "g", "vss"], 8000, 4);
+        pmos.polarity = Polarity::P;
+        assert_eq!(grouped(&[mos("xm1", ["a", "g", "vss"], 8000, 4), pmos]).len(), 2);
+    }
 
     #[test]
     fn errors_name_cell_and_file() {

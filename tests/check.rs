@@ -1038,6 +1038,63 @@ scenario!(model_of_the_other_polarity, N1X1, "simple_mirror_n1x1");
 scenario!(pmos_model_of_the_other_polarity = model_of_the_other_polarity, P1X1, "simple_mirror_p1x1");
 scenario!(unknown_or_missing_model, N1X1, "simple_mirror_n1x1");
 
+// members of one matched group in several rows
+
+fn two_rows(cell: &'static str, rows: &'static [Row]) -> Mirror {
+    Mirror { cell, rows, ..N1X1 }
+}
+
+/// xm1 wholly in one row and xm2 wholly in the other, each row with its dummies, inside one ring.
+fn members_in_separate_rows<K: Kit>() {
+    let mirror = two_rows("synthetic_apart", &[Row { pairs: "aa", ..ABBA }, Row { pairs: "bb", ..ABBA }]);
+    let (scratch, cell) = mirror.fresh::<K>();
+    assert_fails_only::<K>(&scratch.0, cell, "centroids");
+}
+
+/// Each member split evenly over both rows.
+fn members_shared_by_two_rows<K: Kit>() {
+    let mirror = two_rows("synthetic_shared", &[Row { pairs: "ab", ..ABBA }, Row { pairs: "ba", ..ABBA }]);
+    let (scratch, cell) = mirror.fresh::<K>();
+    assert_passes::<K>(&scratch.0, cell);
+
+    let mirror = two_rows("synthetic_uneven", &[Row { pairs: "ab", ..ABBA }, Row { pairs: "bb", ..ABBA }]);
+    let (scratch, cell) = mirror.fresh::<K>();
+    assert_fails_only::<K>(&scratch.0, cell, "centroids");
+}
+
+/// Rows of devices one grid step apart in finger width or length are two groups, not one, in
+/// either order.
+fn rows_of_other_sizes_stay_apart<K: Kit>() {
+    let cases: [&'static [Row]; 4] = [
+        &[Row { pairs: "aa", ..ABBA }, Row { pairs: "bb", w: 2005, ..ABBA }],
+        &[Row { pairs: "aa", w: 2005, ..ABBA }, Row { pairs: "bb", ..ABBA }],
+        &[Row { pairs: "aa", ..ABBA }, Row { pairs: "bb", l: 1005, ..ABBA }],
+        &[Row { pairs: "aa", l: 1005, ..ABBA }, Row { pairs: "bb", ..ABBA }],
+    ];
+    for rows in cases {
+        let (scratch, cell) = two_rows("synthetic_sizes", rows).fresh::<K>();
+        assert_passes::<K>(&scratch.0, cell);
+    }
+}
+
+#[test]
+fn members_in_separate_rows_fail_centroids() {
+    members_in_separate_rows::<Sky130>();
+    members_in_separate_rows::<Sg13g2>();
+}
+
+#[test]
+fn members_shared_by_two_rows_are_compared_together() {
+    members_shared_by_two_rows::<Sky130>();
+    members_shared_by_two_rows::<Sg13g2>();
+}
+
+#[test]
+fn rows_of_other_sizes_are_other_groups() {
+    rows_of_other_sizes_stay_apart::<Sky130>();
+    rows_of_other_sizes_stay_apart::<Sg13g2>();
+}
+
 // the binary
 
 fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {
