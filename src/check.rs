@@ -101,6 +101,21 @@ pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
     Ok(report)
 }
 
+/// The value met most often, and the least of those on a tie.
+fn most_common<T: Ord + Copy>(values: impl IntoIterator<Item = T>) -> Option<T> {
+    let mut counts: BTreeMap<T, usize> = BTreeMap::new();
+    for value in values {
+        *counts.entry(value).or_default() += 1;
+    }
+    let most = counts.values().copied().max()?;
+    counts.into_iter().find(|(_, count)| *count == most).map(|(value, _)| value)
+}
+
+/// Twice a length in nm, in microns.
+fn half_microns(doubled: i64) -> String {
+    format!("{}", doubled as f64 / 2000.0)
+}
+
 /// A rectangle in microns, for findings.
 fn at(rect: &Rect) -> String {
     format!("({}, {})-({}, {}) um", microns(rect.x0), microns(rect.y0), microns(rect.x1), microns(rect.y1))
@@ -326,6 +341,49 @@ impl Checked<'_> {
                 };
                 problems.push(format!("the {end} gate {} of the row {} is not a tied-off dummy, it {what}", at(&gate.rect), at(bbox)));
             }
+
+            // the end dummies against the row's fingers
+            let size = most_common(gates.iter().filter(|(_, owner)| matches!(owner, Owner::Device(_))).filter_map(|(gate, _)| gate.size()));
+            let positions: Vec<i64> =
+                gates.iter().map(|(gate, _)| if along_x { gate.rect.centre2().0 } else { gate.rect.centre2().1 }).collect();
+            let pitch = most_common(positions.windows(2).map(|pair| pair[1] - pair[0]));
+            let phase = pitch.and_then(|pitch| most_common(positions.iter().map(|position| position.rem_euclid(pitch))));
+            let last = gates.len() - 1;
+            for (end, index, outward) in [("first", 0, -1), ("last", last, 1)] {
+                let (gate, owner) = gates[index];
+                if *owner != Owner::Dummy || gates.len() < 2 {
+                    continue;
+                }
+                if let (Some((w, l)), Some((drawn_w, drawn_l))) = (size, gate.size()) {
+                    if (drawn_w, drawn_l) != (w, l) {
+                        problems.push(format!(
+                            "the {end} dummy {} of the row {} is drawn w = {} um, l = {} um, the row's fingers w = {} um, l = {} um",
+                            at(&gate.rect),
+                            at(bbox),
+                            microns(drawn_w),
+                            microns(drawn_l),
+                            microns(w),
+                            microns(l)
+                        ));
+                    }
+                }
+                if let (Some(pitch), Some(phase)) = (pitch, phase) {
+                    // The neighbour is put on its nearest slot first, so that a finger moved off
+                    // the pitch is left to the centroids and does not move the dummy's slot.
+                    let neighbour = positions[(index as i64 - outward) as usize];
+                    let slot = (neighbour - phase + pitch / 2).div_euclid(pitch) + outward;
+                    let off = positions[index] - (phase + slot * pitch);
+                    if off != 0 {
+                        problems.push(format!(
+                            "the {end} dummy {} of the row {} sits {} nm off the row's finger pitch of {} um",
+                            at(&gate.rect),
+                            at(bbox),
+                            off as f64 / 2.0,
+                            half_microns(pitch)
+                        ));
+                    }
+                }
+            }
         }
         problems
     }
@@ -389,6 +447,23 @@ mod tests {
         let mut pmos = mos("xm2", ["b", "g", "vss"], 8000, 4);
         pmos.polarity = Polarity::P;
         assert_eq!(grouped(&[mos("xm1", ["a", "g", "vss"], 8000, 4), pmos]).len(), 2);
+    }
+
+    #[test]
+    fn most_common_takes_the_least_on_a_tie() {
+        assert_eq!(most_common([3200, 3200, 3210]), Some(3200));
+        assert_eq!(most_common([3210, 3200, 3200]), Some(3200));
+        assert_eq!(most_common([3200, 3210]), Some(3200));
+        assert_eq!(most_common([3210, 3200]), Some(3200));
+        assert_eq!(most_common([3210, 3200, 3210]), Some(3210));
+        assert_eq!(most_common(Vec::<i64>::new()), None);
+    }
+
+    #[test]
+    fn half_microns_keep_the_half_nm() {
+        assert_eq!(half_microns(3200), "1.6");
+        assert_eq!(half_microns(3205), "1.6025");
+        assert_eq!(half_microns(2001), "1.0005");
     }
 
     #[test]

@@ -1095,6 +1095,98 @@ fn rows_of_other_sizes_are_other_groups() {
     rows_of_other_sizes_stay_apart::<Sg13g2>();
 }
 
+// end dummies of the row's size and pitch
+
+/// The poly rectangle of the first or last gate region of the row, from left to right.
+fn end_finger<K: Kit>(elements: &[GdsElement], last: bool) -> usize {
+    let found = fingers::<K>(elements);
+    if last {
+        found[found.len() - 1]
+    } else {
+        found[0]
+    }
+}
+
+fn resize(element: &mut GdsElement, change: impl Fn(Rect) -> Rect) {
+    let (layer, rect) = rect_of(element).expect("a boundary");
+    *element = boundary(layer, &change(rect));
+}
+
+/// Either end dummy one grid step off the row's finger pitch, outwards or inwards.
+fn dummy_off_pitch<K: Kit>(fresh: Fresh) {
+    for last in [false, true] {
+        for dx in [5, -5] {
+            let (scratch, cell) = fresh();
+            edit_gds(&scratch.0, cell, |elements| {
+                let index = end_finger::<K>(elements, last);
+                shift(&mut elements[index], dx);
+            });
+            assert_fails_only::<K>(&scratch.0, cell, "dummies");
+        }
+    }
+}
+
+/// Either end dummy one grid step longer or shorter on one side, or on both sides with its
+/// centre kept.
+fn dummy_of_another_length<K: Kit>(fresh: Fresh) {
+    let changes: [fn(Rect) -> Rect; 4] = [
+        |rect| Rect::new(rect.x0, rect.y0, rect.x1 + 5, rect.y1),
+        |rect| Rect::new(rect.x0, rect.y0, rect.x1 - 5, rect.y1),
+        |rect| Rect::new(rect.x0 - 5, rect.y0, rect.x1 + 5, rect.y1),
+        |rect| Rect::new(rect.x0 + 5, rect.y0, rect.x1 - 5, rect.y1),
+    ];
+    for last in [false, true] {
+        for change in changes {
+            let (scratch, cell) = fresh();
+            edit_gds(&scratch.0, cell, |elements| {
+                let index = end_finger::<K>(elements, last);
+                resize(&mut elements[index], change);
+            });
+            assert_fails_only::<K>(&scratch.0, cell, "dummies");
+        }
+    }
+}
+
+/// The diffusion under either end dummy one grid step narrower or wider than under the fingers,
+/// with the step halfway along the source or drain piece next to the dummy.
+fn dummy_of_another_width<K: Kit>(fresh: Fresh) {
+    for last in [false, true] {
+        for dy in [0, 5, -5] {
+            let (scratch, cell) = fresh();
+            edit_gds(&scratch.0, cell, |elements| {
+                let found = fingers::<K>(elements);
+                let poly: Vec<Rect> = found.iter().map(|index| rect_of(&elements[*index]).unwrap().1).collect();
+                let (dummy, next) = if last { (poly[poly.len() - 1], poly[poly.len() - 2]) } else { (poly[0], poly[1]) };
+                let step = if last { (next.x1 + dummy.x0) / 2 / 5 * 5 } else { (dummy.x1 + next.x0) / 2 / 5 * 5 };
+                let diff = K::layers().diff;
+                let index = elements
+                    .iter()
+                    .position(
+                        |element| matches!(rect_of(element), Some((layer, rect)) if layer == diff && rect.intersect(&dummy).is_some()),
+                    )
+                    .expect("diffusion under the dummy");
+                let (_, row) = rect_of(&elements[index]).unwrap();
+                let (end, rest) = if last {
+                    (Rect::new(step, row.y0 + dy, row.x1, row.y1), Rect::new(row.x0, row.y0, step, row.y1))
+                } else {
+                    (Rect::new(row.x0, row.y0 + dy, step, row.y1), Rect::new(step, row.y0, row.x1, row.y1))
+                };
+                elements[index] = boundary(diff, &rest);
+                elements.push(boundary(diff, &end));
+            });
+            match dy {
+                0 => assert_passes::<K>(&scratch.0, cell),
+                _ => assert_fails_only::<K>(&scratch.0, cell, "dummies"),
+            }
+        }
+    }
+}
+
+scenario!(dummy_off_pitch, N1X1, "simple_mirror_n1x1");
+scenario!(dummy_of_another_length, N1X4, "simple_mirror_n1x4");
+scenario!(dummy_of_another_width, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_dummy_of_another_width = dummy_of_another_width, P1X1, "simple_mirror_p1x1");
+
 // the binary
 
 fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {
