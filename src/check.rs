@@ -73,7 +73,8 @@ impl std::error::Error for CheckError {}
 pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
     let layers = K::layers();
     let file = |extension: &str| dir.join(format!("{cell}.{extension}"));
-    let netlist = views::read_netlist::<K>(&file("spice"), cell)?;
+    let mut netlist = views::read_netlist::<K>(&file("spice"), cell)?;
+    netlist.devices = parallel(std::mem::take(&mut netlist.devices));
     let abstract_view = views::read_abstract(&file("lef"), cell)?;
     let layout = views::read_layout(&file("gds"), cell, &layers)?;
     let extraction = extract::extract(&layout, &layers);
@@ -186,6 +187,37 @@ fn pins(netlist: &Netlist, abstract_view: &Abstract, layout: &Layout, extraction
         names[net] = pins.first().map(|pin| pin.to_string());
     }
     (names, problems)
+}
+
+/// Devices written as parallel instances, one polarity, length and finger width on identical
+/// terminals, taken as one device of their summed width and fingers. The layout can't tell them
+/// apart, and the kits' netlists repeat an instance rather than give it `m=`.
+fn parallel(devices: Vec<MosDevice>) -> Vec<MosDevice> {
+    let mut merged: Vec<MosDevice> = Vec::new();
+    for device in devices {
+        let ends = |device: &MosDevice| {
+            let mut ends = [device.drain.clone(), device.source.clone()];
+            ends.sort();
+            ends
+        };
+        let twin = merged.iter_mut().find(|other| {
+            other.polarity == device.polarity
+                && other.l == device.l
+                && other.w * device.fingers as i64 == device.w * other.fingers as i64
+                && other.gate == device.gate
+                && other.body == device.body
+                && ends(other) == ends(&device)
+        });
+        match twin {
+            Some(other) => {
+                other.name = format!("{}+{}", other.name, device.name);
+                other.w += device.w;
+                other.fingers += device.fingers;
+            }
+            None => merged.push(device),
+        }
+    }
+    merged
 }
 
 /// The netlist group of every device. Devices of one polarity, length and finger width are
@@ -464,6 +496,42 @@ mod tests {
         assert_eq!(half_microns(3200), "1.6");
         assert_eq!(half_microns(3205), "1.6025");
         assert_eq!(half_microns(2001), "1.0005");
+    }
+
+    #[test]
+    fn parallel_instances_merge() {
+        let halves = [mos("xm2a", ["iout", "iin", "vss"], 8000, 4), mos("xm2b", ["vss", "iin", "iout"], 8000, 4)];
+        let merged = parallel(halves.to_vec());
+        assert_eq!(merged.len(), 1);
+        assert_eq!((merged[0].name.as_str(), merged[0].w, merged[0].fingers), ("xm2a+xm2b", 16000, 8));
+
+        let uneven = [mos("xm2a", ["iout", "iin", "vss"], 4000, 2), mos("xm2b", ["iout", "iin", "vss"], 12000, 6)];
+        for devices in [uneven.to_vec(), uneven.iter().rev().cloned().collect()] {
+            let merged = parallel(devices);
+            assert_eq!((merged.len(), merged[0].w, merged[0].fingers), (1, 16000, 8));
+        }
+    }
+
+    #[test]
+    fn parallel_needs_one_size_and_every_terminal() {
+        let base = mos("xm2a", ["iout", "iin", "vss"], 8000, 4);
+        let mut others = Vec::new();
+        for change in 0..6 {
+            let mut other = mos("xm2b", ["iout", "iin", "vss"], 8000, 4);
+            match change {
+                0 => other.l += 5,
+                1 => other.w += 20,
+                2 => other.gate = "iout".into(),
+                3 => other.drain = "iin".into(),
+                4 => other.body = "vdd".into(),
+                _ => other.polarity = Polarity::P,
+            }
+            others.push(other);
+        }
+        for other in others {
+            assert_eq!(parallel(vec![base.clone(), other.clone()]).len(), 2, "{other:?}");
+            assert_eq!(parallel(vec![other.clone(), base.clone()]).len(), 2, "{other:?}");
+        }
     }
 
     #[test]

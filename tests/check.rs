@@ -1187,6 +1187,95 @@ scenario!(dummy_of_another_length, N1X4, "simple_mirror_n1x4");
 scenario!(dummy_of_another_width, N1X1, "simple_mirror_n1x1");
 scenario!(pmos_dummy_of_another_width = dummy_of_another_width, P1X1, "simple_mirror_p1x1");
 
+// parallel instances
+
+/// Replaces the line of `device` by the lines `make` writes from it.
+fn split_device(dir: &Path, cell: &str, device: &str, make: impl Fn(&[&str]) -> Vec<String>) {
+    edit_text(dir, &format!("{cell}.spice"), |text| {
+        let mut lines = Vec::new();
+        for line in text.lines() {
+            let tokens: Vec<&str> = line.split_whitespace().collect();
+            match tokens.first() {
+                Some(name) if *name == device => lines.extend(make(&tokens)),
+                _ => lines.push(line.to_string()),
+            }
+        }
+        lines.join("\n") + "\n"
+    });
+}
+
+/// The instance line of `tokens` renamed, with `fingers` of its fingers and `l` changed by `dl`.
+fn part<K: Kit>(tokens: &[&str], name: &str, fingers: i64, dl: i64, swap: bool) -> String {
+    let value = |key: &str| tokens.iter().find_map(|token| token.strip_prefix(&format!("{key}="))).unwrap().to_string();
+    let (w, l, count) = (
+        K::parse_spice_length(&value("w")).unwrap(),
+        K::parse_spice_length(&value("l")).unwrap(),
+        value(K::FINGER_KEY).parse::<i64>().unwrap(),
+    );
+    let (drain, source) = if swap { (tokens[3], tokens[1]) } else { (tokens[1], tokens[3]) };
+    format!(
+        "{name} {drain} {} {source} {} {} w={} l={} {}={fingers}",
+        tokens[2],
+        tokens[4],
+        tokens[5],
+        K::spice_length(w / count * fingers),
+        K::spice_length(l + dl),
+        K::FINGER_KEY
+    )
+}
+
+/// xm2 written as two parallel instances with identical terminals, split evenly or not, in both
+/// orders and with drain and source swapped on one of them.
+fn device_split_in_parallel<K: Kit>(fresh: Fresh) {
+    for device in ["xm1", "xm2"] {
+        let (scratch, cell) = fresh();
+        let count = fs::read_to_string(scratch.0.join(format!("{cell}.spice")))
+            .unwrap()
+            .lines()
+            .find(|line| line.starts_with(&format!("{device} ")))
+            .and_then(|line| {
+                line.split_whitespace().find_map(|token| token.strip_prefix(&format!("{}=", K::FINGER_KEY))?.parse::<i64>().ok())
+            })
+            .unwrap();
+        for (first, swap) in [(count / 2, false), (1, false), (count - 1, false), (1, true)] {
+            let (scratch, cell) = fresh();
+            split_device(&scratch.0, cell, device, |tokens| {
+                vec![
+                    part::<K>(tokens, &format!("{device}a"), first, 0, false),
+                    part::<K>(tokens, &format!("{device}b"), count - first, 0, swap),
+                ]
+            });
+            assert_passes::<K>(&scratch.0, cell);
+        }
+    }
+}
+
+/// Parallel parts that add up to one finger more or less than is drawn, or that differ in length
+/// or finger width, fail sizes.
+fn parallel_parts_that_do_not_add_up<K: Kit>(fresh: Fresh) {
+    for (second, dl) in [(7, 0), (5, 0), (6, 5), (6, -5)] {
+        let (scratch, cell) = fresh();
+        split_device(&scratch.0, cell, "xm2", |tokens| {
+            vec![part::<K>(tokens, "xm2a", 2, 0, false), part::<K>(tokens, "xm2b", second, dl, false)]
+        });
+        assert_fails_only::<K>(&scratch.0, cell, "sizes");
+    }
+
+    // 3 um fingers on one part and 2 um on the other, 16 um and eight fingers in all
+    let (scratch, cell) = fresh();
+    split_device(&scratch.0, cell, "xm2", |tokens| {
+        let wider = part::<K>(tokens, "xm2a", 2, 0, false)
+            .replace(&format!("w={}", K::spice_length(4000)), &format!("w={}", K::spice_length(6000)));
+        let narrower = part::<K>(tokens, "xm2b", 6, 0, false)
+            .replace(&format!("w={}", K::spice_length(12000)), &format!("w={}", K::spice_length(10000)));
+        vec![wider, narrower]
+    });
+    assert_fails_only::<K>(&scratch.0, cell, "sizes");
+}
+
+scenario!(device_split_in_parallel, N1X4, "simple_mirror_n1x4");
+scenario!(parallel_parts_that_do_not_add_up, N1X4, "simple_mirror_n1x4");
+
 // the binary
 
 fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {
