@@ -13,11 +13,11 @@ use std::path::{Path, PathBuf};
 use crate::geom::Rect;
 use crate::kit::{microns, Kit};
 use extract::{Extraction, Sets};
-use identify::Owner;
+use identify::{Open, Owner};
 use views::{Abstract, Layout, MosDevice, Netlist};
 
 /// The invariants in the order they are reported.
-pub const INVARIANTS: [&str; 6] = ["pins", "sizes", "centroids", "dummies", "ring", "wells"];
+pub const INVARIANTS: [&str; 7] = ["pins", "sizes", "centroids", "dummies", "ring", "wells", "opens"];
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Finding {
@@ -81,7 +81,7 @@ pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
 
     let (names, pin_problems) = pins(&netlist, &abstract_view, &layout, &extraction);
     let supplies = supplies(&netlist, &abstract_view);
-    let (names, owners) = identify::identify(&extraction.gates, &netlist.devices, names, &supplies);
+    let (names, owners, opens) = identify::identify(&extraction.gates, &netlist.devices, names, &supplies);
     let checked = Checked { netlist: &netlist, supplies: &supplies, extraction: &extraction, owners: &owners };
 
     let results = [
@@ -91,6 +91,7 @@ pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
         checked.dummies(),
         ring::ring(&extraction.taps, &extraction.diffusion),
         wells::wells(&extraction, &netlist.devices, &owners, &names),
+        checked.opens(&opens),
     ];
     let mut report = Report { cell: cell.to_string(), passed: Vec::new(), failed: Vec::new() };
     for (invariant, problems) in INVARIANTS.into_iter().zip(results) {
@@ -344,6 +345,25 @@ impl Checked<'_> {
             }
         }
         problems
+    }
+
+    /// Cut-off pieces, one finding for each piece and the terminal it stands in for.
+    fn opens(&self, opens: &[Open]) -> Vec<String> {
+        let mut pieces: BTreeMap<(usize, &str, usize, &str), Vec<&Rect>> = BTreeMap::new();
+        for open in opens {
+            let key = (open.device, open.terminal, open.net, open.wanted.as_str());
+            pieces.entry(key).or_default().push(&self.extraction.gates[open.gate].rect);
+        }
+        pieces
+            .into_iter()
+            .map(|((device, terminal, _, wanted), gates)| {
+                let next = match gates.as_slice() {
+                    [one] => format!("the gate region at {}", at(one)),
+                    _ => format!("{} gate regions, the first at {}", gates.len(), at(gates[0])),
+                };
+                format!("the {terminal} of {} next to {next} is cut off from {wanted}", self.netlist.devices[device].name)
+            })
+            .collect()
     }
 
     fn dummies(&self) -> Vec<String> {

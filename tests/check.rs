@@ -1276,6 +1276,119 @@ fn parallel_parts_that_do_not_add_up<K: Kit>(fresh: Fresh) {
 scenario!(device_split_in_parallel, N1X4, "simple_mirror_n1x4");
 scenario!(parallel_parts_that_do_not_add_up, N1X4, "simple_mirror_n1x4");
 
+// opens
+
+/// The cut layers that join the metal of pin `pin` to what lies under it: every via1 or
+/// local-interconnect via under a metal shape of the pin's conductor, from left to right.
+fn cuts_under_pin<K: Kit>(elements: &[GdsElement], pin: &str) -> Vec<usize> {
+    let layers = K::layers();
+    let index = labels(elements, pin)[0];
+    let GdsElement::GdsTextElem(label) = &elements[index] else { unreachable!() };
+    let drawing = layers.routing.iter().find(|routing| routing.label == (label.layer, label.texttype)).unwrap().drawing;
+    let metal: Vec<Rect> = elements.iter().filter_map(rect_of).filter(|(layer, _)| *layer == drawing).map(|(_, rect)| rect).collect();
+    let mut conductor: Vec<Rect> = metal.iter().filter(|rect| rect.contains_point(label.xy.x as i64, label.xy.y as i64)).copied().collect();
+    loop {
+        let more: Vec<Rect> =
+            metal.iter().filter(|rect| !conductor.contains(rect) && conductor.iter().any(|piece| piece.touches(rect))).copied().collect();
+        if more.is_empty() {
+            break;
+        }
+        conductor.extend(more);
+    }
+    let cut_layers = [Some(layers.via1), layers.local_via];
+    let mut found: Vec<(i64, usize)> = (0..elements.len())
+        .filter_map(|index| Some((index, rect_of(&elements[index])?)))
+        .filter(|(_, (layer, rect))| cut_layers.contains(&Some(*layer)) && conductor.iter().any(|piece| piece.intersect(rect).is_some()))
+        .map(|(index, (_, rect))| (rect.x0, index))
+        .collect();
+    found.sort();
+    found.into_iter().map(|(_, index)| index).collect()
+}
+
+/// The leftmost cut between iout and an xm2 drain removed, so that drain floats.
+fn drain_cut_off<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        let index = cuts_under_pin::<K>(elements, "iout")[0];
+        elements.remove(index);
+    });
+    let report = run::<K>(&scratch.0, cell);
+    assert_eq!(failing(&report), ["opens"], "{cell}: {:#?}", report.failed);
+    assert!(report.failed[0].detail.contains("drain of xm2") && report.failed[0].detail.contains("iout"), "{:#?}", report.failed);
+}
+
+/// The first device finger ending on the edge of the gate strap passes, one grid step short of
+/// it fails.
+fn finger_cut_off_its_gate<K: Kit>(fresh: Fresh) {
+    for (gap, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        edit_gds(&scratch.0, cell, |elements| {
+            let index = fingers::<K>(elements)[1];
+            let (_, finger) = rect_of(&elements[index]).unwrap();
+            let poly = K::layers().poly;
+            let strap = elements
+                .iter()
+                .filter_map(rect_of)
+                .filter(|(layer, rect)| *layer == poly && rect.width() > finger.width() && rect.touches(&finger))
+                .map(|(_, rect)| rect)
+                .next()
+                .expect("a gate strap");
+            resize(&mut elements[index], |rect| Rect::new(rect.x0, rect.y0, rect.x1, strap.y0 - gap));
+        });
+        if passes {
+            assert_passes::<K>(&scratch.0, cell);
+            continue;
+        }
+        let report = run::<K>(&scratch.0, cell);
+        assert_eq!(failing(&report), ["opens"], "{cell}: {:#?}", report.failed);
+        assert!(report.failed[0].detail.contains("gate of xm2") && report.failed[0].detail.contains("iin"), "{:#?}", report.failed);
+    }
+}
+
+/// The cut between iin and the first xm1 drain of the synthetic row removed, so the open is on
+/// the other device of the pair.
+#[test]
+fn input_drain_cut_off() {
+    fn case<K: Kit>() {
+        let (scratch, cell) = N1X1.fresh::<K>();
+        let centre = PIECE / 2 + 2 * (ABBA.l + PIECE);
+        edit_gds(&scratch.0, cell, |elements| {
+            let cuts = cuts_under_pin::<K>(elements, "iin");
+            let index = cuts.into_iter().find(|index| rect_of(&elements[*index]).unwrap().1.centre2().0 == 2 * centre).unwrap();
+            elements.remove(index);
+        });
+        let report = run::<K>(&scratch.0, cell);
+        assert_eq!(failing(&report), ["opens"], "{:#?}", report.failed);
+        assert!(report.failed[0].detail.contains("drain of xm1") && report.failed[0].detail.contains("iin"), "{:#?}", report.failed);
+    }
+    case::<Sky130>();
+    case::<Sg13g2>();
+}
+
+/// With a drain of each device cut off, either device could own either piece, so the regions
+/// stay strays and the check fails under sizes and centroids instead of naming the opens.
+#[test]
+fn two_drains_cut_off_fail_sizes() {
+    fn case<K: Kit>() {
+        let (scratch, cell) = N1X1.fresh::<K>();
+        let centre = PIECE / 2 + 2 * (ABBA.l + PIECE);
+        edit_gds(&scratch.0, cell, |elements| {
+            let input = cuts_under_pin::<K>(elements, "iin");
+            let input = input.into_iter().find(|index| rect_of(&elements[*index]).unwrap().1.centre2().0 == 2 * centre).unwrap();
+            let output = cuts_under_pin::<K>(elements, "iout")[0];
+            elements.remove(input.max(output));
+            elements.remove(input.min(output));
+        });
+        let report = run::<K>(&scratch.0, cell);
+        assert!(report.fails("sizes") && !report.fails("opens"), "{:#?}", report.failed);
+    }
+    case::<Sky130>();
+    case::<Sg13g2>();
+}
+
+scenario!(drain_cut_off, N1X1, "simple_mirror_n1x1");
+scenario!(finger_cut_off_its_gate, N1X4, "simple_mirror_n1x4");
+
 // the binary
 
 fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {
@@ -1298,7 +1411,7 @@ fn binary_exits_non_zero_on_every_failure<K: Kit>() {
     }
 
     let fresh = || built::<K>("simple_mirror_n1x4");
-    let mutations: [Mutation; 10] = [
+    let mutations: [Mutation; 11] = [
         ("FAIL ring", &remove_top_ring_side::<K>),
         ("FAIL dummies", &remove_first_dummy::<K>),
         ("FAIL centroids", &|dir, cell| shift_finger::<K>(dir, cell, 1, 5)),
@@ -1306,6 +1419,12 @@ fn binary_exits_non_zero_on_every_failure<K: Kit>() {
         ("FAIL pins", &swap_lef_pins),
         ("FAIL pins", &swap_spice_pins),
         ("FAIL wells", &|dir, cell| edit_token(dir, cell, "xm2", BODY, |_| "iin".into())),
+        ("FAIL opens", &|dir, cell| {
+            edit_gds(dir, cell, |elements| {
+                let index = cuts_under_pin::<K>(elements, "iout")[0];
+                elements.remove(index);
+            })
+        }),
         ("is missing", &|dir, cell| fs::remove_file(dir.join(format!("{cell}.gds"))).unwrap()),
         ("GDS reader", &|dir, cell| fs::write(dir.join(format!("{cell}.gds")), b"garbage").unwrap()),
         ("LEF reader", &|dir, cell| edit_text(dir, &format!("{cell}.lef"), |text| text[..text.len() / 2].to_string())),

@@ -48,14 +48,56 @@ fn fit<'a>(terminals: &[(usize, &'a str); 3], names: &[Option<String>], taken: &
     Some(new)
 }
 
+/// A terminal of a device whose layout net is cut off from the net it must be on.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Open {
+    pub gate: usize,
+    pub device: usize,
+    pub terminal: &'static str,
+    pub net: usize,
+    pub wanted: String,
+}
+
+/// A device and the terminals that are cut off from their nets.
+type Cuts = (usize, Vec<(&'static str, usize, String)>);
+
+/// The devices a gate region would belong to if some of its unlabelled nets were joined to the
+/// named nets they stand in for, each with those cuts.
+fn cut_off(gate: &Gate, [a, b]: [usize; 2], devices: &[MosDevice], names: &[Option<String>], taken: &HashMap<&str, usize>) -> Vec<Cuts> {
+    let mut fits: Vec<Cuts> = Vec::new();
+    for (index, device) in devices.iter().enumerate() {
+        let (drain, source) = (("drain", device.drain.as_str()), ("source", device.source.as_str()));
+        for [first, second] in [[drain, source], [source, drain]] {
+            let terminals = [(("gate", device.gate.as_str()), gate.gate), (first, a), (second, b)];
+            let mut cuts = Vec::new();
+            let mut fitting = true;
+            for ((terminal, wanted), net) in terminals {
+                match &names[net] {
+                    Some(name) if name == wanted => {}
+                    Some(_) => fitting = false,
+                    None if taken.get(wanted).is_some_and(|other| *other != net) => cuts.push((terminal, net, wanted.to_string())),
+                    None => {}
+                }
+            }
+            if fitting && !cuts.is_empty() && !fits.iter().any(|(other, _)| *other == index) {
+                fits.push((index, cuts));
+            }
+        }
+    }
+    fits
+}
+
 /// Names the unlabelled nets that only one device can explain (internal nets, or a pin whose label
-/// is missing), then gives every gate region its owner.
+/// is missing), then gives every gate region its owner. A region that fits one device once a
+/// cut-off piece is joined to its net is given to that device, and the cut is an open. Where
+/// several devices fit (a floating drain between two fingers of either mirror device), the region
+/// goes to the only one still short of gate regions, and stays a stray when there is none or more.
 pub fn identify(
     gates: &[Gate],
     devices: &[MosDevice],
     mut names: Vec<Option<String>>,
     supplies: &HashSet<String>,
-) -> (Vec<Option<String>>, Vec<Owner>) {
+) -> (Vec<Option<String>>, Vec<Owner>, Vec<Open>) {
     loop {
         let taken: HashMap<&str, usize> = names.iter().enumerate().filter_map(|(net, name)| Some((name.as_deref()?, net))).collect();
         let mut learned: Option<Vec<(usize, String)>> = None;
@@ -82,10 +124,13 @@ pub fn identify(
         }
     }
 
+    let taken: HashMap<&str, usize> = names.iter().enumerate().filter_map(|(net, name)| Some((name.as_deref()?, net))).collect();
     let describe = |net: usize| names[net].clone().unwrap_or_else(|| "an unlabelled net".into());
-    let owners = gates
+    let mut pending: Vec<(usize, Vec<Cuts>)> = Vec::new();
+    let mut owners: Vec<Owner> = gates
         .iter()
-        .map(|gate| {
+        .enumerate()
+        .map(|(gate_index, gate)| {
             if let Some(problem) = &gate.problem {
                 return Owner::Stray(problem.clone());
             }
@@ -108,12 +153,18 @@ pub fn identify(
                     Some(name) if supplies.contains(name) => Owner::Dummy,
                     _ => Owner::Stray(format!("is tied off to {}, which is not a supply pin", describe(a))),
                 },
-                [] => Owner::Stray(format!(
-                    "matches no netlist device (gate {}, source/drain {} and {})",
-                    describe(gate.gate),
-                    describe(a),
-                    describe(b)
-                )),
+                [] => {
+                    let fits = cut_off(gate, [a, b], devices, &names, &taken);
+                    if !fits.is_empty() {
+                        pending.push((gate_index, fits));
+                    }
+                    Owner::Stray(format!(
+                        "matches no netlist device (gate {}, source/drain {} and {})",
+                        describe(gate.gate),
+                        describe(a),
+                        describe(b)
+                    ))
+                }
                 _ => {
                     let list: Vec<&str> = owners.iter().map(|index| devices[*index].name.as_str()).collect();
                     Owner::Stray(format!("fits {} alike, so it can't be told which it belongs to", list.join(" and ")))
@@ -121,5 +172,24 @@ pub fn identify(
             }
         })
         .collect();
-    (names, owners)
+
+    // cut-off regions, each to the one device that can take it
+    let mut count = vec![0; devices.len()];
+    for owner in &owners {
+        if let Owner::Device(index) = owner {
+            count[*index] += 1;
+        }
+    }
+    let mut opens = Vec::new();
+    for (gate, fits) in pending {
+        let short: Vec<&Cuts> = fits.iter().filter(|(device, _)| fits.len() == 1 || count[*device] < devices[*device].fingers).collect();
+        if let [(device, cuts)] = short.as_slice() {
+            for (terminal, net, wanted) in cuts {
+                opens.push(Open { gate, device: *device, terminal, net: *net, wanted: wanted.clone() });
+            }
+            owners[gate] = Owner::Device(*device);
+            count[*device] += 1;
+        }
+    }
+    (names, owners, opens)
 }
