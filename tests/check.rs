@@ -1389,6 +1389,65 @@ fn two_drains_cut_off_fail_sizes() {
 scenario!(drain_cut_off, N1X1, "simple_mirror_n1x1");
 scenario!(finger_cut_off_its_gate, N1X4, "simple_mirror_n1x4");
 
+// tap shapes besides the ring
+
+/// The ring's left side and the device diffusion nearest to it.
+fn left_gap<K: Kit>(elements: &[GdsElement]) -> (Rect, Rect, Rect, Rect) {
+    let diffusion = device_diffusion::<K>(elements);
+    let tap = K::layers().tap;
+    let taps: Vec<Rect> = elements
+        .iter()
+        .filter_map(rect_of)
+        .filter(|(layer, rect)| *layer == tap && !diffusion.contains(rect))
+        .map(|(_, rect)| rect)
+        .collect();
+    let left = *taps.iter().filter(|rect| rect.height() > rect.width()).min_by_key(|rect| rect.x0).unwrap();
+    let bottom = *taps.iter().filter(|rect| rect.width() > rect.height()).min_by_key(|rect| rect.y0).unwrap();
+    let top = *taps.iter().filter(|rect| rect.width() > rect.height()).max_by_key(|rect| rect.y1).unwrap();
+    let first = *diffusion.iter().min_by_key(|rect| rect.x0).unwrap();
+    (left, bottom, top, first)
+}
+
+/// A vertical tap strip in the gap between the ring's left side and the diffusion, from
+/// `low` above the ring's bottom side to `high` below its top side.
+fn add_tap_strip<K: Kit>(dir: &Path, cell: &str, low: i64, high: i64) {
+    edit_gds(dir, cell, |elements| {
+        let (left, bottom, top, first) = left_gap::<K>(elements);
+        let third = (first.x0 - left.x1) / 3 / 5 * 5;
+        let strip = Rect::new(left.x1 + third, bottom.y1 + low, first.x0 - third, top.y0 - high);
+        elements.push(boundary(K::layers().tap, &strip));
+    });
+}
+
+/// A strip inside the ring, free of it by one grid step or joined to it at one or both ends.
+fn tap_strip_inside_the_ring<K: Kit>(fresh: Fresh) {
+    for (low, high) in [(5, 5), (0, 5), (5, 0), (0, 0)] {
+        let (scratch, cell) = fresh();
+        add_tap_strip::<K>(&scratch.0, cell, low, high);
+        assert_passes::<K>(&scratch.0, cell);
+    }
+}
+
+/// A strip outside the ring passes where it touches the ring and fails one grid step away.
+fn tap_strip_outside_the_ring<K: Kit>(fresh: Fresh) {
+    for (gap, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        edit_gds(&scratch.0, cell, |elements| {
+            let (left, ..) = left_gap::<K>(elements);
+            let strip = Rect::new(left.x0 - gap - left.width(), left.y0, left.x0 - gap, left.y1);
+            elements.push(boundary(K::layers().tap, &strip));
+        });
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "ring"),
+        }
+    }
+}
+
+scenario!(tap_strip_inside_the_ring, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_tap_strip_inside_the_ring = tap_strip_inside_the_ring, P1X1, "simple_mirror_p1x1");
+scenario!(tap_strip_outside_the_ring, N1X4, "simple_mirror_n1x4");
+
 // the binary
 
 fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {

@@ -1,11 +1,14 @@
 //! Guard ring topology on a compressed grid.
 
+use std::collections::BTreeSet;
+
 use super::at;
 use super::extract::Grid;
 use crate::geom::Rect;
 
-/// Problems with the ring: the taps must form one region with exactly one hole, and every device
-/// diffusion must lie in that hole.
+/// Problems with the ring: the taps that face the outside must form one piece, the ring, and
+/// every device diffusion must lie in an area it encloses. Tap shapes inside the ring are free,
+/// joined to it or not, as is the number of areas they divide it into.
 pub fn ring(taps: &[Rect], diffusion: &[Rect]) -> Vec<String> {
     if taps.is_empty() {
         return vec!["the top cell has no tap shapes".into()];
@@ -16,23 +19,37 @@ pub fn ring(taps: &[Rect], diffusion: &[Rect]) -> Vec<String> {
     let grid = Grid::new(taps.iter().chain(diffusion).chain([&outer]));
     let tap = grid.fill(taps);
 
-    let mut problems = Vec::new();
-    let (_, pieces) = grid.flood(&tap, false);
-    if pieces > 1 {
-        problems.push(format!("the taps form {pieces} separate pieces"));
-    }
-
     // The background is joined corner to corner, so a ring that only meets itself at a corner is open.
+    let mut problems = Vec::new();
+    let (piece, _) = grid.flood(&tap, false);
     let background: Vec<bool> = tap.iter().map(|tap| !tap).collect();
     let (region, regions) = grid.flood(&background, true);
     let outside = region[0];
+
+    // pieces with a cell next to the outside, corners included
+    let (columns, rows) = (grid.columns() as i64, grid.rows() as i64);
+    let mut facing = BTreeSet::new();
+    for (cell, piece) in piece.iter().enumerate() {
+        let Some(piece) = piece else { continue };
+        let (column, row) = (cell as i64 % columns, cell as i64 / columns);
+        let neighbours = (-1..=1).flat_map(|dy| (-1..=1).map(move |dx| (column + dx, row + dy)));
+        if neighbours
+            .filter(|&(x, y)| x >= 0 && y >= 0 && x < columns && y < rows)
+            .any(|(x, y)| region[(y * columns + x) as usize] == outside)
+        {
+            facing.insert(*piece);
+        }
+    }
+    if facing.len() > 1 {
+        problems.push(format!("the taps form {} separate pieces", facing.len()));
+    }
     match regions - 1 {
         0 => {
             problems.push("the ring is open, its taps enclose nothing".into());
             return problems;
         }
-        1 => {}
-        holes => problems.push(format!("the taps enclose {holes} separate areas")),
+        holes if holes > 1 && facing.len() > 1 => problems.push(format!("the taps enclose {holes} separate areas")),
+        _ => {}
     }
 
     for rect in diffusion {
@@ -90,6 +107,42 @@ mod tests {
         assert!(ring(&taps, &[Rect::new(3500, 1000, 4000, 2000)])[0].contains("outside"));
         assert!(ring(&taps, &[Rect::new(2000, 1000, 2800, 2000)])[0].contains("overlaps"));
         assert!(ring(&taps, &[Rect::new(1000, 1000, 2670, 2000)]).is_empty());
+    }
+
+    #[test]
+    fn taps_inside_the_ring_pass() {
+        let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
+        let mut island = frame(0, 0, 3000, 3000, 330);
+        island.push(Rect::new(500, 335, 700, 2665));
+        assert!(ring(&island, &diffusion).is_empty());
+
+        // a strip from the bottom side to the top side, and an inner ring around the diffusion
+        let mut across = frame(0, 0, 3000, 3000, 330);
+        across.push(Rect::new(500, 330, 700, 2670));
+        assert!(ring(&across, &diffusion).is_empty());
+        let mut double = frame(0, 0, 3000, 3000, 330);
+        double.extend(frame(600, 600, 2400, 2400, 200));
+        assert!(ring(&double, &diffusion).is_empty());
+    }
+
+    #[test]
+    fn taps_outside_the_ring_fail() {
+        let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
+        let mut taps = frame(0, 0, 3000, 3000, 330);
+        taps.push(Rect::new(-300, 0, -5, 3000));
+        assert_eq!(ring(&taps, &diffusion), ["the taps form 2 separate pieces"]);
+        taps.push(Rect::new(-305, 3005, 0, 3300));
+        assert!(ring(&taps, &diffusion)[0].contains("3 separate pieces"));
+    }
+
+    #[test]
+    fn strip_closing_an_open_ring_is_still_open() {
+        // the top side is missing, and a strip across the ring closes only the lower area
+        let mut taps = frame(0, 0, 3000, 3000, 330);
+        taps.remove(1);
+        taps.push(Rect::new(0, 2200, 3000, 2400));
+        assert!(ring(&taps, &[Rect::new(1000, 1000, 2000, 2000)]).is_empty());
+        assert!(ring(&taps, &[Rect::new(1000, 2500, 2000, 2800)])[0].contains("outside"));
     }
 
     #[test]
