@@ -1019,7 +1019,8 @@ fn model_of_the_other_polarity<K: Kit>(fresh: Fresh) {
 
 fn unknown_or_missing_model<K: Kit>(fresh: Fresh) {
     let other_kit = if K::NAME == Sky130::NAME { Sg13g2::NMOS.model() } else { Sky130::NMOS.model() };
-    let cases: [(&dyn Fn(&str) -> String, &str); 3] =
+    type Change<'a> = &'a dyn Fn(&str) -> String;
+    let cases: [(Change, &str); 3] =
         [(&|_| other_kit.to_string(), "unknown model"), (&|model| format!("{model}x"), "unknown model"), (&|_| String::new(), "nets")];
     for (change, words) in cases {
         let (scratch, cell) = fresh();
@@ -1447,6 +1448,44 @@ fn tap_strip_outside_the_ring<K: Kit>(fresh: Fresh) {
 scenario!(tap_strip_inside_the_ring, N1X1, "simple_mirror_n1x1");
 scenario!(pmos_tap_strip_inside_the_ring = tap_strip_inside_the_ring, P1X1, "simple_mirror_p1x1");
 scenario!(tap_strip_outside_the_ring, N1X4, "simple_mirror_n1x4");
+
+// diffusion and taps on one layer
+
+/// A poly strip across the ring's bottom side, clear of the device diffusion. On a kit that draws
+/// taps and diffusion on one layer the crossed ring is device diffusion, so the check must fail;
+/// elsewhere poly over a tap is no transistor and is left to DRC.
+fn poly_across_the_ring<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        let (left, bottom, _, first) = left_gap::<K>(elements);
+        let third = (first.x0 - left.x1) / 3 / 5 * 5;
+        let strip = Rect::new(left.x1 + third, bottom.y0 - 200, first.x0 - third, bottom.y1 + 100);
+        elements.push(boundary(K::layers().poly, &strip));
+    });
+    let layers = K::layers();
+    if layers.diff == layers.tap {
+        let report = run::<K>(&scratch.0, cell);
+        assert!(report.fails("ring") && !report.ok(), "{:#?}", report.failed);
+    } else {
+        assert_passes::<K>(&scratch.0, cell);
+    }
+}
+
+/// A tap butted against the rail end of the row. On a kit with one layer for both it is part of
+/// the source piece, elsewhere a tap inside the ring, and the check passes either way.
+fn tap_butted_to_the_row<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        let (left, _, _, first) = left_gap::<K>(elements);
+        let third = (first.x0 - left.x1) / 3 / 5 * 5;
+        let butted = Rect::new(first.x0 - third, first.y0, first.x0, first.y1);
+        elements.push(boundary(K::layers().tap, &butted));
+    });
+    assert_passes::<K>(&scratch.0, cell);
+}
+
+scenario!(poly_across_the_ring, N1X1, "simple_mirror_n1x1");
+scenario!(tap_butted_to_the_row, N1X1, "simple_mirror_n1x1");
 
 // the binary
 
