@@ -287,6 +287,16 @@ impl Checked<'_> {
                     microns(device.l)
                 ));
             }
+            let widths: BTreeSet<i64> = sizes.iter().map(|(w, _)| *w).collect();
+            if widths.len() > 1 {
+                let drawn: Vec<String> = widths.iter().map(|w| microns(*w)).collect();
+                problems.push(format!(
+                    "{} has fingers of unequal width ({} um), the models take {}= as fingers of one width",
+                    device.name,
+                    drawn.join(", "),
+                    K::FINGER_KEY
+                ));
+            }
             let width: i64 = sizes.iter().map(|(w, _)| w).sum();
             if width != device.w {
                 problems.push(format!(

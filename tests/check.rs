@@ -1487,6 +1487,53 @@ fn tap_butted_to_the_row<K: Kit>(fresh: Fresh) {
 scenario!(poly_across_the_ring, N1X1, "simple_mirror_n1x1");
 scenario!(tap_butted_to_the_row, N1X1, "simple_mirror_n1x1");
 
+// fingers of one device
+
+/// The diffusion of the row moved down by `dy` under each finger of `changes`, from halfway
+/// along the piece before it to halfway along the piece after it. Consecutive fingers only.
+fn reshape_under_fingers<K: Kit>(dir: &Path, cell: &str, changes: &[(usize, i64)]) {
+    edit_gds(dir, cell, |elements| {
+        let poly: Vec<Rect> = fingers::<K>(elements).iter().map(|index| rect_of(&elements[*index]).unwrap().1).collect();
+        let diff = K::layers().diff;
+        let index = elements
+            .iter()
+            .position(
+                |element| matches!(rect_of(element), Some((layer, rect)) if layer == diff && rect.intersect(&poly[changes[0].0]).is_some()),
+            )
+            .expect("diffusion under the finger");
+        let (_, row) = rect_of(&elements[index]).unwrap();
+        let middle = |left: &Rect, right: &Rect| (left.x1 + right.x0) / 2 / 5 * 5;
+        let mut x = row.x0;
+        let mut parts = Vec::new();
+        for (finger, dy) in changes {
+            let (from, to) = (middle(&poly[finger - 1], &poly[*finger]), middle(&poly[*finger], &poly[finger + 1]));
+            if from > x {
+                parts.push(Rect::new(x, row.y0, from, row.y1));
+            }
+            parts.push(Rect::new(from, row.y0 - dy, to, row.y1));
+            x = to;
+        }
+        parts.push(Rect::new(x, row.y0, row.x1, row.y1));
+        elements[index] = boundary(diff, &parts[0]);
+        elements.extend(parts[1..].iter().map(|part| boundary(diff, part)));
+    });
+}
+
+/// Two neighbouring fingers of xm1, one a grid step wider and one a grid step narrower in either
+/// order, keep the total width and still fail sizes. The split alone passes.
+fn fingers_of_unequal_width<K: Kit>(fresh: Fresh) {
+    for (first, second, passes) in [(0, 0, true), (5, -5, false), (-5, 5, false)] {
+        let (scratch, cell) = fresh();
+        reshape_under_fingers::<K>(&scratch.0, cell, &[(1, first), (2, second)]);
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "sizes"),
+        }
+    }
+}
+
+scenario!(fingers_of_unequal_width, N1X1, "simple_mirror_n1x1");
+
 // the binary
 
 fn check_command<K: Kit>(dir: &Path, cell: &str) -> (bool, String) {
