@@ -1274,6 +1274,32 @@ fn parallel_parts_that_do_not_add_up<K: Kit>(fresh: Fresh) {
     assert_fails_only::<K>(&scratch.0, cell, "sizes");
 }
 
+/// xm2 written as two parallel instances on identical terminals, one per row, that differ in
+/// length or finger width by one grid step. The drawn fingers tell them apart, in either order.
+#[test]
+fn parallel_instances_of_other_sizes_are_told_apart() {
+    fn case<K: Kit>(rows: &'static [Row], swap: bool) {
+        let (scratch, cell) = Mirror { cell: "synthetic_parallel", rows, ..N1X1 }.fresh::<K>();
+        let line = |name: &str, row: &Row| {
+            let (w, l) = (K::spice_length(4 * row.w), K::spice_length(row.l));
+            format!("{name} iout iin vss vss {} w={w} l={l} {}=4", K::NMOS.model(), K::FINGER_KEY)
+        };
+        let mut lines = vec![line("xm2a", &rows[0]), line("xm2b", &rows[1])];
+        if swap {
+            lines.reverse();
+        }
+        split_device(&scratch.0, cell, "xm2", |_| lines.clone());
+        assert_passes::<K>(&scratch.0, cell);
+    }
+    let cases: [&'static [Row]; 2] = [&[ABBA, Row { pairs: "bb", l: 1005, ..ABBA }], &[ABBA, Row { pairs: "bb", w: 2005, ..ABBA }]];
+    for rows in cases {
+        for swap in [false, true] {
+            case::<Sky130>(rows, swap);
+            case::<Sg13g2>(rows, swap);
+        }
+    }
+}
+
 scenario!(device_split_in_parallel, N1X4, "simple_mirror_n1x4");
 scenario!(parallel_parts_that_do_not_add_up, N1X4, "simple_mirror_n1x4");
 

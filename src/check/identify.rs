@@ -58,6 +58,20 @@ pub struct Open {
     pub wanted: String,
 }
 
+/// The one device of `candidates` whose length and finger width are those of the gate region.
+fn sized(gate: &Gate, candidates: &[usize], devices: &[MosDevice]) -> Option<usize> {
+    let (w, l) = gate.size()?;
+    let fitting: Vec<usize> = candidates
+        .iter()
+        .copied()
+        .filter(|index| devices[*index].l == l && devices[*index].w == w * devices[*index].fingers as i64)
+        .collect();
+    match fitting.as_slice() {
+        [one] => Some(*one),
+        _ => None,
+    }
+}
+
 /// A device and the terminals that are cut off from their nets.
 type Cuts = (usize, Vec<(&'static str, usize, String)>);
 
@@ -165,10 +179,14 @@ pub fn identify(
                         describe(b)
                     ))
                 }
-                _ => {
-                    let list: Vec<&str> = owners.iter().map(|index| devices[*index].name.as_str()).collect();
-                    Owner::Stray(format!("fits {} alike, so it can't be told which it belongs to", list.join(" and ")))
-                }
+                // parallel instances of other sizes, told apart by the drawn finger
+                _ => match sized(gate, &owners, devices) {
+                    Some(one) => Owner::Device(one),
+                    None => {
+                        let list: Vec<&str> = owners.iter().map(|index| devices[*index].name.as_str()).collect();
+                        Owner::Stray(format!("fits {} alike, so it can't be told which it belongs to", list.join(" and ")))
+                    }
+                },
             }
         })
         .collect();
