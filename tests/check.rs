@@ -539,6 +539,17 @@ fn assert_same(reports: &[Report]) {
     }
 }
 
+/// A case the check does not meet yet passes while `signoff/pending` lists its row, and fails
+/// once the check meets it and the row is still there.
+fn listed_miss(name: &str, met: bool) {
+    let pending = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    let text = fs::read_to_string(&pending).unwrap_or_else(|error| panic!("signoff/pending: {error}"));
+    let row = format!("lazymirror:check:miss:{name}");
+    let listed = text.lines().any(|line| line.split_whitespace().next() == Some(row.as_str()));
+    assert!(met || listed, "the check misses {name} and signoff/pending does not list {row}");
+    assert!(!(met && listed), "the check meets {name} now, so the row {row} must be dropped from signoff/pending");
+}
+
 // scenarios, each run on a synthetic cell and on a built cell of each kit
 
 type Fresh<'a> = &'a dyn Fn() -> (Scratch, &'static str);
@@ -1393,10 +1404,10 @@ fn input_drain_cut_off() {
 }
 
 /// With a drain of each device cut off, either device could own either piece, so the regions
-/// stay strays and the check fails under sizes and centroids instead of naming the opens.
+/// stay strays under sizes instead of being named as opens. The layout must fail either way.
 #[test]
-fn two_drains_cut_off_fail_sizes() {
-    fn case<K: Kit>() {
+fn two_drains_cut_off() {
+    fn case<K: Kit>() -> bool {
         let (scratch, cell) = N1X1.fresh::<K>();
         let centre = PIECE / 2 + 2 * (ABBA.l + PIECE);
         edit_gds(&scratch.0, cell, |elements| {
@@ -1407,10 +1418,11 @@ fn two_drains_cut_off_fail_sizes() {
             elements.remove(input.min(output));
         });
         let report = run::<K>(&scratch.0, cell);
-        assert!(report.fails("sizes") && !report.fails("opens"), "{:#?}", report.failed);
+        assert!(!report.ok(), "{cell} with two drains cut off passes");
+        let named = |words: &str| report.failed.iter().any(|finding| finding.invariant == "opens" && finding.detail.contains(words));
+        failing(&report) == ["opens"] && named("drain of xm1") && named("drain of xm2")
     }
-    case::<Sky130>();
-    case::<Sg13g2>();
+    listed_miss("two_drains_cut_off", case::<Sky130>() && case::<Sg13g2>());
 }
 
 scenario!(drain_cut_off, N1X1, "simple_mirror_n1x1");
