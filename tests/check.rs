@@ -430,8 +430,8 @@ fn shift_finger<K: Kit>(dir: &Path, cell: &str, finger: usize, dx: i32) {
     });
 }
 
-/// Changes parameter `key` of `device` on its own line of the netlist.
-fn edit_param(dir: &Path, cell: &str, device: &str, key: &str, change: impl Fn(&str) -> String) {
+/// Rewrites the tokens of the line of `device` in the netlist.
+fn edit_device(dir: &Path, cell: &str, device: &str, change: impl Fn(&mut Vec<String>)) {
     edit_text(dir, &format!("{cell}.spice"), |text| {
         let lines: Vec<String> = text
             .lines()
@@ -439,17 +439,23 @@ fn edit_param(dir: &Path, cell: &str, device: &str, key: &str, change: impl Fn(&
                 if !line.starts_with(&format!("{device} ")) {
                     return line.to_string();
                 }
-                let tokens: Vec<String> = line
-                    .split_whitespace()
-                    .map(|token| match token.split_once('=') {
-                        Some((name, value)) if name == key => format!("{name}={}", change(value)),
-                        _ => token.to_string(),
-                    })
-                    .collect();
+                let mut tokens: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+                change(&mut tokens);
                 tokens.join(" ")
             })
             .collect();
         lines.join("\n") + "\n"
+    });
+}
+
+/// Changes parameter `key` of `device` on its own line of the netlist.
+fn edit_param(dir: &Path, cell: &str, device: &str, key: &str, change: impl Fn(&str) -> String) {
+    edit_device(dir, cell, device, |tokens| {
+        for token in tokens.iter_mut() {
+            if let Some((name, value)) = token.split_once('=').filter(|(name, _)| *name == key) {
+                *token = format!("{name}={}", change(value));
+            }
+        }
     });
 }
 
@@ -941,20 +947,7 @@ fn bounding_box(dir: &Path, cell: &str) -> Rect {
 
 /// Changes the token at `position` (0 is the instance name) on the line of `device`.
 fn edit_token(dir: &Path, cell: &str, device: &str, position: usize, change: impl Fn(&str) -> String) {
-    edit_text(dir, &format!("{cell}.spice"), |text| {
-        let lines: Vec<String> = text
-            .lines()
-            .map(|line| {
-                if !line.starts_with(&format!("{device} ")) {
-                    return line.to_string();
-                }
-                let mut tokens: Vec<String> = line.split_whitespace().map(str::to_string).collect();
-                tokens[position] = change(&tokens[position]);
-                tokens.join(" ")
-            })
-            .collect();
-        lines.join("\n") + "\n"
-    });
+    edit_device(dir, cell, device, |tokens| tokens[position] = change(&tokens[position]));
 }
 
 const BODY: usize = 4;
@@ -1124,29 +1117,8 @@ fn resize(element: &mut GdsElement, change: impl Fn(Rect) -> Rect) {
     *element = boundary(layer, &change(rect));
 }
 
-/// Either end dummy one grid step off the row's finger pitch, outwards or inwards.
-fn dummy_off_pitch<K: Kit>(fresh: Fresh) {
-    for last in [false, true] {
-        for dx in [5, -5] {
-            let (scratch, cell) = fresh();
-            edit_gds(&scratch.0, cell, |elements| {
-                let index = end_finger::<K>(elements, last);
-                shift(&mut elements[index], dx);
-            });
-            assert_fails_only::<K>(&scratch.0, cell, "dummies");
-        }
-    }
-}
-
-/// Either end dummy one grid step longer or shorter on one side, or on both sides with its
-/// centre kept.
-fn dummy_of_another_length<K: Kit>(fresh: Fresh) {
-    let changes: [fn(Rect) -> Rect; 4] = [
-        |rect| Rect::new(rect.x0, rect.y0, rect.x1 + 5, rect.y1),
-        |rect| Rect::new(rect.x0, rect.y0, rect.x1 - 5, rect.y1),
-        |rect| Rect::new(rect.x0 - 5, rect.y0, rect.x1 + 5, rect.y1),
-        |rect| Rect::new(rect.x0 + 5, rect.y0, rect.x1 - 5, rect.y1),
-    ];
+/// Every change applied to either end dummy in turn must fail dummies alone.
+fn each_end_dummy_changed<K: Kit>(fresh: Fresh, changes: &[fn(Rect) -> Rect]) {
     for last in [false, true] {
         for change in changes {
             let (scratch, cell) = fresh();
@@ -1159,33 +1131,67 @@ fn dummy_of_another_length<K: Kit>(fresh: Fresh) {
     }
 }
 
+/// Either end dummy one grid step off the row's finger pitch, outwards or inwards.
+fn dummy_off_pitch<K: Kit>(fresh: Fresh) {
+    each_end_dummy_changed::<K>(fresh, &[|rect| rect.shift(5, 0), |rect| rect.shift(-5, 0)]);
+}
+
+/// Either end dummy one grid step longer or shorter on one side, or on both sides with its
+/// centre kept.
+fn dummy_of_another_length<K: Kit>(fresh: Fresh) {
+    each_end_dummy_changed::<K>(
+        fresh,
+        &[
+            |rect| Rect::new(rect.x0, rect.y0, rect.x1 + 5, rect.y1),
+            |rect| Rect::new(rect.x0, rect.y0, rect.x1 - 5, rect.y1),
+            |rect| Rect::new(rect.x0 - 5, rect.y0, rect.x1 + 5, rect.y1),
+            |rect| Rect::new(rect.x0 + 5, rect.y0, rect.x1 - 5, rect.y1),
+        ],
+    );
+}
+
+/// The diffusion of the row moved down by `dy` under each finger of `changes`, from halfway
+/// along the piece before it to halfway along the piece after it, or to the end of the row.
+/// Consecutive fingers only.
+fn reshape_under_fingers<K: Kit>(dir: &Path, cell: &str, changes: &[(usize, i64)]) {
+    edit_gds(dir, cell, |elements| {
+        let poly: Vec<Rect> = fingers::<K>(elements).iter().map(|index| rect_of(&elements[*index]).unwrap().1).collect();
+        let diff = K::layers().diff;
+        let index = elements
+            .iter()
+            .position(
+                |element| matches!(rect_of(element), Some((layer, rect)) if layer == diff && rect.intersect(&poly[changes[0].0]).is_some()),
+            )
+            .expect("diffusion under the finger");
+        let (_, row) = rect_of(&elements[index]).unwrap();
+        let middle = |left: &Rect, right: &Rect| (left.x1 + right.x0) / 2 / 5 * 5;
+        let mut x = row.x0;
+        let mut parts = Vec::new();
+        for (finger, dy) in changes {
+            let from = if *finger == 0 { row.x0 } else { middle(&poly[finger - 1], &poly[*finger]) };
+            let to = if *finger == poly.len() - 1 { row.x1 } else { middle(&poly[*finger], &poly[finger + 1]) };
+            if from > x {
+                parts.push(Rect::new(x, row.y0, from, row.y1));
+            }
+            parts.push(Rect::new(from, row.y0 - dy, to, row.y1));
+            x = to;
+        }
+        if x < row.x1 {
+            parts.push(Rect::new(x, row.y0, row.x1, row.y1));
+        }
+        elements[index] = boundary(diff, &parts[0]);
+        elements.extend(parts[1..].iter().map(|part| boundary(diff, part)));
+    });
+}
+
 /// The diffusion under either end dummy one grid step narrower or wider than under the fingers,
 /// with the step halfway along the source or drain piece next to the dummy.
 fn dummy_of_another_width<K: Kit>(fresh: Fresh) {
     for last in [false, true] {
         for dy in [0, 5, -5] {
             let (scratch, cell) = fresh();
-            edit_gds(&scratch.0, cell, |elements| {
-                let found = fingers::<K>(elements);
-                let poly: Vec<Rect> = found.iter().map(|index| rect_of(&elements[*index]).unwrap().1).collect();
-                let (dummy, next) = if last { (poly[poly.len() - 1], poly[poly.len() - 2]) } else { (poly[0], poly[1]) };
-                let step = if last { (next.x1 + dummy.x0) / 2 / 5 * 5 } else { (dummy.x1 + next.x0) / 2 / 5 * 5 };
-                let diff = K::layers().diff;
-                let index = elements
-                    .iter()
-                    .position(
-                        |element| matches!(rect_of(element), Some((layer, rect)) if layer == diff && rect.intersect(&dummy).is_some()),
-                    )
-                    .expect("diffusion under the dummy");
-                let (_, row) = rect_of(&elements[index]).unwrap();
-                let (end, rest) = if last {
-                    (Rect::new(step, row.y0 + dy, row.x1, row.y1), Rect::new(row.x0, row.y0, step, row.y1))
-                } else {
-                    (Rect::new(row.x0, row.y0 + dy, step, row.y1), Rect::new(step, row.y0, row.x1, row.y1))
-                };
-                elements[index] = boundary(diff, &rest);
-                elements.push(boundary(diff, &end));
-            });
+            let count = fingers::<K>(&GdsLibrary::load(scratch.0.join(format!("{cell}.gds"))).unwrap().structs[0].elems).len();
+            reshape_under_fingers::<K>(&scratch.0, cell, &[(if last { count - 1 } else { 0 }, dy)]);
             match dy {
                 0 => assert_passes::<K>(&scratch.0, cell),
                 _ => assert_fails_only::<K>(&scratch.0, cell, "dummies"),
@@ -1526,36 +1532,6 @@ scenario!(poly_across_the_ring, N1X1, "simple_mirror_n1x1");
 scenario!(tap_butted_to_the_row, N1X1, "simple_mirror_n1x1");
 
 // fingers of one device
-
-/// The diffusion of the row moved down by `dy` under each finger of `changes`, from halfway
-/// along the piece before it to halfway along the piece after it. Consecutive fingers only.
-fn reshape_under_fingers<K: Kit>(dir: &Path, cell: &str, changes: &[(usize, i64)]) {
-    edit_gds(dir, cell, |elements| {
-        let poly: Vec<Rect> = fingers::<K>(elements).iter().map(|index| rect_of(&elements[*index]).unwrap().1).collect();
-        let diff = K::layers().diff;
-        let index = elements
-            .iter()
-            .position(
-                |element| matches!(rect_of(element), Some((layer, rect)) if layer == diff && rect.intersect(&poly[changes[0].0]).is_some()),
-            )
-            .expect("diffusion under the finger");
-        let (_, row) = rect_of(&elements[index]).unwrap();
-        let middle = |left: &Rect, right: &Rect| (left.x1 + right.x0) / 2 / 5 * 5;
-        let mut x = row.x0;
-        let mut parts = Vec::new();
-        for (finger, dy) in changes {
-            let (from, to) = (middle(&poly[finger - 1], &poly[*finger]), middle(&poly[*finger], &poly[finger + 1]));
-            if from > x {
-                parts.push(Rect::new(x, row.y0, from, row.y1));
-            }
-            parts.push(Rect::new(from, row.y0 - dy, to, row.y1));
-            x = to;
-        }
-        parts.push(Rect::new(x, row.y0, row.x1, row.y1));
-        elements[index] = boundary(diff, &parts[0]);
-        elements.extend(parts[1..].iter().map(|part| boundary(diff, part)));
-    });
-}
 
 /// Two neighbouring fingers of xm1, one a grid step wider and one a grid step narrower in either
 /// order, keep the total width and still fail sizes. The split alone passes.
