@@ -33,137 +33,193 @@ impl Drop for Scratch {
 // synthetic mirror
 
 const PIECE: i64 = 600;
-const MET1_LABEL: Layer = (68, 5);
-const MET1_PIN: Layer = (68, 16);
+const ROW_GAP: i64 = 1500;
 
-/// A simple mirror drawn like the crate draws one: a row of finger pairs between two dummies, a
-/// poly strap for the gates, met1 buses and a tap ring. `pairs` names the member of each pair,
-/// `a` for xm1 (drain iin) and `b` for xm2 (drain iout).
+/// One diffusion row: the member of each finger pair, `a` for xm1 (drain iin) and `b` for xm2
+/// (drain iout), with the finger width and length.
+#[derive(Clone, Copy)]
+struct Row {
+    pairs: &'static str,
+    w: i64,
+    l: i64,
+}
+
+/// A simple mirror drawn like the crate draws one: rows of finger pairs, each between two
+/// dummies, side by side under shared buses, with a poly strap for each row's gates and one tap
+/// ring around everything.
 #[derive(Clone)]
 struct Mirror {
     cell: &'static str,
     pmos: bool,
     rail: &'static str,
     rail_is_supply: bool,
-    pairs: &'static str,
-    finger_w: i64,
-    l: i64,
+    rows: &'static [Row],
 }
 
-const N1X1: Mirror =
-    Mirror { cell: "synthetic_n1x1", pmos: false, rail: "vss", rail_is_supply: true, pairs: "abba", finger_w: 2000, l: 1000 };
+const ABBA: Row = Row { pairs: "abba", w: 2000, l: 1000 };
+const N1X1: Mirror = Mirror { cell: "synthetic_n1x1", pmos: false, rail: "vss", rail_is_supply: true, rows: &[ABBA] };
 const N1X4: Mirror =
-    Mirror { cell: "synthetic_n1x4", pmos: false, rail: "vss", rail_is_supply: true, pairs: "bbabb", finger_w: 2000, l: 1000 };
+    Mirror { cell: "synthetic_n1x4", pmos: false, rail: "vss", rail_is_supply: true, rows: &[Row { pairs: "bbabb", ..ABBA }] };
 const P1X1: Mirror =
-    Mirror { cell: "synthetic_p1x1", pmos: true, rail: "vdd", rail_is_supply: true, pairs: "abbaabba", finger_w: 5000, l: 1000 };
+    Mirror { cell: "synthetic_p1x1", pmos: true, rail: "vdd", rail_is_supply: true, rows: &[Row { pairs: "abbaabba", w: 5000, l: 1000 }] };
+
+/// What a synthetic shape is. The kit decides the layer: strips are local interconnect where the
+/// kit has it and metal1 where it has not, and the buses sit one level above the strips.
+#[derive(Clone, Copy, PartialEq, Debug)]
+enum Role {
+    Diff,
+    Tap,
+    Poly,
+    Contact,
+    Strip,
+    StripVia,
+    Bus,
+    Nwell,
+    Boundary,
+}
+
+impl Role {
+    fn layer<K: Kit>(self) -> Layer {
+        let layers = K::layers();
+        match self {
+            Role::Diff => layers.diff,
+            Role::Tap => layers.tap,
+            Role::Poly => layers.poly,
+            Role::Contact => layers.contact,
+            Role::Strip => layers.local.unwrap_or(layers.metal1),
+            Role::StripVia => layers.local_via.unwrap_or(layers.via1),
+            Role::Bus => layers.local.map_or(layers.metal2, |_| layers.metal1),
+            Role::Nwell => layers.nwell,
+            Role::Boundary => layers.boundary,
+        }
+    }
+}
 
 struct Drawing {
-    shapes: Vec<(Layer, Rect)>,
+    shapes: Vec<(Role, Rect)>,
     pins: Vec<(&'static str, Rect)>,
     outline: Rect,
 }
 
 impl Mirror {
     fn fingers(&self, member: char) -> i64 {
-        2 * self.pairs.chars().filter(|pair| *pair == member).count() as i64
+        self.rows.iter().map(|row| 2 * row.pairs.chars().filter(|pair| *pair == member).count() as i64).sum()
+    }
+
+    fn total_w(&self, member: char) -> i64 {
+        self.rows.iter().map(|row| 2 * row.w * row.pairs.chars().filter(|pair| *pair == member).count() as i64).sum()
+    }
+
+    fn l(&self, member: char) -> i64 {
+        self.rows.iter().find(|row| row.pairs.contains(member)).expect("every member has a row").l
     }
 
     fn draw(&self) -> Drawing {
         let mut shapes = Vec::new();
-        let pitch = self.l + PIECE;
-        let mut fingers: Vec<Option<char>> = vec![None];
-        for member in self.pairs.chars() {
-            fingers.extend([Some(member), Some(member)]);
-        }
-        fingers.push(None);
-        let count = fingers.len() as i64;
-        let w = self.finger_w;
-        let right = count * pitch + PIECE;
+        let w_max = self.rows.iter().map(|row| row.w).max().expect("a mirror has a row");
+        let widths: Vec<i64> = self.rows.iter().map(|row| (2 * row.pairs.len() as i64 + 2) * (row.l + PIECE) + PIECE).collect();
+        let right = widths.iter().sum::<i64>() + ROW_GAP * (widths.len() as i64 - 1);
 
-        let iin = Rect::new(0, w + 1000, right, w + 1300);
-        let iout = Rect::new(0, w + 1600, right, w + 1900);
+        let iin = Rect::new(0, w_max + 1000, right, w_max + 1300);
+        let iout = Rect::new(0, w_max + 1600, right, w_max + 1900);
         let rail = Rect::new(-1500, -2000, right, -1700);
-        shapes.extend([(sky130::MET1, iin), (sky130::MET1, iout), (sky130::MET1, rail)]);
-        shapes.push((sky130::DIFF, Rect::new(0, 0, right, w)));
+        shapes.extend([(Role::Bus, iin), (Role::Bus, iout), (Role::Bus, rail)]);
 
         let cut = |x: i64, y: i64| Rect::new(x - 85, y - 85, x + 85, y + 85);
         let via_on = |x: i64, bus: Rect| cut(x, bus.y0 + 150);
 
-        // source and drain pieces
-        for k in 0..=count {
-            let x0 = k * pitch;
-            let centre = x0 + PIECE / 2;
-            let middle = k >= 2 && k % 2 == 0 && k <= count - 2;
-            shapes.push((sky130::LICON, cut(centre, w / 2)));
-            let bus = match (middle, fingers.get(k as usize).copied().flatten()) {
-                (true, Some('a')) => iin,
-                (true, Some(_)) => iout,
-                _ => rail,
-            };
-            let strip = if bus == rail {
-                Rect::new(x0 + 100, rail.y0, x0 + PIECE - 100, w - 100)
-            } else {
-                Rect::new(x0 + 100, 100, x0 + PIECE - 100, bus.y1)
-            };
-            shapes.extend([(sky130::LI1, strip), (sky130::MCON, via_on(centre, bus))]);
-        }
-
-        // fingers, dummies tied to the rail from below
-        let finger_x = |index: i64| PIECE + index * pitch;
-        for (index, member) in fingers.iter().enumerate() {
-            let x0 = finger_x(index as i64);
-            let (x1, centre) = (x0 + self.l, x0 + self.l / 2);
-            match member {
-                Some(_) => shapes.push((sky130::POLY, Rect::new(x0, -200, x1, w + 500))),
-                None => shapes.extend([
-                    (sky130::POLY, Rect::new(x0, -1200, x1, w + 200)),
-                    (sky130::LICON, Rect::new(centre - 85, -1100, centre + 85, -930)),
-                    (sky130::LI1, Rect::new(x0 + 50, rail.y0, x1 - 50, -900)),
-                    (sky130::MCON, via_on(centre, rail)),
-                ]),
+        let mut origin = 0;
+        for (row, width) in self.rows.iter().zip(&widths) {
+            let (w, l) = (row.w, row.l);
+            let pitch = l + PIECE;
+            let mut fingers: Vec<Option<char>> = vec![None];
+            for member in row.pairs.chars() {
+                fingers.extend([Some(member), Some(member)]);
             }
-        }
+            fingers.push(None);
+            let count = fingers.len() as i64;
+            shapes.push((Role::Diff, Rect::new(origin, 0, origin + width, w)));
 
-        // gate strap, contacted over the first device finger
-        let (first, last) = (finger_x(1), finger_x(count - 2) + self.l);
-        let centre = first + self.l / 2;
-        shapes.extend([
-            (sky130::POLY, Rect::new(first, w + 300, last, w + 500)),
-            (sky130::LICON, Rect::new(centre - 85, w + 315, centre + 85, w + 485)),
-            (sky130::LI1, Rect::new(first + 50, w + 300, first + self.l - 50, iin.y1)),
-            (sky130::MCON, via_on(centre, iin)),
-        ]);
+            // source and drain pieces
+            for k in 0..=count {
+                let x0 = origin + k * pitch;
+                let centre = x0 + PIECE / 2;
+                let middle = k >= 2 && k % 2 == 0 && k <= count - 2;
+                shapes.push((Role::Contact, cut(centre, w / 2)));
+                let bus = match (middle, fingers.get(k as usize).copied().flatten()) {
+                    (true, Some('a')) => iin,
+                    (true, Some(_)) => iout,
+                    _ => rail,
+                };
+                let strip = if bus == rail {
+                    Rect::new(x0 + 100, rail.y0, x0 + PIECE - 100, w - 100)
+                } else {
+                    Rect::new(x0 + 100, 100, x0 + PIECE - 100, bus.y1)
+                };
+                shapes.extend([(Role::Strip, strip), (Role::StripVia, via_on(centre, bus))]);
+            }
+
+            // fingers, dummies tied to the rail from below
+            let finger_x = |index: i64| origin + PIECE + index * pitch;
+            for (index, member) in fingers.iter().enumerate() {
+                let x0 = finger_x(index as i64);
+                let (x1, centre) = (x0 + l, x0 + l / 2);
+                match member {
+                    Some(_) => shapes.push((Role::Poly, Rect::new(x0, -200, x1, w + 500))),
+                    None => shapes.extend([
+                        (Role::Poly, Rect::new(x0, -1200, x1, w + 200)),
+                        (Role::Contact, Rect::new(centre - 85, -1100, centre + 85, -930)),
+                        (Role::Strip, Rect::new(x0 + 50, rail.y0, x1 - 50, -900)),
+                        (Role::StripVia, via_on(centre, rail)),
+                    ]),
+                }
+            }
+
+            // gate strap, contacted over the first device finger
+            let (first, last) = (finger_x(1), finger_x(count - 2) + l);
+            let centre = first + l / 2;
+            shapes.extend([
+                (Role::Poly, Rect::new(first, w + 300, last, w + 500)),
+                (Role::Contact, Rect::new(centre - 85, w + 315, centre + 85, w + 485)),
+                (Role::Strip, Rect::new(first + 50, w + 300, first + l - 50, iin.y1)),
+                (Role::StripVia, via_on(centre, iin)),
+            ]);
+            origin += width + ROW_GAP;
+        }
 
         // tap ring, tied to the rail on its left side
-        let ring = Rect::new(-1500, -3000, right + 1500, w + 2600);
+        let ring = Rect::new(-1500, -3000, right + 1500, w_max + 2600);
         let side = 330;
         shapes.extend([
-            (sky130::TAP, Rect::new(ring.x0, ring.y0, ring.x1, ring.y0 + side)),
-            (sky130::TAP, Rect::new(ring.x0, ring.y1 - side, ring.x1, ring.y1)),
-            (sky130::TAP, Rect::new(ring.x0, ring.y0, ring.x0 + side, ring.y1)),
-            (sky130::TAP, Rect::new(ring.x1 - side, ring.y0, ring.x1, ring.y1)),
-            (sky130::LICON, cut(ring.x0 + side / 2, rail.y0 + 150)),
-            (sky130::LI1, Rect::new(ring.x0, rail.y0, ring.x0 + side, rail.y1)),
-            (sky130::MCON, cut(ring.x0 + side / 2, rail.y0 + 150)),
+            (Role::Tap, Rect::new(ring.x0, ring.y0, ring.x1, ring.y0 + side)),
+            (Role::Tap, Rect::new(ring.x0, ring.y1 - side, ring.x1, ring.y1)),
+            (Role::Tap, Rect::new(ring.x0, ring.y0, ring.x0 + side, ring.y1)),
+            (Role::Tap, Rect::new(ring.x1 - side, ring.y0, ring.x1, ring.y1)),
+            (Role::Contact, cut(ring.x0 + side / 2, rail.y0 + 150)),
+            (Role::Strip, Rect::new(ring.x0, rail.y0, ring.x0 + side, rail.y1)),
+            (Role::StripVia, cut(ring.x0 + side / 2, rail.y0 + 150)),
         ]);
         if self.pmos {
-            shapes.push((sky130::NWELL, ring.grow(500)));
+            shapes.push((Role::Nwell, ring.grow(500)));
         }
-        shapes.push((sky130::BOUNDARY, ring));
+        shapes.push((Role::Boundary, ring));
 
         Drawing { shapes, pins: vec![("iin", iin), ("iout", iout), (self.rail, rail)], outline: ring }
     }
 
-    fn write(&self, dir: &Path) {
+    fn write<K: Kit>(&self, dir: &Path) {
         let drawing = self.draw();
+        let layers = K::layers();
+        let bus = layers.routing_by_drawing(Role::Bus.layer::<K>()).expect("the bus layer carries pins");
+        let strip = layers.routing_by_drawing(Role::Strip.layer::<K>()).expect("the strip layer is a routing layer");
 
         let mut top = GdsStruct::new(self.cell);
-        for (layer, rect) in &drawing.shapes {
-            top.elems.push(boundary(*layer, rect));
+        for (role, rect) in &drawing.shapes {
+            top.elems.push(boundary(role.layer::<K>(), rect));
         }
         for (name, rect) in &drawing.pins {
-            top.elems.push(boundary(MET1_PIN, rect));
-            top.elems.push(text(name, MET1_LABEL, (rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2));
+            top.elems.push(boundary(bus.pin, rect));
+            top.elems.push(text(name, bus.label, (rect.x0 + rect.x1) / 2, (rect.y0 + rect.y1) / 2));
         }
         let mut library = GdsLibrary::new(self.cell);
         library.structs.push(top);
@@ -183,7 +239,8 @@ impl Mirror {
                 _ => "SIGNAL",
             };
             lef += &format!(
-                "  PIN {name}\n    DIRECTION INOUT ;\n    USE {use_} ;\n    PORT\n      LAYER met1 ;\n        RECT {} {} {} {} ;\n    END\n  END {name}\n",
+                "  PIN {name}\n    DIRECTION INOUT ;\n    USE {use_} ;\n    PORT\n      LAYER {} ;\n        RECT {} {} {} {} ;\n    END\n  END {name}\n",
+                bus.name,
                 um(rect.x0),
                 um(rect.y0),
                 um(rect.x1),
@@ -192,7 +249,8 @@ impl Mirror {
         }
         let outline = drawing.outline;
         lef += &format!(
-            "  OBS\n    LAYER li1 ;\n      RECT {} {} {} {} ;\n  END\nEND {}\nEND LIBRARY\n",
+            "  OBS\n    LAYER {} ;\n      RECT {} {} {} {} ;\n  END\nEND {}\nEND LIBRARY\n",
+            strip.name,
             um(outline.x0),
             um(outline.y0),
             um(outline.x1),
@@ -201,11 +259,16 @@ impl Mirror {
         );
         fs::write(dir.join(format!("{}.lef", self.cell)), lef).unwrap();
 
-        let model = if self.pmos { "sky130_fd_pr__pfet_01v8" } else { "sky130_fd_pr__nfet_01v8" };
+        let model = if self.pmos { K::PMOS.model() } else { K::NMOS.model() };
         let rail = self.rail;
         let device = |name: &str, drain: &str, member: char| {
-            let fingers = self.fingers(member);
-            format!("{name} {drain} iin {rail} {rail} {model} w={} l={} nf={fingers}\n", microns(fingers * self.finger_w), microns(self.l))
+            format!(
+                "{name} {drain} iin {rail} {rail} {model} w={} l={} {}={}\n",
+                K::spice_length(self.total_w(member)),
+                K::spice_length(self.l(member)),
+                K::FINGER_KEY,
+                self.fingers(member)
+            )
         };
         let spice = format!(
             "* {0}\n.subckt {0} iin iout {rail}\n{1}{2}.ends {0}\n",
@@ -216,9 +279,9 @@ impl Mirror {
         fs::write(dir.join(format!("{}.spice", self.cell)), spice).unwrap();
     }
 
-    fn fresh(&self) -> (Scratch, &'static str) {
+    fn fresh<K: Kit>(&self) -> (Scratch, &'static str) {
         let scratch = Scratch::new(self.cell);
-        self.write(&scratch.0);
+        self.write::<K>(&scratch.0);
         (scratch, self.cell)
     }
 }
@@ -367,8 +430,8 @@ fn shift_finger<K: Kit>(dir: &Path, cell: &str, finger: usize, dx: i32) {
     });
 }
 
-/// Changes parameter `key` of `device` on its own line of the netlist.
-fn edit_param(dir: &Path, cell: &str, device: &str, key: &str, change: impl Fn(&str) -> String) {
+/// Rewrites the tokens of the line of `device` in the netlist.
+fn edit_device(dir: &Path, cell: &str, device: &str, change: impl Fn(&mut Vec<String>)) {
     edit_text(dir, &format!("{cell}.spice"), |text| {
         let lines: Vec<String> = text
             .lines()
@@ -376,17 +439,23 @@ fn edit_param(dir: &Path, cell: &str, device: &str, key: &str, change: impl Fn(&
                 if !line.starts_with(&format!("{device} ")) {
                     return line.to_string();
                 }
-                let tokens: Vec<String> = line
-                    .split_whitespace()
-                    .map(|token| match token.split_once('=') {
-                        Some((name, value)) if name == key => format!("{name}={}", change(value)),
-                        _ => token.to_string(),
-                    })
-                    .collect();
+                let mut tokens: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+                change(&mut tokens);
                 tokens.join(" ")
             })
             .collect();
         lines.join("\n") + "\n"
+    });
+}
+
+/// Changes parameter `key` of `device` on its own line of the netlist.
+fn edit_param(dir: &Path, cell: &str, device: &str, key: &str, change: impl Fn(&str) -> String) {
+    edit_device(dir, cell, device, |tokens| {
+        for token in tokens.iter_mut() {
+            if let Some((name, value)) = token.split_once('=').filter(|(name, _)| *name == key) {
+                *token = format!("{name}={}", change(value));
+            }
+        }
     });
 }
 
@@ -476,18 +545,37 @@ fn assert_same(reports: &[Report]) {
     }
 }
 
-// scenarios, each run on a synthetic SKY130 cell and on a built cell of each kit
+/// A case the check does not meet yet passes while `signoff/pending` lists its row, and fails
+/// once the check meets it and the row is still there.
+fn listed_miss(name: &str, met: bool) {
+    let pending = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    let text = fs::read_to_string(&pending).unwrap_or_else(|error| panic!("signoff/pending: {error}"));
+    let row = format!("lazymirror:check:miss:{name}");
+    let listed = text.lines().any(|line| line.split_whitespace().next() == Some(row.as_str()));
+    assert!(met || listed, "the check misses {name} and signoff/pending does not list {row}");
+    assert!(!(met && listed), "the check meets {name} now, so the row {row} must be dropped from signoff/pending");
+}
+
+// scenarios, each run on a synthetic cell and on a built cell of each kit
 
 type Fresh<'a> = &'a dyn Fn() -> (Scratch, &'static str);
 
 macro_rules! scenario {
     ($scenario:ident, $synthetic:expr, $built:expr) => {
-        mod $scenario {
+        scenario!($scenario = $scenario, $synthetic, $built);
+    };
+    ($name:ident = $scenario:ident, $synthetic:expr, $built:expr) => {
+        mod $name {
             use super::*;
 
             #[test]
             fn synthetic() {
-                super::$scenario::<Sky130>(&|| $synthetic.fresh());
+                super::$scenario::<Sky130>(&|| $synthetic.fresh::<Sky130>());
+            }
+
+            #[test]
+            fn synthetic_sg13g2() {
+                super::$scenario::<Sg13g2>(&|| $synthetic.fresh::<Sg13g2>());
             }
 
             #[test]
@@ -765,8 +853,10 @@ scenario!(garbled_spice, N1X1, "simple_mirror_n1x1");
 #[test]
 fn synthetic_cells_pass() {
     for mirror in [N1X1, N1X4, P1X1] {
-        let (scratch, cell) = mirror.fresh();
+        let (scratch, cell) = mirror.fresh::<Sky130>();
         assert_passes::<Sky130>(&scratch.0, cell);
+        let (scratch, cell) = mirror.fresh::<Sg13g2>();
+        assert_passes::<Sg13g2>(&scratch.0, cell);
     }
 }
 
@@ -785,11 +875,11 @@ fn built_cells_pass() {
 #[test]
 fn dummy_on_a_signal_rail_fails_dummies() {
     let supply = Mirror { cell: "synthetic_gnd", rail: "gnd", ..N1X1 };
-    let (scratch, cell) = supply.fresh();
+    let (scratch, cell) = supply.fresh::<Sky130>();
     assert_passes::<Sky130>(&scratch.0, cell);
 
     let signal = Mirror { cell: "synthetic_gnd_signal", rail: "gnd", rail_is_supply: false, ..N1X1 };
-    let (scratch, cell) = signal.fresh();
+    let (scratch, cell) = signal.fresh::<Sky130>();
     let report = run::<Sky130>(&scratch.0, cell);
     assert!(report.fails("dummies") && report.fails("sizes"), "{:#?}", report.failed);
     assert!(!report.fails("pins") && !report.fails("centroids") && !report.fails("ring"));
@@ -797,7 +887,7 @@ fn dummy_on_a_signal_rail_fails_dummies() {
 
 #[test]
 fn shorted_pins_fail_pins() {
-    let (scratch, cell) = N1X1.fresh();
+    let (scratch, cell) = N1X1.fresh::<Sky130>();
     edit_gds(&scratch.0, cell, |elements| elements.push(boundary(sky130::MET1, &Rect::new(0, 3000, 300, 4000))));
     let report = run::<Sky130>(&scratch.0, cell);
     assert!(
@@ -810,7 +900,7 @@ fn shorted_pins_fail_pins() {
 #[test]
 fn gds_reader_stop_is_an_error() {
     // a LIBNAME record without a string makes gds21 0.2 index out of bounds
-    let (scratch, cell) = N1X1.fresh();
+    let (scratch, cell) = N1X1.fresh::<Sky130>();
     let mut bytes = vec![0x00, 0x06, 0x00, 0x02, 0x00, 0x03, 0x00, 0x1c, 0x01, 0x02];
     bytes.extend([0; 24]);
     bytes.extend([0x00, 0x04, 0x02, 0x06]);
@@ -820,9 +910,643 @@ fn gds_reader_stop_is_an_error() {
 
 #[test]
 fn unknown_cell_is_missing() {
-    let (scratch, _) = N1X1.fresh();
+    let (scratch, _) = N1X1.fresh::<Sky130>();
     assert!(matches!(check::<Sky130>(&scratch.0, "nocell"), Err(CheckError::Missing { .. })));
 }
+
+// wells, bodies and models
+
+/// The shapes of `layer`, replaced by what `change` makes of them and of the device diffusion.
+fn redraw_layer<K: Kit>(dir: &Path, cell: &str, layer: Layer, change: impl FnOnce(&[Rect], &[Rect]) -> Vec<Rect>) {
+    edit_gds(dir, cell, |elements| {
+        let old: Vec<Rect> = elements.iter().filter_map(rect_of).filter(|(on, _)| *on == layer).map(|(_, rect)| rect).collect();
+        let diffusion = device_diffusion::<K>(elements);
+        elements.retain(|element| !matches!(rect_of(element), Some((on, _)) if on == layer));
+        for rect in change(&old, &diffusion) {
+            elements.push(boundary(layer, &rect));
+        }
+    });
+}
+
+/// Diffusion that poly crosses, which on SG13G2 tells it from the taps on the same layer.
+fn device_diffusion<K: Kit>(elements: &[GdsElement]) -> Vec<Rect> {
+    let layers = K::layers();
+    let shapes: Vec<(Layer, Rect)> = elements.iter().filter_map(rect_of).collect();
+    let poly: Vec<Rect> = shapes.iter().filter(|(layer, _)| *layer == layers.poly).map(|(_, rect)| *rect).collect();
+    shapes
+        .iter()
+        .filter(|(layer, rect)| *layer == layers.diff && poly.iter().any(|poly| poly.intersect(rect).is_some()))
+        .map(|(_, rect)| *rect)
+        .collect()
+}
+
+fn bounding_box(dir: &Path, cell: &str) -> Rect {
+    let library = GdsLibrary::load(dir.join(format!("{cell}.gds"))).unwrap();
+    Rect::bounding(library.structs[0].elems.iter().filter_map(rect_of).map(|(_, rect)| rect)).unwrap()
+}
+
+/// Changes the token at `position` (0 is the instance name) on the line of `device`.
+fn edit_token(dir: &Path, cell: &str, device: &str, position: usize, change: impl Fn(&str) -> String) {
+    edit_device(dir, cell, device, |tokens| tokens[position] = change(&tokens[position]));
+}
+
+const BODY: usize = 4;
+const MODEL: usize = 5;
+
+fn pmos_without_nwell<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |old, _| {
+        assert!(!old.is_empty(), "{cell} has an n-well");
+        Vec::new()
+    });
+    assert_fails_only::<K>(&scratch.0, cell, "wells");
+}
+
+/// The n-well's lower edge on the lower edge of the gates passes, one grid step higher fails.
+fn nwell_edge_at_the_pmos_gates<K: Kit>(fresh: Fresh) {
+    for (step, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |old, diffusion| {
+            let bottom = diffusion.iter().map(|rect| rect.y0).min().unwrap() + step;
+            old.iter().map(|well| Rect::new(well.x0, bottom, well.x1, well.y1)).collect()
+        });
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "wells"),
+        }
+    }
+}
+
+/// An n-well below an NMOS row that ends on the lower edge of its gates passes, one grid step
+/// higher fails.
+fn nwell_edge_at_the_nmos_gates<K: Kit>(fresh: Fresh) {
+    for (step, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        let cell_box = bounding_box(&scratch.0, cell);
+        redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |old, diffusion| {
+            assert!(old.is_empty());
+            let top = diffusion.iter().map(|rect| rect.y0).min().unwrap() + step;
+            vec![Rect::new(cell_box.x0, cell_box.y0, cell_box.x1, top)]
+        });
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "wells"),
+        }
+    }
+}
+
+fn nmos_in_nwell<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    let cell_box = bounding_box(&scratch.0, cell);
+    redraw_layer::<K>(&scratch.0, cell, K::layers().nwell, |_, _| vec![cell_box.grow(500)]);
+    assert_fails_only::<K>(&scratch.0, cell, "wells");
+}
+
+fn body_on_another_net<K: Kit>(fresh: Fresh) {
+    for device in ["xm1", "xm2"] {
+        let (scratch, cell) = fresh();
+        edit_token(&scratch.0, cell, device, BODY, |_| "iin".into());
+        assert_fails_only::<K>(&scratch.0, cell, "wells");
+    }
+}
+
+/// Either device netlisted with the model of the other polarity.
+fn model_of_the_other_polarity<K: Kit>(fresh: Fresh) {
+    for device in ["xm1", "xm2"] {
+        let (scratch, cell) = fresh();
+        edit_token(&scratch.0, cell, device, MODEL, |model| {
+            if model == K::NMOS.model() { K::PMOS.model() } else { K::NMOS.model() }.to_string()
+        });
+        assert_fails_only::<K>(&scratch.0, cell, "wells");
+    }
+}
+
+fn unknown_or_missing_model<K: Kit>(fresh: Fresh) {
+    let other_kit = if K::NAME == Sky130::NAME { Sg13g2::NMOS.model() } else { Sky130::NMOS.model() };
+    type Change<'a> = &'a dyn Fn(&str) -> String;
+    let cases: [(Change, &str); 3] =
+        [(&|_| other_kit.to_string(), "unknown model"), (&|model| format!("{model}x"), "unknown model"), (&|_| String::new(), "nets")];
+    for (change, words) in cases {
+        let (scratch, cell) = fresh();
+        edit_token(&scratch.0, cell, "xm2", MODEL, change);
+        assert_garbled::<K>(&scratch.0, cell, ".spice", words);
+    }
+}
+
+scenario!(pmos_without_nwell, P1X1, "simple_mirror_p1x1");
+scenario!(nwell_edge_at_the_pmos_gates, P1X1, "simple_mirror_p1x1");
+scenario!(nwell_edge_at_the_nmos_gates, N1X1, "simple_mirror_n1x1");
+scenario!(nmos_in_nwell, N1X4, "simple_mirror_n1x4");
+scenario!(body_on_another_net, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_body_on_another_net = body_on_another_net, P1X1, "simple_mirror_p1x1");
+scenario!(model_of_the_other_polarity, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_model_of_the_other_polarity = model_of_the_other_polarity, P1X1, "simple_mirror_p1x1");
+scenario!(unknown_or_missing_model, N1X1, "simple_mirror_n1x1");
+
+// members of one matched group in several rows
+
+fn two_rows(cell: &'static str, rows: &'static [Row]) -> Mirror {
+    Mirror { cell, rows, ..N1X1 }
+}
+
+/// xm1 wholly in one row and xm2 wholly in the other, each row with its dummies, inside one ring.
+fn members_in_separate_rows<K: Kit>() {
+    let mirror = two_rows("synthetic_apart", &[Row { pairs: "aa", ..ABBA }, Row { pairs: "bb", ..ABBA }]);
+    let (scratch, cell) = mirror.fresh::<K>();
+    assert_fails_only::<K>(&scratch.0, cell, "centroids");
+}
+
+/// Each member split evenly over both rows.
+fn members_shared_by_two_rows<K: Kit>() {
+    let mirror = two_rows("synthetic_shared", &[Row { pairs: "ab", ..ABBA }, Row { pairs: "ba", ..ABBA }]);
+    let (scratch, cell) = mirror.fresh::<K>();
+    assert_passes::<K>(&scratch.0, cell);
+
+    let mirror = two_rows("synthetic_uneven", &[Row { pairs: "ab", ..ABBA }, Row { pairs: "bb", ..ABBA }]);
+    let (scratch, cell) = mirror.fresh::<K>();
+    assert_fails_only::<K>(&scratch.0, cell, "centroids");
+}
+
+/// Rows of devices one grid step apart in finger width or length are two groups, not one, in
+/// either order.
+fn rows_of_other_sizes_stay_apart<K: Kit>() {
+    let cases: [&'static [Row]; 4] = [
+        &[Row { pairs: "aa", ..ABBA }, Row { pairs: "bb", w: 2005, ..ABBA }],
+        &[Row { pairs: "aa", w: 2005, ..ABBA }, Row { pairs: "bb", ..ABBA }],
+        &[Row { pairs: "aa", ..ABBA }, Row { pairs: "bb", l: 1005, ..ABBA }],
+        &[Row { pairs: "aa", l: 1005, ..ABBA }, Row { pairs: "bb", ..ABBA }],
+    ];
+    for rows in cases {
+        let (scratch, cell) = two_rows("synthetic_sizes", rows).fresh::<K>();
+        assert_passes::<K>(&scratch.0, cell);
+    }
+}
+
+#[test]
+fn members_in_separate_rows_fail_centroids() {
+    members_in_separate_rows::<Sky130>();
+    members_in_separate_rows::<Sg13g2>();
+}
+
+#[test]
+fn members_shared_by_two_rows_are_compared_together() {
+    members_shared_by_two_rows::<Sky130>();
+    members_shared_by_two_rows::<Sg13g2>();
+}
+
+#[test]
+fn rows_of_other_sizes_are_other_groups() {
+    rows_of_other_sizes_stay_apart::<Sky130>();
+    rows_of_other_sizes_stay_apart::<Sg13g2>();
+}
+
+// end dummies of the row's size and pitch
+
+/// The poly rectangle of the first or last gate region of the row, from left to right.
+fn end_finger<K: Kit>(elements: &[GdsElement], last: bool) -> usize {
+    let found = fingers::<K>(elements);
+    if last {
+        found[found.len() - 1]
+    } else {
+        found[0]
+    }
+}
+
+fn resize(element: &mut GdsElement, change: impl Fn(Rect) -> Rect) {
+    let (layer, rect) = rect_of(element).expect("a boundary");
+    *element = boundary(layer, &change(rect));
+}
+
+/// Every change applied to either end dummy in turn must fail dummies alone.
+fn each_end_dummy_changed<K: Kit>(fresh: Fresh, changes: &[fn(Rect) -> Rect]) {
+    for last in [false, true] {
+        for change in changes {
+            let (scratch, cell) = fresh();
+            edit_gds(&scratch.0, cell, |elements| {
+                let index = end_finger::<K>(elements, last);
+                resize(&mut elements[index], change);
+            });
+            assert_fails_only::<K>(&scratch.0, cell, "dummies");
+        }
+    }
+}
+
+/// Either end dummy one grid step off the row's finger pitch, outwards or inwards.
+fn dummy_off_pitch<K: Kit>(fresh: Fresh) {
+    each_end_dummy_changed::<K>(fresh, &[|rect| rect.shift(5, 0), |rect| rect.shift(-5, 0)]);
+}
+
+/// Either end dummy one grid step longer or shorter on one side, or on both sides with its
+/// centre kept.
+fn dummy_of_another_length<K: Kit>(fresh: Fresh) {
+    each_end_dummy_changed::<K>(
+        fresh,
+        &[
+            |rect| Rect::new(rect.x0, rect.y0, rect.x1 + 5, rect.y1),
+            |rect| Rect::new(rect.x0, rect.y0, rect.x1 - 5, rect.y1),
+            |rect| Rect::new(rect.x0 - 5, rect.y0, rect.x1 + 5, rect.y1),
+            |rect| Rect::new(rect.x0 + 5, rect.y0, rect.x1 - 5, rect.y1),
+        ],
+    );
+}
+
+/// The diffusion of the row moved down by `dy` under each finger of `changes`, from halfway
+/// along the piece before it to halfway along the piece after it, or to the end of the row.
+/// Consecutive fingers only.
+fn reshape_under_fingers<K: Kit>(dir: &Path, cell: &str, changes: &[(usize, i64)]) {
+    edit_gds(dir, cell, |elements| {
+        let poly: Vec<Rect> = fingers::<K>(elements).iter().map(|index| rect_of(&elements[*index]).unwrap().1).collect();
+        let diff = K::layers().diff;
+        let index = elements
+            .iter()
+            .position(
+                |element| matches!(rect_of(element), Some((layer, rect)) if layer == diff && rect.intersect(&poly[changes[0].0]).is_some()),
+            )
+            .expect("diffusion under the finger");
+        let (_, row) = rect_of(&elements[index]).unwrap();
+        let middle = |left: &Rect, right: &Rect| (left.x1 + right.x0) / 2 / 5 * 5;
+        let mut x = row.x0;
+        let mut parts = Vec::new();
+        for (finger, dy) in changes {
+            let from = if *finger == 0 { row.x0 } else { middle(&poly[finger - 1], &poly[*finger]) };
+            let to = if *finger == poly.len() - 1 { row.x1 } else { middle(&poly[*finger], &poly[finger + 1]) };
+            if from > x {
+                parts.push(Rect::new(x, row.y0, from, row.y1));
+            }
+            parts.push(Rect::new(from, row.y0 - dy, to, row.y1));
+            x = to;
+        }
+        if x < row.x1 {
+            parts.push(Rect::new(x, row.y0, row.x1, row.y1));
+        }
+        elements[index] = boundary(diff, &parts[0]);
+        elements.extend(parts[1..].iter().map(|part| boundary(diff, part)));
+    });
+}
+
+/// The diffusion under either end dummy one grid step narrower or wider than under the fingers,
+/// with the step halfway along the source or drain piece next to the dummy.
+fn dummy_of_another_width<K: Kit>(fresh: Fresh) {
+    for last in [false, true] {
+        for dy in [0, 5, -5] {
+            let (scratch, cell) = fresh();
+            let count = fingers::<K>(&GdsLibrary::load(scratch.0.join(format!("{cell}.gds"))).unwrap().structs[0].elems).len();
+            reshape_under_fingers::<K>(&scratch.0, cell, &[(if last { count - 1 } else { 0 }, dy)]);
+            match dy {
+                0 => assert_passes::<K>(&scratch.0, cell),
+                _ => assert_fails_only::<K>(&scratch.0, cell, "dummies"),
+            }
+        }
+    }
+}
+
+scenario!(dummy_off_pitch, N1X1, "simple_mirror_n1x1");
+scenario!(dummy_of_another_length, N1X4, "simple_mirror_n1x4");
+scenario!(dummy_of_another_width, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_dummy_of_another_width = dummy_of_another_width, P1X1, "simple_mirror_p1x1");
+
+// parallel instances
+
+/// Replaces the line of `device` by the lines `make` writes from it.
+fn split_device(dir: &Path, cell: &str, device: &str, make: impl Fn(&[&str]) -> Vec<String>) {
+    edit_text(dir, &format!("{cell}.spice"), |text| {
+        let mut lines = Vec::new();
+        for line in text.lines() {
+            let tokens: Vec<&str> = line.split_whitespace().collect();
+            match tokens.first() {
+                Some(name) if *name == device => lines.extend(make(&tokens)),
+                _ => lines.push(line.to_string()),
+            }
+        }
+        lines.join("\n") + "\n"
+    });
+}
+
+/// The instance line of `tokens` renamed, with `fingers` of its fingers and `l` changed by `dl`.
+fn part<K: Kit>(tokens: &[&str], name: &str, fingers: i64, dl: i64, swap: bool) -> String {
+    let value = |key: &str| tokens.iter().find_map(|token| token.strip_prefix(&format!("{key}="))).unwrap().to_string();
+    let (w, l, count) = (
+        K::parse_spice_length(&value("w")).unwrap(),
+        K::parse_spice_length(&value("l")).unwrap(),
+        value(K::FINGER_KEY).parse::<i64>().unwrap(),
+    );
+    let (drain, source) = if swap { (tokens[3], tokens[1]) } else { (tokens[1], tokens[3]) };
+    format!(
+        "{name} {drain} {} {source} {} {} w={} l={} {}={fingers}",
+        tokens[2],
+        tokens[4],
+        tokens[5],
+        K::spice_length(w / count * fingers),
+        K::spice_length(l + dl),
+        K::FINGER_KEY
+    )
+}
+
+/// xm2 written as two parallel instances with identical terminals, split evenly or not, in both
+/// orders and with drain and source swapped on one of them.
+fn device_split_in_parallel<K: Kit>(fresh: Fresh) {
+    for device in ["xm1", "xm2"] {
+        let (scratch, cell) = fresh();
+        let count = fs::read_to_string(scratch.0.join(format!("{cell}.spice")))
+            .unwrap()
+            .lines()
+            .find(|line| line.starts_with(&format!("{device} ")))
+            .and_then(|line| {
+                line.split_whitespace().find_map(|token| token.strip_prefix(&format!("{}=", K::FINGER_KEY))?.parse::<i64>().ok())
+            })
+            .unwrap();
+        for (first, swap) in [(count / 2, false), (1, false), (count - 1, false), (1, true)] {
+            let (scratch, cell) = fresh();
+            split_device(&scratch.0, cell, device, |tokens| {
+                vec![
+                    part::<K>(tokens, &format!("{device}a"), first, 0, false),
+                    part::<K>(tokens, &format!("{device}b"), count - first, 0, swap),
+                ]
+            });
+            assert_passes::<K>(&scratch.0, cell);
+        }
+    }
+}
+
+/// Parallel parts that add up to one finger more or less than is drawn, or that differ in length
+/// or finger width, fail sizes.
+fn parallel_parts_that_do_not_add_up<K: Kit>(fresh: Fresh) {
+    for (second, dl) in [(7, 0), (5, 0), (6, 5), (6, -5)] {
+        let (scratch, cell) = fresh();
+        split_device(&scratch.0, cell, "xm2", |tokens| {
+            vec![part::<K>(tokens, "xm2a", 2, 0, false), part::<K>(tokens, "xm2b", second, dl, false)]
+        });
+        assert_fails_only::<K>(&scratch.0, cell, "sizes");
+    }
+
+    // 3 um fingers on one part and 2 um on the other, 16 um and eight fingers in all
+    let (scratch, cell) = fresh();
+    split_device(&scratch.0, cell, "xm2", |tokens| {
+        let wider = part::<K>(tokens, "xm2a", 2, 0, false)
+            .replace(&format!("w={}", K::spice_length(4000)), &format!("w={}", K::spice_length(6000)));
+        let narrower = part::<K>(tokens, "xm2b", 6, 0, false)
+            .replace(&format!("w={}", K::spice_length(12000)), &format!("w={}", K::spice_length(10000)));
+        vec![wider, narrower]
+    });
+    assert_fails_only::<K>(&scratch.0, cell, "sizes");
+}
+
+/// xm2 written as two parallel instances on identical terminals, one per row, that differ in
+/// length or finger width by one grid step. The drawn fingers tell them apart, in either order.
+#[test]
+fn parallel_instances_of_other_sizes_are_told_apart() {
+    fn case<K: Kit>(rows: &'static [Row], swap: bool) {
+        let (scratch, cell) = Mirror { cell: "synthetic_parallel", rows, ..N1X1 }.fresh::<K>();
+        let line = |name: &str, row: &Row| {
+            let (w, l) = (K::spice_length(4 * row.w), K::spice_length(row.l));
+            format!("{name} iout iin vss vss {} w={w} l={l} {}=4", K::NMOS.model(), K::FINGER_KEY)
+        };
+        let mut lines = vec![line("xm2a", &rows[0]), line("xm2b", &rows[1])];
+        if swap {
+            lines.reverse();
+        }
+        split_device(&scratch.0, cell, "xm2", |_| lines.clone());
+        assert_passes::<K>(&scratch.0, cell);
+    }
+    let cases: [&'static [Row]; 2] = [&[ABBA, Row { pairs: "bb", l: 1005, ..ABBA }], &[ABBA, Row { pairs: "bb", w: 2005, ..ABBA }]];
+    for rows in cases {
+        for swap in [false, true] {
+            case::<Sky130>(rows, swap);
+            case::<Sg13g2>(rows, swap);
+        }
+    }
+}
+
+scenario!(device_split_in_parallel, N1X4, "simple_mirror_n1x4");
+scenario!(parallel_parts_that_do_not_add_up, N1X4, "simple_mirror_n1x4");
+
+// opens
+
+/// The cut layers that join the metal of pin `pin` to what lies under it: every via1 or
+/// local-interconnect via under a metal shape of the pin's conductor, from left to right.
+fn cuts_under_pin<K: Kit>(elements: &[GdsElement], pin: &str) -> Vec<usize> {
+    let layers = K::layers();
+    let index = labels(elements, pin)[0];
+    let GdsElement::GdsTextElem(label) = &elements[index] else { unreachable!() };
+    let drawing = layers.routing.iter().find(|routing| routing.label == (label.layer, label.texttype)).unwrap().drawing;
+    let metal: Vec<Rect> = elements.iter().filter_map(rect_of).filter(|(layer, _)| *layer == drawing).map(|(_, rect)| rect).collect();
+    let mut conductor: Vec<Rect> = metal.iter().filter(|rect| rect.contains_point(label.xy.x as i64, label.xy.y as i64)).copied().collect();
+    loop {
+        let more: Vec<Rect> =
+            metal.iter().filter(|rect| !conductor.contains(rect) && conductor.iter().any(|piece| piece.touches(rect))).copied().collect();
+        if more.is_empty() {
+            break;
+        }
+        conductor.extend(more);
+    }
+    let cut_layers = [Some(layers.via1), layers.local_via];
+    let mut found: Vec<(i64, usize)> = (0..elements.len())
+        .filter_map(|index| Some((index, rect_of(&elements[index])?)))
+        .filter(|(_, (layer, rect))| cut_layers.contains(&Some(*layer)) && conductor.iter().any(|piece| piece.intersect(rect).is_some()))
+        .map(|(index, (_, rect))| (rect.x0, index))
+        .collect();
+    found.sort();
+    found.into_iter().map(|(_, index)| index).collect()
+}
+
+/// The leftmost cut between iout and an xm2 drain removed, so that drain floats.
+fn drain_cut_off<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        let index = cuts_under_pin::<K>(elements, "iout")[0];
+        elements.remove(index);
+    });
+    let report = run::<K>(&scratch.0, cell);
+    assert_eq!(failing(&report), ["opens"], "{cell}: {:#?}", report.failed);
+    assert!(report.failed[0].detail.contains("drain of xm2") && report.failed[0].detail.contains("iout"), "{:#?}", report.failed);
+}
+
+/// The first device finger ending on the edge of the gate strap passes, one grid step short of
+/// it fails.
+fn finger_cut_off_its_gate<K: Kit>(fresh: Fresh) {
+    for (gap, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        edit_gds(&scratch.0, cell, |elements| {
+            let index = fingers::<K>(elements)[1];
+            let (_, finger) = rect_of(&elements[index]).unwrap();
+            let poly = K::layers().poly;
+            let strap = elements
+                .iter()
+                .filter_map(rect_of)
+                .filter(|(layer, rect)| *layer == poly && rect.width() > finger.width() && rect.touches(&finger))
+                .map(|(_, rect)| rect)
+                .next()
+                .expect("a gate strap");
+            resize(&mut elements[index], |rect| Rect::new(rect.x0, rect.y0, rect.x1, strap.y0 - gap));
+        });
+        if passes {
+            assert_passes::<K>(&scratch.0, cell);
+            continue;
+        }
+        let report = run::<K>(&scratch.0, cell);
+        assert_eq!(failing(&report), ["opens"], "{cell}: {:#?}", report.failed);
+        assert!(report.failed[0].detail.contains("gate of xm2") && report.failed[0].detail.contains("iin"), "{:#?}", report.failed);
+    }
+}
+
+/// The cut between iin and the first xm1 drain of the synthetic row removed, so the open is on
+/// the other device of the pair.
+#[test]
+fn input_drain_cut_off() {
+    fn case<K: Kit>() {
+        let (scratch, cell) = N1X1.fresh::<K>();
+        let centre = PIECE / 2 + 2 * (ABBA.l + PIECE);
+        edit_gds(&scratch.0, cell, |elements| {
+            let cuts = cuts_under_pin::<K>(elements, "iin");
+            let index = cuts.into_iter().find(|index| rect_of(&elements[*index]).unwrap().1.centre2().0 == 2 * centre).unwrap();
+            elements.remove(index);
+        });
+        let report = run::<K>(&scratch.0, cell);
+        assert_eq!(failing(&report), ["opens"], "{:#?}", report.failed);
+        assert!(report.failed[0].detail.contains("drain of xm1") && report.failed[0].detail.contains("iin"), "{:#?}", report.failed);
+    }
+    case::<Sky130>();
+    case::<Sg13g2>();
+}
+
+/// With a drain of each device cut off, either device could own either piece, so the regions
+/// stay strays under sizes instead of being named as opens. The layout must fail either way.
+#[test]
+fn two_drains_cut_off() {
+    fn case<K: Kit>() -> bool {
+        let (scratch, cell) = N1X1.fresh::<K>();
+        let centre = PIECE / 2 + 2 * (ABBA.l + PIECE);
+        edit_gds(&scratch.0, cell, |elements| {
+            let input = cuts_under_pin::<K>(elements, "iin");
+            let input = input.into_iter().find(|index| rect_of(&elements[*index]).unwrap().1.centre2().0 == 2 * centre).unwrap();
+            let output = cuts_under_pin::<K>(elements, "iout")[0];
+            elements.remove(input.max(output));
+            elements.remove(input.min(output));
+        });
+        let report = run::<K>(&scratch.0, cell);
+        assert!(!report.ok(), "{cell} with two drains cut off passes");
+        let named = |words: &str| report.failed.iter().any(|finding| finding.invariant == "opens" && finding.detail.contains(words));
+        failing(&report) == ["opens"] && named("drain of xm1") && named("drain of xm2")
+    }
+    listed_miss("two_drains_cut_off", case::<Sky130>() && case::<Sg13g2>());
+}
+
+scenario!(drain_cut_off, N1X1, "simple_mirror_n1x1");
+scenario!(finger_cut_off_its_gate, N1X4, "simple_mirror_n1x4");
+
+// tap shapes besides the ring
+
+/// The ring's left side and the device diffusion nearest to it.
+fn left_gap<K: Kit>(elements: &[GdsElement]) -> (Rect, Rect, Rect, Rect) {
+    let diffusion = device_diffusion::<K>(elements);
+    let tap = K::layers().tap;
+    let taps: Vec<Rect> = elements
+        .iter()
+        .filter_map(rect_of)
+        .filter(|(layer, rect)| *layer == tap && !diffusion.contains(rect))
+        .map(|(_, rect)| rect)
+        .collect();
+    let left = *taps.iter().filter(|rect| rect.height() > rect.width()).min_by_key(|rect| rect.x0).unwrap();
+    let bottom = *taps.iter().filter(|rect| rect.width() > rect.height()).min_by_key(|rect| rect.y0).unwrap();
+    let top = *taps.iter().filter(|rect| rect.width() > rect.height()).max_by_key(|rect| rect.y1).unwrap();
+    let first = *diffusion.iter().min_by_key(|rect| rect.x0).unwrap();
+    (left, bottom, top, first)
+}
+
+/// A vertical tap strip in the gap between the ring's left side and the diffusion, from
+/// `low` above the ring's bottom side to `high` below its top side.
+fn add_tap_strip<K: Kit>(dir: &Path, cell: &str, low: i64, high: i64) {
+    edit_gds(dir, cell, |elements| {
+        let (left, bottom, top, first) = left_gap::<K>(elements);
+        let third = (first.x0 - left.x1) / 3 / 5 * 5;
+        let strip = Rect::new(left.x1 + third, bottom.y1 + low, first.x0 - third, top.y0 - high);
+        elements.push(boundary(K::layers().tap, &strip));
+    });
+}
+
+/// A strip inside the ring, free of it by one grid step or joined to it at one or both ends.
+fn tap_strip_inside_the_ring<K: Kit>(fresh: Fresh) {
+    for (low, high) in [(5, 5), (0, 5), (5, 0), (0, 0)] {
+        let (scratch, cell) = fresh();
+        add_tap_strip::<K>(&scratch.0, cell, low, high);
+        assert_passes::<K>(&scratch.0, cell);
+    }
+}
+
+/// A strip outside the ring passes where it touches the ring and fails one grid step away.
+fn tap_strip_outside_the_ring<K: Kit>(fresh: Fresh) {
+    for (gap, passes) in [(0, true), (5, false)] {
+        let (scratch, cell) = fresh();
+        edit_gds(&scratch.0, cell, |elements| {
+            let (left, ..) = left_gap::<K>(elements);
+            let strip = Rect::new(left.x0 - gap - left.width(), left.y0, left.x0 - gap, left.y1);
+            elements.push(boundary(K::layers().tap, &strip));
+        });
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "ring"),
+        }
+    }
+}
+
+scenario!(tap_strip_inside_the_ring, N1X1, "simple_mirror_n1x1");
+scenario!(pmos_tap_strip_inside_the_ring = tap_strip_inside_the_ring, P1X1, "simple_mirror_p1x1");
+scenario!(tap_strip_outside_the_ring, N1X4, "simple_mirror_n1x4");
+
+// diffusion and taps on one layer
+
+/// A poly strip across the ring's bottom side, clear of the device diffusion. On a kit that draws
+/// taps and diffusion on one layer the crossed ring is device diffusion, so the check must fail;
+/// elsewhere poly over a tap is no transistor and is left to DRC.
+fn poly_across_the_ring<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        let (left, bottom, _, first) = left_gap::<K>(elements);
+        let third = (first.x0 - left.x1) / 3 / 5 * 5;
+        let strip = Rect::new(left.x1 + third, bottom.y0 - 200, first.x0 - third, bottom.y1 + 100);
+        elements.push(boundary(K::layers().poly, &strip));
+    });
+    let layers = K::layers();
+    if layers.diff == layers.tap {
+        let report = run::<K>(&scratch.0, cell);
+        assert!(report.fails("ring") && !report.ok(), "{:#?}", report.failed);
+    } else {
+        assert_passes::<K>(&scratch.0, cell);
+    }
+}
+
+/// A tap butted against the rail end of the row. On a kit with one layer for both it is part of
+/// the source piece, elsewhere a tap inside the ring, and the check passes either way.
+fn tap_butted_to_the_row<K: Kit>(fresh: Fresh) {
+    let (scratch, cell) = fresh();
+    edit_gds(&scratch.0, cell, |elements| {
+        let (left, _, _, first) = left_gap::<K>(elements);
+        let third = (first.x0 - left.x1) / 3 / 5 * 5;
+        let butted = Rect::new(first.x0 - third, first.y0, first.x0, first.y1);
+        elements.push(boundary(K::layers().tap, &butted));
+    });
+    assert_passes::<K>(&scratch.0, cell);
+}
+
+scenario!(poly_across_the_ring, N1X1, "simple_mirror_n1x1");
+scenario!(tap_butted_to_the_row, N1X1, "simple_mirror_n1x1");
+
+// fingers of one device
+
+/// Two neighbouring fingers of xm1, one a grid step wider and one a grid step narrower in either
+/// order, keep the total width and still fail sizes. The split alone passes.
+fn fingers_of_unequal_width<K: Kit>(fresh: Fresh) {
+    for (first, second, passes) in [(0, 0, true), (5, -5, false), (-5, 5, false)] {
+        let (scratch, cell) = fresh();
+        reshape_under_fingers::<K>(&scratch.0, cell, &[(1, first), (2, second)]);
+        match passes {
+            true => assert_passes::<K>(&scratch.0, cell),
+            false => assert_fails_only::<K>(&scratch.0, cell, "sizes"),
+        }
+    }
+}
+
+scenario!(fingers_of_unequal_width, N1X1, "simple_mirror_n1x1");
 
 // the binary
 
@@ -846,13 +1570,20 @@ fn binary_exits_non_zero_on_every_failure<K: Kit>() {
     }
 
     let fresh = || built::<K>("simple_mirror_n1x4");
-    let mutations: [Mutation; 9] = [
+    let mutations: [Mutation; 11] = [
         ("FAIL ring", &remove_top_ring_side::<K>),
         ("FAIL dummies", &remove_first_dummy::<K>),
         ("FAIL centroids", &|dir, cell| shift_finger::<K>(dir, cell, 1, 5)),
         ("FAIL sizes", &|dir, cell| edit_param(dir, cell, "xm2", K::FINGER_KEY, |value| (value.parse::<i64>().unwrap() + 1).to_string())),
         ("FAIL pins", &swap_lef_pins),
         ("FAIL pins", &swap_spice_pins),
+        ("FAIL wells", &|dir, cell| edit_token(dir, cell, "xm2", BODY, |_| "iin".into())),
+        ("FAIL opens", &|dir, cell| {
+            edit_gds(dir, cell, |elements| {
+                let index = cuts_under_pin::<K>(elements, "iout")[0];
+                elements.remove(index);
+            })
+        }),
         ("is missing", &|dir, cell| fs::remove_file(dir.join(format!("{cell}.gds"))).unwrap()),
         ("GDS reader", &|dir, cell| fs::write(dir.join(format!("{cell}.gds")), b"garbage").unwrap()),
         ("LEF reader", &|dir, cell| edit_text(dir, &format!("{cell}.lef"), |text| text[..text.len() / 2].to_string())),
