@@ -2,7 +2,7 @@
 
 lazymirror is a Rust crate that draws matched-device layout primitives from typed descriptions and writes the SPICE netlist, GDS and LEF of each cell from one Rust object. It serves SKY130 at 1.8 V (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`) and SG13G2 at 1.2 V (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`). The first block it builds toward is a fast current-mode track-and-hold.
 
-Today it draws the simple current mirror of the thesis (section 2.3.1) on both kits, from one description per cell, as an interdigitated row of shared-drain finger pairs with a dummy finger at each end and a closed guard ring. `doc/simple_mirror.rst` describes its layout and signed-off figures, and `doc/design_review.rst` tracks the findings of the design review.
+Today it draws the simple current mirror of the thesis (section 2.3.1) on both kits, from one description per cell, as an interdigitated row of shared-drain finger pairs with a dummy finger at each end and a closed guard ring. `doc/simple_mirror.rst` describes its layout and signed-off figures (ratio error with the output forced and into a diode-connected load, output resistance, and the 3σ ratio error over 40 mismatch samples), and `doc/design_review.rst` tracks the findings of the design review. Two planted layout faults (a ring side without taps, rows without end dummies) are patches in `tests/faults/` that every sign-off run applies to a copy and that the layout check must catch.
 
 | cell | devices (SKY130, SG13G2) | ratio |
 |---|---|---|
@@ -33,7 +33,7 @@ The crate's only layout libraries are `gds21` 0.2.0 and `lef21` 0.2.0. The proje
 
 KIT is `sky130` or `sg13g2`.
 
-`check` reads the written GDS, LEF and SPICE of a cell back and checks from the geometry that the pins agree, that the drawn gates equal the netlist, that matched centroids coincide, that every row ends in dummies and that the guard ring is closed.
+`check` reads the written GDS, LEF and SPICE of a cell back and checks from the geometry that the pins agree, that the drawn gates equal the netlist, that matched centroids coincide, that every row ends in dummies of its own finger size and pitch, that the guard ring is closed, that every device sits in the right well with its body on that well's taps, and that no device terminal is cut off from its net. `doc/layout_check.rst` describes each invariant, what it does not see, and the case written for every known weakness.
 
     $PYTHON_EXE scripts/ihp_rules.py FILE.gds [FILE.gds ...]
 
