@@ -107,7 +107,7 @@ Each limit is the 0.5 % of the forced-voltage row plus ΔV/(I_out·R_o,min), whe
      - 370 kΩ
      - 0.5 + 7.5 → 8.1 %
 
-On SKY130 the two diode voltages nearly cancel, because the PMOS sits about 1.1 V below the supply and the NMOS about 0.7 V above ground. On SG13G2 the NMOS input sits at only 0.3 to 0.4 V and the PMOS diode leaves 0.75 to 0.9 V on the output, while λ is about six times SKY130's. A simple NMOS mirror that feeds a PMOS diode on SG13G2 is therefore off by 10 to 27 %, and every SG13G2 mirror that must hold its ratio into another stage needs a cascode output. The limits above describe the simple mirror as it is and are not a target for the track-and-hold.
+On SKY130 the two diode voltages nearly cancel, because the PMOS sits about 1.1 V below the supply and the NMOS about 0.7 V above ground. On SG13G2 the NMOS input sits at only 0.3 to 0.4 V and the PMOS diode leaves 0.6 to 0.9 V on the output, while λ is about six times SKY130's. A simple NMOS mirror that feeds a PMOS diode on SG13G2 is therefore off by 10 to 37 %, and every SG13G2 mirror that must hold its ratio into another stage needs a cascode output. The limits above describe the simple mirror as it is and are not a target for the track-and-hold.
 
 The signoff note "decks with kit devices that are in no layout" refers to these three load devices, which belong to the bench and not to a cell.
 
@@ -184,7 +184,7 @@ The largest gap, +18 % on the SKY130 1:1 NMOS mirror, is 1.6 times the spread of
 SKY130
 ~~~~~~
 
-The figures below come from ``signoff run signoff/primitives_sky130.toml`` on the RC-extracted netlists at the three locked corners, on 2026-12-23. Mismatch was not simulated.
+The figures below come from ``signoff run signoff/primitives_sky130.toml`` on the RC-extracted netlists at the three locked corners, on 2026-12-23, with the mismatch rows at typical over 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -217,6 +217,30 @@ The figures below come from ``signoff run signoff/primitives_sky130.toml`` on th
      - ≥ 1400 kΩ
      - 1778 kΩ
      - fast_cold
+   * - ``n1x1_diode_err_pct``
+     - ≤ 2.0 %
+     - 1.34 %
+     - slow_hot
+   * - ``n1x4_diode_err_pct``
+     - ≤ 2.0 %
+     - 1.28 %
+     - fast_cold
+   * - ``p1x1_diode_err_pct``
+     - ≤ 0.93 %
+     - 0.344 %
+     - slow_hot
+   * - ``n1x1_ratio_pct, 3σ``
+     - ±9.7 %
+     - −9.19 % (mean − 3σ)
+     - typical, 40 samples
+   * - ``n1x4_ratio_pct, 3σ``
+     - ±14 %
+     - +10.32 % (mean + 3σ)
+     - typical, 40 samples
+   * - ``p1x1_ratio_pct, 3σ``
+     - ±6.8 %
+     - −5.76 % (mean − 3σ)
+     - typical, 40 samples
 
 Note that on SKY130 the schematic of the 1:4 mirror reads a ratio error of 1.3 % at slow_hot and 1.6 % at fast_cold, against almost zero at typical. The kit's corner shift of the threshold scales with the total width of a device rather than with its finger width, so the 4 µm input and the 16 µm output are shifted slightly differently. The extracted netlist has one device per finger and does not show it.
 
@@ -253,7 +277,7 @@ The output-resistance limits come from the same hand calculation at each corner,
      - 463.2 kΩ
      - ≥ 370 kΩ
 
-The figures below come from ``signoff run signoff/primitives_sg13g2.toml`` on the RC-extracted netlists at the three locked corners, on 2026-12-23. Mismatch was not simulated.
+The figures below come from ``signoff run signoff/primitives_sg13g2.toml`` on the RC-extracted netlists at the three locked corners, on 2026-12-23, with the mismatch rows at typical over 40 samples.
 
 .. list-table::
    :header-rows: 1
@@ -286,6 +310,30 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml`` on th
      - ≥ 370 kΩ
      - 476 kΩ
      - fast_cold
+   * - ``n1x1_diode_err_pct``
+     - ≤ 37 %
+     - 26.6 %
+     - fast_cold
+   * - ``n1x4_diode_err_pct``
+     - ≤ 49 %
+     - 36.5 %
+     - fast_cold
+   * - ``p1x1_diode_err_pct``
+     - ≤ 8.1 %
+     - 4.89 %
+     - fast_cold
+   * - ``n1x1_ratio_pct, 3σ``
+     - ±11 %
+     - +7.35 % (mean + 3σ)
+     - typical, 40 samples
+   * - ``n1x4_ratio_pct, 3σ``
+     - ±15 %
+     - +9.81 % (mean + 3σ)
+     - typical, 40 samples
+   * - ``p1x1_ratio_pct, 3σ``
+     - ±2.9 %
+     - −2.18 % (mean − 3σ)
+     - typical, 40 samples
 
 Planted faults
 --------------
