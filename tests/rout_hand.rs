@@ -6,7 +6,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::{figure, run_ngspice, with_header, ModelSet, Models};
+use common::{figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const CELLS: [&str; 3] = [
     "simple_mirror_n1x1",
@@ -20,13 +20,7 @@ const TOLERANCE: f64 = 0.25;
 // kits
 
 struct Kit {
-    name: &'static str,
-    pdk: &'static str,
-    library: &'static str,
-    corner: &'static str,
-    vdd: f64,
-    osdi: &'static [&'static str],
-    options: &'static str,
+    models: ModelSet,
     bench: &'static str,
     sweep: &'static str,
     nmos: &'static str,
@@ -41,14 +35,7 @@ struct Kit {
 // Each fit window lies well above Vdsat at 20 uA, and each output Vds is the
 // midpoint of the bench's two output voltages.
 const SKY130: Kit = Kit {
-    name: "sky130",
-    pdk: "sky130A",
-    library: "libs.tech/combined/sky130.lib.spice",
-    corner: "tt",
-    vdd: 1.8,
-    osdi: &[],
-    // The kit's models need ngspice's HSPICE compatibility, else nf does not split w into fingers.
-    options: "set ngbehavior=hsa\nset ng_nomodcheck\n",
+    models: SKY130_TYPICAL,
     bench: "tb/simple_mirror.sp",
     sweep: "tests/cases/lambda_nfet_sweep.sp",
     nmos: "sky130_fd_pr__nfet_01v8",
@@ -61,17 +48,7 @@ const SKY130: Kit = Kit {
 };
 
 const SG13G2: Kit = Kit {
-    name: "sg13g2",
-    pdk: "ihp-sg13g2",
-    library: "libs.tech/ngspice/models/cornerMOSlv.lib",
-    corner: "mos_tt",
-    vdd: 1.2,
-    // The library also declares the RF variants, which need the NQS build of PSP.
-    osdi: &[
-        "libs.tech/ngspice/osdi/psp103.osdi",
-        "libs.tech/ngspice/osdi/psp103_nqs.osdi",
-    ],
-    options: "",
+    models: SG13G2_TYPICAL,
     bench: "tb/simple_mirror_sg13g2.sp",
     sweep: "tests/cases/lambda_sg13g2_sweep.sp",
     nmos: "sg13_lv_nmos",
@@ -205,26 +182,9 @@ struct Size {
 }
 
 fn device_on_drain(netlist: &str, cell: &str, drain: &str, kit: &Kit) -> Result<Size, String> {
-    // join continuation lines first
-    let mut lines: Vec<String> = Vec::new();
-    for line in netlist.lines() {
-        match line.trim_start().strip_prefix('+') {
-            Some(rest) if !lines.is_empty() => {
-                let last = lines.len() - 1;
-                lines[last].push(' ');
-                lines[last].push_str(rest);
-            }
-            _ => lines.push(line.to_string()),
-        }
-    }
+    let lines = logical_lines(netlist);
 
     let header = format!(".subckt {cell} iin iout vss");
-    let normal = |line: &String| {
-        line.to_lowercase()
-            .split_whitespace()
-            .collect::<Vec<_>>()
-            .join(" ")
-    };
     if !lines.iter().any(|line| normal(line) == header) {
         return Err(format!("no line `{header}` in the netlist of {cell}"));
     }
@@ -260,7 +220,7 @@ fn device_on_drain(netlist: &str, cell: &str, drain: &str, kit: &Kit) -> Result<
                 Some(number) if number.is_finite() && number > 0.0 => Ok(value),
                 _ => Err(format!(
                     "{} of {cell} has {key}={value}, not a {} length such as 8{}",
-                    words[0], kit.name, kit.length_suffix
+                    words[0], kit.models.name, kit.length_suffix
                 )),
             }
         };
@@ -289,16 +249,7 @@ fn device_on_drain(netlist: &str, cell: &str, drain: &str, kit: &Kit) -> Result<
 // ngspice runs
 
 fn models(kit: &Kit, pdk_root: &Path) -> Result<Models, String> {
-    let set = ModelSet {
-        name: kit.name,
-        pdk: kit.pdk,
-        library: kit.library,
-        corner: kit.corner,
-        vdd: kit.vdd,
-        osdi: kit.osdi,
-        options: kit.options,
-    };
-    common::models(&set, pdk_root)
+    common::models(&kit.models, pdk_root)
 }
 
 fn rout_matches_hand_calculation(kit: &Kit) {
@@ -306,14 +257,14 @@ fn rout_matches_hand_calculation(kit: &Kit) {
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| {
         panic!(
             "PDK_ROOT is not set, so the {} models cannot be found",
-            kit.name
+            kit.models.name
         )
     });
     let models = models(kit, Path::new(&pdk_root)).unwrap_or_else(|error| panic!("{error}"));
 
     let work = std::env::temp_dir().join(format!(
         "lazymirror_rout_hand_{}_{}",
-        kit.name,
+        kit.models.name,
         std::process::id()
     ));
     let _ = fs::remove_dir_all(&work);
@@ -322,14 +273,14 @@ fn rout_matches_hand_calculation(kit: &Kit) {
 
     // schematic netlists from the crate
     let output = Command::new(env!("CARGO_BIN_EXE_lazymirror"))
-        .args(["build", "--kit", kit.name, "--out"])
+        .args(["build", "--kit", kit.models.name, "--out"])
         .arg(&built)
         .output()
         .unwrap();
     assert!(
         output.status.success(),
         "lazymirror build --kit {} failed:\n{}{}",
-        kit.name,
+        kit.models.name,
         String::from_utf8_lossy(&output.stdout),
         String::from_utf8_lossy(&output.stderr)
     );
@@ -338,7 +289,7 @@ fn rout_matches_hand_calculation(kit: &Kit) {
         assert!(
             netlist_path(cell).is_file(),
             "lazymirror build --kit {} wrote no {cell}.spice",
-            kit.name
+            kit.models.name
         );
     }
     let netlist = fs::read_to_string(netlist_path("simple_mirror_n1x1")).unwrap();
@@ -391,7 +342,7 @@ fn rout_matches_hand_calculation(kit: &Kit) {
     let hand_kohm = hand_rout_kohm(&fit, kit.output_vds);
     println!(
         "{}: vgs {bench_vgs:.4} V, lambda {:.4} /V at {} V, hand {hand_kohm:.1} kOhm, bench {bench_kohm:.1} kOhm",
-        kit.name,
+        kit.models.name,
         fit.lambda(kit.output_vds),
         kit.output_vds
     );
@@ -522,7 +473,7 @@ fn fit_needs_enough_points() {
                 fit_lambda(&window(count), kit).is_ok(),
                 accepted,
                 "{} with {count} points",
-                kit.name
+                kit.models.name
             );
         }
     }
@@ -547,7 +498,7 @@ fn fit_holds_window_and_residual() {
                 fit_lambda(&bent_at(at, factor), kit).is_ok(),
                 accepted,
                 "{} with the point at {at} V scaled by {factor}",
-                kit.name
+                kit.models.name
             );
         }
     }
@@ -662,7 +613,7 @@ fn device_fails_on_other_kit() {
         assert!(
             read_output(kit, output).is_err(),
             "{} read {output}",
-            kit.name
+            kit.models.name
         );
     }
 }
@@ -696,26 +647,26 @@ fn models_need_every_file() {
     let root = std::env::temp_dir().join(format!("lazymirror_rout_models_{}", std::process::id()));
     let _ = fs::remove_dir_all(&root);
     let place = |kit: &Kit, file: &str| {
-        let path = root.join(kit.pdk).join(file);
+        let path = root.join(kit.models.pdk).join(file);
         fs::create_dir_all(path.parent().unwrap()).unwrap();
         fs::write(path, "").unwrap();
     };
 
     let missing = |kit: &Kit, file: &str| {
-        let error = models(kit, &root).err().expect(kit.name);
-        let path = root.join(kit.pdk).join(file);
+        let error = models(kit, &root).err().expect(kit.models.name);
+        let path = root.join(kit.models.pdk).join(file);
         assert!(error.contains(&path.display().to_string()), "{error}");
     };
 
     for kit in [&SKY130, &SG13G2] {
-        missing(kit, kit.library);
-        place(kit, kit.library);
+        missing(kit, kit.models.library);
+        place(kit, kit.models.library);
     }
-    assert_eq!(models(&SKY130, &root).unwrap().spiceinit, SKY130.options);
-    missing(&SG13G2, SG13G2.osdi[0]);
-    place(&SG13G2, SG13G2.osdi[0]);
-    missing(&SG13G2, SG13G2.osdi[1]);
-    place(&SG13G2, SG13G2.osdi[1]);
+    assert_eq!(models(&SKY130, &root).unwrap().spiceinit, SKY130.models.options);
+    missing(&SG13G2, SG13G2.models.osdi[0]);
+    place(&SG13G2, SG13G2.models.osdi[0]);
+    missing(&SG13G2, SG13G2.models.osdi[1]);
+    place(&SG13G2, SG13G2.models.osdi[1]);
 
     let found = models(&SG13G2, &root).unwrap();
     let library = root.join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");

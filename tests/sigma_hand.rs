@@ -9,7 +9,7 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::time::Instant;
 
-use common::{figure, models, run_ngspice, with_header, ModelSet};
+use common::{figure, logical_lines, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const BENCH: &str = "mirror";
 const CORNER: &str = "typical";
@@ -86,15 +86,7 @@ struct Kit {
 }
 
 const SKY130: Kit = Kit {
-    models: ModelSet {
-        name: "sky130",
-        pdk: "sky130A",
-        library: "libs.tech/combined/sky130.lib.spice",
-        corner: "tt",
-        vdd: 1.8,
-        osdi: &[],
-        options: "set ngbehavior=hsa\nset ng_nomodcheck\n",
-    },
+    models: SKY130_TYPICAL,
     config: "signoff/primitives_sky130.toml",
     nmos: "sky130_fd_pr__nfet_01v8",
     pmos: "sky130_fd_pr__pfet_01v8",
@@ -103,19 +95,7 @@ const SKY130: Kit = Kit {
 };
 
 const SG13G2: Kit = Kit {
-    models: ModelSet {
-        name: "sg13g2",
-        pdk: "ihp-sg13g2",
-        library: "libs.tech/ngspice/models/cornerMOSlv.lib",
-        corner: "mos_tt",
-        vdd: 1.2,
-        // The library also declares the RF variants, which need the NQS build of PSP.
-        osdi: &[
-            "libs.tech/ngspice/osdi/psp103.osdi",
-            "libs.tech/ngspice/osdi/psp103_nqs.osdi",
-        ],
-        options: "",
-    },
+    models: SG13G2_TYPICAL,
     config: "signoff/primitives_sg13g2.toml",
     nmos: "sg13_lv_nmos",
     pmos: "sg13_lv_pmos",
@@ -654,25 +634,9 @@ fn devices(netlist: &str, mirror: &Mirror, kit: &Kit) -> Result<[Device; 2], Str
     let cell = mirror.cell();
     let rail = mirror.rail();
     let model = if mirror.pmos { kit.pmos } else { kit.nmos };
-    let mut lines: Vec<String> = Vec::new();
-    for line in netlist.lines() {
-        match line.trim_start().strip_prefix('+') {
-            Some(rest) if !lines.is_empty() => {
-                let last = lines.len() - 1;
-                lines[last].push(' ');
-                lines[last].push_str(rest);
-            }
-            _ => lines.push(line.to_string()),
-        }
-    }
+    let lines = logical_lines(netlist);
 
     let header = format!(".subckt {cell} iin iout {rail}");
-    let normal = |line: &str| {
-        line.split_whitespace()
-            .collect::<Vec<_>>()
-            .join(" ")
-            .to_lowercase()
-    };
     let start = lines
         .iter()
         .position(|line| normal(line) == header)

@@ -30,6 +30,29 @@ pub fn figure(log: &str, name: &str) -> Result<f64, String> {
     found.ok_or_else(|| format!("{name} is not in the output"))
 }
 
+// netlists
+
+/// The lines of a netlist with every `+` continuation joined to the line before it.
+pub fn logical_lines(netlist: &str) -> Vec<String> {
+    let mut lines: Vec<String> = Vec::new();
+    for line in netlist.lines() {
+        match line.trim_start().strip_prefix('+') {
+            Some(rest) if !lines.is_empty() => {
+                let last = lines.len() - 1;
+                lines[last].push(' ');
+                lines[last].push_str(rest);
+            }
+            _ => lines.push(line.to_string()),
+        }
+    }
+    lines
+}
+
+/// A line in lower case with single spaces, for comparing `.subckt` headers.
+pub fn normal(line: &str) -> String {
+    line.to_lowercase().split_whitespace().collect::<Vec<_>>().join(" ")
+}
+
 // models
 
 pub struct ModelSet {
@@ -41,6 +64,31 @@ pub struct ModelSet {
     pub osdi: &'static [&'static str],
     pub options: &'static str,
 }
+
+pub const SKY130_TYPICAL: ModelSet = ModelSet {
+    name: "sky130",
+    pdk: "sky130A",
+    library: "libs.tech/combined/sky130.lib.spice",
+    corner: "tt",
+    vdd: 1.8,
+    osdi: &[],
+    // The kit's models need ngspice's HSPICE compatibility, else nf does not split w into fingers.
+    options: "set ngbehavior=hsa\nset ng_nomodcheck\n",
+};
+
+pub const SG13G2_TYPICAL: ModelSet = ModelSet {
+    name: "sg13g2",
+    pdk: "ihp-sg13g2",
+    library: "libs.tech/ngspice/models/cornerMOSlv.lib",
+    corner: "mos_tt",
+    vdd: 1.2,
+    // The library also declares the RF variants, which need the NQS build of PSP.
+    osdi: &[
+        "libs.tech/ngspice/osdi/psp103.osdi",
+        "libs.tech/ngspice/osdi/psp103_nqs.osdi",
+    ],
+    options: "",
+};
 
 pub struct Models {
     pub header: String,
