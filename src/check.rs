@@ -192,7 +192,7 @@ fn pins(netlist: &Netlist, abstract_view: &Abstract, layout: &Layout, extraction
 
 /// Devices written as parallel instances, one polarity, length and finger width on identical
 /// terminals, taken as one device of their summed width and fingers. The layout can't tell them
-/// apart, and the kits' netlists repeat an instance rather than give it `m=`.
+/// apart, and our netlists repeat an instance rather than give it `m=`.
 fn parallel(devices: Vec<MosDevice>) -> Vec<MosDevice> {
     let mut merged: Vec<MosDevice> = Vec::new();
     for device in devices {
