@@ -6,7 +6,7 @@
 //! stubs also carry the gate contacts. Where the kit has local interconnect, contacts land
 //! on it and vias take them up to metal1; elsewhere metal1 sits on the contacts.
 
-use super::{cuts, ring, snap};
+use super::{cuts, snap, tap_ring};
 use crate::cell::{Cell, Direction, PinUse};
 use crate::geom::Rect;
 use crate::kit::{Kit, Polarity};
@@ -183,9 +183,9 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     cell.add(layers.metal2, output_bus);
 
     // implant of the devices
-    let (device_implant, tap_implant) = match row.polarity {
-        Polarity::N => (layers.nimplant, layers.pimplant),
-        Polarity::P => (layers.pimplant, layers.nimplant),
+    let device_implant = match row.polarity {
+        Polarity::N => layers.nimplant,
+        Polarity::P => layers.pimplant,
     };
     if let Some(implant) = device_implant {
         cell.add(implant, diff.grow(rules.implant_enclose));
@@ -201,36 +201,8 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
         (w + rules.diff_to_tap).max(input_bus.y1 + rules.metal1_space).max(drawn.y1 + rules.poly_to_tap),
     );
     let inner_ring = Rect::new(snap(inner_ring.x0, grid), snap(inner_ring.y0, grid), -snap(-inner_ring.x1, grid), -snap(-inner_ring.y1, grid));
-    let sides = ring(inner_ring, rules.tap_width);
-    for side in sides {
-        cell.add(layers.tap, side);
-        if let Some((local_layer, _)) = local {
-            cell.add(local_layer, side);
-        }
-        cell.add(layers.metal1, side);
-        if let Some(implant) = tap_implant {
-            cell.add(implant, side.grow(rules.implant_enclose));
-        }
-    }
+    let sides = tap_ring(cell, inner_ring, row.polarity)?;
     let outer = inner_ring.grow(rules.tap_width);
-    let offset = (rules.tap_width - rules.contact) / 2;
-    let via_offset = (rules.tap_width - rules.via) / 2;
-    let end_margin = rules.tap_enclose_contact_end;
-    for (edge, along) in [(outer.y0, true), (inner_ring.y1, true), (outer.x0, false), (inner_ring.x1, false)] {
-        let (from, to) = if along { (outer.x0 + end_margin, outer.x1 - end_margin) } else { (inner_ring.y0 + end_margin, inner_ring.y1 - end_margin) };
-        let place = |position: i64, size: i64, offset: i64| {
-            if along { Rect::new(position, edge + offset, position + size, edge + offset + size) }
-            else { Rect::new(edge + offset, position, edge + offset + size, position + size) }
-        };
-        for position in cuts(from, to, rules.contact, rules.contact_space, grid) {
-            cell.add(layers.contact, place(position, rules.contact, offset));
-        }
-        if let Some((_, local_via)) = local {
-            for position in cuts(from, to, rules.via, rules.via_space, grid) {
-                cell.add(local_via, place(position, rules.via, via_offset));
-            }
-        }
-    }
 
     // The rail plate joins the ring on metal1 and covers the dummy gate contacts where metal1 lands
     // on them. Under local interconnect a strap along the dummy contacts joins the ring as well.

@@ -1,8 +1,12 @@
 //! Drawing: fingers, taps, rings and straps.
 
 pub mod mirror;
+pub mod rows;
 
+use crate::cell::Cell;
 use crate::geom::Rect;
+use crate::kit::{Kit, Polarity};
+use crate::Error;
 
 /// Snaps down to the grid.
 pub fn snap(value: i64, grid: i64) -> i64 {
@@ -29,6 +33,53 @@ pub fn ring(inner: Rect, width: i64) -> [Rect; 4] {
         Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
         Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
     ]
+}
+
+/// A closed ring of substrate taps (NMOS) or well taps (PMOS) around `inner`, contacted up to
+/// metal1 all round. Returns its four sides.
+pub fn tap_ring<K: Kit>(cell: &mut Cell<K>, inner: Rect, polarity: Polarity) -> Result<[Rect; 4], Error> {
+    let rules = K::rules().ok_or_else(|| Error::Kit(format!("{} has no drawing rules yet", K::NAME)))?;
+    let layers = K::layers();
+    let local = layers.local.zip(layers.local_via);
+    let grid = rules.grid;
+    let implant = match polarity {
+        Polarity::N => layers.pimplant,
+        Polarity::P => layers.nimplant,
+    };
+
+    let sides = ring(inner, rules.tap_width);
+    for side in sides {
+        cell.add(layers.tap, side);
+        if let Some((local_layer, _)) = local {
+            cell.add(local_layer, side);
+        }
+        cell.add(layers.metal1, side);
+        if let Some(implant) = implant {
+            cell.add(implant, side.grow(rules.implant_enclose));
+        }
+    }
+
+    // contacts, and under local interconnect its vias, along the middle of every side
+    let outer = inner.grow(rules.tap_width);
+    let offset = (rules.tap_width - rules.contact) / 2;
+    let via_offset = (rules.tap_width - rules.via) / 2;
+    let end_margin = rules.tap_enclose_contact_end;
+    for (edge, along) in [(outer.y0, true), (inner.y1, true), (outer.x0, false), (inner.x1, false)] {
+        let (from, to) = if along { (outer.x0 + end_margin, outer.x1 - end_margin) } else { (inner.y0 + end_margin, inner.y1 - end_margin) };
+        let place = |position: i64, size: i64, offset: i64| {
+            if along { Rect::new(position, edge + offset, position + size, edge + offset + size) }
+            else { Rect::new(edge + offset, position, edge + offset + size, position + size) }
+        };
+        for position in cuts(from, to, rules.contact, rules.contact_space, grid) {
+            cell.add(layers.contact, place(position, rules.contact, offset));
+        }
+        if let Some((_, local_via)) = local {
+            for position in cuts(from, to, rules.via, rules.via_space, grid) {
+                cell.add(local_via, place(position, rules.via, via_offset));
+            }
+        }
+    }
+    Ok(sides)
 }
 
 #[cfg(test)]

@@ -120,6 +120,11 @@ impl Kit for Sg13g2 {
             implant_enclose: 300,
             nwell_enclose_tap: 240,
             bus_width: 300,
+            diff_space: 210,
+            // M2.b, and the tracks are wider than 0.39 um only at a via
+            metal2_space: 240,
+            // NW.c1: N+ Activ 310 nm off the NWell
+            nwell_space: 310,
         })
     }
 

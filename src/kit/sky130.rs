@@ -123,6 +123,10 @@ impl Kit for Sky130 {
             implant_enclose: 125,
             nwell_enclose_tap: 180,
             bus_width: 300,
+            diff_space: 270,
+            metal2_space: 140,
+            // diff/tap.9: n+ diffusion 340 nm off the n-well
+            nwell_space: 340,
         })
     }
 
