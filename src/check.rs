@@ -247,6 +247,22 @@ struct Checked<'a> {
 }
 
 impl Checked<'_> {
+    /// A netlist dummy: its channel shorted on one net and its gate on a supply, as beside a
+    /// cascode, where the end strips of a row are not on the rail.
+    fn is_dummy(&self, device: usize) -> bool {
+        let device = &self.netlist.devices[device];
+        device.drain == device.source && self.supplies.contains(&device.gate)
+    }
+
+    /// A gate region that counts as a dummy at a row's end.
+    fn dummy(&self, owner: &Owner) -> bool {
+        match owner {
+            Owner::Dummy => true,
+            Owner::Device(index) => self.is_dummy(*index),
+            Owner::Stray(_) => false,
+        }
+    }
+
     fn gates_of(&self, device: usize) -> impl Iterator<Item = &extract::Gate> {
         self.extraction.gates.iter().zip(self.owners).filter(move |(_, owner)| **owner == Owner::Device(device)).map(|(gate, _)| gate)
     }
@@ -317,6 +333,9 @@ impl Checked<'_> {
         let mut groups = Sets::new(rows);
         let mut first_row: BTreeMap<usize, usize> = BTreeMap::new();
         for (index, group) in matched_groups(&self.netlist.devices, self.supplies).into_iter().enumerate() {
+            if self.is_dummy(index) {
+                continue;
+            }
             for gate in self.gates_of(index) {
                 let first = *first_row.entry(group).or_insert(gate.row);
                 groups.join(first, gate.row);
@@ -327,6 +346,9 @@ impl Checked<'_> {
         let mut sums: BTreeMap<usize, BTreeMap<&str, (i128, i128, i128)>> = BTreeMap::new();
         for (gate, owner) in self.extraction.gates.iter().zip(self.owners) {
             if let Owner::Device(index) = owner {
+                if self.is_dummy(*index) {
+                    continue;
+                }
                 let (x, y) = gate.rect.centre2();
                 let sum = sums.entry(groups.find(gate.row)).or_default().entry(&self.netlist.devices[*index].name).or_default();
                 *sum = (sum.0 + x as i128, sum.1 + y as i128, sum.2 + 1);
@@ -398,6 +420,7 @@ impl Checked<'_> {
             for (end, (gate, owner)) in ends {
                 let what = match owner {
                     Owner::Dummy => continue,
+                    Owner::Device(index) if self.is_dummy(*index) => continue,
                     Owner::Device(index) => format!("belongs to {}", self.netlist.devices[*index].name),
                     Owner::Stray(why) => why.clone(),
                 };
@@ -405,7 +428,7 @@ impl Checked<'_> {
             }
 
             // the end dummies against the row's fingers
-            let size = most_common(gates.iter().filter(|(_, owner)| matches!(owner, Owner::Device(_))).filter_map(|(gate, _)| gate.size()));
+            let size = most_common(gates.iter().filter(|(_, owner)| !self.dummy(owner) && matches!(owner, Owner::Device(_))).filter_map(|(gate, _)| gate.size()));
             let positions: Vec<i64> =
                 gates.iter().map(|(gate, _)| if along_x { gate.rect.centre2().0 } else { gate.rect.centre2().1 }).collect();
             let pitch = most_common(positions.windows(2).map(|pair| pair[1] - pair[0]));
@@ -413,7 +436,7 @@ impl Checked<'_> {
             let last = gates.len() - 1;
             for (end, index, outward) in [("first", 0, -1), ("last", last, 1)] {
                 let (gate, owner) = gates[index];
-                if *owner != Owner::Dummy || gates.len() < 2 {
+                if !self.dummy(owner) || gates.len() < 2 {
                     continue;
                 }
                 if let (Some((w, l)), Some((drawn_w, drawn_l))) = (size, gate.size()) {
