@@ -104,6 +104,9 @@ pub struct Rules {
     pub implant_enclose: i64,
     pub nwell_enclose_tap: i64,
     pub bus_width: i64,
+    pub diff_space: i64,
+    pub metal2_space: i64,
+    pub nwell_space: i64,
 }
 
 /// A device flavour of one kit.
@@ -188,4 +191,16 @@ mod tests {
         assert_eq!(parse_microns("x1"), None);
         assert_eq!(parse_microns(""), None);
     }
+}
+
+/// Provisional body-effect factors at typical until the fitted tables land.
+pub fn delta<K: Kit>(polarity: Polarity, corner: &str) -> Result<f64, crate::Error> {
+    let value = match (K::NAME, polarity, corner) {
+        ("sky130", Polarity::N, "typical") => 0.22,
+        ("sky130", Polarity::P, "typical") => 0.26,
+        ("sg13g2", Polarity::N, "typical") => 0.13,
+        ("sg13g2", Polarity::P, "typical") => 0.195,
+        _ => return Err(crate::Error::Kit(format!("no delta for {} {polarity:?} {corner}", K::NAME))),
+    };
+    Ok(value)
 }

@@ -1,7 +1,11 @@
 //! The primitives, each described by a plain value and built into a `Cell<K>`.
 
+pub mod cascode_mirror;
+pub mod regulated_mirror;
 pub mod simple_mirror;
 
+pub use cascode_mirror::CascodeMirror;
+pub use regulated_mirror::RegulatedMirror;
 pub use simple_mirror::SimpleMirror;
 
 use crate::cell::Cell;
@@ -33,5 +37,12 @@ impl<K: Kit> Matched<K> {
 
 /// Every cell that `lazymirror build` writes for a kit.
 pub fn cells<K: Kit>() -> Result<Vec<Cell<K>>, Error> {
-    simple_mirror::catalogue::<K>().iter().map(SimpleMirror::build).collect()
+    let mut cells: Vec<Cell<K>> = simple_mirror::catalogue::<K>().iter().map(SimpleMirror::build).collect::<Result<_, _>>()?;
+    for mirror in cascode_mirror::catalogue::<K>() {
+        cells.push(mirror.build()?);
+    }
+    for mirror in regulated_mirror::catalogue::<K>() {
+        cells.push(mirror.build()?);
+    }
+    Ok(cells)
 }
