@@ -89,7 +89,7 @@ pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
         checked.sizes::<K>(),
         checked.centroids(),
         checked.dummies(),
-        ring::ring(&extraction.taps, &extraction.diffusion),
+        [ring::ring(&extraction.taps, &extraction.diffusion), ring::well_rings(&extraction)].concat(),
         wells::wells(&extraction, &netlist.devices, &owners, &names),
         checked.opens(&opens),
     ];

@@ -304,7 +304,14 @@ fn text(string: &str, layer: Layer, x: i64, y: i64) -> GdsElement {
 
 // built cells
 
-const BUILT: [&str; 3] = ["simple_mirror_n1x1", "simple_mirror_n1x4", "simple_mirror_p1x1"];
+const BUILT: [&str; 6] = [
+    "simple_mirror_n1x1",
+    "simple_mirror_n1x4",
+    "simple_mirror_p1x1",
+    "cascode_mirror_n1x1",
+    "cascode_mirror_p1x1",
+    "regulated_mirror_n1x1",
+];
 
 /// The cells `lazymirror build` writes for kit `K`, built once per test run.
 fn built_dir<K: Kit>() -> &'static Path {
@@ -1604,4 +1611,102 @@ fn binary_exits_non_zero_on_every_failure_sky130() {
 #[test]
 fn binary_exits_non_zero_on_every_failure_sg13g2() {
     binary_exits_non_zero_on_every_failure::<Sg13g2>();
+}
+
+// the cascode and regulated mirrors: rows of islands, netlist dummies and a well ring
+
+/// The fingers over the diffusion whose gate regions are widest, from left to right, which in
+/// a cascode mirror is the upper row.
+fn widest_fingers<K: Kit>(elements: &[GdsElement]) -> Vec<usize> {
+    let layers = K::layers();
+    let all = fingers::<K>(elements);
+    let poly: Vec<Rect> = all.iter().map(|index| rect_of(&elements[*index]).unwrap().1).collect();
+    let diffusion: Vec<Rect> = elements
+        .iter()
+        .filter_map(rect_of)
+        .filter(|(layer, rect)| *layer == layers.diff && poly.iter().any(|finger| finger.intersect(rect).is_some()))
+        .map(|(_, rect)| rect)
+        .collect();
+    let tallest = diffusion.iter().map(|rect| rect.height()).max().expect("diffusion under fingers");
+    let upper: Vec<&Rect> = diffusion.iter().filter(|rect| rect.height() == tallest).collect();
+    all.into_iter().zip(poly).filter(|(_, finger)| upper.iter().any(|diff| diff.intersect(finger).is_some())).map(|(index, _)| index).collect()
+}
+
+fn cascode_dummy_removed<K: Kit>() {
+    for last in [false, true] {
+        let (scratch, cell) = built::<K>("cascode_mirror_n1x1");
+        edit_gds(&scratch.0, cell, |elements| {
+            let found = widest_fingers::<K>(elements);
+            elements.remove(if last { found[found.len() - 1] } else { found[0] });
+        });
+        let report = run::<K>(&scratch.0, cell);
+        assert!(report.fails("dummies") && report.fails("sizes"), "{:#?}", report.failed);
+        assert!(report.failed.iter().any(|finding| finding.detail.contains("xd1 has 3 gate regions")), "{:#?}", report.failed);
+    }
+}
+
+fn cascode_upper_finger_one_step_off<K: Kit>() {
+    let (scratch, cell) = built::<K>("cascode_mirror_n1x1");
+    edit_gds(&scratch.0, cell, |elements| {
+        let index = widest_fingers::<K>(elements)[3];
+        shift(&mut elements[index], 5);
+    });
+    assert_fails_only::<K>(&scratch.0, cell, "centroids");
+}
+
+/// A netlist dummy must have its channel shorted and its gate on a supply.
+fn netlist_dummy_not_tied_off<K: Kit>() {
+    let (scratch, cell) = built::<K>("cascode_mirror_n1x1");
+    edit_device(&scratch.0, cell, "xd1", |tokens| tokens[2] = "iin".into());
+    let report = run::<K>(&scratch.0, cell);
+    assert!(report.fails("sizes") && report.fails("dummies"), "{:#?}", report.failed);
+
+    let (scratch, cell) = built::<K>("cascode_mirror_n1x1");
+    edit_device(&scratch.0, cell, "xd2", |tokens| tokens[3] = "mid_in".into());
+    let report = run::<K>(&scratch.0, cell);
+    assert!(report.fails("sizes") && report.fails("dummies"), "{:#?}", report.failed);
+}
+
+/// The PMOS pair's own ring in the regulated mirror, with one side removed.
+fn well_ring_side_removed<K: Kit>() {
+    let (scratch, cell) = built::<K>("regulated_mirror_n1x1");
+    let layers = K::layers();
+    edit_gds(&scratch.0, cell, |elements| {
+        let wells: Vec<Rect> =
+            elements.iter().filter_map(rect_of).filter(|(layer, _)| *layer == layers.nwell).map(|(_, rect)| rect).collect();
+        let right = (0..elements.len())
+            .filter_map(|index| Some((index, rect_of(&elements[index])?)))
+            .filter(|(_, (layer, rect))| *layer == layers.tap && rect.height() > rect.width())
+            .filter(|(_, (_, rect))| wells.iter().any(|well| well.contains(rect)))
+            .max_by_key(|(_, (_, rect))| rect.x1)
+            .expect("a well ring");
+        elements.remove(right.0);
+    });
+    let report = run::<K>(&scratch.0, cell);
+    assert_eq!(failing(&report), ["ring"], "{:#?}", report.failed);
+    assert!(report.failed.iter().all(|finding| finding.detail.starts_with("in the n-well")), "{:#?}", report.failed);
+}
+
+#[test]
+fn cascode_dummy_removed_fails_sizes_and_dummies() {
+    cascode_dummy_removed::<Sky130>();
+    cascode_dummy_removed::<Sg13g2>();
+}
+
+#[test]
+fn cascode_upper_finger_one_step_off_fails_centroids() {
+    cascode_upper_finger_one_step_off::<Sky130>();
+    cascode_upper_finger_one_step_off::<Sg13g2>();
+}
+
+#[test]
+fn netlist_dummy_not_tied_off_fails() {
+    netlist_dummy_not_tied_off::<Sky130>();
+    netlist_dummy_not_tied_off::<Sg13g2>();
+}
+
+#[test]
+fn well_ring_side_removed_fails_ring() {
+    well_ring_side_removed::<Sky130>();
+    well_ring_side_removed::<Sg13g2>();
 }

@@ -3,7 +3,8 @@
 use std::collections::BTreeSet;
 
 use super::at;
-use super::extract::Grid;
+use super::extract::{components, Extraction, Grid};
+use super::wells::covered;
 use crate::geom::Rect;
 
 /// Problems with the ring: the taps that face the outside must form one piece, the ring, and
@@ -61,6 +62,34 @@ pub fn ring(taps: &[Rect], diffusion: &[Rect]) -> Vec<String> {
         } else if cells.iter().any(|&cell| region[cell] == outside) {
             problems.push(format!("diffusion {} lies outside the ring", at(rect)));
         }
+    }
+    problems
+}
+
+/// The same for the ring of well taps in each n-well that lies inside the cell's ring, as around
+/// a PMOS pair in an NMOS cell, for the diffusion wholly inside that well.
+pub fn well_rings(extraction: &Extraction) -> Vec<String> {
+    let nwell = &extraction.nwell;
+    let (piece_of, pieces) = components(nwell);
+    let Some(cell_ring) = Rect::bounding(extraction.taps.iter().copied()) else {
+        return Vec::new();
+    };
+    let mut problems = Vec::new();
+    for piece in 0..pieces {
+        let shapes: Vec<Rect> = (0..nwell.len()).filter(|&index| piece_of[index] == piece).map(|index| nwell[index]).collect();
+        let extent = Rect::bounding(shapes.iter().copied()).expect("a piece has a shape");
+        let inner = extent.x0 > cell_ring.x0 && extent.y0 > cell_ring.y0 && extent.x1 < cell_ring.x1 && extent.y1 < cell_ring.y1;
+        let taps: Vec<Rect> = extraction.taps.iter().filter(|tap| shapes.iter().any(|well| well.intersect(tap).is_some())).copied().collect();
+        let diffusion: Vec<Rect> = extraction.diffusion.iter().filter(|diff| covered(diff, &shapes)).copied().collect();
+        if !inner || diffusion.is_empty() {
+            continue;
+        }
+        let place = at(&extent);
+        if taps.is_empty() {
+            problems.push(format!("the n-well {place} holds diffusion but no tap"));
+            continue;
+        }
+        problems.extend(ring(&taps, &diffusion).into_iter().map(|problem| format!("in the n-well {place}, {problem}")));
     }
     problems
 }
