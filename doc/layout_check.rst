@@ -14,6 +14,8 @@ Every gate region is then given an owner:
 - a dummy, when its gate and both pieces are on one supply pin (a LEF pin of use power or ground, or else ``vss`` or ``vdd``),
 - a stray otherwise, with the reason.
 
+A row whose end strips are not on the rail, such as the upper row of a cascode mirror, can't end in such a dummy, because its end dummies share a strip with a cascode source. Those dummies are written in the netlist (``xd1 mid_in vss mid_in vss ...``), so that LVS finds them on both sides, and the check counts a netlist device as a dummy when its source and drain are one net and its gate is on a supply pin. Such a device must still have all its gate regions, so removing one of them fails ``sizes`` as well as ``dummies``, and it belongs to no matched group.
+
 SG13G2 draws device diffusion and taps on one layer (Activ). There, a diffusion shape that no poly crosses is a tap, and everything that touches a crossed shape is device diffusion.
 
 Every MOS device of the netlist must use one of the kit's two core models (``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8``, or ``sg13_lv_nmos`` and ``sg13_lv_pmos``), which gives its polarity. A missing file, an unknown model, a line the reader does not accept or a GDS element outside the format stops the check with an error that names the cell and file, and the command exits non-zero. The check never skips a view.
@@ -45,7 +47,7 @@ The command prints ``pass NAME`` or ``FAIL NAME: detail`` for each invariant, in
      - The first and last gate region of every row is a dummy, with the size of the row's most common device finger, on the row's finger pitch.
      - Dummies inside a row, and the supply a dummy is tied to.
    * - ``ring``
-     - The taps that face the outside form one piece, the ring, and every device diffusion lies in an area it encloses and overlaps no tap. Taps inside the ring are free, joined to it or not.
+     - The taps that face the outside form one piece, the ring, and every device diffusion lies in an area it encloses and overlaps no tap. Taps inside the ring are free, joined to it or not. An n-well that lies inside the cell's ring, such as the PMOS pair's well in the regulated mirror, must hold its own closed ring of taps around the diffusion wholly inside it.
      - Whether the ring is contacted along its length, and its implant.
    * - ``wells``
      - Every PMOS gate region lies wholly in the n-well and every NMOS one wholly outside it. A dummy takes the polarity of the devices in its row, and a row may not hold both. The body of every device is the only named net on the taps of its well, which for NMOS is every tap outside the n-well.
@@ -175,6 +177,8 @@ Outcome "mended" means the case showed the weakness on the check as it was (run 
 The library tests of the check add the cases that need no layout: the netlist groups of a mirror, a pair and a cascode whose lower and upper devices share the gate but differ in size (``mirror_pair_and_cascode_groups``, ``groups_need_one_size_and_a_shared_net``), the merging of parallel instances in both orders (``parallel_instances_merge``, ``parallel_needs_one_size_and_every_terminal``), the tie rule of the pitch (``most_common_takes_the_least_on_a_tie``), n-well cover with a gap of one grid step (``cover_has_no_gap``), and rings with inner taps, an inner ring, outer taps and an open ring closed by a strip.
 
 The SG13G2 path (weakness 7) is run by the ``built_sg13g2`` and ``synthetic_sg13g2`` test of every scenario, by ``built_cells_pass``, ``synthetic_cells_pass`` and ``binary_exits_non_zero_on_every_failure_sg13g2``, and by the two-row tests, which each run on both kits. The synthetic SG13G2 cell is the synthetic SKY130 drawing with its local interconnect on Metal1 and its metal1 buses on Metal2, so it also exercises contacts that land on Metal1.
+
+The cascode and regulated mirrors add four tests on the built cells of both kits: an end dummy of the cascode's upper row removed at either end (``cascode_dummy_removed_fails_sizes_and_dummies``), an upper finger one grid step off (``cascode_upper_finger_one_step_off_fails_centroids``), a netlist dummy whose gate is moved to a signal or whose source is moved to another net (``netlist_dummy_not_tied_off_fails``), and one side of the PMOS pair's ring removed in the regulated mirror (``well_ring_side_removed_fails_ring``). Each fails as named.
 
 Listed miss
 -----------
