@@ -7,7 +7,7 @@ BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
 PYTHON_EXE ?= python3
 
-.PHONY: all views check test rust-test python-test ihp-rules signoff clean
+.PHONY: all views check test rust-test python-test ihp-rules lvs-klayout signoff clean
 
 all: views
 
@@ -28,12 +28,18 @@ check: views
 rust-test:
 	cargo test --release --locked
 
-python-test:
+# The KLayout LVS tests edit copies of a built cell.
+python-test: views
 	$(PYTHON_EXE) -m unittest discover -s tests/ihp_rules
+	$(PYTHON_EXE) -m unittest discover -s tests/lvs_klayout
 
 # Own LU.b and wide-metal spacing margins of every SG13G2 cell
 ihp-rules: views
 	$(PYTHON_EXE) scripts/ihp_rules.py build/sg13g2/*.gds
+
+# Kit KLayout LVS deck on every SG13G2 cell, one run folder per cell
+lvs-klayout: views
+	$(PYTHON_EXE) scripts/lvs_klayout.py --runs build/lvs_klayout build/sg13g2
 
 # Each run's wall time goes to $(TIMES), which CI prints.
 signoff: views
@@ -45,7 +51,7 @@ signoff: views
 		echo "$$config $$(( $$(date +%s) - start )) s" >> $(TIMES); \
 	done; exit $$status
 
-test: rust-test python-test check ihp-rules signoff
+test: rust-test python-test check ihp-rules lvs-klayout signoff
 
 clean:
 	rm -rf build
