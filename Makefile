@@ -5,13 +5,14 @@ CONFIGS := $(KITS:%=signoff/primitives_%.toml)
 CORES ?= $(shell nproc)
 BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
+DELTA := build/delta
 PYTHON_EXE ?= python3
 
-.PHONY: all views check test rust-test python-test ihp-rules signoff clean
+.PHONY: all views check test rust-test python-test ihp-rules delta signoff clean
 
 all: views
 
-$(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+$(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*_delta.txt')
 	cargo build --release --locked
 
 views: $(BIN)
@@ -35,6 +36,18 @@ python-test:
 ihp-rules: views
 	$(PYTHON_EXE) scripts/ihp_rules.py build/sg13g2/*.gds
 
+# Body-effect tables fitted afresh from the models must equal the committed ones
+delta: $(BIN)
+	@mkdir -p $(DELTA)
+	@status=0; for kit in $(KITS); do \
+		table=src/kit/$${kit}_delta.txt; \
+		if ! $(BIN) delta --kit $$kit --out $(DELTA)/$${kit}_delta.txt; then \
+			echo "make delta: no new fit to compare with $$table"; status=1; \
+		elif ! cmp $(DELTA)/$${kit}_delta.txt $$table; then \
+			echo "make delta: $$table differs from the new fit in $(DELTA)/$${kit}_delta.txt"; status=1; \
+		fi; \
+	done; exit $$status
+
 # Each run's wall time goes to $(TIMES), which CI prints.
 signoff: views
 	@mkdir -p build
@@ -45,7 +58,7 @@ signoff: views
 		echo "$$config $$(( $$(date +%s) - start )) s" >> $(TIMES); \
 	done; exit $$status
 
-test: rust-test python-test check ihp-rules signoff
+test: rust-test python-test check ihp-rules delta signoff
 
 clean:
 	rm -rf build

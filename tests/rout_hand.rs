@@ -647,26 +647,26 @@ fn models_need_every_file() {
     let root = std::env::temp_dir().join(format!("lazymirror_rout_models_{}", std::process::id()));
     let _ = fs::remove_dir_all(&root);
     let place = |kit: &Kit, file: &str| {
-        let path = root.join(kit.models.pdk).join(file);
+        let path = root.join(kit.models.files.pdk).join(file);
         fs::create_dir_all(path.parent().unwrap()).unwrap();
         fs::write(path, "").unwrap();
     };
 
     let missing = |kit: &Kit, file: &str| {
         let error = models(kit, &root).err().expect(kit.models.name);
-        let path = root.join(kit.models.pdk).join(file);
+        let path = root.join(kit.models.files.pdk).join(file);
         assert!(error.contains(&path.display().to_string()), "{error}");
     };
 
     for kit in [&SKY130, &SG13G2] {
-        missing(kit, kit.models.library);
-        place(kit, kit.models.library);
+        missing(kit, kit.models.files.library);
+        place(kit, kit.models.files.library);
     }
-    assert_eq!(models(&SKY130, &root).unwrap().spiceinit, SKY130.models.options);
-    missing(&SG13G2, SG13G2.models.osdi[0]);
-    place(&SG13G2, SG13G2.models.osdi[0]);
-    missing(&SG13G2, SG13G2.models.osdi[1]);
-    place(&SG13G2, SG13G2.models.osdi[1]);
+    assert_eq!(models(&SKY130, &root).unwrap().spiceinit, SKY130.models.files.options);
+    missing(&SG13G2, SG13G2.models.files.osdi[0]);
+    place(&SG13G2, SG13G2.models.files.osdi[0]);
+    missing(&SG13G2, SG13G2.models.files.osdi[1]);
+    place(&SG13G2, SG13G2.models.files.osdi[1]);
 
     let found = models(&SG13G2, &root).unwrap();
     let library = root.join("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib");

@@ -1010,7 +1010,7 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
         .unwrap_or_else(|error| panic!("{error}"));
 
     // fingers and the kit's draws
-    let folder = pdk_root.join(kit.models.pdk);
+    let folder = pdk_root.join(kit.models.files.pdk);
     let mismatch = |model: &str| {
         (kit.mismatch)(&folder, &samples[0].deck, model)
             .unwrap_or_else(|error| panic!("{name} {model}: {error}"))

@@ -1,12 +1,13 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use lazymirror::kit::{Kit, Sg13g2, Sky130, KIT_NAMES};
-use lazymirror::{check, primitives, write};
+use lazymirror::kit::{DeltaTable, Kit, Sg13g2, Sky130, KIT_NAMES};
+use lazymirror::{check, fit, primitives, write};
 
 const USAGE: &str = "usage:
   lazymirror build --kit KIT [--out DIR]          write CELL.spice, CELL.gds and CELL.lef of every cell (default DIR: build/KIT)
-  lazymirror check CELL --kit KIT [--dir DIR]     check the written views of CELL from their geometry";
+  lazymirror check CELL --kit KIT [--dir DIR]     check the written views of CELL from their geometry
+  lazymirror delta --kit KIT [--out FILE]         fit the body-effect factor of both polarities at every corner (default: standard output)";
 
 struct Args {
     command: String,
@@ -50,6 +51,29 @@ fn run_check<K: Kit>(dir: PathBuf, cell: &str) -> Result<bool, String> {
     Ok(report.ok())
 }
 
+// The runs go to a folder of this process's own, which is kept when a run fails.
+fn delta<K: Kit>(out: Option<PathBuf>) -> Result<(), String> {
+    let pdk_root = std::env::var_os("PDK_ROOT").ok_or("PDK_ROOT is not set, so the kit's models can't be found")?;
+    let work = std::env::temp_dir().join(format!("lazymirror_delta_{}_{}", K::NAME, std::process::id()));
+    let rows = fit::rows::<K>(PathBuf::from(pdk_root).as_path(), &work).map_err(|error| match work.exists() {
+        true => format!("{error} (the runs are kept in {})", work.display()),
+        false => error.to_string(),
+    })?;
+    let text = DeltaTable { rows }.format::<K>();
+
+    match out {
+        Some(file) => {
+            if let Some(folder) = file.parent().filter(|folder| !folder.as_os_str().is_empty()) {
+                std::fs::create_dir_all(folder).map_err(|error| format!("can't make {}: {error}", folder.display()))?;
+            }
+            std::fs::write(&file, &text).map_err(|error| format!("can't write {}: {error}", file.display()))?;
+            println!("wrote the {} delta table to {}", K::NAME, file.display());
+        }
+        None => print!("{text}"),
+    }
+    std::fs::remove_dir_all(&work).map_err(|error| format!("can't remove {}: {error}", work.display()))
+}
+
 fn main() -> ExitCode {
     let args = match parse(std::env::args().skip(1)) {
         Ok(args) => args,
@@ -70,6 +94,9 @@ fn main() -> ExitCode {
     let result = match (args.command.as_str(), kit.as_str()) {
         ("build", "sky130") => build::<Sky130>(dir).map(|_| true),
         ("build", _) => build::<Sg13g2>(dir).map(|_| true),
+        ("delta", _) if !args.positional.is_empty() => Err("delta takes no cell name".to_string()),
+        ("delta", "sky130") => delta::<Sky130>(args.dir.clone()).map(|_| true),
+        ("delta", _) => delta::<Sg13g2>(args.dir.clone()).map(|_| true),
         ("check", kit) => match args.positional.as_slice() {
             [cell] if kit == Sky130::NAME => run_check::<Sky130>(dir, cell),
             [cell] => run_check::<Sg13g2>(dir, cell),

@@ -3,9 +3,11 @@
 
 pub mod sg13g2;
 pub mod sky130;
+mod table;
 
 pub use sg13g2::Sg13g2;
 pub use sky130::Sky130;
+pub use table::{delta, DeltaRow, DeltaTable};
 
 use std::fmt::Debug;
 
@@ -106,6 +108,39 @@ pub struct Rules {
     pub bus_width: i64,
 }
 
+/// One corner of a kit's models: the library section, supply and temperature.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Corner {
+    pub name: &'static str,
+    pub section: &'static str,
+    pub supply_mv: i64,
+    pub temperature: i64,
+}
+
+impl Corner {
+    pub fn supply(&self) -> f64 {
+        self.supply_mv as f64 / 1000.0
+    }
+}
+
+/// The model files ngspice needs for a kit, relative to the kit's folder under `$PDK_ROOT`.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Models {
+    pub pdk: &'static str,
+    pub library: &'static str,
+    pub osdi: &'static [&'static str],
+    /// Lines for `.spiceinit` ahead of the OSDI loads.
+    pub options: &'static str,
+    /// The locked corners, typical first.
+    pub corners: &'static [Corner],
+}
+
+impl Models {
+    pub fn corner(&self, name: &str) -> Option<&'static Corner> {
+        self.corners.iter().find(|corner| corner.name == name)
+    }
+}
+
 /// A device flavour of one kit.
 pub trait MosFlavour: Copy + Debug + PartialEq + Eq + 'static {
     fn polarity(&self) -> Polarity;
@@ -128,6 +163,10 @@ pub trait Kit: Copy + Debug + Default + PartialEq + 'static {
     /// The core NMOS and PMOS flavours, so one description serves every kit.
     const NMOS: Self::Mos;
     const PMOS: Self::Mos;
+    /// The model files and the locked corners ngspice runs on.
+    const MODELS: Models;
+    /// The body-effect table that `lazymirror delta` writes for this kit.
+    const DELTA_TABLE: &'static str;
 
     fn layers() -> LayerMap;
     /// The drawing rules, or `None` for a kit that nothing is drawn for yet.
@@ -187,5 +226,18 @@ mod tests {
         assert_eq!(parse_microns("1.0005"), None);
         assert_eq!(parse_microns("x1"), None);
         assert_eq!(parse_microns(""), None);
+    }
+
+    #[test]
+    fn corners_start_at_typical() {
+        fn corners<K: Kit>() {
+            let names: Vec<&str> = K::MODELS.corners.iter().map(|corner| corner.name).collect();
+            assert_eq!(names, ["typical", "slow_hot", "fast_cold"], "{}", K::NAME);
+            assert_eq!(K::MODELS.corners[0].supply_mv, K::SUPPLY_MV, "{}", K::NAME);
+            assert_eq!(K::MODELS.corners[0].temperature, 27, "{}", K::NAME);
+            assert!(K::MODELS.corner("nokit_corner").is_none());
+        }
+        corners::<Sky130>();
+        corners::<Sg13g2>();
     }
 }

@@ -1,6 +1,6 @@
 //! IHP SG13G2 at 1.2 V.
 
-use super::{microns, parse_microns, Kit, Layer, LayerMap, MosFlavour, Polarity, RoutingLayer, Rules};
+use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, Models, MosFlavour, Polarity, RoutingLayer, Rules};
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Sg13g2;
@@ -51,6 +51,20 @@ impl Kit for Sg13g2 {
 
     const NMOS: Mos = Mos::LvNmos;
     const PMOS: Mos = Mos::LvPmos;
+
+    // The library also declares the RF variants, which need the NQS build of PSP.
+    const MODELS: Models = Models {
+        pdk: "ihp-sg13g2",
+        library: "libs.tech/ngspice/models/cornerMOSlv.lib",
+        osdi: &["libs.tech/ngspice/osdi/psp103.osdi", "libs.tech/ngspice/osdi/psp103_nqs.osdi"],
+        options: "",
+        corners: &[
+            Corner { name: "typical", section: "mos_tt", supply_mv: 1200, temperature: 27 },
+            Corner { name: "slow_hot", section: "mos_ss", supply_mv: 1080, temperature: 85 },
+            Corner { name: "fast_cold", section: "mos_ff", supply_mv: 1320, temperature: -40 },
+        ],
+    };
+    const DELTA_TABLE: &'static str = include_str!("sg13g2_delta.txt");
 
     // Activ outside pSD is N+, so nSD is never drawn. Devices and taps share Activ, and a
     // contact lands on Metal1 directly.

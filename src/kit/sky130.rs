@@ -1,6 +1,6 @@
 //! SkyWater SKY130 at 1.8 V.
 
-use super::{microns, parse_microns, Kit, Layer, LayerMap, MosFlavour, Polarity, RoutingLayer, Rules};
+use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, Models, MosFlavour, Polarity, RoutingLayer, Rules};
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Sky130;
@@ -59,6 +59,20 @@ impl Kit for Sky130 {
 
     const NMOS: Mos = Mos::Nfet01v8;
     const PMOS: Mos = Mos::Pfet01v8;
+
+    // The models need ngspice's HSPICE compatibility, else nf does not split w into fingers.
+    const MODELS: Models = Models {
+        pdk: "sky130A",
+        library: "libs.tech/combined/sky130.lib.spice",
+        osdi: &[],
+        options: "set ngbehavior=hsa\nset ng_nomodcheck\n",
+        corners: &[
+            Corner { name: "typical", section: "tt", supply_mv: 1800, temperature: 27 },
+            Corner { name: "slow_hot", section: "ss", supply_mv: 1620, temperature: 85 },
+            Corner { name: "fast_cold", section: "ff", supply_mv: 1980, temperature: -40 },
+        ],
+    };
+    const DELTA_TABLE: &'static str = include_str!("sky130_delta.txt");
 
     fn layers() -> LayerMap {
         LayerMap {

@@ -4,6 +4,9 @@ use std::fs::{self, File};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
+use lazymirror::kit::{self, Kit, Sg13g2, Sky130};
+use lazymirror::ngspice;
+
 // figures
 
 pub fn figure(log: &str, name: &str) -> Result<f64, String> {
@@ -55,40 +58,19 @@ pub fn normal(line: &str) -> String {
 
 // models
 
+/// The crate's model files of a kit and one of its corners.
 pub struct ModelSet {
     pub name: &'static str,
-    pub pdk: &'static str,
-    pub library: &'static str,
-    pub corner: &'static str,
-    pub vdd: f64,
-    pub osdi: &'static [&'static str],
-    pub options: &'static str,
+    pub files: kit::Models,
+    pub corner: kit::Corner,
 }
 
-pub const SKY130_TYPICAL: ModelSet = ModelSet {
-    name: "sky130",
-    pdk: "sky130A",
-    library: "libs.tech/combined/sky130.lib.spice",
-    corner: "tt",
-    vdd: 1.8,
-    osdi: &[],
-    // The kit's models need ngspice's HSPICE compatibility, else nf does not split w into fingers.
-    options: "set ngbehavior=hsa\nset ng_nomodcheck\n",
-};
+const fn typical<K: Kit>() -> ModelSet {
+    ModelSet { name: K::NAME, files: K::MODELS, corner: K::MODELS.corners[0] }
+}
 
-pub const SG13G2_TYPICAL: ModelSet = ModelSet {
-    name: "sg13g2",
-    pdk: "ihp-sg13g2",
-    library: "libs.tech/ngspice/models/cornerMOSlv.lib",
-    corner: "mos_tt",
-    vdd: 1.2,
-    // The library also declares the RF variants, which need the NQS build of PSP.
-    osdi: &[
-        "libs.tech/ngspice/osdi/psp103.osdi",
-        "libs.tech/ngspice/osdi/psp103_nqs.osdi",
-    ],
-    options: "",
-};
+pub const SKY130_TYPICAL: ModelSet = typical::<Sky130>();
+pub const SG13G2_TYPICAL: ModelSet = typical::<Sg13g2>();
 
 pub struct Models {
     pub header: String,
@@ -98,35 +80,12 @@ pub struct Models {
 }
 
 pub fn models(set: &ModelSet, pdk_root: &Path) -> Result<Models, String> {
-    let folder = pdk_root.join(set.pdk);
-    let library = folder.join(set.library);
-    if !library.is_file() {
-        return Err(format!(
-            "no {} model library at {}",
-            set.name,
-            library.display()
-        ));
-    }
-
-    let mut spiceinit = set.options.to_string();
-    for osdi in set.osdi {
-        let path = folder.join(osdi);
-        if !path.is_file() {
-            return Err(format!("no {} OSDI model at {}", set.name, path.display()));
-        }
-        spiceinit.push_str(&format!("osdi '{}'\n", path.display()));
-    }
-
+    let setup = ngspice::setup(&set.files, &set.corner, pdk_root).map_err(|error| error.to_string())?;
     Ok(Models {
-        header: format!(
-            ".lib {} {}\n.param vdd={}\n.temp 27\n",
-            library.display(),
-            set.corner,
-            set.vdd
-        ),
-        spiceinit,
+        header: setup.header,
+        spiceinit: setup.spiceinit,
         pdk_root: pdk_root.to_path_buf(),
-        pdk: set.pdk,
+        pdk: set.files.pdk,
     })
 }
 

@@ -18,7 +18,7 @@ The main job writes every netlist, GDS and LEF into `build/KIT/`:
 
     make
 
-The tests run the Rust and Python tests, `make`, the layout check of every cell, our own SG13G2 rule measurements and every sign-off run, and fail when any of them fails:
+The tests run the Rust and Python tests, `make`, the layout check of every cell, our own SG13G2 rule measurements, the body-effect fit and every sign-off run, and fail when any of them fails:
 
     make test
 
@@ -30,6 +30,7 @@ The crate's only layout libraries are `gds21` 0.2.0 and `lef21` 0.2.0. The proje
 
     lazymirror build --kit KIT [--out DIR]
     lazymirror check CELL --kit KIT [--dir DIR]
+    lazymirror delta --kit KIT [--out FILE]
 
 KIT is `sky130` or `sg13g2`.
 
@@ -38,3 +39,11 @@ KIT is `sky130` or `sg13g2`.
     $PYTHON_EXE scripts/ihp_rules.py FILE.gds [FILE.gds ...]
 
 `ihp_rules.py` (run on every SG13G2 cell by `make ihp-rules`) prints the margin of each SG13G2 layout to two rules, LU.b (every part of an N+ area outside an NWell within 20 µm of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and the worst margin of each over all files. It exits 1 when a margin is negative and 2 when a file can't be measured. The kit's DRC deck, which `signoff` runs, checks the same rules as pass or fail only.
+
+`delta` fits the body-effect factor δ = γ / (2√(2φF)) of the kit's NMOS and PMOS at the locked corners of the sign-off and writes the table to FILE, or to standard output. The cascode mirror of the thesis (section 2.3.1) will size its upper devices from δ and read it with `lazymirror::kit::delta` from the committed tables `src/kit/sky130_delta.txt` and `src/kit/sg13g2_delta.txt`. The fit runs ngspice on the mirror's lower devices (NMOS 4 × 1 µm / 1 µm, PMOS 4 × 2 µm / 1 µm) and reads V_GS at 20 µA with V_DS at the corner's supply, for V_SB from 0 to 0.4 V in 0.05 V steps. A shift of V_GS at constant current is a shift of V_T, so V_GS(V_SB) − V_GS(0) = γ (√(2φF + V_SB) − √(2φF)) is fitted by least squares, with 2φF from 0.3 V to 1.5 V in 1 mV steps. The PMOS uses magnitudes. A fit fails when it misses V_GS by more than 0.1 mV rms or when its best 2φF lies on either end of that range, and so does a run in which ngspice reports an error. `make delta` fits both kits again into `build/delta/` and fails when a table differs from the committed one. The corners are these:
+
+| corner | SKY130 | SG13G2 |
+|---|---|---|
+| `typical` | `tt`, 1.80 V, 27 °C | `mos_tt`, 1.20 V, 27 °C |
+| `slow_hot` | `ss`, 1.62 V, 85 °C | `mos_ss`, 1.08 V, 85 °C |
+| `fast_cold` | `ff`, 1.98 V, −40 °C | `mos_ff`, 1.32 V, −40 °C |
