@@ -5,13 +5,14 @@ CONFIGS := $(KITS:%=signoff/primitives_%.toml)
 CORES ?= $(shell nproc)
 BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
+DELTA := build/delta
 PYTHON_EXE ?= python3
 
-.PHONY: all views check test rust-test python-test ihp-rules lvs-klayout signoff clean
+.PHONY: all views check test rust-test python-test ihp-rules lvs-klayout delta signoff clean
 
 all: views
 
-$(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs')
+$(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*_delta.txt')
 	cargo build --release --locked
 
 views: $(BIN)
@@ -41,6 +42,18 @@ ihp-rules: views
 lvs-klayout: views
 	$(PYTHON_EXE) scripts/lvs_klayout.py --runs build/lvs_klayout build/sg13g2
 
+# Body-effect tables fitted afresh from the models must equal the committed ones
+delta: $(BIN)
+	@mkdir -p $(DELTA)
+	@status=0; for kit in $(KITS); do \
+		table=src/kit/$${kit}_delta.txt; \
+		if ! $(BIN) delta --kit $$kit --out $(DELTA)/$${kit}_delta.txt; then \
+			echo "make delta: no new fit to compare with $$table"; status=1; \
+		elif ! cmp $(DELTA)/$${kit}_delta.txt $$table; then \
+			echo "make delta: $$table differs from the new fit in $(DELTA)/$${kit}_delta.txt"; status=1; \
+		fi; \
+	done; exit $$status
+
 # Each run's wall time goes to $(TIMES), which CI prints.
 signoff: views
 	@mkdir -p build
@@ -51,7 +64,7 @@ signoff: views
 		echo "$$config $$(( $$(date +%s) - start )) s" >> $(TIMES); \
 	done; exit $$status
 
-test: rust-test python-test check ihp-rules lvs-klayout signoff
+test: rust-test python-test check ihp-rules lvs-klayout delta signoff
 
 clean:
 	rm -rf build
