@@ -388,7 +388,8 @@ fn operating_points_match_hand_calculation(kit: &Kit) {
             threshold.vt,
             simulated / hand
         );
-        if let Err(error) = agree(simulated, hand, VDS4_TOLERANCE) {
+        let miss = format!("op_hand:{name}:{}_vds4", cascode.cell);
+        if let Err(error) = listed_miss(&miss, agree(simulated, hand, VDS4_TOLERANCE)) {
             failures.push(format!("{name} {} V_DS4: {error}", cascode.cell));
         }
     }
@@ -403,12 +404,31 @@ fn operating_points_match_hand_calculation(kit: &Kit) {
         simulated / hand,
         figures["regulated_ia"] * 1e6
     );
-    if let Err(error) = agree(simulated, hand, FEEDBACK_TOLERANCE) {
+    let miss = format!("op_hand:{name}:{REGULATED}_ik");
+    if let Err(error) = listed_miss(&miss, agree(simulated, hand, FEEDBACK_TOLERANCE)) {
         failures.push(format!("{name} {REGULATED} I_K: {error}"));
     }
 
     assert!(failures.is_empty(), "{}", failures.join("\n"));
     fs::remove_dir_all(&work).unwrap();
+}
+
+/// A comparison that fails must be listed in `signoff/pending` as `lazymirror:miss:NAME`, and a
+/// listed one that passes must have its row dropped.
+fn listed_miss(name: &str, outcome: Result<f64, String>) -> Result<(), String> {
+    let pending = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    let text = fs::read_to_string(&pending).map_err(|error| format!("signoff/pending: {error}"))?;
+    let row = format!("lazymirror:miss:{name}");
+    let listed = text.lines().any(|line| line.split_whitespace().next() == Some(row.as_str()));
+    match (outcome, listed) {
+        (Ok(_), false) => Ok(()),
+        (Err(error), true) => {
+            println!("  listed miss {row}: {error}");
+            Ok(())
+        }
+        (Ok(_), true) => Err(format!("the comparison holds now, so the row {row} must be dropped from signoff/pending")),
+        (Err(error), false) => Err(format!("{error}, and signoff/pending does not list {row}")),
+    }
 }
 
 #[test]

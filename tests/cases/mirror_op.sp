@@ -14,11 +14,11 @@ ehold_cascode_p cascode_p_hold 0 cascode_p_in 0 1
 vprobe_cascode_p cascode_p_out cascode_p_hold 0
 
 * regulated mirror, MK and MA read through the probes in the test's copy of the netlist.
-* The input's voltage is below this output's compliance, so M3 works in triode here and
-* MC's drain sits close to vdd.
+* The output is held at two thirds of vdd, inside its compliance on both kits, because at the
+* input's voltage M3 would work in triode and the loop would drive MC's drain up to vdd.
 iref_regulated supply regulated_in {iin}
 xregulated regulated_in regulated_out supply 0 regulated_mirror_n1x1
-ehold_regulated regulated_hold 0 regulated_in 0 1
+vhold_regulated regulated_hold 0 {2 * vdd / 3}
 vprobe_regulated regulated_hold regulated_out 0
 
 * lone lower devices as diodes at iin plus the step
