@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found twelve failures in the plan before any design work began, and a second reading of the plan against the specification found two more (DR-13 and DR-14). The plan now contains the fix for each of them. The table gives every finding's failing case, its fix, the test or run that covers it and its state at step 2. Step numbers are those of the architecture, section Order of work.
+The design review of the architecture found twelve failures in the plan before any design work began, and a second reading of the plan against the specification found two more (DR-13 and DR-14). The plan now contains the fix for each of them. Step 3, the cascode mirrors, found two more in the plan's use of the thesis's cascode mirror and of the layout check (DR-15 and DR-16). The table gives every finding's failing case, its fix, the test or run that covers it and its state at step 2. Step numbers are those of the architecture, section Order of work.
 
 .. list-table::
    :header-rows: 1
@@ -97,5 +97,17 @@ The design review of the architecture found twelve failures in the plan before a
      - ``settle`` reads at the end of a 20 ns hold, after the 20 ns track and after a 200 ns reference track. The settling budget holds the output mirror's own time constant to 5 ns at slow_hot, and the sizing module chooses the mirror's overdrive and area together with the offset budget.
      - The locked ``settling`` row with that reading, at three corners on the schematic (step 6) and after extraction (step 7).
      - Not built yet, steps 6 and 7, pending row ``lazymirror:study:design_review:DR-14``.
+   * - DR-15
+     - moderate
+     - The thesis found δ = 1.6 on its 0.7 µm process, so equation 2.14 gave upper devices about three times the lower ones. The kits' models give δ = 0.23 (NMOS) and 0.25 (PMOS) on SKY130 and 0.13 and 0.19 on SG13G2 (``lazymirror delta``), so the equation asks for 29, 25, 74 and 38 times. An output mirror with 25 µm² of gate per lower device would carry about 1450 µm² of cascode gate on SKY130 and 3700 µm² on SG13G2, against the block's area stretch of 5000 µm². On SG13G2 the NMOS upper device then works below threshold, where equation 2.13 does not hold, and ``tests/op_hand.rs`` reads V_DS4 = 0.251 V against the equation's 0.169 V, so the lower devices sit about 80 mV deeper in saturation than the equation intends and the output needs that much more headroom.
+     - The sizing module takes the output mirror's cascode width from the compliance budget at its binding corner and from the area budget, with equation 2.14 as the upper end, and its ``.op`` comparison holds M4's saturation margin. The catalogue's ``cascode_mirror`` cells keep the equation, and their note gives the figures.
+     - The sizing module's ``.op`` comparison of saturation margins (step 6), the ``supply.compliance_mv`` row and ``trackhold.area_um2``.
+     - Open, step 6, pending row ``lazymirror:study:design_review:DR-15``.
+   * - DR-16
+     - minor
+     - The plan's dummy invariant asks that the end units of every row belong to no netlist device and be tied off. A cascode's upper row has no strip on the rail, so its end dummies must share a strip with a cascode source, and a dummy with its channel on a signal net and its gate on the rail is a device that LVS reports as extra.
+     - Such dummies are written in the netlist with source and drain on one net and the gate on a supply, so LVS matches them, and the layout check counts them as end dummies and still requires all their gate regions.
+     - ``tests/check.rs``: an upper-row end dummy removed, and a netlist dummy whose gate or source is moved to a signal, on both kits.
+     - Closed at step 3.
 
 A finding is closed when its covering test or run passes in CI, and its pending row is then dropped.
