@@ -1,8 +1,8 @@
-// Ratio mismatch of every simple mirror on each kit, from the kit's own mismatch parameters, against signoff's Monte Carlo
+// Ratio mismatch of every mirror pair on each kit, from the kit's own mismatch parameters, against signoff's Monte Carlo
 
 mod common;
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fs;
 use std::path::Path;
 use std::process::Command;
@@ -11,7 +11,6 @@ use std::time::Instant;
 
 use common::{figure, logical_lines, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
 
-const BENCH: &str = "mirror";
 const CORNER: &str = "typical";
 const SAMPLES: usize = 40;
 const CORES: &str = "2";
@@ -29,17 +28,22 @@ static TURN: Mutex<()> = Mutex::new(());
 // mirrors
 
 struct Mirror {
+    bench: &'static str,
+    cell: &'static str,
+    // the figure's prefix in the bench, and the slot's prefix in the gm deck
     name: &'static str,
+    slot: &'static str,
     input_current: f64,
     ratio: f64,
     pmos: bool,
+    ports: &'static str,
+    // the output device's drain
+    output: &'static str,
+    // every other device of the cell as its gate and channel, left out of the prediction
+    others: &'static [(&'static str, [&'static str; 2])],
 }
 
 impl Mirror {
-    fn cell(&self) -> String {
-        format!("simple_mirror_{}", self.name)
-    }
-
     fn figure(&self) -> String {
         format!("{}_ratio_pct", self.name)
     }
@@ -53,24 +57,64 @@ impl Mirror {
     }
 }
 
-const MIRRORS: [Mirror; 3] = [
+const MIRRORS: [Mirror; 4] = [
     Mirror {
+        bench: "mirror",
+        cell: "simple_mirror_n1x1",
         name: "n1x1",
+        slot: "n1x1",
         input_current: 20e-6,
         ratio: 1.0,
         pmos: false,
+        ports: "iin iout vss",
+        output: "iout",
+        others: &[],
     },
     Mirror {
+        bench: "mirror",
+        cell: "simple_mirror_n1x4",
         name: "n1x4",
+        slot: "n1x4",
         input_current: 5e-6,
         ratio: 4.0,
         pmos: false,
+        ports: "iin iout vss",
+        output: "iout",
+        others: &[],
     },
     Mirror {
+        bench: "mirror",
+        cell: "simple_mirror_p1x1",
         name: "p1x1",
+        slot: "p1x1",
         input_current: 20e-6,
         ratio: 1.0,
         pmos: true,
+        ports: "iin iout vdd",
+        output: "iout",
+        others: &[],
+    },
+    // M1 and M2 of the regulated mirror. The loop holds M2's drain on mid at M1's
+    // voltage, so the pair is predicted as a simple mirror.
+    Mirror {
+        bench: "regulated",
+        cell: "regulated_mirror_n1x1",
+        name: "n1x1",
+        slot: "rg_n1x1",
+        input_current: 20e-6,
+        ratio: 1.0,
+        pmos: false,
+        ports: "iin iout vdd vss",
+        output: "mid",
+        others: &[
+            ("iin", ["kbias", "vss"]),
+            ("reg", ["iout", "mid"]),
+            ("mid", ["reg", "vss"]),
+            ("kbias", ["kbias", "vdd"]),
+            ("kbias", ["reg", "vdd"]),
+            ("vss", ["mid", "mid"]),
+            ("vdd", ["vdd", "vdd"]),
+        ],
     },
 ];
 
@@ -631,12 +675,12 @@ fn net(name: &str) -> &str {
 }
 
 fn devices(netlist: &str, mirror: &Mirror, kit: &Kit) -> Result<[Device; 2], String> {
-    let cell = mirror.cell();
+    let cell = mirror.cell;
     let rail = mirror.rail();
     let model = if mirror.pmos { kit.pmos } else { kit.nmos };
     let lines = logical_lines(netlist);
 
-    let header = format!(".subckt {cell} iin iout {rail}");
+    let header = format!(".subckt {cell} {}", mirror.ports);
     let start = lines
         .iter()
         .position(|line| normal(line) == header)
@@ -659,17 +703,24 @@ fn devices(netlist: &str, mirror: &Mirror, kit: &Kit) -> Result<[Device; 2], Str
             return Err(format!("{name} of {cell} is not a device line: {line:?}"));
         }
         let [drain, gate, source, bulk] = [words[1], words[2], words[3], words[4]].map(net);
+        let channel = BTreeSet::from([drain, source]);
+        if mirror
+            .others
+            .iter()
+            .any(|(other, ends)| *other == gate && channel == BTreeSet::from(*ends))
+        {
+            continue;
+        }
         if words[5] != model {
             return Err(format!("{name} of {cell} is a {}, not a {model}", words[5]));
         }
         if bulk != rail {
             return Err(format!("{name} of {cell} has its bulk on {bulk}"));
         }
-        let channel = BTreeSet::from([drain, source]);
         let side = match gate {
             _ if gate == rail && channel == BTreeSet::from([rail]) => continue,
             "iin" if channel == BTreeSet::from(["iin", rail]) => 0,
-            "iin" if channel == BTreeSet::from(["iout", rail]) => 1,
+            "iin" if channel == BTreeSet::from([mirror.output, rail]) => 1,
             _ => {
                 return Err(format!(
                     "{name} of {cell} has its gate on {gate} and its channel between {drain} and {source}"
@@ -986,39 +1037,47 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
         String::from_utf8_lossy(&output.stderr)
     );
 
-    // Monte Carlo
-    let out = work.join("signoff");
-    let samples = SAMPLES.to_string();
-    let output = Command::new("signoff")
-        .args(["sim", kit.config, BENCH, "--corner", CORNER])
-        .args(["--samples", &samples, "-j", CORES, "--out"])
-        .arg(&out)
-        .current_dir(root)
-        .output()
-        .unwrap_or_else(|error| panic!("signoff could not be started ({error})"));
-    assert!(
-        output.status.success(),
-        "signoff sim {} {BENCH} failed ({}):\n{}{}",
-        kit.config,
-        output.status,
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
-    let bench = out.join("spec").join(BENCH);
-    let samples = read_samples(&bench, SAMPLES).unwrap_or_else(|error| panic!("{error}"));
-    let netlist = read(&bench.join(format!("{CORNER}_sample_1/cells.spice")))
-        .unwrap_or_else(|error| panic!("{error}"));
+    // Monte Carlo, one run of every bench
+    let benches: BTreeSet<&str> = MIRRORS.iter().map(|mirror| mirror.bench).collect();
+    let mut runs: BTreeMap<&str, (Vec<Sample>, String)> = BTreeMap::new();
+    for bench in benches {
+        let out = work.join("signoff").join(bench);
+        let samples = SAMPLES.to_string();
+        let output = Command::new("signoff")
+            .args(["sim", kit.config, bench, "--corner", CORNER])
+            .args(["--samples", &samples, "-j", CORES, "--out"])
+            .arg(&out)
+            .current_dir(root)
+            .output()
+            .unwrap_or_else(|error| panic!("signoff could not be started ({error})"));
+        assert!(
+            output.status.success(),
+            "signoff sim {} {bench} failed ({}):\n{}{}",
+            kit.config,
+            output.status,
+            String::from_utf8_lossy(&output.stdout),
+            String::from_utf8_lossy(&output.stderr)
+        );
+        let folder = out.join("spec").join(bench);
+        let samples = read_samples(&folder, SAMPLES).unwrap_or_else(|error| panic!("{error}"));
+        let netlist = read(&folder.join(format!("{CORNER}_sample_1/cells.spice")))
+            .unwrap_or_else(|error| panic!("{error}"));
+        runs.insert(bench, (samples, netlist));
+    }
 
     // fingers and the kit's draws
     let folder = pdk_root.join(kit.models.pdk);
+    let first = &runs.values().next().unwrap().0[0];
     let mismatch = |model: &str| {
-        (kit.mismatch)(&folder, &samples[0].deck, model)
+        (kit.mismatch)(&folder, &first.deck, model)
             .unwrap_or_else(|error| panic!("{name} {model}: {error}"))
     };
     let (nmos, pmos) = (mismatch(kit.nmos), mismatch(kit.pmos));
     let found: Vec<[Device; 2]> = MIRRORS
         .iter()
-        .map(|mirror| devices(&netlist, mirror, kit).unwrap_or_else(|error| panic!("{error}")))
+        .map(|mirror| {
+            devices(&runs[mirror.bench].1, mirror, kit).unwrap_or_else(|error| panic!("{error}"))
+        })
         .collect();
 
     // gm/I of every finger
@@ -1026,7 +1085,7 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
     for (mirror, devices) in MIRRORS.iter().zip(&found) {
         let currents = finger_currents(mirror, devices);
         for ((side, device), current) in ["in", "out"].iter().zip(devices).zip(currents) {
-            let slot = format!("{}_{side}", mirror.name);
+            let slot = format!("{}_{side}", mirror.slot);
             header.push_str(&format!(".param current_{slot}={current:e}\n"));
             header.push_str(&finger_subckt(&slot, device, mirror.pmos));
         }
@@ -1042,7 +1101,7 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
         let currents = finger_currents(mirror, devices);
         let mut sides = Vec::new();
         for ((side, device), current) in ["in", "out"].iter().zip(devices).zip(currents) {
-            let slot = format!("{}_{side}", mirror.name);
+            let slot = format!("{}_{side}", mirror.slot);
             let gm_over_i = transconductance(&log, &slot, current, mirror.pmos)
                 .unwrap_or_else(|error| panic!("{name}: {error}"));
             sides.push(Side {
@@ -1054,11 +1113,12 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
         let sides: [Side; 2] = sides.try_into().ok().unwrap();
         let predicted = predicted_pct(&sides);
 
-        let values = sample_figures(&samples, &mirror.figure())
+        let samples = &runs[mirror.bench].0;
+        let values = sample_figures(samples, &mirror.figure())
             .unwrap_or_else(|error| panic!("{name}: {error}"));
         let monte_carlo = sigma(&values);
 
-        let cell = mirror.cell();
+        let cell = mirror.cell;
         for (side, data) in ["input", "output"].iter().zip(&sides) {
             println!(
                 "{name} {cell} {side}: {} fingers, gm/I {:.2} /V, sigma(Vth) {:.3} mV per finger, {:.3} mV per device",
@@ -1074,7 +1134,7 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
             3.0 * monte_carlo,
             mean(&values),
             values.len(),
-            seeds_text(&samples)
+            seeds_text(samples)
         );
         if let Err(error) = agree(monte_carlo, predicted) {
             failures.push(format!("{cell}: {error}"));
@@ -1508,6 +1568,49 @@ fn devices_fail_off_one_device_per_finger() {
     }
     let no_input = EXTRACTED.replace("X1 iin__label0xt3", "* X1 iin__label0xt3");
     assert!(devices(&no_input, &MIRRORS[1], &SG13G2).is_err());
+}
+
+const REGULATED: &str = "\
+* regulated_mirror_n1x1, extracted by Magic
+.subckt regulated_mirror_n1x1 iin iout vdd vss
+X0 vss__label3xt11 iin__label0xt24 mid vss__label3xt4 sky130_fd_pr__nfet_01v8 w=2 l=1
+X1 vdd__label2xt15 kbias__a_628_2932t10 reg__a_628_1877t3 vdd__label2xt14 sky130_fd_pr__pfet_01v8 w=1 l=1
+X2 vss__label3xt45 vss__label3xt44 vss__label3xt45 vss__label3xt7 sky130_fd_pr__nfet_01v8 w=2 l=1
+X3 vdd__label2xt22 vdd__label2xt20 vdd__label2xt22 vdd__label2xt21 sky130_fd_pr__pfet_01v8 w=1 l=1
+X4 kbias__a_628_2932t7 kbias__a_628_2932t6 vdd__label2xt9 vdd__label2xt8 sky130_fd_pr__pfet_01v8 w=1 l=1
+X5 mid__a_315_1903t3 reg__a_628_1877t8 iout__label1xt3 vss__label3xt3 sky130_fd_pr__nfet_01v8 w=2 l=1
+X6 iin__label0xt7 iin__label0xt6 vss__label3xt12 vss__label3xt5 sky130_fd_pr__nfet_01v8 w=2 l=1
+X7 vss__label3xt17 iin__label0xt22 mid__a_315_1903t11 vss__label3xt0 sky130_fd_pr__nfet_01v8 w=2 l=1
+X8 mid__a_315_1903t18 vss__label3xt40 mid__a_315_1903t18 vss__label3xt22 sky130_fd_pr__nfet_01v8 w=2 l=1
+X9 vss__label3xt13 iin__label0xt10 iin__label0xt11 vss__label3xt6 sky130_fd_pr__nfet_01v8 w=2 l=1
+X10 kbias__a_628_2932t0 iin__label0xt21 vss__label3xt23 vss__label3xt22 sky130_fd_pr__nfet_01v8 w=2 l=1
+X11 vss__label3xt9 mid__a_315_1903t19 reg__a_628_1877t5 vss__label3xt6 sky130_fd_pr__nfet_01v8 w=2 l=1
+.ends regulated_mirror_n1x1
+";
+
+#[test]
+fn devices_leave_out_the_loop() {
+    let [input, output] = devices(REGULATED, &MIRRORS[3], &SKY130).unwrap();
+    assert_eq!((input.fingers, output.fingers), (2, 2));
+    assert_eq!((output.width, output.length), (2.0, 1.0));
+    assert_eq!(finger_currents(&MIRRORS[3], &[input, output]), [10e-6, 10e-6]);
+
+    // the simple mirrors keep no device of the loop
+    assert!(devices(&REGULATED.replace("regulated_mirror_n1x1 iin iout vdd vss", "regulated_mirror_n1x1 iin iout vss"), &MIRRORS[3], &SKY130).is_err());
+    for (from, to) in [
+        ("X10 kbias__a_628_2932t0 iin__label0xt21", "X10 kbias__a_628_2932t0 mid__label0xt21"),
+        ("X5 mid__a_315_1903t3 reg", "X5 vss__a_315_1903t3 reg"),
+        ("X7 vss__label3xt17 iin__label0xt22 mid", "X7 vss__label3xt17 iin__label0xt22 iout"),
+        ("X8 mid__a_315_1903t18 vss__label3xt40", "X8 mid__a_315_1903t18 iin__label3xt40"),
+        ("X7 vss__label3xt17 iin__label0xt22 mid__a_315_1903t11 vss__label3xt0 sky130_fd_pr__nfet_01v8 w=2", "X7 vss__label3xt17 iin__label0xt22 mid__a_315_1903t11 vss__label3xt0 sky130_fd_pr__nfet_01v8 w=4"),
+    ] {
+        let netlist = REGULATED.replace(from, to);
+        assert_ne!(netlist, REGULATED, "{from}");
+        assert!(devices(&netlist, &MIRRORS[3], &SKY130).is_err(), "{to}");
+    }
+    let no_output = REGULATED.replace("X7 vss", "* X7 vss").replace("X0 vss", "* X0 vss");
+    assert!(devices(&no_output, &MIRRORS[3], &SKY130).is_err());
+    assert!(devices(REGULATED, &MIRRORS[0], &SKY130).is_err());
 }
 
 #[test]

@@ -1,4 +1,4 @@
-* lone finger gm/I of each simple mirror device at its finger current
+* lone finger gm/I of each mirror pair's devices at their finger current
 vsupply supply 0 {vdd}
 vstep step 0 0
 
@@ -54,6 +54,22 @@ ehold_p1x1_out held_p1x1_out 0 gate_p1x1_out 0 1
 vsense_p1x1_out held_p1x1_out drain_p1x1_out 0
 xcopy_p1x1_out drain_p1x1_out bias_p1x1_out supply finger_p1x1_out
 
+* rg_n1x1 input
+iref_rg_n1x1_in 0 gate_rg_n1x1_in {current_rg_n1x1_in}
+xdiode_rg_n1x1_in gate_rg_n1x1_in gate_rg_n1x1_in supply finger_rg_n1x1_in
+estep_rg_n1x1_in bias_rg_n1x1_in gate_rg_n1x1_in step 0 1
+ehold_rg_n1x1_in held_rg_n1x1_in 0 gate_rg_n1x1_in 0 1
+vsense_rg_n1x1_in held_rg_n1x1_in drain_rg_n1x1_in 0
+xcopy_rg_n1x1_in drain_rg_n1x1_in bias_rg_n1x1_in supply finger_rg_n1x1_in
+
+* rg_n1x1 output
+iref_rg_n1x1_out 0 gate_rg_n1x1_out {current_rg_n1x1_out}
+xdiode_rg_n1x1_out gate_rg_n1x1_out gate_rg_n1x1_out supply finger_rg_n1x1_out
+estep_rg_n1x1_out bias_rg_n1x1_out gate_rg_n1x1_out step 0 1
+ehold_rg_n1x1_out held_rg_n1x1_out 0 gate_rg_n1x1_out 0 1
+vsense_rg_n1x1_out held_rg_n1x1_out drain_rg_n1x1_out 0
+xcopy_rg_n1x1_out drain_rg_n1x1_out bias_rg_n1x1_out supply finger_rg_n1x1_out
+
 .control
 set num_threads=1
 
@@ -62,7 +78,7 @@ dc vstep -1m 1m 1m
 let step_low = v(step)[0]
 let step_high = v(step)[2]
 print step_low step_high
-foreach slot n1x1_in n1x1_out n1x4_in n1x4_out p1x1_in p1x1_out
+foreach slot n1x1_in n1x1_out n1x4_in n1x4_out p1x1_in p1x1_out rg_n1x1_in rg_n1x1_out
   let gate_$slot = v(gate_$slot)[1]
   let current_low_$slot = i(vsense_$slot)[0]
   let current_$slot = i(vsense_$slot)[1]

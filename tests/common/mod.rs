@@ -61,6 +61,7 @@ pub struct ModelSet {
     pub library: &'static str,
     pub corner: &'static str,
     pub vdd: f64,
+    pub temp: f64,
     pub osdi: &'static [&'static str],
     pub options: &'static str,
 }
@@ -71,6 +72,7 @@ pub const SKY130_TYPICAL: ModelSet = ModelSet {
     library: "libs.tech/combined/sky130.lib.spice",
     corner: "tt",
     vdd: 1.8,
+    temp: 27.0,
     osdi: &[],
     // The kit's models need ngspice's HSPICE compatibility, else nf does not split w into fingers.
     options: "set ngbehavior=hsa\nset ng_nomodcheck\n",
@@ -82,6 +84,7 @@ pub const SG13G2_TYPICAL: ModelSet = ModelSet {
     library: "libs.tech/ngspice/models/cornerMOSlv.lib",
     corner: "mos_tt",
     vdd: 1.2,
+    temp: 27.0,
     // The library also declares the RF variants, which need the NQS build of PSP.
     osdi: &[
         "libs.tech/ngspice/osdi/psp103.osdi",
@@ -119,10 +122,11 @@ pub fn models(set: &ModelSet, pdk_root: &Path) -> Result<Models, String> {
 
     Ok(Models {
         header: format!(
-            ".lib {} {}\n.param vdd={}\n.temp 27\n",
+            ".lib {} {}\n.param vdd={}\n.temp {}\n",
             library.display(),
             set.corner,
-            set.vdd
+            set.vdd,
+            set.temp
         ),
         spiceinit,
         pdk_root: pdk_root.to_path_buf(),
