@@ -9,7 +9,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use common::{
-    figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL,
+    data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL,
     SKY130_TYPICAL,
 };
 
@@ -353,26 +353,14 @@ impl Lone {
 // MC's and MK's currents with their drains on reg, swept from the rail to the supply
 fn read_swing(text: &str) -> Result<Vec<[f64; 3]>, String> {
     let mut points = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        if line.trim().is_empty() {
-            continue;
+    for row in data_rows(text, 4).map_err(|error| format!("swing {error}"))? {
+        let [reg, mc, again, mk] = row[..] else {
+            unreachable!()
+        };
+        if reg != again {
+            return Err(format!("swing rows {reg} V and {again} V differ in reg"));
         }
-        let values: Vec<f64> = line
-            .split_whitespace()
-            .map(|word| word.parse::<f64>())
-            .collect::<Result<_, _>>()
-            .map_err(|_| format!("swing line {}: {line:?} is not four numbers", index + 1))?;
-        match values[..] {
-            [reg, mc, again, mk] if reg == again && values.iter().all(|v| v.is_finite()) => {
-                points.push([reg, mc, mk])
-            }
-            _ => {
-                return Err(format!(
-                    "swing line {}: {line:?} is not four numbers",
-                    index + 1
-                ))
-            }
-        }
+        points.push([reg, mc, mk]);
     }
     if points.windows(2).any(|pair| pair[1][0] <= pair[0][0]) {
         return Err("the swing does not rise in reg".to_string());

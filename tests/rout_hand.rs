@@ -6,7 +6,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::{figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL};
+use common::{data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const CELLS: [&str; 3] = [
     "simple_mirror_n1x1",
@@ -78,27 +78,8 @@ impl Fit {
 }
 
 fn read_sweep(text: &str) -> Result<Vec<(f64, f64)>, String> {
-    let mut points = Vec::new();
-    for (index, line) in text.lines().enumerate() {
-        if line.trim().is_empty() {
-            continue;
-        }
-        let values: Vec<f64> = line
-            .split_whitespace()
-            .map(|word| word.parse::<f64>())
-            .collect::<Result<_, _>>()
-            .map_err(|_| format!("sweep line {}: {line:?} is not two numbers", index + 1))?;
-        match values[..] {
-            [vds, id] if vds.is_finite() && id.is_finite() => points.push((vds, id)),
-            _ => {
-                return Err(format!(
-                    "sweep line {}: {line:?} is not two numbers",
-                    index + 1
-                ))
-            }
-        }
-    }
-    Ok(points)
+    let rows = data_rows(text, 2).map_err(|error| format!("sweep {error}"))?;
+    Ok(rows.into_iter().map(|row| (row[0], row[1])).collect())
 }
 
 fn fit_lambda(points: &[(f64, f64)], kit: &Kit) -> Result<Fit, String> {

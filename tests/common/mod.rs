@@ -30,6 +30,27 @@ pub fn figure(log: &str, name: &str) -> Result<f64, String> {
     found.ok_or_else(|| format!("{name} is not in the output"))
 }
 
+/// The rows of a file that ngspice's wrdata wrote, each of `width` finite numbers.
+#[allow(dead_code)]
+pub fn data_rows(text: &str, width: usize) -> Result<Vec<Vec<f64>>, String> {
+    let mut rows = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|word| word.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .map_err(|_| format!("line {}: {line:?} is not {width} numbers", index + 1))?;
+        if values.len() != width || !values.iter().all(|value| value.is_finite()) {
+            return Err(format!("line {}: {line:?} is not {width} numbers", index + 1));
+        }
+        rows.push(values);
+    }
+    Ok(rows)
+}
+
 // netlists
 
 /// The lines of a netlist with every `+` continuation joined to the line before it.
