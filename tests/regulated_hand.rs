@@ -9,7 +9,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use common::{
-    data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL,
+    build_views, data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL,
     SKY130_TYPICAL,
 };
 
@@ -721,18 +721,7 @@ fn hand_matches_bench(kit: &Kit) {
 
     // schematic netlist from the crate
     let built = work.join("build");
-    let output = Command::new(env!("CARGO_BIN_EXE_lazymirror"))
-        .args(["build", "--kit", kit.name, "--out"])
-        .arg(&built)
-        .output()
-        .unwrap();
-    assert!(
-        output.status.success(),
-        "lazymirror build --kit {} failed:\n{}{}",
-        kit.name,
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
+    build_views(kit.name, &built);
     let netlist = fs::read_to_string(built.join(format!("{CELL}.spice"))).unwrap_or_else(|error| {
         panic!(
             "lazymirror build --kit {} wrote no {CELL}.spice ({error})",

@@ -4,9 +4,8 @@ mod common;
 
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
-use common::{data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL};
+use common::{build_views, data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const CELLS: [&str; 3] = [
     "simple_mirror_n1x1",
@@ -253,18 +252,7 @@ fn rout_matches_hand_calculation(kit: &Kit) {
     fs::create_dir_all(&built).unwrap();
 
     // schematic netlists from the crate
-    let output = Command::new(env!("CARGO_BIN_EXE_lazymirror"))
-        .args(["build", "--kit", kit.models.name, "--out"])
-        .arg(&built)
-        .output()
-        .unwrap();
-    assert!(
-        output.status.success(),
-        "lazymirror build --kit {} failed:\n{}{}",
-        kit.models.name,
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
+    build_views(kit.models.name, &built);
     let netlist_path = |cell: &str| -> PathBuf { built.join(format!("{cell}.spice")) };
     for cell in CELLS {
         assert!(

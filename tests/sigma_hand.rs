@@ -9,7 +9,7 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::time::Instant;
 
-use common::{figure, logical_lines, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
+use common::{build_views, figure, logical_lines, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const CORNER: &str = "typical";
 const SAMPLES: usize = 40;
@@ -1024,18 +1024,7 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
     // signoff reads the views from build/KIT, so they are written there by the
     // binary that `make views` runs. No other test writes into build/.
     let views = root.join("build").join(name);
-    let output = Command::new(env!("CARGO_BIN_EXE_lazymirror"))
-        .args(["build", "--kit", name, "--out"])
-        .arg(&views)
-        .current_dir(root)
-        .output()
-        .unwrap();
-    assert!(
-        output.status.success(),
-        "lazymirror build --kit {name} failed:\n{}{}",
-        String::from_utf8_lossy(&output.stdout),
-        String::from_utf8_lossy(&output.stderr)
-    );
+    build_views(name, &views);
 
     // Monte Carlo, one run of every bench
     let benches: BTreeSet<&str> = MIRRORS.iter().map(|mirror| mirror.bench).collect();

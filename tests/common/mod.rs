@@ -155,6 +155,23 @@ pub fn models(set: &ModelSet, pdk_root: &Path) -> Result<Models, String> {
     })
 }
 
+// views
+
+/// Writes the netlist, GDS and LEF of every cell of one kit into `out` with the crate's binary.
+pub fn build_views(kit: &str, out: &Path) {
+    let output = Command::new(env!("CARGO_BIN_EXE_lazymirror"))
+        .args(["build", "--kit", kit, "--out"])
+        .arg(out)
+        .output()
+        .unwrap_or_else(|error| panic!("lazymirror could not be started ({error})"));
+    assert!(
+        output.status.success(),
+        "lazymirror build --kit {kit} failed:\n{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
+}
+
 // ngspice runs
 
 pub fn with_header(deck: &str, header: &str) -> Result<String, String> {
