@@ -1,5 +1,8 @@
 // ngspice runs and printed figures for the hand-calculation tests
 
+// each test uses part of this module
+#![allow(dead_code)]
+
 use std::fs::{self, File};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
@@ -31,6 +34,27 @@ pub fn figure(log: &str, name: &str) -> Result<f64, String> {
         found = Some(value);
     }
     found.ok_or_else(|| format!("{name} is not in the output"))
+}
+
+/// The rows of a file that ngspice's wrdata wrote, each of `width` finite numbers.
+#[allow(dead_code)]
+pub fn data_rows(text: &str, width: usize) -> Result<Vec<Vec<f64>>, String> {
+    let mut rows = Vec::new();
+    for (index, line) in text.lines().enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|word| word.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .map_err(|_| format!("line {}: {line:?} is not {width} numbers", index + 1))?;
+        if values.len() != width || !values.iter().all(|value| value.is_finite()) {
+            return Err(format!("line {}: {line:?} is not {width} numbers", index + 1));
+        }
+        rows.push(values);
+    }
+    Ok(rows)
 }
 
 // netlists
@@ -65,8 +89,13 @@ pub struct ModelSet {
     pub corner: kit::Corner,
 }
 
+/// The models of kit `K` at its locked corner `index`, typical first.
+pub const fn at_corner<K: Kit>(index: usize) -> ModelSet {
+    ModelSet { name: K::NAME, files: K::MODELS, corner: K::MODELS.corners[index] }
+}
+
 const fn typical<K: Kit>() -> ModelSet {
-    ModelSet { name: K::NAME, files: K::MODELS, corner: K::MODELS.corners[0] }
+    at_corner::<K>(0)
 }
 
 pub const SKY130_TYPICAL: ModelSet = typical::<Sky130>();
@@ -87,6 +116,23 @@ pub fn models(set: &ModelSet, pdk_root: &Path) -> Result<Models, String> {
         pdk_root: pdk_root.to_path_buf(),
         pdk: set.files.pdk,
     })
+}
+
+// views
+
+/// Writes the netlist, GDS and LEF of every cell of one kit into `out` with the crate's binary.
+pub fn build_views(kit: &str, out: &Path) {
+    let output = Command::new(env!("CARGO_BIN_EXE_lazymirror"))
+        .args(["build", "--kit", kit, "--out"])
+        .arg(out)
+        .output()
+        .unwrap_or_else(|error| panic!("lazymirror could not be started ({error})"));
+    assert!(
+        output.status.success(),
+        "lazymirror build --kit {kit} failed:\n{}{}",
+        String::from_utf8_lossy(&output.stdout),
+        String::from_utf8_lossy(&output.stderr)
+    );
 }
 
 // ngspice runs
