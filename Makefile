@@ -7,7 +7,7 @@ BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
 PYTHON_EXE ?= python3
 
-.PHONY: all views check test rust-test python-test ihp-rules signoff clean
+.PHONY: all views check test rust-test python-test ihp-rules cascode-hand signoff clean
 
 all: views
 
@@ -30,10 +30,15 @@ rust-test:
 
 python-test:
 	$(PYTHON_EXE) -m unittest discover -s tests/ihp_rules
+	$(PYTHON_EXE) -m unittest discover -s tests/cascode_hand
 
 # Own LU.b and wide-metal spacing margins of every SG13G2 cell
 ihp-rules: views
 	$(PYTHON_EXE) scripts/ihp_rules.py build/sg13g2/*.gds
+
+# Hand values of the cascode mirrors' rows at every corner, from the written netlists
+cascode-hand: views
+	@for kit in $(KITS); do $(PYTHON_EXE) scripts/cascode_hand.py --kit $$kit || exit 1; done
 
 # Each run's wall time goes to $(TIMES), which CI prints.
 signoff: views

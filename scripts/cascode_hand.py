@@ -13,7 +13,6 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-BOLTZMANN_OVER_Q = 8.617333e-5
 CURRENT = 20e-6
 MARGIN_CURRENT = 30e-6
 BAND = 1e-3
@@ -23,6 +22,9 @@ IN_V_ALLOWANCE = 1.05
 RATIO_LIMIT_PCT = 0.5
 MARGIN_BUDGET_MV = 50.0
 VOLTAGE_STEP = 0.01
+SWEEP_ABOVE = 0.5
+SWEEP_BELOW = 0.6
+SWEEP_STEP = 0.005
 
 # Lower device: xm4 (input) and xm2 (output); upper: xm3 over xm4 and xm1 over xm2.
 TOPOLOGY = {
@@ -41,6 +43,7 @@ class HandError(Exception):
 class Kit:
     name: str
     limits: str
+    config: str
     bench: str
     nmos: str
     pmos: str
@@ -48,8 +51,6 @@ class Kit:
     suffix: str
     element: str
     gmb: str
-    # the Mm-sized PMOS load of the NMOS cell, as the bench writes it
-    mm_load: str
 
     def header(self, pdk_root, process):
         if self.name == "sky130":
@@ -71,12 +72,10 @@ class Kit:
 
 
 KITS = {
-    "sky130": Kit("sky130", "signoff/primitives_sky130.limits.toml", "tb/cascode_mirror.sp",
-                  "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "nf", "", "m", "gmbs",
-                  "w=40 l=1 nf=8"),
-    "sg13g2": Kit("sg13g2", "signoff/primitives_sg13g2.limits.toml", "tb/cascode_mirror_sg13g2.sp",
-                  "sg13_lv_nmos", "sg13_lv_pmos", "ng", "u", "n", "gmb",
-                  "w=4u l=1u ng=1"),
+    "sky130": Kit("sky130", "signoff/primitives_sky130.limits.toml", "signoff/primitives_sky130.toml", "tb/cascode_mirror.sp",
+                  "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "nf", "", "m", "gmbs"),
+    "sg13g2": Kit("sg13g2", "signoff/primitives_sg13g2.limits.toml", "signoff/primitives_sg13g2.toml", "tb/cascode_mirror_sg13g2.sp",
+                  "sg13_lv_nmos", "sg13_lv_pmos", "ng", "u", "n", "gmb"),
 }
 
 
@@ -113,7 +112,8 @@ def delta_of(lower, upper):
 
 
 def read_cell(text, cell, rail, kit):
-    """The four mirror devices of a written .subckt, checked against the ACCCM's nets."""
+    """The four mirror devices of a written .subckt, checked against the ACCCM's nets and the kit's device."""
+    model = kit.nmos if rail == "vss" else kit.pmos
     lines = text.splitlines()
     start = None
     for index, line in enumerate(lines):
@@ -156,6 +156,8 @@ def read_cell(text, cell, rail, kit):
             raise HandError(f"{cell}: {name} has no {kit.name} w, l and {kit.count_key} ({error})") from None
         if not (w > 0 and l > 0 and fingers > 0):
             raise HandError(f"{cell}: {name} has w={w} l={l} {kit.count_key}={fingers}")
+        if words[5] != model:
+            raise HandError(f"{cell}: {name} is a {words[5]}, not a {model}")
         if name in devices:
             raise HandError(f"{cell}: {name} is written twice")
         devices[name] = Device(words[5], w, l, fingers)
@@ -176,10 +178,6 @@ class Corner:
     process: str
     vdd: float
     temp: float
-
-    @property
-    def thermal_voltage(self):
-        return BOLTZMANN_OVER_Q * (self.temp + 273.15)
 
 
 def read_corners(text):
@@ -204,6 +202,20 @@ def read_windows(deck):
             raise HandError(f"the {polarity}1x1 window {found} is empty")
         windows[polarity] = tuple(found)
     return windows
+
+
+def read_loads(deck, kit):
+    """The diode loads' sizes as the bench writes them: a PMOS for the NMOS cell and an NMOS for the PMOS cell."""
+    loads = {}
+    for polarity, model in (("n", kit.pmos), ("p", kit.nmos)):
+        found = [line.split() for line in deck.splitlines() if line.split()[:1] == [f"xload_{polarity}1x1"]]
+        if len(found) != 1:
+            raise HandError(f"the bench has {len(found)} xload_{polarity}1x1 lines, one expected")
+        words = found[0]
+        if len(words) < 7 or words[5] != model:
+            raise HandError(f"xload_{polarity}1x1 is not a {model} with its size: {' '.join(words)}")
+        loads[polarity] = " ".join(words[6:])
+    return loads
 
 
 # mismatch constants
@@ -274,7 +286,7 @@ def kit_mismatch(kit, pdk_root, device):
 
 # operating points
 
-def deck(kit, corner, pdk_root, cells, lower, delta, windows):
+def deck(kit, corner, pdk_root, cells, lower, delta, windows, loads):
     """One ngspice run: the loads and lower devices alone, and copies of each cell at its points."""
     rail = {"n": "0", "p": "vdd"}
     lines = [f"* cascode mirror operating points at {corner.name}", kit.header(pdk_root, corner.process),
@@ -285,13 +297,13 @@ def deck(kit, corner, pdk_root, cells, lower, delta, windows):
     def from_rail(polarity, node):
         return f"v({node})" if polarity == "n" else f"(v(vdd) - v({node}))"
 
-    # loads alone: the Mm-sized PMOS at 20 and 30 uA, and an NMOS of the lower size at 20 uA
+    # loads alone: the NMOS cell's at 20 and 30 uA, the PMOS cell's at 20 uA
     lines += ["* loads alone"]
     for amps in (20, 30):
         lines += [f"iload_n{amps} load_n{amps} 0 {amps}u",
-                  f"xload_n{amps} load_n{amps} load_n{amps} vdd vdd {kit.pmos} {kit.mm_load}"]
+                  f"xload_n{amps} load_n{amps} load_n{amps} vdd vdd {kit.pmos} {loads['n']}"]
     lines += ["iload_p20 vdd load_p20 20u",
-              f"xload_p20 load_p20 load_p20 0 0 {kit.nmos} {kit.size(lower['n'])}", ""]
+              f"xload_p20 load_p20 load_p20 0 0 {kit.nmos} {loads['p']}", ""]
 
     # lower devices alone: diodes at 10, 20 and 30 uA, and one at the onset of saturation
     for polarity in ("n", "p"):
@@ -331,7 +343,7 @@ def deck(kit, corner, pdk_root, cells, lower, delta, windows):
         points.append(("win", 20, None))
         for point, amps, node in points:
             name = f"{polarity}_{point}"
-            copies.append((polarity, name, amps))
+            copies.append((polarity, name))
             lines += [f"* {polarity}1x1, output at {point}"]
             if polarity == "n":
                 lines += [f"i{name} vdd {name}_in {amps}u"]
@@ -339,7 +351,9 @@ def deck(kit, corner, pdk_root, cells, lower, delta, windows):
                 lines += [f"i{name} {name}_in 0 {amps}u"]
             lines += [f"x{name} {name}_in {name}_out {rail[polarity]} cascode_mirror_{polarity}1x1"]
             if node is not None:
-                lines += [f"e{name} {name}_force 0 {node} 0 1"]
+                sign = "-" if polarity == "n" else "+"
+                lines += [f"voffset_{name} offset_{name} 0 0",
+                          f"b{name} {name}_force 0 v = v({node}) {sign} v(offset_{name})"]
             elif polarity == "n":
                 lines += [f"v{name}_set {name}_force 0 {middle:g}"]
             else:
@@ -350,7 +364,7 @@ def deck(kit, corner, pdk_root, cells, lower, delta, windows):
                 lines += [f"vprobe_{name} {name}_out {name}_force 0"]
             lines += [""]
 
-    lines += [".control", "set num_threads=1", "op"]
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "op"]
     for polarity in ("n", "p"):
         for amps in (10, 20, 30):
             lines += [f"let dio_{polarity}{amps}_v = {from_rail(polarity, f'dio_{polarity}{amps}')}"]
@@ -358,7 +372,7 @@ def deck(kit, corner, pdk_root, cells, lower, delta, windows):
                   f"let onset_{polarity}_i = abs(i(vonset_{polarity}))",
                   f"let onset_{polarity}_vds = {from_rail(polarity, f'drain_{polarity}')}"]
     lines += ["let load_n20_v = v(load_n20)", "let load_n30_v = v(load_n30)", "let load_p20_v = v(vdd) - v(load_p20)"]
-    for polarity, name, _ in copies:
+    for polarity, name in copies:
         model = kit.nmos if polarity == "n" else kit.pmos
         lines += [f"let {name}_in_v = {from_rail(polarity, f'{name}_in')}",
                   f"let {name}_out_v = {from_rail(polarity, f'{name}_out')}",
@@ -367,8 +381,45 @@ def deck(kit, corner, pdk_root, cells, lower, delta, windows):
         for device in ("xm1", "xm2", "xm4"):
             for quantity, key in (("gm", "gm"), ("gds", "gds"), ("gmb", kit.gmb)):
                 lines += [f"let {name}_{device}_{quantity} = abs({kit.parameter('x' + name, device, model, key)})"]
-    lines += ["print all", ".endc", ".end", ""]
+    lines += ["print all", ""]
+
+    # each reference copy swept from SWEEP_ABOVE above its load's voltage to SWEEP_BELOW below it
+    for polarity, name in copies:
+        if "ref" not in name:
+            continue
+        model = kit.nmos if polarity == "n" else kit.pmos
+        saved = [kit.parameter("x" + name, device, model, key)
+                 for device, key in (("xm1", "gm"), ("xm1", kit.gmb), ("xm1", "gds"), ("xm2", "gds"))]
+        lines += [f"save all {' '.join(saved)}",
+                  f"dc voffset_{name} {-SWEEP_ABOVE:g} {SWEEP_BELOW:g} {SWEEP_STEP:g}",
+                  f"let out_v = {from_rail(polarity, f'{name}_out')}",
+                  f"let current = abs(i(vprobe_{name}))"]
+        columns = ["out_v", "current"]
+        for column, parameter in zip(("gm1", "gmb1", "gds1", "gds2"), saved):
+            lines += [f"let {column} = abs({parameter})"]
+            columns.append(column)
+        lines += [f"wrdata {name}.txt {' '.join(columns)}", ""]
+    lines += [".endc", ".end", ""]
     return "\n".join(lines), copies
+
+
+def read_sweep(text, name):
+    """Rows of (out_v, current, gm1, gmb1, gds1, gds2) that wrdata wrote with one scale."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise HandError(f"{name}: line {number} is not numbers: {line!r}") from None
+        if len(values) != 7 or not all(math.isfinite(v) for v in values):
+            raise HandError(f"{name}: line {number} has {len(values)} values, 7 expected")
+        rows.append(tuple(values[1:]))
+    if len(rows) < 3:
+        raise HandError(f"{name}: {len(rows)} sweep points")
+    return rows
 
 
 def read_values(log):
@@ -390,7 +441,7 @@ def read_values(log):
     return values
 
 
-def run_ngspice(text, spiceinit, folder, pdk_root):
+def run_ngspice(text, spiceinit, folder, pdk_root, sweep_names):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit)
     (folder / "hand.sp").write_text(text)
@@ -404,7 +455,13 @@ def run_ngspice(text, spiceinit, folder, pdk_root):
     (folder / "hand.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*(Error|Fatal)|aborted", log, re.M | re.I):
         raise HandError(f"ngspice failed in {folder}, see hand.log")
-    return read_values(log)
+    sweeps = {}
+    for name in sweep_names:
+        path = folder / f"{name}.txt"
+        if not path.is_file():
+            raise HandError(f"ngspice wrote no {path.name} in {folder}")
+        sweeps[name] = read_sweep(path.read_text(), name)
+    return read_values(log), sweeps
 
 
 # hand formulas
@@ -423,32 +480,55 @@ def cascode_rout(gm1, gmb1, gds1, gds2):
     return r1 + r2 + (gm1 + gmb1) * r1 * r2
 
 
-def compliance(reference, current, rout, mid, knee, thermal_voltage, band=BAND):
-    """Lowest output voltage whose current lies within the band below the current at the reference.
+class Droop:
+    """Output current against output voltage, from the cascode's small-signal conductance.
 
-    The output loses (reference - v)/rout to the finite output resistance, and knee * current *
-    exp(-(v - mid)/Ut) as the upper device leaves saturation (weak inversion), where knee is
-    gds2/(gm1 + gmb1): the drop of mid that restores the upper device's current costs the
-    lower device gds2 times as much.
+    Each point gives the output voltage (from the rail) and 1/R_out there, with R_out from
+    the cascode formula. The current lost between two voltages is the integral of that
+    conductance, by trapezoids.
     """
-    if not (rout > 0 and current > 0 and reference > mid):
-        raise HandError(f"no compliance below {reference} V with mid at {mid} V and {rout} Ohm")
 
-    def loss(voltage):
-        linear = (reference - voltage) / (current * rout)
-        edge = knee * (math.exp(-(voltage - mid) / thermal_voltage) - math.exp(-(reference - mid) / thermal_voltage))
-        return linear + edge
+    def __init__(self, points):
+        points = sorted(points)
+        if len(points) < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+            raise HandError("the droop needs two or more distinct output voltages")
+        if any(not (g > 0 and math.isfinite(g)) for _, g in points):
+            raise HandError("every output conductance must be positive")
+        self.points = points
 
-    low, high = mid, reference
-    if loss(low) <= band:
-        raise HandError(f"the loss stays within the band down to mid ({mid} V)")
-    for _ in range(60):
-        middle = (low + high) / 2
-        if loss(middle) > band:
-            low = middle
-        else:
-            high = middle
-    return high
+    def charge(self, voltage):
+        """Integral of the conductance from the lowest point up to voltage (in A)."""
+        low, high = self.points[0][0], self.points[-1][0]
+        if not low <= voltage <= high:
+            raise HandError(f"{voltage:.3f} V lies outside the swept {low:.3f} to {high:.3f} V")
+        total = 0.0
+        for (v0, g0), (v1, g1) in zip(self.points, self.points[1:]):
+            if voltage <= v0:
+                break
+            top = min(voltage, v1)
+            g_top = g0 + (g1 - g0) * (top - v0) / (v1 - v0)
+            total += (top - v0) * (g0 + g_top) / 2
+        return total
+
+    def loss(self, reference, voltage):
+        """Current at reference minus current at voltage."""
+        return self.charge(reference) - self.charge(voltage)
+
+    def compliance(self, reference, current, band=BAND):
+        """Lowest voltage from which up to reference the current stays within band of its value there."""
+        if current <= 0:
+            raise HandError(f"no compliance for a current of {current} A")
+        target = band * current
+        if self.loss(reference, self.points[0][0]) <= target:
+            raise HandError(f"the current stays within the band down to {self.points[0][0]:.3f} V, the sweep's end")
+        low, high = self.points[0][0], reference
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self.loss(reference, middle) > target:
+                low = middle
+            else:
+                high = middle
+        return high
 
 
 def predicted_sigma_pct(gm_over_i, finger_sigma, fingers):
@@ -501,7 +581,13 @@ class Hand:
     margin_mv: float = float("nan")
 
 
-def hand_polarity(values, polarity, corner):
+def droop(sweep, scale=1.0):
+    """The droop of a swept reference copy, with every R_out multiplied by scale."""
+    return Droop([(out_v, 1 / (scale * cascode_rout(gm1, gmb1, gds1, gds2)))
+                  for out_v, _, gm1, gmb1, gds1, gds2 in sweep])
+
+
+def hand_polarity(values, sweeps, polarity):
     p = polarity
     threshold = value(values, f"vt_{p}_v")
     diode = value(values, f"dio_{p}20_v")
@@ -514,26 +600,25 @@ def hand_polarity(values, polarity, corner):
         return cascode_rout(value(values, f"{name}_xm1_gm"), value(values, f"{name}_xm1_gmb"),
                             value(values, f"{name}_xm1_gds"), value(values, f"{name}_xm2_gds"))
 
-    def knee(name):
-        return value(values, f"{name}_xm2_gds") / (value(values, f"{name}_xm1_gm") + value(values, f"{name}_xm1_gmb"))
-
     ref = f"{p}_ref"
     reference = value(values, f"load_{p}20_v")
-    rout_ref = rout(ref)
-    mid = value(values, f"{ref}_mid_v")
-    ut = corner.thermal_voltage
-    reach = compliance(reference, CURRENT, rout_ref, mid, knee(ref), ut)
-    floor_reach = compliance(reference, CURRENT, ROUT_ALLOWANCE * rout_ref, mid, knee(ref), ut)
     input_v = value(values, f"{ref}_in_v")
-    diode_pct = 100 * abs(reference - input_v) / (CURRENT * rout_ref)
-    diode_limit = RATIO_LIMIT_PCT + 100 * abs(reference - input_v) / (CURRENT * ROUT_ALLOWANCE * rout_ref)
+    mid = value(values, f"{ref}_mid_v")
+    # sweep points with the upper device's drain below its source are left out
+    sweep = [row for row in sweeps[ref] if row[0] > mid]
+    hand_droop, floor_droop = droop(sweep), droop(sweep, ROUT_ALLOWANCE)
+    reach = hand_droop.compliance(reference, CURRENT)
+    floor_reach = floor_droop.compliance(reference, CURRENT)
+    diode_pct = 100 * abs(hand_droop.loss(reference, input_v)) / CURRENT
+    diode_limit = RATIO_LIMIT_PCT + 100 * abs(floor_droop.loss(reference, input_v)) / CURRENT
     gm_over_i = value(values, f"{p}_match_xm2_gm") / value(values, f"{p}_match_iout")
-    hand = Hand(in_v, mid_design, mid, reference, rout_ref, rout(f"{p}_win"), reach, floor_reach,
+    hand = Hand(in_v, mid_design, mid, reference, rout(ref), rout(f"{p}_win"), reach, floor_reach,
                 diode_pct, diode_limit, gm_over_i)
     if p == "n":
         ref30 = "n_ref30"
         reference30 = value(values, "load_n30_v")
-        reach30 = compliance(reference30, MARGIN_CURRENT, rout(ref30), value(values, f"{ref30}_mid_v"), knee(ref30), ut)
+        mid30 = value(values, f"{ref30}_mid_v")
+        reach30 = droop([row for row in sweeps[ref30] if row[0] > mid30]).compliance(reference30, MARGIN_CURRENT)
         hand.margin_mv = 1e3 * (reference30 - reach30)
     return hand
 
@@ -562,8 +647,23 @@ def limits(kit_name, hands, sigma_pct):
     return rows
 
 
+def written_limits(text, rows):
+    """Each row's limits as the configuration writes them, so that a renewed hand value can be compared."""
+    specs = {spec.get("name"): spec for spec in tomllib.loads(text).get("spec", [])}
+    written = {}
+    for name in rows:
+        if name not in specs:
+            raise HandError(f"the configuration has no row {name}")
+        spec = specs[name]
+        bounds = [f"{key} {spec[key]:g}" for key in ("min", "max") if key in spec]
+        if not bounds:
+            raise HandError(f"row {name} has no limit")
+        written[name] = ", ".join(bounds)
+    return written
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Hand values and row limits of the cascode mirrors at every corner.")
     parser.add_argument("--kit", required=True, choices=sorted(KITS))
     parser.add_argument("--build", type=Path, help="folder of the written views (default build/KIT)")
     parser.add_argument("--work", type=Path, help="folder for the ngspice runs (default: a temporary one)")
@@ -587,16 +687,18 @@ def main(argv=None):
             lower[p], upper[p] = read_cell(text, f"cascode_mirror_{p}1x1", rail, kit)
         delta = {p: delta_of(lower[p], upper[p]) for p in ("n", "p")}
         corners = read_corners((ROOT / kit.limits).read_text())
-        windows = read_windows((ROOT / kit.bench).read_text())
+        bench = (ROOT / kit.bench).read_text()
+        windows, loads = read_windows(bench), read_loads(bench, kit)
 
         sigma_pct, finger_sigma = {}, {}
         hands = {}
         with tempfile.TemporaryDirectory() as temporary:
             work = args.work or Path(temporary)
             for corner in corners:
-                text, _ = deck(kit, corner, pdk_root, [cells["n"], cells["p"]], lower, delta, windows)
-                values = run_ngspice(text, kit.spiceinit(pdk_root), work / corner.name, pdk_root)
-                hands[corner.name] = {p: hand_polarity(values, p, corner) for p in ("n", "p")}
+                text, copies = deck(kit, corner, pdk_root, [cells["n"], cells["p"]], lower, delta, windows, loads)
+                names = [name for _, name in copies if "ref" in name]
+                values, sweeps = run_ngspice(text, kit.spiceinit(pdk_root), work / corner.name, pdk_root, names)
+                hands[corner.name] = {p: hand_polarity(values, sweeps, p) for p in ("n", "p")}
         for p in ("n", "p"):
             device = lower[p]
             model = kit.nmos if p == "n" else kit.pmos
@@ -606,6 +708,7 @@ def main(argv=None):
                 raise HandError("no typical corner for the mismatch prediction")
             sigma_pct[p] = predicted_sigma_pct(typical[p].gm_over_i, finger_sigma[p], device.fingers)
         rows = limits(kit.name, hands, sigma_pct)
+        written = written_limits((ROOT / kit.config).read_text(), rows)
     except (HandError, OSError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -624,7 +727,7 @@ def main(argv=None):
                   f"{h.rout_window / 1e6:8.3f} {h.compliance:6.3f} {h.compliance_floor:7.3f} {h.diode_pct:7.3f} "
                   f"{h.diode_limit_pct:7.3f} {h.margin_mv:7.1f}")
     for name, (kind, limit, reason) in rows.items():
-        print(f"row {name}: {kind} {limit:g} ({reason})")
+        print(f"row {name}: {kind} {limit:g} by the rule, {written[name]} written ({reason})")
     return 0
 
 

@@ -41,10 +41,13 @@ xload_p1x1 p1x1_load p1x1_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4
 iload_30 load_30 vss 30u
 xload_30 load_30 load_30 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8
 
+* The extracted cells hold thousands of resistors, where KLU solves each point about three times as fast.
+.options klu
+
 .control
 set num_threads=1
 
-* output-resistance windows, from the rail
+* output-resistance windows at 20 uA: nmos output 0.8 to 1.0 V above vss, pmos output 1.1 to 1.3 V below vdd
 let n1x1_rout_low = 0.8
 let n1x1_rout_high = 1.0
 let p1x1_rout_low = 1.1
@@ -75,26 +78,43 @@ let p1x1_load_v = v(vdd) - v(p1x1_load)
 let n1x1_30_load_v = v(load_30)
 print n1x1_load_v p1x1_load_v n1x1_30_load_v
 
-* output resistance across each window
-alter vhold dc = 0
-foreach cell n1x1 p1x1
-  let step = {$cell}_rout_high - {$cell}_rout_low
-  dc vout $&{$cell}_rout_low $&{$cell}_rout_high $&step
-  let current = abs(i(vprobe_$cell))
-  let last = length(current) - 1
-  let {$cell}_rout_mohm = (v(vout)[last] - v(vout)[0]) / (current[last] - current[0]) / 1e6
-  print {$cell}_rout_mohm
-end
+* Values that later analyses need are kept in the const plot, which every plot can read.
+set work = $curplot
+setplot const
+let reference_n1x1 = {$work}.n1x1_load_v
+let reference_p1x1 = {$work}.p1x1_load_v
+let reference_n1x1_30 = {$work}.n1x1_30_load_v
+setplot $work
 
-* compliance: from the load's voltage down, the last swept output voltage whose current
-* stays within 0.1 % of the current at the load's voltage. The diode copies and the lone
-* load do not see vout, so their voltages stand in every point of the sweep.
-dc vout 0 2 2m
-let sweep = v(vout)
-let reference_n1x1 = v(n1x1_load)[0]
-let reference_n1x1_30 = v(load_30)[0]
-let reference_p1x1 = v(vdd)[0] - v(p1x1_load)[0]
+* output resistance across each window, with the output held from the rail
+alter vhold dc = 0
+let step = n1x1_rout_high - n1x1_rout_low
+dc vout $&n1x1_rout_low $&n1x1_rout_high $&step
+let current = abs(i(vprobe_n1x1))
+let last = length(current) - 1
+let n1x1_rout_mohm = (v(vout)[last] - v(vout)[0]) / (current[last] - current[0]) / 1e6
+print n1x1_rout_mohm
+
+let step = p1x1_rout_high - p1x1_rout_low
+dc vout $&p1x1_rout_low $&p1x1_rout_high $&step
+let current = abs(i(vprobe_p1x1))
+let last = length(current) - 1
+let p1x1_rout_mohm = (v(vout)[last] - v(vout)[0]) / (current[last] - current[0]) / 1e6
+print p1x1_rout_mohm
+
+* compliance: from the load's voltage down, the lowest output voltage above which the output
+* current stays within 0.1 % of its value at the load's voltage. A 20 mV sweep finds the first
+* step that leaves the band and a 2 mV sweep of that step the point. The diode copies and the
+* lone load do not see vout, so their voltages hold throughout. No figure is printed when the
+* band is never left.
 foreach cell n1x1 n1x1_30 p1x1
+  let low = reference_$cell - 0.5
+  if low < 0
+    let low = 0
+  end
+  let high = reference_$cell + 0.05
+  dc vout $&low $&high 20m
+  let sweep = v(vout)
   let current = abs(i(vprobe_$cell))
   let index = length(sweep) - 1
   while sweep[index] > reference_$cell
@@ -111,7 +131,31 @@ foreach cell n1x1 n1x1_30 p1x1
     end
   end
   if found = 1
-    let {$cell}_compliance_v = sweep[index]
+    let fine_low = sweep[index - 1]
+    let fine_high = sweep[index]
+    set work = $curplot
+    setplot const
+    let held_$cell = {$work}.held
+    setplot $work
+    dc vout $&fine_low $&fine_high 2m
+    let sweep = v(vout)
+    let current = abs(i(vprobe_$cell))
+    let index = length(sweep) - 1
+    let found = 0
+    while index > 0 and found = 0
+      if abs(current[index - 1] / held_$cell - 1) > 1e-3
+        let found = 1
+      else
+        let index = index - 1
+      end
+    end
+  end
+  if found = 1
+    let compliance = sweep[index]
+    set work = $curplot
+    setplot const
+    let {$cell}_compliance_v = {$work}.compliance
+    setplot $work
     print {$cell}_compliance_v
   else
     echo no compliance for $cell within the sweep

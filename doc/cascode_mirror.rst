@@ -1,0 +1,561 @@
+Cascode current mirror
+======================
+
+The cascode mirror is the thesis's accurate compact cascode current mirror, ACCCM (section 2.3.1). The input stack M3 over M4 and the output stack M1 over M2 have all four gates on the input, so the cell needs no bias of its own and its input sits at one diode's voltage, while the output sees a cascode. M3 has its drain on the shared gate, so the input stack acts as one diode. The upper devices are made so much wider than the lower ones that their gate-source voltage is smaller by just the lower devices' saturation voltage, which puts M4 and M2 at the onset of saturation and leaves the widest output swing.
+
+``cascode_mirror_n1x1`` (ports ``iin iout vss``) and ``cascode_mirror_p1x1`` (ports ``iin iout vdd``) are built from one description per polarity on SKY130 and on SG13G2. The NMOS cell is the track-and-hold's output mirror, and the PMOS cell is its mirror image about vdd.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - Fingers × W × L, SKY130 NMOS, PMOS
+     - Fingers × W × L, SG13G2 NMOS, PMOS
+     - Role
+   * - ``xm3``
+     - ``iin``, ``iin``, ``mid_in``
+     - 16 × 7.69 × 1, 16 × 11.745 × 1
+     - 16 × 18.89 × 1, 16 × 18.775 × 1
+     - input cascode, diode-connected
+   * - ``xm4``
+     - ``mid_in``, ``iin``, rail
+     - 4 × 1 × 1, 4 × 2 × 1
+     - 4 × 1 × 1, 4 × 2 × 1
+     - input device at the onset of saturation
+   * - ``xm1``
+     - ``iout``, ``iin``, ``mid_out``
+     - as ``xm3``
+     - as ``xm3``
+     - output cascode
+   * - ``xm2``
+     - ``mid_out``, ``iin``, rail
+     - as ``xm4``
+     - as ``xm4``
+     - output device
+   * - ``xd1``
+     - ``mid_in``, rail, ``mid_in``
+     - 4 fingers of the upper width
+     - 4 fingers of the upper width
+     - end dummies of the two input islands
+   * - ``xd2``
+     - ``mid_out``, rail, ``mid_out``
+     - 2 fingers of the upper width
+     - 2 fingers of the upper width
+     - end dummies of the output island
+
+Sizes are in µm, and every body is on the cell's rail. The dummies of the upper row are in the netlist because their channel is shorted on a cascode source and not on the rail.
+
+Sizing
+------
+
+Thesis equation 2.11 puts the saturation voltage at (V_GS − V_T)/(1 + δ), where δ is the body-effect factor of the triode-region current (equation 2.10). For M4 to sit at the onset of saturation, V_DS4 = V_GS4 − V_GS3 must equal that voltage, which gives equation 2.13, V_GS3 − V_T = δ/(1 + δ)·(V_GS4 − V_T). With equal currents the square law then gives equation 2.14, (W/L)3 = (1 + δ)²/δ²·(W/L)4.
+
+The δ of each kit is the crate's provisional value at typical, and the upper finger width is rounded to the 5 nm grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Polarity
+     - δ
+     - (1 + δ)²/δ²
+     - Lower W
+     - Upper W
+   * - SKY130
+     - NMOS
+     - 0.22
+     - 30.75
+     - 4 µm
+     - 123.04 µm
+   * - SKY130
+     - PMOS
+     - 0.26
+     - 23.49
+     - 8 µm
+     - 187.92 µm
+   * - SG13G2
+     - NMOS
+     - 0.13
+     - 75.56
+     - 4 µm
+     - 302.24 µm
+   * - SG13G2
+     - PMOS
+     - 0.195
+     - 37.55
+     - 8 µm
+     - 300.4 µm
+
+The thesis found δ = 1.6 for its 0.7 µm NMOS, which gives a ratio of only 2.64, and it chose 15 to keep M4 and M2 in saturation. The modern kits have a far smaller δ, so the ratio runs to 23 to 76 and the upper devices carry 20 µA at W/L of 123 to 302, in moderate and weak inversion. δ will be replaced by a fitted table, which moves the upper widths by a few per cent. Every hand value below is computed from the written netlist, so it follows that change after ``make views``.
+
+Layout
+------
+
+The cell has two rows inside one guard ring. The lower row holds M4 (A) and M2 (B) as a common-centroid row of finger pairs, ``D A B B A D``, with a dummy finger at each end. The upper row holds M3 and M1 in three islands, ``A | B B | A``. M3 is split into two islands of 8 fingers at the ends and M1 takes the 16 fingers of the middle island, so both upper centroids sit at the centre of the row. Every island ends in a dummy finger of the upper width, with its gate on the rail and its channel shorted on the island's source net.
+
+Each row has its rail plate below it, a gate strap over every island and a channel of metal2 tracks above. A net whose tracks lie in both channels (``iin``, ``mid_in``, ``mid_out``) is joined by a metal1 column right of the rows. The cells measure 52.7 µm × 15.0 µm (SKY130 NMOS), 52.8 µm × 20.2 µm (SKY130 PMOS), 57.4 µm × 27.3 µm (SG13G2 NMOS) and 57.6 µm × 28.1 µm (SG13G2 PMOS). Both cells passed DRC and LVS on both kits in the sign-off runs below.
+
+Characterisation
+----------------
+
+The testbenches ``tb/cascode_mirror.sp`` (SKY130) and ``tb/cascode_mirror_sg13g2.sp`` (SG13G2) run both cells as the ``cascode`` bench and read every output through a 0 V source. The input current is 20 µA, the PMOS cell's is drawn out of its input, and every voltage figure is measured from the cell's own rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - What it is
+   * - ``n1x1_ratio_err_pct``, ``n1x1_ratio_pct``
+     - output current against 20 µA, with the output forced to the input's voltage, as an absolute and a signed error
+   * - ``n1x1_diode_err_pct``
+     - the same error with the output into a diode-connected load of the other polarity, whose voltage is printed as ``n1x1_load_v``
+   * - ``n1x1_rout_mohm``
+     - output resistance between the two ends of the output-resistance window
+   * - ``n1x1_in_v``
+     - input voltage
+   * - ``n1x1_compliance_v``
+     - the lowest output voltage above which the output current stays within 0.1 % of its value at the load's voltage
+   * - ``n1x1_margin_mv``
+     - for the NMOS cell only, the voltage of the Mm-sized PMOS diode alone at 30 µA minus ``n1x1_30_compliance_v``, the compliance of a copy fed with 30 µA against that diode's voltage
+
+The ``p1x1_`` figures are the same for the PMOS cell. The NMOS cell's load is a PMOS sized as the track-and-hold's memory device Mm (the architecture's starting point, W/L = 40 at L = 1 µm as 8 fingers of 5 µm on SKY130, W/L = 4 at L = 1 µm on SG13G2). The PMOS cell's load is an NMOS sized as the NMOS cell's lower device, 4 fingers of 1 µm × 1 µm. The output-resistance windows lie above the compliance at every corner. They are 0.8 to 1.0 V (NMOS) and 1.1 to 1.3 V below vdd (PMOS) on SKY130, and 0.7 to 0.8 V and 0.6 to 0.7 V below vdd on SG13G2.
+
+The compliance is found from the load's voltage downward. A 20 mV sweep of the forced output voltage finds the first step that leaves the 0.1 % band, and a 2 mV sweep of that step gives the figure, so it is at most 2 mV above the exact crossing. When the band is never left, no figure is printed and the row fails. Because the reference is the current at the load's voltage, the figure measures how far below the load the mirror can go. A cascode of 7 MΩ at 20 µA loses 0.1 % over 140 mV, so on SKY130 the figure is set by the output resistance long before the upper device leaves saturation. The margin figure is therefore at most 0.1 % of the current times the output resistance, and it is smaller when the load's voltage comes close to the knee.
+
+The extracted cells hold several thousand resistors, and each deck sets ``.options klu``, which solves them about three times as fast as the default solver. One bench run takes about 12 s on SKY130.
+
+Hand calculation
+----------------
+
+``scripts/cascode_hand.py --kit KIT`` (or ``make cascode-hand`` for both kits) reads the sizes of both cells from ``build/KIT/``, derives δ back from the drawn widths, reads the corners from the locked limits file and the output-resistance windows from the bench, and runs one ngspice deck on the written schematic netlist at each corner. The deck holds the loads alone, the lower device alone (diodes at 10, 20 and 30 µA and one copy at the onset of saturation), and copies of each cell with the output at the input's voltage, at the load's voltage and in the middle of the window. The copies at the load's voltage are also swept from 0.5 V above it to 0.6 V below it. From each operating point the script takes g_m, g_mb and g_ds of M1 and M2 and forms the hand values with the formulas below. It prints them for every corner together with the limit that the rules give and the limit that the configuration holds, so that a renewed hand value shows at once whether a row still stands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand formula
+   * - input voltage
+     - V_in = V_D + (I − I_onset)·(V_D − V_T)/(2I). V_D is the lone lower device's diode voltage at 20 µA, V_T the square-law threshold through its 10 µA and 30 µA diode voltages, and I_onset the current of a lone lower device with V_GS = V_D and V_DS at the onset of equation 2.11, (V_D − V_T)/(1 + δ). The second term is the gate voltage that the lower drain costs, with 1/g_m = (V_D − V_T)/(2I) from the square law.
+   * - output resistance
+     - R_out = r_o1 + r_o2 + (g_m1 + g_mb1)·r_o1·r_o2, with M1 and M2 at the middle of the window
+   * - compliance
+     - the current lost between the load's voltage V_L and V is the integral of 1/R_out(v) from V to V_L, with R_out from the formula above at every point of the sweep. The compliance is the V where the loss reaches 0.1 % of 20 µA
+   * - ratio into the diode
+     - the same integral between the input's voltage and the load's voltage, over 20 µA
+   * - margin
+     - V_L at 30 µA minus the compliance of the 30 µA copy
+   * - ratio error
+     - with the output at the input's voltage both stacks see identical voltages, so the schematic error is only gate leakage and the extracted error is set by the wiring. A difference ΔR in the source resistance of M4 and M2 gives ΔI/I = (g_m/I)·I·ΔR, so 0.5 % needs ΔR of 32 Ω on SKY130's NMOS (g_m/I = 7.9 /V)
+
+Each limit follows a rule fixed before the first run of the bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+   * - ``*_ratio``
+     - 0.5 %, as for the simple mirror
+   * - ``*_in_v``
+     - 1.05 times the highest hand value over the corners, rounded up to 10 mV
+   * - ``*_rout``
+     - 0.8 times the lowest hand value over the corners, rounded down to two figures, to leave room for extraction
+   * - ``*_compliance``
+     - the highest hand value over the corners with every R_out multiplied by 0.8, rounded up to 10 mV
+   * - ``*_diode_ratio``
+     - 0.5 % plus the hand loss with every R_out multiplied by 0.8, the highest over the corners, rounded up to two figures
+   * - ``cn_margin``
+     - 50 mV, the track-and-hold's ``supply.compliance_mv`` budget (architecture, section Budgets)
+   * - ``*_ratio_3sigma``
+     - ±1.3 times the predicted 3σ, rounded up to two figures, as for the simple mirror
+
+The limits were written with the first version of the script (in the commit that added the benches), which took R_out at the load's voltage as constant over the whole droop and added an exponential term for the upper device's triode edge. That was wrong where the droop is long. On the SG13G2 PMOS cell at fast_cold the load sits 0.929 V below vdd, and R_out falls from 24.7 MΩ there to 15.4 MΩ at 0.65 V, as the upper device's drain conductance rises at a smaller V_SD. The first version put the compliance at 0.435 V and wrote a limit of 0.54 V, while the band is in fact left at 0.568 V. The script now integrates the conductance over the sweep, as the table above says. The limit stays at 0.54 V, and the row fails (see SG13G2 below). The same change moved the other compliance values by up to 15 mV and the SG13G2 NMOS diode-ratio value from 1.55 % to 0.57 %, and the table lists the written limits next to what the mended script gives.
+
+The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst corner of each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Row
+     - Written limit
+     - First hand value
+     - Mended hand value
+     - Rule on the mended value
+   * - SKY130
+     - ``cn_in_v``
+     - ≤ 0.86 V
+     - 0.816 V, slow_hot
+     - 0.816 V, slow_hot
+     - 0.86 V
+   * - SKY130
+     - ``cn_rout``
+     - ≥ 6 MΩ
+     - 7.62 MΩ, fast_cold
+     - 7.62 MΩ, fast_cold
+     - 6 MΩ
+   * - SKY130
+     - ``cn_compliance``
+     - ≤ 0.68 V
+     - 0.647 V, fast_cold
+     - 0.653 V, fast_cold
+     - 0.68 V
+   * - SKY130
+     - ``cn_diode_ratio``
+     - ≤ 0.73 %
+     - 0.176 %, slow_hot
+     - 0.156 %, slow_hot
+     - 0.70 %
+   * - SKY130
+     - ``cn_margin``
+     - ≥ 50 mV
+     - 103.0 mV, slow_hot
+     - 94.1 mV, slow_hot
+     - 50 mV
+   * - SKY130
+     - ``cp_in_v``
+     - ≤ 1.39 V
+     - 1.319 V, fast_cold
+     - 1.319 V, fast_cold
+     - 1.39 V
+   * - SKY130
+     - ``cp_rout``
+     - ≥ 10 MΩ
+     - 12.51 MΩ, fast_cold
+     - 12.51 MΩ, fast_cold
+     - 10 MΩ
+   * - SKY130
+     - ``cp_compliance``
+     - ≤ 0.99 V
+     - 0.934 V, fast_cold
+     - 0.949 V, fast_cold
+     - 1.00 V
+   * - SKY130
+     - ``cp_diode_ratio``
+     - ≤ 0.72 %
+     - 0.173 %, slow_hot
+     - 0.146 %, slow_hot
+     - 0.69 %
+   * - SG13G2
+     - ``cn_in_v``
+     - ≤ 0.50 V
+     - 0.474 V, slow_hot
+     - 0.474 V, slow_hot
+     - 0.50 V
+   * - SG13G2
+     - ``cn_rout``
+     - ≥ 2.9 MΩ
+     - 3.72 MΩ, slow_hot
+     - 3.72 MΩ, slow_hot
+     - 2.9 MΩ
+   * - SG13G2
+     - ``cn_compliance``
+     - ≤ 0.62 V
+     - 0.598 V, fast_cold
+     - 0.602 V, fast_cold
+     - 0.62 V
+   * - SG13G2
+     - ``cn_diode_ratio``
+     - ≤ 2.5 %
+     - 1.547 %, slow_hot
+     - 0.568 %, slow_hot
+     - 1.3 %
+   * - SG13G2
+     - ``cn_margin``
+     - ≥ 50 mV
+     - 0.5 mV, slow_hot
+     - 1.4 mV, slow_hot
+     - 50 mV
+   * - SG13G2
+     - ``cp_in_v``
+     - ≤ 0.67 V
+     - 0.633 V, slow_hot
+     - 0.633 V, slow_hot
+     - 0.67 V
+   * - SG13G2
+     - ``cp_rout``
+     - ≥ 12 MΩ
+     - 15.43 MΩ, fast_cold
+     - 15.43 MΩ, fast_cold
+     - 12 MΩ
+   * - SG13G2
+     - ``cp_compliance``
+     - ≤ 0.54 V
+     - 0.435 V, fast_cold
+     - 0.568 V, fast_cold
+     - 0.63 V
+   * - SG13G2
+     - ``cp_diode_ratio``
+     - ≤ 0.60 %
+     - 0.076 %, fast_cold
+     - 0.106 %, fast_cold
+     - 0.64 %
+
+The first version's value is kept where the written limit came from it. ``cn_diode_ratio`` on SG13G2 is written at 2.5 %, looser than the 1.3 % that the mended value supports, and could be tightened.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+The hand deck also shows where the lower devices sit against the design of equation 2.13 (the onset voltage (V_D − V_T)/(1 + δ) against the ``mid_out`` voltage of the copy at the load's voltage, both from the rail).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - Onset, typical / slow_hot / fast_cold
+     - ``mid_out``, typical / slow_hot / fast_cold
+   * - SKY130
+     - NMOS
+     - 0.182 / 0.209 / 0.149 V
+     - 0.202 / 0.226 / 0.175 V
+   * - SKY130
+     - PMOS
+     - 0.226 / 0.251 / 0.197 V
+     - 0.203 / 0.227 / 0.172 V
+   * - SG13G2
+     - NMOS
+     - 0.172 / 0.205 / 0.140 V
+     - 0.254 / 0.281 / 0.214 V
+   * - SG13G2
+     - PMOS
+     - 0.215 / 0.242 / 0.186 V
+     - 0.206 / 0.233 / 0.176 V
+
+The PMOS lower devices sit about 10 to 25 mV below their onset on both kits, in the triode region by the square law (the SKY130 model's own saturation voltage is 0.27 V at typical against 0.20 V across the device). The NMOS lower devices sit above it, by 17 to 26 mV on SKY130 and by 74 to 82 mV on SG13G2. Equation 2.13 assumes the square law for the upper device, which at these widths runs in moderate or weak inversion, where its gate-source voltage is smaller than the square law gives, and it takes the provisional δ. On SG13G2 the extra 80 mV on the NMOS mid node is headroom that the output no longer has. Both mirrors work in either state, because with the output at the input's voltage the two stacks stay identical, but r_o2 and the headroom follow from where M2 sits.
+
+Mismatch
+~~~~~~~~
+
+The prediction is made as for the simple mirror, from the lower devices only,
+
+σ²(ΔI/I) = 2·((g_m/I)²·σ²(V_th) + σ²(β)/β²),
+
+where σ(V_th) and σ(β)/β of a lower device are the finger's values from the kit's model files over √4, and g_m/I is M2's at typical with the output at the input's voltage. The NMOS finger of SKY130 (1 µm × 1 µm) carries the kit's geometry factor of 1.348 on ``sw_mm_vth0``. The upper devices add little. A threshold step in M1 moves ``mid_out`` by the step over (1 + δ), and M2's current by g_ds2 times that, about 0.04 % per device on SKY130's NMOS against 1.8 % from each lower device.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - g_m/I
+     - σ(V_th) per device
+     - σ(current) per device
+     - Predicted σ (3σ)
+     - Limit
+   * - SKY130
+     - ``cascode_mirror_n1x1``
+     - 7.86 /V
+     - 2.262 mV
+     - 0
+     - 2.514 % (7.54 %)
+     - ±9.9 %
+   * - SKY130
+     - ``cascode_mirror_p1x1``
+     - 5.40 /V
+     - 2.071 mV
+     - 0
+     - 1.580 % (4.74 %)
+     - ±6.2 %
+   * - SG13G2
+     - ``cascode_mirror_n1x1``
+     - 10.03 /V
+     - 1.950 mV
+     - 0.336 %
+     - 2.806 % (8.42 %)
+     - ±11 %
+   * - SG13G2
+     - ``cascode_mirror_p1x1``
+     - 7.04 /V
+     - 0.778 mV
+     - 0.184 %
+     - 0.816 % (2.45 %)
+     - ±3.2 %
+
+The Monte Carlo σ of the sign-off runs below (half the distance between mean + 3σ and mean − 3σ, over three) agrees with the prediction within 16 %: 2.566 % against 2.514 % and 1.325 % against 1.580 % on SKY130, 2.554 % against 2.806 % and 0.868 % against 0.816 % on SG13G2. A σ from 40 samples spreads by about 11 %.
+
+SKY130
+~~~~~~
+
+The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` on the RC-extracted netlists at the three locked corners, on 2026-12-24, with the mismatch rows at typical over 40 samples. Every row of the configuration passed, the simple mirror's included. The run took 296 s of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_hot
+     - fast_cold
+   * - ``cn_ratio``
+     - ≤ 0.5 %
+     - 0.218 %
+     - 0.189 %
+     - 0.264 %
+   * - ``cn_diode_ratio``
+     - ≤ 0.73 %
+     - 0.294 %
+     - 0.346 %
+     - 0.276 %
+   * - ``cn_rout``
+     - ≥ 6 MΩ
+     - 7.78 MΩ
+     - 8.17 MΩ
+     - 7.09 MΩ
+   * - ``cn_in_v``
+     - ≤ 0.86 V
+     - 0.812 V
+     - 0.821 V
+     - 0.810 V
+   * - ``cn_compliance``
+     - ≤ 0.68 V
+     - 0.571 V
+     - 0.486 V
+     - 0.663 V
+   * - ``cn_margin``
+     - ≥ 50 mV
+     - 126.0 mV
+     - 92.0 mV
+     - 128.0 mV
+   * - ``cp_ratio``
+     - ≤ 0.5 %
+     - 0.250 %
+     - 0.227 %
+     - 0.286 %
+   * - ``cp_diode_ratio``
+     - ≤ 0.72 %
+     - 0.348 %
+     - 0.375 %
+     - 0.346 %
+   * - ``cp_rout``
+     - ≥ 10 MΩ
+     - 13.83 MΩ
+     - 15.03 MΩ
+     - 12.36 MΩ
+   * - ``cp_in_v``
+     - ≤ 1.39 V
+     - 1.267 V
+     - 1.211 V
+     - 1.332 V
+   * - ``cp_compliance``
+     - ≤ 0.99 V
+     - 0.784 V
+     - 0.631 V
+     - 0.954 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - mean − 3σ
+     - mean + 3σ
+   * - ``cn_ratio_3sigma``
+     - ±9.9 %
+     - −7.38 %
+     - +8.02 %
+   * - ``cp_ratio_3sigma``
+     - ±6.2 %
+     - −4.47 %
+     - +3.48 %
+
+The output resistance lies within 7 % of its hand value and every voltage within 15 mV of it, while the ratio figures carry the extracted offset described below. The loads sit 0.60 to 0.79 V above vss (Mm) and 0.82 to 1.18 V below vdd (NMOS) from slow_hot to fast_cold, and the track-and-hold's margin is 92 mV at slow_hot.
+
+Note that the extracted ratio error is 0.19 to 0.29 % on both SKY130 cells, where the schematic reads below 1e-8 % and SG13G2's extracted cells read 0.02 to 0.03 %. Both outputs read low. The hand table above puts 0.5 % at 32 Ω of source-resistance difference between M4 and M2, so this is about 14 Ω, or a difference in the drain voltage of M2 against M4, to which a lower device at the onset of saturation is sensitive (g_ds/I = 1.35 /V at typical). Where the resistance sits has not been traced yet. It is inside the row, and the diode-ratio limits carry it in their 0.5 %.
+
+SG13G2
+~~~~~~
+
+The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``, on 2026-12-24, in the same way. The run took 91 s of wall time. Two of our rows fail, ``cn_margin`` at typical and slow_hot and ``cp_compliance`` at fast_cold, and every other row of the configuration passed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - typical
+     - slow_hot
+     - fast_cold
+   * - ``cn_ratio``
+     - ≤ 0.5 %
+     - 0.026 %
+     - 0.021 %
+     - 0.032 %
+   * - ``cn_diode_ratio``
+     - ≤ 2.5 %
+     - 0.100 %
+     - 0.574 %
+     - 0.382 %
+   * - ``cn_rout``
+     - ≥ 2.9 MΩ
+     - 3.76 MΩ
+     - 3.46 MΩ
+     - 4.25 MΩ
+   * - ``cn_in_v``
+     - ≤ 0.50 V
+     - 0.431 V
+     - 0.469 V
+     - 0.399 V
+   * - ``cn_compliance``
+     - ≤ 0.62 V
+     - 0.448 V
+     - 0.320 V
+     - 0.602 V
+   * - ``cn_margin``
+     - ≥ 50 mV
+     - 47.0 mV (fails)
+     - 2.7 mV (fails)
+     - 74.0 mV
+   * - ``cp_ratio``
+     - ≤ 0.5 %
+     - 0.018 %
+     - 0.016 %
+     - 0.022 %
+   * - ``cp_diode_ratio``
+     - ≤ 0.60 %
+     - 0.024 %
+     - 0.020 %
+     - 0.088 %
+   * - ``cp_rout``
+     - ≥ 12 MΩ
+     - 17.36 MΩ
+     - 19.70 MΩ
+     - 13.21 MΩ
+   * - ``cp_in_v``
+     - ≤ 0.67 V
+     - 0.598 V
+     - 0.635 V
+     - 0.552 V
+   * - ``cp_compliance``
+     - ≤ 0.54 V
+     - 0.444 V
+     - 0.389 V
+     - 0.579 V (fails)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - mean − 3σ
+     - mean + 3σ
+   * - ``cn_ratio_3sigma``
+     - ±11 %
+     - −7.85 %
+     - +7.48 %
+   * - ``cp_ratio_3sigma``
+     - ±3.2 %
+     - −2.75 %
+     - +2.46 %
+
+``cp_compliance`` fails because its limit came from the first version of the hand calculation, as described above. The mended calculation gives 0.568 V at fast_cold against 0.579 V extracted. The cell is not at fault there, and the row stays at 0.54 V.
+
+The margin can't reach 50 mV with the Mm of the architecture's sizing table. At slow_hot the Mm-sized PMOS diode (W/L = 4) needs 0.84 V of the 1.08 V supply at 30 µA and leaves 0.243 V on the output. The NMOS cascode's own mid node sits near 0.3 V at 30 µA, so at 0.243 V M1 is in its triode region and the output is already on its knee, where 0.1 % of the current is lost within 3 mV. At typical the load leaves 0.421 V, above the knee, and the margin is set by the output resistance near the load. The 47 mV read there stand for an output resistance of about 1.6 MΩ at 30 µA, averaged over the droop. The margin is at most 0.1 % of the current times the output resistance, so 50 mV needs at least 1.67 MΩ at 30 µA, and at the same time the load's voltage must lie 50 mV above the knee.
+
+Two changes were tried in the hand calculation only, on copies of the written netlist (not committed, not run through signoff). An Mm of W/L = 16 (4 fingers of 4 µm) raises the load's voltage at 20 µA and slow_hot from 0.333 V to 0.537 V and gives a hand margin of 71, 50.1 and 98.6 mV at typical, slow_hot and fast_cold, which only just reaches the budget at slow_hot. Widening the cascode's lower NMOS to 4 fingers of 4 µm with the upper devices unchanged lowers the mid node by about 0.1 V but also the output resistance, to 1.2 to 2.7 MΩ at 20 µA, and gives only 33, 6 and 50 mV. A margin with room to spare needs both a larger Mm and more output resistance in the cascode (a longer upper or lower device), and both belong to the track-and-hold's sizing. The row stays at 50 mV.
+
+Planted faults
+--------------
+
+Both sign-off runs fail the ``faults`` group as well, which does not involve the cascode benches. ``ring_side_dropped.patch`` no longer applies to ``src/draw/mirror.rs`` (its hunk fails), and with ``end_dummies_dropped.patch`` applied ``make check`` stops at ``cascode_mirror_n1x1``, whose lower row reports ``xm4`` and not the ``xm1`` that the entry expects. Both patches predate the drawing of stacked rows that the cascode and regulated cells brought, and they need renewing with it.

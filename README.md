@@ -9,8 +9,14 @@ Today it draws the simple current mirror of the thesis (section 2.3.1) on both k
 | `simple_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 4 per device | 1:1 |
 | `simple_mirror_n1x4` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 2 per unit | 1:4 |
 | `simple_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, 5 µm × 1 µm fingers, 8 per device | 1:1 |
+| `cascode_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, lower 4 fingers of 1 µm × 1 µm, upper 16 fingers | 1:1 |
+| `cascode_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, lower 4 fingers of 2 µm × 1 µm, upper 16 fingers | 1:1 |
 
-The ports are `iin iout vss` on the NMOS mirrors and `iin iout vdd` on the PMOS mirror, in that order in every view.
+The ports are `iin iout vss` on the NMOS mirrors and `iin iout vdd` on the PMOS mirrors, in that order in every view.
+
+The cascode mirrors are the thesis's accurate compact cascode mirror (section 2.3.1), whose upper devices are (1+δ)²/δ² times as wide as the lower ones. `doc/cascode_mirror.rst` gives their hand calculation, rows and signed-off figures. Their hand values at every corner come from the written netlists:
+
+    make cascode-hand
 
 ## Set-up
 
