@@ -31,6 +31,7 @@ rust-test:
 python-test:
 	$(PYTHON_EXE) -m unittest discover -s tests/ihp_rules
 	$(PYTHON_EXE) -m unittest discover -s tests/cascode_hand
+	$(PYTHON_EXE) -m unittest discover -s tests/cascode_bench
 
 # Own LU.b and wide-metal spacing margins of every SG13G2 cell
 ihp-rules: views

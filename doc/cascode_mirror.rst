@@ -123,7 +123,9 @@ The ``p1x1_`` figures are the same for the PMOS cell. The NMOS cell's load is a 
 
 The compliance is found from the load's voltage downward. A 20 mV sweep of the forced output voltage finds the first step that leaves the 0.1 % band, and a 2 mV sweep of that step gives the figure, so it is at most 2 mV above the exact crossing. When the band is never left, no figure is printed and the row fails. Because the reference is the current at the load's voltage, the figure measures how far below the load the mirror can go. A cascode of 7 MΩ at 20 µA loses 0.1 % over 140 mV, so on SKY130 the figure is set by the output resistance long before the upper device leaves saturation. The margin figure is therefore at most 0.1 % of the current times the output resistance, and it is smaller when the load's voltage comes close to the knee.
 
-The extracted cells hold several thousand resistors, and each deck sets ``.options klu``, which solves them about three times as fast as the default solver. One bench run takes about 12 s on SKY130.
+The extracted cells hold several thousand resistors, and each deck sets ``.options klu reltol=1e-6``. KLU solves them about three times as fast as the default solver, and one bench run takes about 12 s on SKY130. The tighter tolerance is there because the rows resolve 0.1 % of the output current. On a stand-in cell with a nonlinear output the default tolerance of 1e-3 moved the current by up to 3 nA in 20 µA. On the extracted cells it read the SG13G2 output resistance 7 to 12 % low and SKY130's PMOS one 0.8 % high at fast_cold, and it moved no other figure by more than 0.2 %.
+
+The measurements are tested on stand-in cells (``tests/cascode_bench``, with the stand-ins in ``tests/cases/cascode_bench/standins.sp``), whose input is a fixed voltage and whose output current rises linearly with the output voltage, so that every figure is known exactly. The tests run both benches, put the band's edge 0.1 % of the output resistance either side of a grid point, add a dip of 0.3 % below which the current is back in the band (the figure must stay above the dip), and make the output so flat that the band is never left, where no figure may be printed. They run in ``make python-test``, together with the tests of the hand calculation (``tests/cascode_hand``).
 
 Hand calculation
 ----------------
@@ -259,7 +261,7 @@ The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst
      - ``cn_diode_ratio``
      - ≤ 2.5 %
      - 1.547 %, slow_hot
-     - 0.568 %, slow_hot
+     - 0.567 %, slow_hot
      - 1.3 %
    * - SG13G2
      - ``cn_margin``
@@ -373,12 +375,12 @@ where σ(V_th) and σ(β)/β of a lower device are the finger's values from the 
      - 0.816 % (2.45 %)
      - ±3.2 %
 
-The Monte Carlo σ of the sign-off runs below (half the distance between mean + 3σ and mean − 3σ, over three) agrees with the prediction within 16 %: 2.566 % against 2.514 % and 1.325 % against 1.580 % on SKY130, 2.554 % against 2.806 % and 0.868 % against 0.816 % on SG13G2. A σ from 40 samples spreads by about 11 %.
+The Monte Carlo σ of the sign-off runs below (the distance between mean − 3σ and mean + 3σ over six) agrees with the prediction within 16 %: 2.566 % against 2.514 % and 1.325 % against 1.580 % on SKY130, 2.554 % against 2.806 % and 0.868 % against 0.816 % on SG13G2. A σ from 40 samples spreads by about 11 %.
 
 SKY130
 ~~~~~~
 
-The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` on the RC-extracted netlists at the three locked corners, on 2026-12-24, with the mismatch rows at typical over 40 samples. Every row of the configuration passed, the simple mirror's included. The run took 296 s of wall time.
+The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` on the RC-extracted netlists at the three locked corners, on 2026-12-24, with the mismatch rows at typical over 40 samples. Every row of the configuration passed, the simple mirror's included. The run took 290 s of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -432,7 +434,7 @@ The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` 
      - ≥ 10 MΩ
      - 13.83 MΩ
      - 15.03 MΩ
-     - 12.36 MΩ
+     - 12.27 MΩ
    * - ``cp_in_v``
      - ≤ 1.39 V
      - 1.267 V
@@ -462,12 +464,12 @@ The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` 
 
 The output resistance lies within 7 % of its hand value and every voltage within 15 mV of it, while the ratio figures carry the extracted offset described below. The loads sit 0.60 to 0.79 V above vss (Mm) and 0.82 to 1.18 V below vdd (NMOS) from slow_hot to fast_cold, and the track-and-hold's margin is 92 mV at slow_hot.
 
-Note that the extracted ratio error is 0.19 to 0.29 % on both SKY130 cells, where the schematic reads below 1e-8 % and SG13G2's extracted cells read 0.02 to 0.03 %. Both outputs read low. The hand table above puts 0.5 % at 32 Ω of source-resistance difference between M4 and M2, so this is about 14 Ω, or a difference in the drain voltage of M2 against M4, to which a lower device at the onset of saturation is sensitive (g_ds/I = 1.35 /V at typical). Where the resistance sits has not been traced yet. It is inside the row, and the diode-ratio limits carry it in their 0.5 %.
+Note that the extracted ratio error is 0.19 to 0.29 % on both SKY130 cells, where the schematic reads below 1e-8 % and SG13G2's extracted cells read 0.02 to 0.03 %. Both outputs read low. An ngspice run of the extracted NMOS cell at typical, with the output at the input's voltage (a one-off deck on signoff's extracted netlist, not kept), shows where it comes from. The sources of the lower fingers sit 0.45 to 0.93 mV above vss, because the rail carries both stacks' 40 µA out to the ring at the row's ends. The two outer fingers of M4 sit at 0.45 and 0.60 mV and carry 5.015 and 5.007 µA, while the other two M4 fingers and all four M2 fingers sit at 0.91 to 0.93 mV and carry 4.989 µA each. The common-centroid row ``D A B B A D`` cancels a linear gradient but not this drop, which is symmetric and largest in the middle, where M2's pairs are. The error is inside the row, and the diode-ratio limits carry it in their 0.5 %. A rail that also reaches the ring at the middle of the lower row would remove most of it.
 
 SG13G2
 ~~~~~~
 
-The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``, on 2026-12-24, in the same way. The run took 91 s of wall time. Two of our rows fail, ``cn_margin`` at typical and slow_hot and ``cp_compliance`` at fast_cold, and every other row of the configuration passed.
+The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``, on 2026-12-24, in the same way. The run took 101 s of wall time. Two of our rows fail, ``cn_margin`` at typical and slow_hot and ``cp_compliance`` at fast_cold, and every other row of the configuration passed.
 
 .. list-table::
    :header-rows: 1
@@ -489,9 +491,9 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - 0.382 %
    * - ``cn_rout``
      - ≥ 2.9 MΩ
-     - 3.76 MΩ
-     - 3.46 MΩ
-     - 4.25 MΩ
+     - 4.02 MΩ
+     - 3.70 MΩ
+     - 4.54 MΩ
    * - ``cn_in_v``
      - ≤ 0.50 V
      - 0.431 V
@@ -499,14 +501,14 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - 0.399 V
    * - ``cn_compliance``
      - ≤ 0.62 V
-     - 0.448 V
+     - 0.446 V
      - 0.320 V
      - 0.602 V
    * - ``cn_margin``
      - ≥ 50 mV
-     - 47.0 mV (fails)
+     - 49.0 mV (fails)
      - 2.7 mV (fails)
-     - 74.0 mV
+     - 76.0 mV
    * - ``cp_ratio``
      - ≤ 0.5 %
      - 0.018 %
@@ -519,9 +521,9 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - 0.088 %
    * - ``cp_rout``
      - ≥ 12 MΩ
-     - 17.36 MΩ
-     - 19.70 MΩ
-     - 13.21 MΩ
+     - 19.62 MΩ
+     - 22.37 MΩ
+     - 14.80 MΩ
    * - ``cp_in_v``
      - ≤ 0.67 V
      - 0.598 V
@@ -531,7 +533,7 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - ≤ 0.54 V
      - 0.444 V
      - 0.389 V
-     - 0.579 V (fails)
+     - 0.577 V (fails)
 
 .. list-table::
    :header-rows: 1
@@ -549,9 +551,9 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - −2.75 %
      - +2.46 %
 
-``cp_compliance`` fails because its limit came from the first version of the hand calculation, as described above. The mended calculation gives 0.568 V at fast_cold against 0.579 V extracted. The cell is not at fault there, and the row stays at 0.54 V.
+``cp_compliance`` fails because its limit came from the first version of the hand calculation, as described above. The mended calculation gives 0.568 V at fast_cold against 0.577 V extracted. The cell is not at fault there, and the row stays at 0.54 V.
 
-The margin can't reach 50 mV with the Mm of the architecture's sizing table. At slow_hot the Mm-sized PMOS diode (W/L = 4) needs 0.84 V of the 1.08 V supply at 30 µA and leaves 0.243 V on the output. The NMOS cascode's own mid node sits near 0.3 V at 30 µA, so at 0.243 V M1 is in its triode region and the output is already on its knee, where 0.1 % of the current is lost within 3 mV. At typical the load leaves 0.421 V, above the knee, and the margin is set by the output resistance near the load. The 47 mV read there stand for an output resistance of about 1.6 MΩ at 30 µA, averaged over the droop. The margin is at most 0.1 % of the current times the output resistance, so 50 mV needs at least 1.67 MΩ at 30 µA, and at the same time the load's voltage must lie 50 mV above the knee.
+The margin can't reach 50 mV with the Mm of the architecture's sizing table. At slow_hot the Mm-sized PMOS diode (W/L = 4) needs 0.84 V of the 1.08 V supply at 30 µA and leaves 0.243 V on the output. The NMOS cascode's own mid node sits near 0.3 V at 30 µA, so at 0.243 V M1 is in its triode region and the output is already on its knee, where 0.1 % of the current is lost within 3 mV. At typical the load leaves 0.421 V, above the knee, and the margin is set by the output resistance near the load. The 49 mV read there stand for an output resistance of about 1.6 MΩ at 30 µA, averaged over the droop. The margin is at most 0.1 % of the current times the output resistance, so 50 mV needs at least 1.67 MΩ at 30 µA, and at the same time the load's voltage must lie 50 mV above the knee.
 
 Two changes were tried in the hand calculation only, on copies of the written netlist (not committed, not run through signoff). An Mm of W/L = 16 (4 fingers of 4 µm) raises the load's voltage at 20 µA and slow_hot from 0.333 V to 0.537 V and gives a hand margin of 71, 50.1 and 98.6 mV at typical, slow_hot and fast_cold, which only just reaches the budget at slow_hot. Widening the cascode's lower NMOS to 4 fingers of 4 µm with the upper devices unchanged lowers the mid node by about 0.1 V but also the output resistance, to 1.2 to 2.7 MΩ at 20 µA, and gives only 33, 6 and 50 mV. A margin with room to spare needs both a larger Mm and more output resistance in the cascode (a longer upper or lower device), and both belong to the track-and-hold's sizing. The row stays at 50 mV.
 

@@ -364,7 +364,7 @@ def deck(kit, corner, pdk_root, cells, lower, delta, windows, loads):
                 lines += [f"vprobe_{name} {name}_out {name}_force 0"]
             lines += [""]
 
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "op"]
+    lines += [".options reltol=1e-6", "", ".control", "set num_threads=1", "set wr_singlescale", "op"]
     for polarity in ("n", "p"):
         for amps in (10, 20, 30):
             lines += [f"let dio_{polarity}{amps}_v = {from_rail(polarity, f'dio_{polarity}{amps}')}"]
