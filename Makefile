@@ -8,7 +8,7 @@ TIMES := build/signoff-times.txt
 DELTA := build/delta
 PYTHON_EXE ?= python3
 
-.PHONY: all views check test rust-test python-test ihp-rules lvs-klayout delta signoff clean
+.PHONY: all views check test rust-test python-test ihp-rules lvs-klayout delta cascode-hand signoff clean
 
 all: views
 
@@ -33,6 +33,8 @@ rust-test:
 python-test: views
 	$(PYTHON_EXE) -m unittest discover -s tests/ihp_rules
 	$(PYTHON_EXE) -m unittest discover -s tests/lvs_klayout
+	$(PYTHON_EXE) -m unittest discover -s tests/cascode_hand
+	$(PYTHON_EXE) -m unittest discover -s tests/cascode_bench
 
 # Own LU.b and wide-metal spacing margins of every SG13G2 cell
 ihp-rules: views
@@ -53,6 +55,10 @@ delta: $(BIN)
 			echo "make delta: $$table differs from the new fit in $(DELTA)/$${kit}_delta.txt"; status=1; \
 		fi; \
 	done; exit $$status
+
+# Hand values of the cascode mirrors' rows at every corner, from the written netlists
+cascode-hand: views
+	@for kit in $(KITS); do $(PYTHON_EXE) scripts/cascode_hand.py --kit $$kit || exit 1; done
 
 # Each run's wall time goes to $(TIMES), which CI prints.
 signoff: views
