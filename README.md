@@ -2,7 +2,13 @@
 
 lazymirror is a Rust crate that draws matched-device layout primitives from typed descriptions and writes the SPICE netlist, GDS and LEF of each cell from one Rust object. It serves SKY130 at 1.8 V (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`) and SG13G2 at 1.2 V (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`). The first block it builds toward is a fast current-mode track-and-hold.
 
-Today it draws the simple current mirror of the thesis (section 2.3.1) on both kits, from one description per cell, as an interdigitated row of shared-drain finger pairs with a dummy finger at each end and a closed guard ring. `doc/simple_mirror.rst` describes its layout and signed-off figures (ratio error with the output forced and into a diode-connected load, output resistance, and the 3σ ratio error over 40 mismatch samples), and `doc/design_review.rst` tracks the findings of the design review. Two planted layout faults (a ring side without taps, rows without end dummies) are patches in `tests/faults/` that every sign-off run applies to a copy and that the layout check must catch.
+Today it draws three mirror families on both kits, from one description per cell, each with end dummies on every row and a closed guard ring:
+
+- the simple current mirror of the thesis (section 2.3.1), an interdigitated row of shared-drain finger pairs (`doc/simple_mirror.rst`);
+- the thesis's accurate compact cascode mirror (section 2.3.1), a common-centroid lower pair and an upper pair (1+δ)²/δ² times as wide, with δ fitted from the kit's models (`doc/cascode_mirror.rst`);
+- the survey's regulated-cascode mirror with active feedback (section 2.4, Fig. 5b), whose feedback current I_K = I_IN/κ is copied from the input through a PMOS pair in its own well and ring (`doc/regulated_mirror.rst`).
+
+Each note gives the hand calculation behind every row and the figures of the sign-off runs: ratio error with the output forced and into a diode-connected load, output resistance, input voltage, compliance and the 3σ ratio error over 40 mismatch samples. `doc/design_review.rst` tracks the findings of the design review, and `doc/layout_check.rst` the layout check. Two planted layout faults (a ring side without taps, rows without end dummies) are patches in `tests/faults/` that every sign-off run applies to a copy and that the layout check must catch.
 
 | cell | devices (SKY130, SG13G2) | ratio |
 |---|---|---|
@@ -11,10 +17,9 @@ Today it draws the simple current mirror of the thesis (section 2.3.1) on both k
 | `simple_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, 5 µm × 1 µm fingers, 8 per device | 1:1 |
 | `cascode_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, lower 4 fingers of 1 µm × 1 µm, upper 16 fingers | 1:1 |
 | `cascode_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, lower 4 fingers of 2 µm × 1 µm, upper 16 fingers | 1:1 |
+| `regulated_mirror_n1x1` | NMOS 8 fingers of 2 µm × 1 µm for M1, M2 and M3, 2 for MA and MK (κ = 4), PMOS pair 4 fingers of 1 µm × 1 µm | 1:1 |
 
-The ports are `iin iout vss` on the NMOS mirrors and `iin iout vdd` on the PMOS mirrors, in that order in every view.
-
-The cascode mirrors are the thesis's accurate compact cascode mirror (section 2.3.1), whose upper devices are (1+δ)²/δ² times as wide as the lower ones. `doc/cascode_mirror.rst` gives their hand calculation, rows and signed-off figures. Their hand values at every corner come from the written netlists:
+The ports are `iin iout vss` on the NMOS mirrors, `iin iout vdd` on the PMOS mirrors and `iin iout vdd vss` on the regulated mirror, in that order in every view. The hand values of the cascode mirrors' rows at every corner come from the written netlists:
 
     make cascode-hand
 
@@ -24,7 +29,7 @@ The main job writes every netlist, GDS and LEF into `build/KIT/`:
 
     make
 
-The tests run the Rust and Python tests, `make`, the layout check of every cell, our own SG13G2 rule measurements, the body-effect fit and every sign-off run, and fail when any of them fails:
+The tests run the Rust and Python tests, `make`, the layout check of every cell, our own SG13G2 rule measurements, the kit's KLayout LVS on every SG13G2 cell, the body-effect fit and every sign-off run, and fail when any of them fails:
 
     make test
 
@@ -42,13 +47,13 @@ Beside the sign-off runs, `make lvs-klayout` (part of `make test`) runs the kit'
 
 KIT is `sky130` or `sg13g2`.
 
-`check` reads the written GDS, LEF and SPICE of a cell back and checks from the geometry that the pins agree, that the drawn gates equal the netlist, that matched centroids coincide, that every row ends in dummies of its own finger size and pitch, that the guard ring is closed, that every device sits in the right well with its body on that well's taps, and that no device terminal is cut off from its net. `doc/layout_check.rst` describes each invariant, what it does not see, and the case written for every known weakness.
+`check` reads the written GDS, LEF and SPICE of a cell back and checks from the geometry that the pins agree, that the drawn gates equal the netlist, that matched centroids coincide, that every row ends in dummies of its own finger size and pitch, that every guard ring is closed (a PMOS pair's own ring inside an NMOS cell too), that every device sits in the right well with its body on that well's taps, and that no device terminal is cut off from its net. `doc/layout_check.rst` describes each invariant, what it does not see, and the case written for every known weakness.
 
     $PYTHON_EXE scripts/ihp_rules.py FILE.gds [FILE.gds ...]
 
 `ihp_rules.py` (run on every SG13G2 cell by `make ihp-rules`) prints the margin of each SG13G2 layout to two rules, LU.b (every part of an N+ area outside an NWell within 20 µm of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and the worst margin of each over all files. It exits 1 when a margin is negative and 2 when a file can't be measured. The kit's DRC deck, which `signoff` runs, checks the same rules as pass or fail only.
 
-`delta` fits the body-effect factor δ = γ / (2√(2φF)) of the kit's NMOS and PMOS at the locked corners of the sign-off and writes the table to FILE, or to standard output. The cascode mirror of the thesis (section 2.3.1) will size its upper devices from δ and read it with `lazymirror::kit::delta` from the committed tables `src/kit/sky130_delta.txt` and `src/kit/sg13g2_delta.txt`. The fit runs ngspice on the mirror's lower devices (NMOS 4 × 1 µm / 1 µm, PMOS 4 × 2 µm / 1 µm) and reads V_GS at 20 µA with V_DS at the corner's supply, for V_SB from 0 to 0.4 V in 0.05 V steps. A shift of V_GS at constant current is a shift of V_T, so V_GS(V_SB) − V_GS(0) = γ (√(2φF + V_SB) − √(2φF)) is fitted by least squares, with 2φF from 0.3 V to 1.5 V in 1 mV steps. The PMOS uses magnitudes. A fit fails when it misses V_GS by more than 0.1 mV rms or when its best 2φF lies on either end of that range, and so does a run in which ngspice reports an error. `make delta` fits both kits again into `build/delta/` and fails when a table differs from the committed one. The corners are these:
+`delta` fits the body-effect factor δ = γ / (2√(2φF)) of the kit's NMOS and PMOS at the locked corners of the sign-off and writes the table to FILE, or to standard output. The cascode mirror sizes its upper devices from δ at typical, read with `lazymirror::kit::delta` from the committed tables `src/kit/sky130_delta.txt` and `src/kit/sg13g2_delta.txt`. The fit runs ngspice on the mirror's lower devices (NMOS 4 × 1 µm / 1 µm, PMOS 4 × 2 µm / 1 µm) and reads V_GS at 20 µA with V_DS at the corner's supply, for V_SB from 0 to 0.4 V in 0.05 V steps. A shift of V_GS at constant current is a shift of V_T, so V_GS(V_SB) − V_GS(0) = γ (√(2φF + V_SB) − √(2φF)) is fitted by least squares, with 2φF from 0.3 V to 1.5 V in 1 mV steps. The PMOS uses magnitudes. A fit fails when it misses V_GS by more than 0.1 mV rms or when its best 2φF lies on either end of that range, and so does a run in which ngspice reports an error. `make delta` fits both kits again into `build/delta/` and fails when a table differs from the committed one. The corners are these:
 
 | corner | SKY130 | SG13G2 |
 |---|---|---|
