@@ -6,7 +6,7 @@
 //! stubs also carry the gate contacts. Where the kit has local interconnect, contacts land
 //! on it and vias take them up to metal1; elsewhere metal1 sits on the contacts.
 
-use super::{cuts, snap, tap_ring};
+use super::{cuts, snap, tap_ring, Heights};
 use crate::cell::{Cell, Direction, PinUse};
 use crate::geom::Rect;
 use crate::kit::{Kit, Polarity};
@@ -64,26 +64,10 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
     // diffusion and its contacts
     let diff = Rect::new(0, 0, width, w);
     cell.add(layers.diff, diff);
-    let rows = cuts(rules.diff_enclose_contact, w - rules.diff_enclose_contact, rules.contact, rules.contact_space, grid);
-    let contact_top = rows.last().unwrap() + rules.contact;
-    let strip_local = (rows[0] - rules.local_enclose_contact_end, contact_top + rules.local_enclose_contact_end);
-    let strip_vias = match local {
-        Some(_) => cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid),
-        None => rows.clone(),
-    };
+    let Heights { rows, strip_local, strip_vias, pc_low, pc_high, strap, lowest_stub, rail_pc_low, rail_pc_high } =
+        Heights::new(&rules, w, local.is_some());
 
     // gate strap above, dummy gate contacts below
-    let pc_low = w + rules.poly_contact_to_diff;
-    let pc_high = pc_low + rules.contact;
-    let strap = (pc_low - rules.poly_enclose_contact, pc_high + rules.poly_enclose_contact);
-    let lowest_stub = strip_vias[0] - rules.metal1_enclose_via_end;
-    let rail_pc_high = snap(
-        (-rules.poly_contact_to_diff)
-            .min(-rules.poly_endcap - rules.poly_enclose_contact)
-            .min(lowest_stub - rules.metal1_space - rules.metal1_enclose_via),
-        grid,
-    );
-    let rail_pc_low = rail_pc_high - rules.contact;
     let rail_local = Rect::new(0, rail_pc_low, width, rail_pc_high);
     let mark = |cell: &mut Cell<K>, cut: Rect| {
         if let Some(pc_mark) = layers.poly_contact_mark {

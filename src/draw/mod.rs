@@ -5,8 +5,43 @@ pub mod rows;
 
 use crate::cell::Cell;
 use crate::geom::Rect;
-use crate::kit::{Kit, Polarity};
+use crate::kit::{Kit, Polarity, Rules};
 use crate::Error;
+
+/// Heights in a row of fingers `w` tall, with the diffusion from 0 to `w`: the contact rows
+/// of the strips, the gate strap's contacts above and the dummies' gate contacts below.
+pub struct Heights {
+    pub rows: Vec<i64>,
+    pub strip_local: (i64, i64),
+    pub strip_vias: Vec<i64>,
+    pub pc_low: i64,
+    pub pc_high: i64,
+    pub strap: (i64, i64),
+    pub lowest_stub: i64,
+    pub rail_pc_low: i64,
+    pub rail_pc_high: i64,
+}
+
+impl Heights {
+    pub fn new(rules: &Rules, w: i64, local: bool) -> Heights {
+        let grid = rules.grid;
+        let rows = cuts(rules.diff_enclose_contact, w - rules.diff_enclose_contact, rules.contact, rules.contact_space, grid);
+        let contact_top = rows.last().unwrap() + rules.contact;
+        let strip_local = (rows[0] - rules.local_enclose_contact_end, contact_top + rules.local_enclose_contact_end);
+        let strip_vias = if local { cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid) } else { rows.clone() };
+        let pc_low = w + rules.poly_contact_to_diff;
+        let pc_high = pc_low + rules.contact;
+        let strap = (pc_low - rules.poly_enclose_contact, pc_high + rules.poly_enclose_contact);
+        let lowest_stub = strip_vias[0] - rules.metal1_enclose_via_end;
+        let rail_pc_high = snap(
+            (-rules.poly_contact_to_diff)
+                .min(-rules.poly_endcap - rules.poly_enclose_contact)
+                .min(lowest_stub - rules.metal1_space - rules.metal1_enclose_via),
+            grid,
+        );
+        Heights { rows, strip_local, strip_vias, pc_low, pc_high, strap, lowest_stub, rail_pc_low: rail_pc_high - rules.contact, rail_pc_high }
+    }
+}
 
 /// Snaps down to the grid.
 pub fn snap(value: i64, grid: i64) -> i64 {

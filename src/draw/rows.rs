@@ -7,7 +7,7 @@
 
 use std::collections::BTreeMap;
 
-use super::{cuts, snap, tap_ring};
+use super::{cuts, snap, tap_ring, Heights};
 use crate::cell::{Cell, Direction, PinUse, Shape};
 use crate::geom::Rect;
 use crate::kit::{Kit, Polarity};
@@ -169,25 +169,8 @@ fn draw_row<K: Kit>(row: &Row, rail: &str) -> Result<Drawn<K>, Error> {
     let stub_past_diff = stub_half - rules.diff_end_enclose_contact - rules.contact / 2;
     let gap = -snap(-rules.diff_space.max(rules.metal1_space + 2 * stub_past_diff), grid);
 
-    // vertical positions, as in a mirror row
-    let rows = cuts(rules.diff_enclose_contact, w - rules.diff_enclose_contact, rules.contact, rules.contact_space, grid);
-    let contact_top = rows.last().unwrap() + rules.contact;
-    let strip_local = (rows[0] - rules.local_enclose_contact_end, contact_top + rules.local_enclose_contact_end);
-    let strip_vias = match local {
-        Some(_) => cuts(strip_local.0, strip_local.1, rules.via, rules.via_space, grid),
-        None => rows.clone(),
-    };
-    let pc_low = w + rules.poly_contact_to_diff;
-    let pc_high = pc_low + rules.contact;
-    let strap = (pc_low - rules.poly_enclose_contact, pc_high + rules.poly_enclose_contact);
-    let lowest_stub = strip_vias[0] - rules.metal1_enclose_via_end;
-    let rail_pc_high = snap(
-        (-rules.poly_contact_to_diff)
-            .min(-rules.poly_endcap - rules.poly_enclose_contact)
-            .min(lowest_stub - rules.metal1_space - rules.metal1_enclose_via),
-        grid,
-    );
-    let rail_pc_low = rail_pc_high - rules.contact;
+    let Heights { rows, strip_local, strip_vias, pc_low, pc_high, strap, lowest_stub, rail_pc_low, rail_pc_high } =
+        Heights::new(&rules, w, local.is_some());
     let rail_metal_top = rail_pc_high + rules.metal1_enclose_via;
     let plate_low = rail_pc_low - rules.metal1_enclose_via_end;
     let mark = |cell: &mut Cell<K>, cut: Rect| {
