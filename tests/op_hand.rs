@@ -8,7 +8,7 @@ use std::path::Path;
 use std::process::Command;
 
 use common::{
-    figure, logical_lines, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL,
+    figure, logical_lines, models, normal, probe_drain, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL,
     SKY130_TYPICAL,
 };
 use lazymirror::kit::{delta, Polarity, Sg13g2, Sky130};
@@ -260,58 +260,6 @@ fn lower_device(netlist: &str, cascode: &Cascode, kit: &Kit) -> Result<String, S
         ));
     }
     Ok(words[5..].join(" "))
-}
-
-// Copies the netlist with the device's drain on a new net fed through a 0 V source.
-fn probe_drain(netlist: &str, cell: &str, device: &str, source: &str) -> Result<String, String> {
-    let mut lines = logical_lines(netlist);
-    let first = |line: &String, keyword: &str| {
-        line.split_whitespace()
-            .next()
-            .is_some_and(|word| word.eq_ignore_ascii_case(keyword))
-    };
-
-    let headers: Vec<usize> = (0..lines.len())
-        .filter(|&index| {
-            first(&lines[index], ".subckt") && lines[index].split_whitespace().nth(1) == Some(cell)
-        })
-        .collect();
-    let [start] = headers[..] else {
-        return Err(format!(
-            "{} subcircuits named {cell}, one expected",
-            headers.len()
-        ));
-    };
-    let end = (start..lines.len())
-        .find(|&index| first(&lines[index], ".ends"))
-        .ok_or_else(|| format!("{cell} has no .ends"))?;
-
-    let found: Vec<usize> = (start + 1..end)
-        .filter(|&index| first(&lines[index], device))
-        .collect();
-    let [at] = found[..] else {
-        return Err(format!(
-            "{} devices {device} in {cell}, one expected",
-            found.len()
-        ));
-    };
-    let net = format!("{device}_drain");
-    let taken = lines
-        .iter()
-        .flat_map(|line| line.split_whitespace())
-        .any(|word| word.eq_ignore_ascii_case(&net) || word.eq_ignore_ascii_case(source));
-    if taken {
-        return Err(format!("{net} or {source} is already in {cell}"));
-    }
-
-    let mut words: Vec<String> = lines[at].split_whitespace().map(String::from).collect();
-    if words.len() < 5 {
-        return Err(format!("{device} of {cell} has no four terminals"));
-    }
-    let drain = std::mem::replace(&mut words[1], net.clone());
-    lines[at] = words.join(" ");
-    lines.insert(end, format!("{source} {drain} {net} 0"));
-    Ok(lines.join("\n") + "\n")
 }
 
 // ngspice run

@@ -9,7 +9,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use common::{
-    at_corner, build_views, data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models,
+    at_corner, build_views, data_rows, probe_drain, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models,
     SG13G2_TYPICAL, SKY130_TYPICAL,
 };
 use lazymirror::kit::{Sg13g2, Sky130};
@@ -574,29 +574,6 @@ struct Bench {
     feedback_a: f64,
 }
 
-// MK's drain is moved onto a 0 V source in a copy of the netlist, so the bench can read I_K.
-fn with_feedback_probe(netlist: &str) -> Result<String, String> {
-    let mut out = String::new();
-    let mut probed = 0;
-    for line in netlist.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.len() > 3 && words[1..4] == ["reg", "mid", "vss"] {
-            out.push_str(&format!(
-                "vprobe_k reg reg_k 0\n{} reg_k {}\n",
-                words[0],
-                words[2..].join(" ")
-            ));
-            probed += 1;
-        } else {
-            out.push_str(line);
-            out.push('\n');
-        }
-    }
-    match probed {
-        1 => Ok(out),
-        count => Err(format!("{count} devices with MK's nets, one expected")),
-    }
-}
 
 fn bench_extra(output_v: f64) -> String {
     format!(
@@ -718,7 +695,8 @@ fn hand_matches_bench(kit: &Kit) {
     let kappa = device(&found, "m1").aspect() / device(&found, "ma").aspect();
     let k_current = INPUT_CURRENT / kappa;
     let probed = work.join("probed.spice");
-    fs::write(&probed, with_feedback_probe(&netlist).unwrap()).unwrap();
+    // MK's drain goes onto a 0 V source in a copy of the netlist, so the bench can read I_K
+    fs::write(&probed, probe_drain(&netlist, CELL, "xmk", "vprobe_k").unwrap()).unwrap();
 
     let mut hands = Vec::new();
     let mut failures = Vec::new();
@@ -1156,17 +1134,6 @@ fn finish_tells_the_load_from_the_edge() {
     .is_err());
 }
 
-#[test]
-fn probe_goes_on_mk_alone() {
-    let right = netlist(&SKY130);
-    let probed = with_feedback_probe(&right).unwrap();
-    assert!(probed.contains(
-        "vprobe_k reg reg_k 0\nxmk reg_k mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=2\n"
-    ));
-    assert_eq!(probed.matches("reg_k").count(), 2);
-    assert!(with_feedback_probe(&right.replace("xmk reg mid vss", "xmk reg iin vss")).is_err());
-    assert!(with_feedback_probe(&right.replace("xma kbias iin vss", "xma reg mid vss")).is_err());
-}
 
 fn bench(
     in_v: f64,

@@ -135,6 +135,58 @@ pub fn build_views(kit: &str, out: &Path) {
     );
 }
 
+// Copies the netlist with the device's drain on a new net fed through a 0 V source.
+pub fn probe_drain(netlist: &str, cell: &str, device: &str, source: &str) -> Result<String, String> {
+    let mut lines = logical_lines(netlist);
+    let first = |line: &String, keyword: &str| {
+        line.split_whitespace()
+            .next()
+            .is_some_and(|word| word.eq_ignore_ascii_case(keyword))
+    };
+
+    let headers: Vec<usize> = (0..lines.len())
+        .filter(|&index| {
+            first(&lines[index], ".subckt") && lines[index].split_whitespace().nth(1) == Some(cell)
+        })
+        .collect();
+    let [start] = headers[..] else {
+        return Err(format!(
+            "{} subcircuits named {cell}, one expected",
+            headers.len()
+        ));
+    };
+    let end = (start..lines.len())
+        .find(|&index| first(&lines[index], ".ends"))
+        .ok_or_else(|| format!("{cell} has no .ends"))?;
+
+    let found: Vec<usize> = (start + 1..end)
+        .filter(|&index| first(&lines[index], device))
+        .collect();
+    let [at] = found[..] else {
+        return Err(format!(
+            "{} devices {device} in {cell}, one expected",
+            found.len()
+        ));
+    };
+    let net = format!("{device}_drain");
+    let taken = lines
+        .iter()
+        .flat_map(|line| line.split_whitespace())
+        .any(|word| word.eq_ignore_ascii_case(&net) || word.eq_ignore_ascii_case(source));
+    if taken {
+        return Err(format!("{net} or {source} is already in {cell}"));
+    }
+
+    let mut words: Vec<String> = lines[at].split_whitespace().map(String::from).collect();
+    if words.len() < 5 {
+        return Err(format!("{device} of {cell} has no four terminals"));
+    }
+    let drain = std::mem::replace(&mut words[1], net.clone());
+    lines[at] = words.join(" ");
+    lines.insert(end, format!("{source} {drain} {net} 0"));
+    Ok(lines.join("\n") + "\n")
+}
+
 // ngspice runs
 
 pub fn with_header(deck: &str, header: &str) -> Result<String, String> {
