@@ -9,7 +9,7 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use common::{
-    at_corner, build_views, data_rows, probe_drain, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models,
+    at_corner, build_views, data_rows, microns, probe_drain, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models,
     SG13G2_TYPICAL, SKY130_TYPICAL,
 };
 use lazymirror::kit::{Sg13g2, Sky130};
@@ -155,18 +155,9 @@ fn length(words: &[&str], key: &str, kit: &Kit) -> Result<f64, String> {
         })
         .ok_or_else(|| format!("{} has no {key}", words[0]))?;
 
-    // A bare number is microns on SKY130 and metres on SG13G2, so every
-    // length must carry the kit's own suffix.
-    match text
-        .strip_suffix(kit.length_suffix)
-        .and_then(|number| number.parse::<f64>().ok())
-    {
-        Some(number) if number.is_finite() && number > 0.0 => Ok(number),
-        _ => Err(format!(
-            "{} has {key}={text}, not a {} length such as 2{}",
-            words[0], kit.name, kit.length_suffix
-        )),
-    }
+    microns(text, kit.length_suffix).ok_or_else(|| {
+        format!("{} has {key}={text}, not a {} length such as 2{}", words[0], kit.name, kit.length_suffix)
+    })
 }
 
 fn devices(netlist: &str, kit: &Kit) -> Result<Vec<Device>, String> {

@@ -9,7 +9,7 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::time::Instant;
 
-use common::{build_views, figure, logical_lines, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
+use common::{build_views, figure, logical_lines, microns, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const CORNER: &str = "typical";
 const SAMPLES: usize = 40;
@@ -746,20 +746,11 @@ fn devices(netlist: &str, mirror: &Mirror, kit: &Kit) -> Result<[Device; 2], Str
             }
         }
 
-        // A bare number is microns on SKY130 and metres on SG13G2, so every
-        // length must carry the kit's own suffix.
         let length = |key: &str| -> Result<f64, String> {
             let text = value(key).ok_or_else(|| format!("{name} of {cell} has no {key}"))?;
-            match text
-                .strip_suffix(kit.length_suffix)
-                .and_then(|number| number.parse::<f64>().ok())
-            {
-                Some(number) if number.is_finite() && number > 0.0 => Ok(number),
-                _ => Err(format!(
-                    "{name} of {cell} has {key}={text}, not a {} length such as 2{}",
-                    kit.models.name, kit.length_suffix
-                )),
-            }
+            microns(text, kit.length_suffix).ok_or_else(|| {
+                format!("{name} of {cell} has {key}={text}, not a {} length such as 2{}", kit.models.name, kit.length_suffix)
+            })
         };
         sides[side].push(Device {
             fingers: 1,

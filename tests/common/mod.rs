@@ -80,6 +80,13 @@ pub fn normal(line: &str) -> String {
     line.to_lowercase().split_whitespace().collect::<Vec<_>>().join(" ")
 }
 
+/// A length in microns written with the kit's suffix (none on SKY130, `u` on SG13G2). A bare
+/// number is microns on SKY130 and metres on SG13G2, so the suffix is required.
+pub fn microns(text: &str, suffix: &str) -> Option<f64> {
+    let number: f64 = text.strip_suffix(suffix)?.parse().ok()?;
+    (number.is_finite() && number > 0.0).then_some(number)
+}
+
 // models
 
 /// The crate's model files of a kit and one of its corners.
