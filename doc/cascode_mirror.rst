@@ -15,8 +15,8 @@ The cascode mirror is the thesis's accurate compact cascode current mirror, ACCC
      - Role
    * - ``xm3``
      - ``iin``, ``iin``, ``mid_in``
-     - 16 × 7.69 × 1, 16 × 11.745 × 1
-     - 16 × 18.89 × 1, 16 × 18.775 × 1
+     - 16 × 7.27 × 1, 16 × 12.46 × 1
+     - 16 × 18.56 × 1, 16 × 18.89 × 1
      - input cascode, diode-connected
    * - ``xm4``
      - ``mid_in``, ``iin``, rail
@@ -44,14 +44,14 @@ The cascode mirror is the thesis's accurate compact cascode current mirror, ACCC
      - 2 fingers of the upper width
      - end dummies of the output island
 
-Sizes are in µm, and every body is on the cell's rail. The dummies of the upper row are in the netlist because their channel is shorted on a cascode source and not on the rail.
+Sizes are in µm, and every body is on the cell's rail. The dummies of the upper row are in the netlist because their channel is shorted on a cascode source and not on the rail (the design review, finding DR-16).
 
 Sizing
 ------
 
 Thesis equation 2.11 puts the saturation voltage at (V_GS − V_T)/(1 + δ), where δ is the body-effect factor of the triode-region current (equation 2.10). For M4 to sit at the onset of saturation, V_DS4 = V_GS4 − V_GS3 must equal that voltage, which gives equation 2.13, V_GS3 − V_T = δ/(1 + δ)·(V_GS4 − V_T). With equal currents the square law then gives equation 2.14, (W/L)3 = (1 + δ)²/δ²·(W/L)4.
 
-The δ of each kit is the crate's provisional value at typical, and the upper finger width is rounded to the 5 nm grid.
+δ is fitted from the kit's models by ``lazymirror delta`` as δ = γ/(2√(2φF)) at V_SB = 0, as in equation 2.10. At every corner the fit sweeps the source-bulk reverse bias of a lone lower device at 20 µA from 0 to 0.4 V and reads γ and 2φF from it. Its results stand in the committed tables ``src/kit/sky130_delta.txt`` and ``src/kit/sg13g2_delta.txt``, which ``make delta`` fits afresh and compares as part of ``make test``. The cells take δ at typical, and the upper finger width is rounded to the 5 nm grid.
 
 .. list-table::
    :header-rows: 1
@@ -64,37 +64,37 @@ The δ of each kit is the crate's provisional value at typical, and the upper fi
      - Upper W
    * - SKY130
      - NMOS
-     - 0.22
-     - 30.75
+     - 0.2277
+     - 29.07
      - 4 µm
-     - 123.04 µm
+     - 116.32 µm
    * - SKY130
      - PMOS
-     - 0.26
-     - 23.49
+     - 0.2505
+     - 24.92
      - 8 µm
-     - 187.92 µm
+     - 199.36 µm
    * - SG13G2
      - NMOS
-     - 0.13
-     - 75.56
+     - 0.1313
+     - 74.24
      - 4 µm
-     - 302.24 µm
+     - 296.96 µm
    * - SG13G2
      - PMOS
-     - 0.195
-     - 37.55
+     - 0.1943
+     - 37.78
      - 8 µm
-     - 300.4 µm
+     - 302.24 µm
 
-The thesis found δ = 1.6 for its 0.7 µm NMOS, which gives a ratio of only 2.64, and it chose 15 to keep M4 and M2 in saturation. The modern kits have a far smaller δ, so the ratio runs to 23 to 76 and the upper devices carry 20 µA at W/L of 123 to 302, in moderate and weak inversion. δ will be replaced by a fitted table, which moves the upper widths by a few per cent. Every hand value below is computed from the written netlist, so it follows that change after ``make views``.
+The thesis found δ = 1.6 for its 0.7 µm NMOS, which gives a ratio of only 2.64, and it chose 15 to keep M4 and M2 in saturation. The kits have a far smaller δ (the design review, finding DR-15), so the ratio runs from 25 to 74 and the upper devices carry 20 µA at W/L of 116 to 302, in moderate and weak inversion. Every hand value below is computed from the written netlist, so a new fit reaches the hand values through ``make views`` alone.
 
 Layout
 ------
 
 The cell has two rows inside one guard ring. The lower row holds M4 (A) and M2 (B) as a common-centroid row of finger pairs, ``D A B B A D``, with a dummy finger at each end. The upper row holds M3 and M1 in three islands, ``A | B B | A``. M3 is split into two islands of 8 fingers at the ends and M1 takes the 16 fingers of the middle island, so both upper centroids sit at the centre of the row. Every island ends in a dummy finger of the upper width, with its gate on the rail and its channel shorted on the island's source net.
 
-Each row has its rail plate below it, a gate strap over every island and a channel of metal2 tracks above. A net whose tracks lie in both channels (``iin``, ``mid_in``, ``mid_out``) is joined by a metal1 column right of the rows. The cells measure 52.7 µm × 15.0 µm (SKY130 NMOS), 52.8 µm × 20.2 µm (SKY130 PMOS), 57.4 µm × 27.3 µm (SG13G2 NMOS) and 57.6 µm × 28.1 µm (SG13G2 PMOS). Both cells passed DRC and LVS on both kits in the sign-off runs below.
+Each row has its rail plate below it, a gate strap over every island and a channel of metal2 tracks above. A net whose tracks lie in both channels (``iin``, ``mid_in``, ``mid_out``) is joined by a metal1 column right of the rows. The cells measure 52.7 µm × 14.6 µm (SKY130 NMOS), 52.8 µm × 20.9 µm (SKY130 PMOS), 57.4 µm × 27.0 µm (SG13G2 NMOS) and 57.6 µm × 28.2 µm (SG13G2 PMOS). Both cells passed DRC and LVS on both kits in the sign-off runs below.
 
 Characterisation
 ----------------
@@ -123,7 +123,7 @@ The ``p1x1_`` figures are the same for the PMOS cell. The NMOS cell's load is a 
 
 The compliance is found from the load's voltage downward. A 20 mV sweep of the forced output voltage finds the first step that leaves the 0.1 % band, and a 2 mV sweep of that step gives the figure, so it is at most 2 mV above the exact crossing. When the band is never left, no figure is printed and the row fails. Because the reference is the current at the load's voltage, the figure measures how far below the load the mirror can go. A cascode of 7 MΩ at 20 µA loses 0.1 % over 140 mV, so on SKY130 the figure is set by the output resistance long before the upper device leaves saturation. The margin figure is therefore at most 0.1 % of the current times the output resistance, and it is smaller when the load's voltage comes close to the knee.
 
-The extracted cells hold several thousand resistors, and each deck sets ``.options klu reltol=1e-6``. KLU solves them about three times as fast as the default solver, and one bench run takes about 12 s on SKY130. The tighter tolerance is there because the rows resolve 0.1 % of the output current. On a stand-in cell with a nonlinear output the default tolerance of 1e-3 moved the current by up to 3 nA in 20 µA. On the extracted cells it read the SG13G2 output resistance 7 to 12 % low and SKY130's PMOS one 0.8 % high at fast_cold, and it moved no other figure by more than 0.2 %.
+The extracted SKY130 cells hold 1685 (NMOS) and 1818 (PMOS) resistors of wiring, and each deck sets ``.options klu reltol=1e-6``. KLU solves them about three times as fast as the default solver, and one bench run takes about 12 s on SKY130. The tighter tolerance is there because the rows resolve 0.1 % of the output current. On a stand-in cell with a nonlinear output the default tolerance of 1e-3 moved the current by up to 3 nA in 20 µA. On the extracted cells it read the SG13G2 output resistance 7 to 12 % low and SKY130's PMOS one 0.8 % high at fast_cold, and it moved no other figure by more than 0.2 %.
 
 The measurements are tested on stand-in cells (``tests/cascode_bench``, with the stand-ins in ``tests/cases/cascode_bench/standins.sp``), whose input is a fixed voltage and whose output current rises linearly with the output voltage, so that every figure is known exactly. The tests run both benches, put the band's edge 0.1 % of the output resistance either side of a grid point, add a dip of 0.3 % below which the current is back in the band (the figure must stay above the dip), and make the output so flat that the band is never left, where no figure may be printed. They run in ``make python-test``, together with the tests of the hand calculation (``tests/cascode_hand``).
 
@@ -148,7 +148,7 @@ Hand calculation
    * - margin
      - V_L at 30 µA minus the compliance of the 30 µA copy
    * - ratio error
-     - with the output at the input's voltage both stacks see identical voltages, so the schematic error is only gate leakage and the extracted error is set by the wiring. A difference ΔR in the source resistance of M4 and M2 gives ΔI/I = (g_m/I)·I·ΔR, so 0.5 % needs ΔR of 32 Ω on SKY130's NMOS (g_m/I = 7.9 /V)
+     - with the output at the input's voltage both stacks see identical voltages, so the schematic error is only gate leakage and the extracted error is set by the wiring. A difference ΔR in the source resistance of M4 and M2 gives ΔI/I = (g_m/I)·I·ΔR, so 0.5 % needs ΔR of 32 Ω on SKY130's NMOS (g_m/I = 7.8 /V)
 
 Each limit follows a rule fixed before the first run of the bench.
 
@@ -172,9 +172,9 @@ Each limit follows a rule fixed before the first run of the bench.
    * - ``*_ratio_3sigma``
      - ±1.3 times the predicted 3σ, rounded up to two figures, as for the simple mirror
 
-The limits were written with the first version of the script (in the commit that added the benches), which took R_out at the load's voltage as constant over the whole droop and added an exponential term for the upper device's triode edge. That was wrong where the droop is long. On the SG13G2 PMOS cell at fast_cold the load sits 0.929 V below vdd, and R_out falls from 24.7 MΩ there to 15.4 MΩ at 0.65 V, as the upper device's drain conductance rises at a smaller V_SD. The first version put the compliance at 0.435 V and wrote a limit of 0.54 V, while the band is in fact left at 0.568 V. The script now integrates the conductance over the sweep, as the table above says. The limit stays at 0.54 V, and the row fails (see SG13G2 below). The same change moved the other compliance values by up to 15 mV and the SG13G2 NMOS diode-ratio value from 1.55 % to 0.57 %, and the table lists the written limits next to what the mended script gives.
+The limits were written with the first version of the script (in the commit that added the benches), on cells sized with the crate's first, provisional δ of 0.22 and 0.26 on SKY130 and 0.13 and 0.195 on SG13G2. That version took R_out at the load's voltage as constant over the whole droop and added an exponential term for the upper device's triode edge, which was wrong where the droop is long. On the SG13G2 PMOS cell at fast_cold the load sits 0.929 V below vdd, and R_out falls from 24.6 MΩ there to 15.4 MΩ at 0.65 V, as the upper device's drain conductance rises at a smaller V_SD. The first version put the compliance at 0.435 V and wrote a limit of 0.54 V, while the integrated droop leaves the band at 0.569 V. The script now integrates the conductance over the sweep, as the table above says. The limit stays at 0.54 V, and the row fails (see SG13G2 below).
 
-The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst corner of each.
+The table gives, for the worst corner of each row, the first version's value from which the limit was written and the value that ``make cascode-hand`` printed on 2026-12-24 with the mended script and the fitted δ, together with the limit that the rule gives on it.
 
 .. list-table::
    :header-rows: 1
@@ -183,8 +183,8 @@ The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst
      - Row
      - Written limit
      - First hand value
-     - Mended hand value
-     - Rule on the mended value
+     - Hand value
+     - Rule on the hand value
    * - SKY130
      - ``cn_in_v``
      - ≤ 0.86 V
@@ -195,25 +195,25 @@ The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst
      - ``cn_rout``
      - ≥ 6 MΩ
      - 7.62 MΩ, fast_cold
-     - 7.62 MΩ, fast_cold
-     - 6 MΩ
+     - 7.42 MΩ, fast_cold
+     - 5.9 MΩ
    * - SKY130
      - ``cn_compliance``
      - ≤ 0.68 V
      - 0.647 V, fast_cold
-     - 0.653 V, fast_cold
-     - 0.68 V
+     - 0.656 V, fast_cold
+     - 0.69 V
    * - SKY130
      - ``cn_diode_ratio``
      - ≤ 0.73 %
      - 0.176 %, slow_hot
-     - 0.156 %, slow_hot
-     - 0.70 %
+     - 0.161 %, slow_hot
+     - 0.71 %
    * - SKY130
      - ``cn_margin``
      - ≥ 50 mV
      - 103.0 mV, slow_hot
-     - 94.1 mV, slow_hot
+     - 92.4 mV, slow_hot
      - 50 mV
    * - SKY130
      - ``cp_in_v``
@@ -225,20 +225,20 @@ The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst
      - ``cp_rout``
      - ≥ 10 MΩ
      - 12.51 MΩ, fast_cold
-     - 12.51 MΩ, fast_cold
+     - 12.77 MΩ, fast_cold
      - 10 MΩ
    * - SKY130
      - ``cp_compliance``
      - ≤ 0.99 V
      - 0.934 V, fast_cold
-     - 0.949 V, fast_cold
-     - 1.00 V
+     - 0.944 V, fast_cold
+     - 0.99 V
    * - SKY130
      - ``cp_diode_ratio``
      - ≤ 0.72 %
      - 0.173 %, slow_hot
-     - 0.146 %, slow_hot
-     - 0.69 %
+     - 0.142 %, slow_hot
+     - 0.68 %
    * - SG13G2
      - ``cn_in_v``
      - ≤ 0.50 V
@@ -249,7 +249,7 @@ The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst
      - ``cn_rout``
      - ≥ 2.9 MΩ
      - 3.72 MΩ, slow_hot
-     - 3.72 MΩ, slow_hot
+     - 3.70 MΩ, slow_hot
      - 2.9 MΩ
    * - SG13G2
      - ``cn_compliance``
@@ -261,7 +261,7 @@ The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst
      - ``cn_diode_ratio``
      - ≤ 2.5 %
      - 1.547 %, slow_hot
-     - 0.567 %, slow_hot
+     - 0.561 %, slow_hot
      - 1.3 %
    * - SG13G2
      - ``cn_margin``
@@ -273,28 +273,28 @@ The values below are what ``make cascode-hand`` printed on 2026-12-24, the worst
      - ``cp_in_v``
      - ≤ 0.67 V
      - 0.633 V, slow_hot
-     - 0.633 V, slow_hot
+     - 0.632 V, slow_hot
      - 0.67 V
    * - SG13G2
      - ``cp_rout``
      - ≥ 12 MΩ
      - 15.43 MΩ, fast_cold
-     - 15.43 MΩ, fast_cold
+     - 15.38 MΩ, fast_cold
      - 12 MΩ
    * - SG13G2
      - ``cp_compliance``
      - ≤ 0.54 V
      - 0.435 V, fast_cold
-     - 0.568 V, fast_cold
+     - 0.569 V, fast_cold
      - 0.63 V
    * - SG13G2
      - ``cp_diode_ratio``
      - ≤ 0.60 %
      - 0.076 %, fast_cold
-     - 0.106 %, fast_cold
+     - 0.107 %, fast_cold
      - 0.64 %
 
-The first version's value is kept where the written limit came from it. ``cn_diode_ratio`` on SG13G2 is written at 2.5 %, looser than the 1.3 % that the mended value supports, and could be tightened.
+Every hand value lies inside its written limit but SG13G2's ``cn_margin`` and ``cp_compliance``, which fail (see SG13G2 below). Every limit stays as written, although the rule on the hand value now gives a different one for nine rows. Five limits are tighter than their rule: on SKY130 ``cn_rout`` (6 MΩ written, 5.9 MΩ by the rule), ``cn_compliance`` (0.68 V, 0.69 V) and ``cp_ratio_3sigma`` (±6.2 %, ±6.3 %, see Mismatch), and on SG13G2 ``cp_compliance`` (0.54 V, 0.63 V) and ``cp_diode_ratio`` (0.60 %, 0.64 %). On the three SKY130 rows the rule moved with the fitted δ, and the final run meets them with 6.90 MΩ, 0.667 V and −4.51 % at the worst. Four limits are looser than their rule: ``cn_diode_ratio`` on both kits (0.73 % against 0.71 %, and 2.5 % against 1.3 %), SKY130's ``cp_diode_ratio`` (0.72 % against 0.68 %) and SKY130's ``cn_ratio_3sigma`` (±9.9 % against ±9.8 %). SG13G2's ``cn_diode_ratio`` has the most room and could be tightened.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -310,22 +310,65 @@ The hand deck also shows where the lower devices sit against the design of equat
      - ``mid_out``, typical / slow_hot / fast_cold
    * - SKY130
      - NMOS
-     - 0.182 / 0.209 / 0.149 V
-     - 0.202 / 0.226 / 0.175 V
+     - 0.181 / 0.208 / 0.148 V
+     - 0.200 / 0.224 / 0.173 V
    * - SKY130
      - PMOS
-     - 0.226 / 0.251 / 0.197 V
-     - 0.203 / 0.227 / 0.172 V
+     - 0.228 / 0.253 / 0.199 V
+     - 0.205 / 0.230 / 0.173 V
    * - SG13G2
      - NMOS
      - 0.172 / 0.205 / 0.140 V
-     - 0.254 / 0.281 / 0.214 V
+     - 0.253 / 0.280 / 0.214 V
    * - SG13G2
      - PMOS
      - 0.215 / 0.242 / 0.186 V
-     - 0.206 / 0.233 / 0.176 V
+     - 0.206 / 0.233 / 0.175 V
 
-The PMOS lower devices sit about 10 to 25 mV below their onset on both kits, in the triode region by the square law (the SKY130 model's own saturation voltage is 0.27 V at typical against 0.20 V across the device). The NMOS lower devices sit above it, by 17 to 26 mV on SKY130 and by 74 to 82 mV on SG13G2. Equation 2.13 assumes the square law for the upper device, which at these widths runs in moderate or weak inversion, where its gate-source voltage is smaller than the square law gives, and it takes the provisional δ. On SG13G2 the extra 80 mV on the NMOS mid node is headroom that the output no longer has. Both mirrors work in either state, because with the output at the input's voltage the two stacks stay identical, but r_o2 and the headroom follow from where M2 sits.
+The PMOS lower devices sit 9 to 26 mV below their onset on both kits, in the triode region by the square law (the SKY130 model's own saturation voltage is 0.27 V at typical against 0.20 V across the device). The NMOS lower devices sit above it, by 16 to 25 mV on SKY130 and by 74 to 81 mV on SG13G2. Equation 2.13 assumes the square law for the upper device, which at these widths runs in moderate or weak inversion, where its gate-source voltage is smaller than the square law gives. On SG13G2 the extra 80 mV on the NMOS mid node is headroom that the output no longer has. Both mirrors work in either state, because with the output at the input's voltage the two stacks stay identical, but r_o2 and the headroom follow from where M2 sits.
+
+The operating-point test ``tests/op_hand.rs`` makes the same comparison on the input stack of each cell at typical, with the output held at the input's voltage. It takes V_GS4 as a lone lower device's diode voltage at 20 µA, V_T where the tangent of √I_D meets zero at that point and δ from the table, and requires the ``.op`` value of V_DS4 to lie within ±35 % of equation 2.13. The table gives what ``cargo test --release --test op_hand -- --nocapture`` printed on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Cell
+     - V_GS4
+     - V_T
+     - V_DS4, equation 2.13
+     - V_DS4, ``.op``
+     - ``.op`` / equation
+   * - SKY130
+     - NMOS
+     - 0.7949 V
+     - 0.5764 V
+     - 0.1780 V
+     - 0.2005 V
+     - 1.126
+   * - SKY130
+     - PMOS
+     - 1.2408 V
+     - 0.9584 V
+     - 0.2258 V
+     - 0.2052 V
+     - 0.908
+   * - SG13G2
+     - NMOS
+     - 0.4241 V
+     - 0.2332 V
+     - 0.1687 V
+     - 0.2505 V
+     - 1.485 (listed miss)
+   * - SG13G2
+     - PMOS
+     - 0.5866 V
+     - 0.3322 V
+     - 0.2130 V
+     - 0.2054 V
+     - 0.964
+
+The SG13G2 NMOS cell misses by a factor of 1.49, and the miss stands in the pending list as ``lazymirror:miss:op_hand:sg13g2:cascode_mirror_n1x1_vds4``. With δ = 0.131 the upper device is 74 times the lower one, and its V_GS of 0.18 V (input at 0.431 V, ``mid_in`` at 0.251 V) lies below the lower device's threshold of 0.233 V, so M3 works below threshold, where the square law behind equation 2.13 does not hold. The design review's finding DR-15 takes this up for the track-and-hold's output mirror.
 
 Mismatch
 ~~~~~~~~
@@ -348,17 +391,17 @@ where σ(V_th) and σ(β)/β of a lower device are the finger's values from the 
      - Limit
    * - SKY130
      - ``cascode_mirror_n1x1``
-     - 7.86 /V
+     - 7.82 /V
      - 2.262 mV
      - 0
-     - 2.514 % (7.54 %)
+     - 2.503 % (7.51 %)
      - ±9.9 %
    * - SKY130
      - ``cascode_mirror_p1x1``
-     - 5.40 /V
+     - 5.44 /V
      - 2.071 mV
      - 0
-     - 1.580 % (4.74 %)
+     - 1.592 % (4.78 %)
      - ±6.2 %
    * - SG13G2
      - ``cascode_mirror_n1x1``
@@ -369,18 +412,20 @@ where σ(V_th) and σ(β)/β of a lower device are the finger's values from the 
      - ±11 %
    * - SG13G2
      - ``cascode_mirror_p1x1``
-     - 7.04 /V
+     - 7.03 /V
      - 0.778 mV
      - 0.184 %
      - 0.816 % (2.45 %)
      - ±3.2 %
 
-The Monte Carlo σ of the sign-off runs below (the distance between mean − 3σ and mean + 3σ over six) agrees with the prediction within 16 %: 2.566 % against 2.514 % and 1.325 % against 1.580 % on SKY130, 2.554 % against 2.806 % and 0.868 % against 0.816 % on SG13G2. A σ from 40 samples spreads by about 11 %.
+The limits are the written ones, and Hand calculation compares them with what the rule gives on the renewed prediction.
+
+The Monte Carlo σ of the sign-off runs below (the distance between mean − 3σ and mean + 3σ over six) agrees with the prediction within 16 %: 2.549 % against 2.503 % and 1.337 % against 1.592 % on SKY130, 2.554 % against 2.806 % and 0.868 % against 0.816 % on SG13G2. A σ from 40 samples spreads by about 11 %.
 
 SKY130
 ~~~~~~
 
-The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` on the RC-extracted netlists at the three locked corners, on 2026-12-24, with the mismatch rows at typical over 40 samples. Every row of the configuration passed, the simple mirror's included. The run took 290 s of wall time.
+The figures below come from the final sign-off run, ``signoff run signoff/primitives_sky130.toml -j 4`` on 2026-12-24 on the design of commit d39973e, on the RC-extracted netlists at the three locked corners, with the mismatch rows at typical over 40 samples (seeds 1 to 40). The run ended ``SIGNOFF PASS``. DRC, LVS, extraction and both planted faults passed, and every row of the configuration was met, the simple and regulated mirrors' included. The spec check took 314 s.
 
 .. list-table::
    :header-rows: 1
@@ -397,14 +442,14 @@ The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` 
      - 0.264 %
    * - ``cn_diode_ratio``
      - ≤ 0.73 %
-     - 0.294 %
-     - 0.346 %
-     - 0.276 %
+     - 0.297 %
+     - 0.351 %
+     - 0.277 %
    * - ``cn_rout``
      - ≥ 6 MΩ
-     - 7.78 MΩ
-     - 8.17 MΩ
-     - 7.09 MΩ
+     - 7.57 MΩ
+     - 7.95 MΩ
+     - 6.90 MΩ
    * - ``cn_in_v``
      - ≤ 0.86 V
      - 0.812 V
@@ -412,14 +457,14 @@ The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` 
      - 0.810 V
    * - ``cn_compliance``
      - ≤ 0.68 V
-     - 0.571 V
-     - 0.486 V
-     - 0.663 V
+     - 0.575 V
+     - 0.488 V
+     - 0.667 V
    * - ``cn_margin``
      - ≥ 50 mV
+     - 122.0 mV
+     - 90.0 mV
      - 126.0 mV
-     - 92.0 mV
-     - 128.0 mV
    * - ``cp_ratio``
      - ≤ 0.5 %
      - 0.250 %
@@ -427,24 +472,24 @@ The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` 
      - 0.286 %
    * - ``cp_diode_ratio``
      - ≤ 0.72 %
-     - 0.348 %
-     - 0.375 %
      - 0.346 %
+     - 0.371 %
+     - 0.344 %
    * - ``cp_rout``
      - ≥ 10 MΩ
-     - 13.83 MΩ
-     - 15.03 MΩ
-     - 12.27 MΩ
+     - 14.18 MΩ
+     - 15.47 MΩ
+     - 12.50 MΩ
    * - ``cp_in_v``
      - ≤ 1.39 V
-     - 1.267 V
+     - 1.266 V
      - 1.211 V
-     - 1.332 V
+     - 1.331 V
    * - ``cp_compliance``
      - ≤ 0.99 V
-     - 0.784 V
-     - 0.631 V
-     - 0.954 V
+     - 0.778 V
+     - 0.625 V
+     - 0.950 V
 
 .. list-table::
    :header-rows: 1
@@ -455,21 +500,21 @@ The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` 
      - mean + 3σ
    * - ``cn_ratio_3sigma``
      - ±9.9 %
-     - −7.38 %
-     - +8.02 %
+     - −7.33 %
+     - +7.96 %
    * - ``cp_ratio_3sigma``
      - ±6.2 %
-     - −4.47 %
-     - +3.48 %
+     - −4.51 %
+     - +3.51 %
 
-The output resistance lies within 7 % of its hand value and every voltage within 15 mV of it, while the ratio figures carry the extracted offset described below. The loads sit 0.60 to 0.79 V above vss (Mm) and 0.82 to 1.18 V below vdd (NMOS) from slow_hot to fast_cold, and the track-and-hold's margin is 92 mV at slow_hot.
+The output resistance lies within 7 % of its hand value and every voltage within 13 mV of it, while the ratio figures carry the extracted offset described below. The loads sit 0.60 to 0.79 V above vss (Mm) and 0.82 to 1.18 V below vdd (NMOS) from slow_hot to fast_cold, and the track-and-hold's margin is 90 mV at slow_hot.
 
-Note that the extracted ratio error is 0.19 to 0.29 % on both SKY130 cells, where the schematic reads below 1e-8 % and SG13G2's extracted cells read 0.02 to 0.03 %. Both outputs read low. An ngspice run of the extracted NMOS cell at typical, with the output at the input's voltage (a one-off deck on signoff's extracted netlist, not kept), shows where it comes from. The sources of the lower fingers sit 0.45 to 0.93 mV above vss, because the rail carries both stacks' 40 µA out to the ring at the row's ends. The two outer fingers of M4 sit at 0.45 and 0.60 mV and carry 5.015 and 5.007 µA, while the other two M4 fingers and all four M2 fingers sit at 0.91 to 0.93 mV and carry 4.989 µA each. The common-centroid row ``D A B B A D`` cancels a linear gradient but not this drop, which is symmetric and largest in the middle, where M2's pairs are. The error is inside the row, and the diode-ratio limits carry it in their 0.5 %. A rail that also reaches the ring at the middle of the lower row would remove most of it.
+Note that the extracted ratio error is 0.19 to 0.29 % on both SKY130 cells, where the schematic reads below 1e-8 % and SG13G2's extracted cells read 0.02 to 0.03 %. Both outputs read low. An ngspice run of the extracted NMOS cell at typical, with the output at the input's voltage (a one-off deck on the final run's extracted netlist, not kept), shows where it comes from. The sources of the lower fingers sit 0.45 to 0.93 mV above vss, because the rail carries both stacks' 40 µA out to the ring at the row's ends. The two outer fingers of M4 sit at 0.45 and 0.60 mV and carry 5.015 and 5.007 µA, while the other two M4 fingers and all four M2 fingers sit at 0.91 to 0.93 mV and carry 4.989 µA each. The common-centroid row ``D A B B A D`` cancels a linear gradient but not this drop, which is symmetric and largest in the middle, where M2's pairs are. The error is inside the row, and the diode-ratio limits carry it in their 0.5 %. A rail that also reaches the ring at the middle of the lower row would remove most of it.
 
 SG13G2
 ~~~~~~
 
-The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``, on 2026-12-24, in the same way. The run took 101 s of wall time. Two of our rows fail, ``cn_margin`` at typical and slow_hot and ``cp_compliance`` at fast_cold, and every other row of the configuration passed.
+The figures below come from the final sign-off run, ``signoff run signoff/primitives_sg13g2.toml -j 4`` on 2026-12-24 on the design of commit d39973e, in the same way. DRC, LVS, extraction and both planted faults passed. Two of our rows fail, ``cn_margin`` at typical and slow_hot and ``cp_compliance`` at fast_cold, and every other row of the configuration was met. The spec check took 76 s. The run ended ``SIGNOFF FAIL`` on these two rows alone. Both were entered in the pending list after the run, with the figures and reasons below, so by signoff's rules the same result now reads ``SIGNOFF OPEN``, although no run has printed that verdict yet.
 
 .. list-table::
    :header-rows: 1
@@ -486,14 +531,14 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - 0.032 %
    * - ``cn_diode_ratio``
      - ≤ 2.5 %
-     - 0.100 %
-     - 0.574 %
-     - 0.382 %
+     - 0.101 %
+     - 0.568 %
+     - 0.384 %
    * - ``cn_rout``
      - ≥ 2.9 MΩ
-     - 4.02 MΩ
-     - 3.70 MΩ
-     - 4.54 MΩ
+     - 4.01 MΩ
+     - 3.69 MΩ
+     - 4.53 MΩ
    * - ``cn_in_v``
      - ≤ 0.50 V
      - 0.431 V
@@ -501,14 +546,14 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - 0.399 V
    * - ``cn_compliance``
      - ≤ 0.62 V
-     - 0.446 V
+     - 0.448 V
      - 0.320 V
      - 0.602 V
    * - ``cn_margin``
      - ≥ 50 mV
      - 49.0 mV (fails)
      - 2.7 mV (fails)
-     - 76.0 mV
+     - 74.0 mV
    * - ``cp_ratio``
      - ≤ 0.5 %
      - 0.018 %
@@ -521,9 +566,9 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - 0.088 %
    * - ``cp_rout``
      - ≥ 12 MΩ
-     - 19.62 MΩ
-     - 22.37 MΩ
-     - 14.80 MΩ
+     - 19.49 MΩ
+     - 22.33 MΩ
+     - 14.73 MΩ
    * - ``cp_in_v``
      - ≤ 0.67 V
      - 0.598 V
@@ -531,9 +576,9 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
      - 0.552 V
    * - ``cp_compliance``
      - ≤ 0.54 V
-     - 0.444 V
+     - 0.446 V
      - 0.389 V
-     - 0.577 V (fails)
+     - 0.581 V (fails)
 
 .. list-table::
    :header-rows: 1
@@ -545,19 +590,34 @@ The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2``,
    * - ``cn_ratio_3sigma``
      - ±11 %
      - −7.85 %
-     - +7.48 %
+     - +7.47 %
    * - ``cp_ratio_3sigma``
      - ±3.2 %
      - −2.75 %
      - +2.46 %
 
-``cp_compliance`` fails because its limit came from the first version of the hand calculation, as described above. The mended calculation gives 0.568 V at fast_cold against 0.577 V extracted. The cell is not at fault there, and the row stays at 0.54 V.
+The two open rows are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Figure against limit
+     - Reason
+   * - ``cn_margin``
+     - 2.7 mV at slow_hot and 49 mV at typical, against ≥ 50 mV
+     - The Mm-sized PMOS load (W/L = 4) leaves too little voltage at 30 µA and slow_hot, and with the upper NMOS 74 times the lower one (DR-15) M4 sits 80 mV deeper in saturation than equation 2.13 intends (see below).
+   * - ``cp_compliance``
+     - 0.581 V at fast_cold, against ≤ 0.54 V
+     - The limit came from the first hand calculation, which held the output resistance constant over the droop (see Hand calculation). Integrated, the droop leaves the band 29 mV above the limit, because at this corner the 0.1 % band is set by R_out (15 MΩ) rather than by the saturation edge.
+
+The extracted ``cp_compliance`` lies 12 mV above its hand value, so the cell is not at fault there, and the row stays at 0.54 V.
 
 The margin can't reach 50 mV with the Mm of the architecture's sizing table. At slow_hot the Mm-sized PMOS diode (W/L = 4) needs 0.84 V of the 1.08 V supply at 30 µA and leaves 0.243 V on the output. The NMOS cascode's own mid node sits near 0.3 V at 30 µA, so at 0.243 V M1 is in its triode region and the output is already on its knee, where 0.1 % of the current is lost within 3 mV. At typical the load leaves 0.421 V, above the knee, and the margin is set by the output resistance near the load. The 49 mV read there stand for an output resistance of about 1.6 MΩ at 30 µA, averaged over the droop. The margin is at most 0.1 % of the current times the output resistance, so 50 mV needs at least 1.67 MΩ at 30 µA, and at the same time the load's voltage must lie 50 mV above the knee.
 
-Two changes were tried in the hand calculation only, on copies of the written netlist (not committed, not run through signoff). An Mm of W/L = 16 (4 fingers of 4 µm) raises the load's voltage at 20 µA and slow_hot from 0.333 V to 0.537 V and gives a hand margin of 71, 50.1 and 98.6 mV at typical, slow_hot and fast_cold, which only just reaches the budget at slow_hot. Widening the cascode's lower NMOS to 4 fingers of 4 µm with the upper devices unchanged lowers the mid node by about 0.1 V but also the output resistance, to 1.2 to 2.7 MΩ at 20 µA, and gives only 33, 6 and 50 mV. A margin with room to spare needs both a larger Mm and more output resistance in the cascode (a longer upper or lower device), and both belong to the track-and-hold's sizing. The row stays at 50 mV.
+Two changes were tried in the hand calculation only, on copies of the written netlist and of the bench's load with the fitted δ (not committed, not run through signoff). An Mm of W/L = 16 (4 fingers of 4 µm) raises the load's voltage at 20 µA and slow_hot from 0.333 V to 0.537 V and gives a hand margin of 71.2, 50.2 and 98.2 mV at typical, slow_hot and fast_cold, which only just reaches the budget at slow_hot. Widening the cascode's lower NMOS to 4 fingers of 4 µm with the upper devices unchanged lowers the mid node by about 0.1 V but also the output resistance, to 1.2 to 2.7 MΩ at 20 µA, and gives only 32, 6 and 49 mV. A margin with room to spare needs both a larger Mm and more output resistance in the cascode (a longer upper or lower device), and both belong to the track-and-hold's sizing. The row stays at 50 mV.
 
 Planted faults
 --------------
 
-Both sign-off runs fail the ``faults`` group as well, which does not involve the cascode benches. ``ring_side_dropped.patch`` no longer applies to ``src/draw/mirror.rs`` (its hunk fails), and with ``end_dummies_dropped.patch`` applied ``make check`` stops at ``cascode_mirror_n1x1``, whose lower row reports ``xm4`` and not the ``xm1`` that the entry expects. Both patches predate the drawing of stacked rows that the cascode and regulated cells brought, and they need renewing with it.
+Both final sign-off runs catch both planted faults. With ``ring_side_dropped.patch`` (the right side of every guard ring drawn without taps) ``make check`` reports the ring open, and with ``end_dummies_dropped.patch`` (every matched row placed without its end dummies) it reports an end finger that is not a tied-off dummy and names the mirror device it belongs to.

@@ -179,6 +179,29 @@ On SKY130 at slow_hot, V(reg) = V_GS1 + V_GS3 is 1.46 V, which leaves MC 0.16 V 
 
 On SG13G2, λ is about 0.6 /V at L = 1 µm, and neither MA nor MK works at M1's drain voltage. MA's drain is on ``kbias`` (0.55 to 0.85 V against 0.31 to 0.33 V), so I_A is 13 to 35 % above I_IN/κ, while MK's drain is on ``reg`` (0.65 to 0.71 V), so MK carries 21 to 23 % more at a given V_GS. At typical the two cancel. At slow_hot MA gains less and ``mid`` sits 6.7 mV low, and at fast_cold MA gains more and ``mid`` sits 5.5 mV high. With M2's g_ds/I of 0.63 to 0.75 /V that is −0.42 % and +0.42 % at the output. The survey's Fig. 5c, whose MD and ME hold V_DSA = V_DSK = V_DS1, is the fix.
 
+The operating-point test ``tests/op_hand.rs`` compares I_K with the survey's I_IN/κ = 5 µA at typical. It reads MK's and MA's drain currents through 0 V sources in a copy of the schematic netlist, with the output held at two thirds of vdd (1.2 V on SKY130 and 0.8 V on SG13G2), inside the compliance, and requires I_K within ±20 %. The table gives what ``cargo test --release --test op_hand -- --nocapture`` printed on 2026-12-24.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - I_IN/κ
+     - I_A
+     - I_K
+     - I_K / (I_IN/κ)
+   * - SKY130
+     - 5 µA
+     - 5.004 µA
+     - 4.855 µA
+     - 0.971
+   * - SG13G2
+     - 5 µA
+     - 6.095 µA
+     - 6.100 µA
+     - 1.220 (listed miss)
+
+The drain voltages are those of the schematic bench in ``tests/regulated_hand.rs`` at typical. On SKY130 MA's drain sits at V(kbias) = 0.680 V, close to M1's 0.672 V, and I_K comes out 3 % low. On SG13G2 MA's drain sits on MB's diode at 0.676 V while M1's sits at 0.317 V, and the kit's output conductance turns that difference into 22 % more current in MA, which MB and MC pass on to MK. The miss stands in the pending list as ``lazymirror:miss:op_hand:sg13g2:regulated_mirror_n1x1_ik`` and is the same drain-voltage error as in the finding above.
+
 Layout
 ------
 
@@ -369,7 +392,7 @@ With 8 fingers per device the spread is 1/√2 of the 4-finger simple mirror's, 
 SKY130
 ~~~~~~
 
-The figures below come from ``signoff run signoff/primitives_sky130.toml -j 2`` on the RC-extracted netlists at the three locked corners, on 2026-12-24, with the mismatch row at typical over 40 samples (seeds 1 to 40). DRC, LVS and extraction passed for every cell and every ``[[spec]]`` row was met. The run still ended ``SIGNOFF FAIL``, on the two planted-fault entries of the simple mirrors, which fail the same way at the commit before these rows: the ring patch no longer applies to the drawing code, and ``make check`` now stops first at the cascode mirror, whose dummy message names ``xm4`` rather than ``xm1``.
+The figures below come from the final sign-off run, ``signoff run signoff/primitives_sky130.toml -j 4`` on 2026-12-24 on the design of commit d39973e, on the RC-extracted netlists at the three locked corners, with the mismatch row at typical over 40 samples (seeds 1 to 40). The run ended ``SIGNOFF PASS``, with DRC, LVS, extraction and both planted faults passed for every cell and every ``[[spec]]`` row met.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +445,7 @@ Extraction adds 0.03 to 0.04 % to the ratio error at every corner, from the sour
 SG13G2
 ~~~~~~
 
-The figures below come from ``signoff run signoff/primitives_sg13g2.toml -j 2`` on the RC-extracted netlists at the three locked corners, on 2026-12-24, with the mismatch row at typical over 40 samples (seeds 1 to 40). DRC, LVS and extraction passed for every cell and every ``[[spec]]`` row was met. The run still ended ``SIGNOFF FAIL``, on the two planted-fault entries of the simple mirrors, which fail the same way at the commit before these rows: the ring patch no longer applies to the drawing code, and ``make check`` now stops first at the cascode mirror, whose dummy message names ``xm4`` rather than ``xm1``.
+The figures below come from the final sign-off run, ``signoff run signoff/primitives_sg13g2.toml -j 4`` on 2026-12-24 on the design of commit d39973e, in the same way. DRC, LVS, extraction and both planted faults passed for every cell, and every row of the regulated mirror was met. The run ended ``SIGNOFF FAIL`` on two rows of the cascode mirror alone, ``cn_margin`` and ``cp_compliance``, which now stand in the pending list (see Cascode current mirror, section SG13G2).
 
 .. list-table::
    :header-rows: 1
