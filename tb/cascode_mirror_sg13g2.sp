@@ -41,7 +41,7 @@ xload_p1x1 p1x1_load p1x1_load vss vss sg13_lv_nmos w=4u l=1u ng=4
 iload_30 load_30 vss 30u
 xload_30 load_30 load_30 vdd vdd sg13_lv_pmos w=4u l=1u ng=1
 
-* The extracted cells hold hundreds of resistors, where KLU solves each point about three times as fast.
+* The extracted cells hold hundreds of resistors, solved with KLU as in the SKY130 bench.
 * The rows resolve 0.1 % of the output current, so each point converges to a relative 1e-6, not the default 1e-3.
 .options klu reltol=1e-6
 
