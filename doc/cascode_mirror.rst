@@ -3,7 +3,7 @@ Cascode current mirror
 
 The cascode mirror is the thesis's accurate compact cascode current mirror, ACCCM (section 2.3.1). The input stack M3 over M4 and the output stack M1 over M2 have all four gates on the input, so the cell needs no bias of its own and its input sits at one diode's voltage, while the output sees a cascode. M3 has its drain on the shared gate, so the input stack acts as one diode. The upper devices are made so much wider than the lower ones that their gate-source voltage is smaller by just the lower devices' saturation voltage, which puts M4 and M2 at the onset of saturation and leaves the widest output swing.
 
-``cascode_mirror_n1x1`` (ports ``iin iout vss``) and ``cascode_mirror_p1x1`` (ports ``iin iout vdd``) are built from one description per polarity on SKY130 and on SG13G2. The NMOS cell is the track-and-hold's output mirror, and the PMOS cell is its mirror image about vdd.
+``cascode_mirror_n1x1`` (ports ``iin iout vss``) and ``cascode_mirror_p1x1`` (ports ``iin iout vdd``) are built from one description per polarity on SKY130 and on SG13G2. The NMOS cell is the candidate for the track-and-hold's output mirror, and the PMOS cell is its mirror image about vdd.
 
 .. list-table::
    :header-rows: 1
