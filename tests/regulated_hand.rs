@@ -9,8 +9,8 @@ use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use common::{
-    at_corner, build_views, data_rows, microns, probe_drain, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models,
-    SG13G2_TYPICAL, SKY130_TYPICAL,
+    at_corner, build_views, data_rows, figure, logical_lines, microns, probe_drain, run_ngspice, subckt_body, with_header,
+    ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL,
 };
 use lazymirror::kit::{Sg13g2, Sky130};
 
@@ -163,20 +163,12 @@ fn length(words: &[&str], key: &str, kit: &Kit) -> Result<f64, String> {
 fn devices(netlist: &str, kit: &Kit) -> Result<Vec<Device>, String> {
     let lines = logical_lines(netlist);
     let header = format!(".subckt {CELL} {PORTS}");
-    let start = lines
-        .iter()
-        .position(|line| normal(line) == header)
-        .ok_or_else(|| format!("no line `{header}` in the netlist"))?;
-
     let mut found: Vec<Option<Device>> = vec![None; ROLES.len()];
-    for line in &lines[start + 1..] {
+    for line in subckt_body(&lines, &header, "netlist")? {
         let words: Vec<&str> = line.split_whitespace().collect();
         let Some(first) = words.first() else {
             continue;
         };
-        if first.eq_ignore_ascii_case(".ends") {
-            break;
-        }
         if first.starts_with('*') {
             continue;
         }

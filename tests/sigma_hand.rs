@@ -9,7 +9,7 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::time::Instant;
 
-use common::{build_views, figure, logical_lines, microns, models, normal, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
+use common::{build_views, figure, logical_lines, microns, models, run_ngspice, subckt_body, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const CORNER: &str = "typical";
 const SAMPLES: usize = 40;
@@ -681,20 +681,12 @@ fn devices(netlist: &str, mirror: &Mirror, kit: &Kit) -> Result<[Device; 2], Str
     let lines = logical_lines(netlist);
 
     let header = format!(".subckt {cell} {}", mirror.ports);
-    let start = lines
-        .iter()
-        .position(|line| normal(line) == header)
-        .ok_or_else(|| format!("no line `{header}` in the extracted netlist"))?;
-
     let mut sides: [Vec<Device>; 2] = [Vec::new(), Vec::new()];
-    for line in &lines[start + 1..] {
+    for line in subckt_body(&lines, &header, "extracted netlist")? {
         let words: Vec<&str> = line.split_whitespace().collect();
         let Some(first) = words.first() else {
             continue;
         };
-        if first.eq_ignore_ascii_case(".ends") {
-            break;
-        }
         if !(starts_with(first, "x") || starts_with(first, "m")) {
             continue;
         }

@@ -75,6 +75,21 @@ pub fn logical_lines(netlist: &str) -> Vec<String> {
     lines
 }
 
+/// The lines of the subcircuit whose `.subckt` line is `header` (in `normal` form), up to its
+/// `.ends`, or an error naming `netlist` when there is no such line.
+pub fn subckt_body<'a>(lines: &'a [String], header: &str, netlist: &str) -> Result<&'a [String], String> {
+    let start = lines
+        .iter()
+        .position(|line| normal(line) == header)
+        .ok_or_else(|| format!("no line `{header}` in the {netlist}"))?;
+    let body = &lines[start + 1..];
+    let end = body
+        .iter()
+        .position(|line| line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".ends")))
+        .unwrap_or(body.len());
+    Ok(&body[..end])
+}
+
 /// A line in lower case with single spaces, for comparing `.subckt` headers.
 pub fn normal(line: &str) -> String {
     line.to_lowercase().split_whitespace().collect::<Vec<_>>().join(" ")
