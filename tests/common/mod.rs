@@ -12,28 +12,9 @@ use lazymirror::ngspice;
 
 // figures
 
+/// The value printed once as `name = value`, read as the crate reads its own runs.
 pub fn figure(log: &str, name: &str) -> Result<f64, String> {
-    let mut found = None;
-    for line in log.lines() {
-        let Some((left, right)) = line.split_once('=') else {
-            continue;
-        };
-        if left.trim() != name {
-            continue;
-        }
-        if found.is_some() {
-            return Err(format!("{name} is printed more than once"));
-        }
-        let text = right.trim();
-        let value: f64 = text
-            .parse()
-            .map_err(|_| format!("{name} = {text:?} is not a number"))?;
-        if !value.is_finite() {
-            return Err(format!("{name} = {text} is not finite"));
-        }
-        found = Some(value);
-    }
-    found.ok_or_else(|| format!("{name} is not in the output"))
+    lazymirror::ngspice::value(log, name).map_err(|error| error.to_string())
 }
 
 /// The rows of a file that ngspice's wrdata wrote, each of `width` finite numbers.
