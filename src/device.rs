@@ -1,5 +1,7 @@
 //! Devices of one kit.
 
+use std::marker::PhantomData;
+
 use crate::kit::{Kit, MosFlavour, Polarity};
 use crate::Error;
 
@@ -26,16 +28,32 @@ impl<K: Kit> Mos<K> {
     }
 }
 
+/// One MIM unit capacitor of `w` by `l`, in nm. Its nets are the top plate, then the bottom.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Mim<K: Kit> {
+    pub w: i64,
+    pub l: i64,
+    kit: PhantomData<K>,
+}
+
+impl<K: Kit> Mim<K> {
+    pub fn new(w: i64, l: i64) -> Mim<K> {
+        Mim { w, l, kit: PhantomData }
+    }
+}
+
 /// A device placed in a `Cell<K>`.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub enum Device<K: Kit> {
     Mos(Mos<K>),
+    Mim(Mim<K>),
 }
 
 impl<K: Kit> Device<K> {
     pub fn model(&self) -> &'static str {
         match self {
             Device::Mos(mos) => mos.flavour.model(),
+            Device::Mim(_) => K::MIM,
         }
     }
 }

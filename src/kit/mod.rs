@@ -40,8 +40,29 @@ pub struct LayerMap {
     pub buried_well: Layer,
     pub poly_contact_mark: Option<Layer>,
     pub boundary: Layer,
+    /// The metals above metal2, from the bottom up, each with the via that lands it on the one below.
+    pub upper: Vec<Upper>,
+    pub mim: MimLayers,
     /// Label and pin purposes of the routing layers, by LEF name.
     pub routing: Vec<RoutingLayer>,
+}
+
+/// A metal above metal2 and the via below it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Upper {
+    pub via: Layer,
+    pub metal: Layer,
+}
+
+/// The layers of a MIM capacitor. One `plate` shape is one unit: it lies on `bottom`, the
+/// bottom plate's metal, and `via` joins it to `top`. On SKY130 `via` is via3, which lands on
+/// met3 wherever no capm lies under it.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct MimLayers {
+    pub plate: Layer,
+    pub via: Layer,
+    pub bottom: Layer,
+    pub top: Layer,
 }
 
 /// A conductor that can carry a pin, with its drawing, pin and label purposes.
@@ -170,6 +191,8 @@ pub trait Kit: Copy + Debug + Default + PartialEq + 'static {
     const MODELS: Models;
     /// The body-effect table that `lazymirror delta` writes for this kit.
     const DELTA_TABLE: &'static str;
+    /// The MIM capacitor's subcircuit, top plate first.
+    const MIM: &'static str;
 
     fn layers() -> LayerMap;
     /// The drawing rules, or `None` for a kit that nothing is drawn for yet.

@@ -1,6 +1,6 @@
 //! IHP SG13G2 at 1.2 V.
 
-use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, Models, MosFlavour, Polarity, RoutingLayer, Rules};
+use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, MimLayers, Models, MosFlavour, Polarity, RoutingLayer, Rules, Upper};
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Sg13g2;
@@ -36,6 +36,16 @@ pub const GATPOLY: Layer = (5, 0);
 pub const CONT: Layer = (6, 0);
 pub const METAL1: Layer = (8, 0);
 pub const METAL2: Layer = (10, 0);
+pub const VIA2: Layer = (29, 0);
+pub const METAL3: Layer = (30, 0);
+pub const VIA3: Layer = (49, 0);
+pub const METAL4: Layer = (50, 0);
+pub const VIA4: Layer = (66, 0);
+pub const METAL5: Layer = (67, 0);
+pub const TOPVIA1: Layer = (125, 0);
+pub const TOPMETAL1: Layer = (126, 0);
+pub const MIM: Layer = (36, 0);
+pub const VMIM: Layer = (129, 0);
 pub const PSD: Layer = (14, 0);
 pub const VIA1: Layer = (19, 0);
 pub const NWELL: Layer = (31, 0);
@@ -65,6 +75,7 @@ impl Kit for Sg13g2 {
         ],
     };
     const DELTA_TABLE: &'static str = include_str!("sg13g2_delta.txt");
+    const MIM: &'static str = "cap_cmim";
 
     // Activ outside pSD is N+, so nSD is never drawn. Devices and taps share Activ, and a
     // contact lands on Metal1 directly.
@@ -85,9 +96,20 @@ impl Kit for Sg13g2 {
             buried_well: NBULAY,
             poly_contact_mark: None,
             boundary: PRBOUNDARY,
+            upper: vec![
+                Upper { via: VIA2, metal: METAL3 },
+                Upper { via: VIA3, metal: METAL4 },
+                Upper { via: VIA4, metal: METAL5 },
+                Upper { via: TOPVIA1, metal: TOPMETAL1 },
+            ],
+            mim: MimLayers { plate: MIM, via: VMIM, bottom: METAL5, top: TOPMETAL1 },
             routing: vec![
                 RoutingLayer { name: "Metal1", drawing: METAL1, pin: (8, 2), label: (8, 25) },
                 RoutingLayer { name: "Metal2", drawing: METAL2, pin: (10, 2), label: (10, 25) },
+                RoutingLayer { name: "Metal3", drawing: METAL3, pin: (30, 2), label: (30, 25) },
+                RoutingLayer { name: "Metal4", drawing: METAL4, pin: (50, 2), label: (50, 25) },
+                RoutingLayer { name: "Metal5", drawing: METAL5, pin: (67, 2), label: (67, 25) },
+                RoutingLayer { name: "TopMetal1", drawing: TOPMETAL1, pin: (126, 2), label: (126, 25) },
             ],
         }
     }

@@ -1,6 +1,6 @@
 //! SkyWater SKY130 at 1.8 V.
 
-use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, Models, MosFlavour, Polarity, RoutingLayer, Rules};
+use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, MimLayers, Models, MosFlavour, Polarity, RoutingLayer, Rules, Upper};
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Sky130;
@@ -45,6 +45,11 @@ pub const MCON: Layer = (67, 44);
 pub const MET1: Layer = (68, 20);
 pub const VIA: Layer = (68, 44);
 pub const MET2: Layer = (69, 20);
+pub const VIA2: Layer = (69, 44);
+pub const MET3: Layer = (70, 20);
+pub const VIA3: Layer = (70, 44);
+pub const MET4: Layer = (71, 20);
+pub const CAPM: Layer = (89, 44);
 pub const NSDM: Layer = (93, 44);
 pub const PSDM: Layer = (94, 20);
 pub const NPC: Layer = (95, 20);
@@ -73,6 +78,7 @@ impl Kit for Sky130 {
         ],
     };
     const DELTA_TABLE: &'static str = include_str!("sky130_delta.txt");
+    const MIM: &'static str = "sky130_fd_pr__cap_mim_m3_1";
 
     fn layers() -> LayerMap {
         LayerMap {
@@ -91,10 +97,14 @@ impl Kit for Sky130 {
             buried_well: DNWELL,
             poly_contact_mark: Some(NPC),
             boundary: BOUNDARY,
+            upper: vec![Upper { via: VIA2, metal: MET3 }, Upper { via: VIA3, metal: MET4 }],
+            mim: MimLayers { plate: CAPM, via: VIA3, bottom: MET3, top: MET4 },
             routing: vec![
                 RoutingLayer { name: "li1", drawing: LI1, pin: (67, 16), label: (67, 5) },
                 RoutingLayer { name: "met1", drawing: MET1, pin: (68, 16), label: (68, 5) },
                 RoutingLayer { name: "met2", drawing: MET2, pin: (69, 16), label: (69, 5) },
+                RoutingLayer { name: "met3", drawing: MET3, pin: (70, 16), label: (70, 5) },
+                RoutingLayer { name: "met4", drawing: MET4, pin: (71, 16), label: (71, 5) },
             ],
         }
     }

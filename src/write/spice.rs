@@ -1,4 +1,5 @@
-//! The netlist view: a `.subckt` with the kit's model names, total width and finger count.
+//! The netlist view: a `.subckt` with the kit's model names, total width and finger count, and a
+//! MIM unit's top plate first.
 
 use std::fmt::Write;
 
@@ -25,6 +26,9 @@ pub fn netlist<K: Kit>(cell: &Cell<K>) -> String {
                 mos.fingers
             )
             .unwrap(),
+            Device::Mim(mim) => {
+                writeln!(text, "{} {} {} w={} l={}", instance.name, instance.nets.join(" "), K::MIM, K::spice_length(mim.w), K::spice_length(mim.l)).unwrap()
+            }
         }
     }
     writeln!(text, ".ends {}", cell.name).unwrap();
