@@ -1,5 +1,6 @@
 //! Layout invariants read back from the written GDS, LEF and SPICE.
 
+mod caps;
 mod extract;
 mod identify;
 mod ring;
@@ -83,15 +84,18 @@ pub fn check<K: Kit>(dir: &Path, cell: &str) -> Result<Report, CheckError> {
     let supplies = supplies(&netlist, &abstract_view);
     let (names, owners, opens) = identify::identify(&extraction.gates, &netlist.devices, names, &supplies);
     let checked = Checked { netlist: &netlist, supplies: &supplies, extraction: &extraction, owners: &owners };
+    let units = &extraction.units;
+    let caps = caps::identify(units, &netlist.caps, &names, &supplies);
+    let plates: Vec<Rect> = units.iter().map(|unit| unit.rect).collect();
 
     let results = [
         pin_problems,
-        checked.sizes::<K>(),
-        checked.centroids(),
-        checked.dummies(),
-        [ring::ring(&extraction.taps, &extraction.diffusion), ring::well_rings(&extraction)].concat(),
+        [checked.sizes::<K>(), caps.sizes(units)].concat(),
+        [checked.centroids(), caps.centroids(units, &supplies)].concat(),
+        [checked.dummies(), caps.dummies(units, &supplies)].concat(),
+        [ring::ring(&extraction.taps, &extraction.diffusion, &plates), ring::well_rings(&extraction)].concat(),
         wells::wells(&extraction, &netlist.devices, &owners, &names),
-        checked.opens(&opens),
+        [checked.opens(&opens), caps.opens.clone()].concat(),
     ];
     let mut report = Report { cell: cell.to_string(), passed: Vec::new(), failed: Vec::new() };
     for (invariant, problems) in INVARIANTS.into_iter().zip(results) {
@@ -269,8 +273,8 @@ impl Checked<'_> {
 
     fn sizes<K: Kit>(&self) -> Vec<String> {
         let mut problems = Vec::new();
-        if self.netlist.devices.is_empty() {
-            problems.push("the netlist has no MOS device to measure".into());
+        if self.netlist.devices.is_empty() && self.netlist.caps.is_empty() {
+            problems.push("the netlist has no device to measure".into());
         }
         for (gate, owner) in self.extraction.gates.iter().zip(self.owners) {
             if let Owner::Stray(why) = owner {

@@ -238,6 +238,15 @@ impl Gate {
     }
 }
 
+/// A MIM unit: its plate shape, the net of its top plate and the nets of the bottom-plate metal
+/// under it.
+#[derive(Clone, Debug)]
+pub struct Unit {
+    pub rect: Rect,
+    pub top: usize,
+    pub bottom: Vec<usize>,
+}
+
 pub struct Extraction {
     pub diffusion: Vec<Rect>,
     pub taps: Vec<Rect>,
@@ -247,6 +256,7 @@ pub struct Extraction {
     /// The extent of each diffusion row.
     pub rows: Vec<Rect>,
     pub gates: Vec<Gate>,
+    pub units: Vec<Unit>,
     /// The nets under each label of the layout, in its order.
     pub labels: Vec<Vec<usize>>,
     pub nets: usize,
@@ -259,8 +269,9 @@ pub fn extract(layout: &Layout, layers: &LayerMap) -> Extraction {
 
     // conductors of one layer
     let tap_plane = Plane::new(taps.clone(), &mut sets);
-    let mut conductor_layers = vec![layers.poly, layers.metal1, layers.metal2];
+    let mut conductor_layers = vec![layers.poly, layers.metal1, layers.metal2, layers.mim.plate];
     conductor_layers.extend(layers.local);
+    conductor_layers.extend(layers.upper.iter().map(|upper| upper.metal));
     conductor_layers.extend(layers.routing.iter().map(|routing| routing.drawing));
     let mut planes: HashMap<Layer, Plane> = HashMap::new();
     for layer in conductor_layers {
@@ -304,6 +315,31 @@ pub fn extract(layout: &Layout, layers: &LayerMap) -> Extraction {
         sets.join_all(&joined);
     }
 
+    // A MIM via on a plate lands on the top plate, not on the metal under it.
+    let mut below = layers.metal2;
+    let mut cut_layers: Vec<(Layer, Option<Layer>, Option<Layer>)> = Vec::new();
+    for upper in &layers.upper {
+        cut_layers.push((upper.via, Some(below), Some(upper.metal)));
+        below = upper.metal;
+    }
+    if !cut_layers.iter().any(|(via, _, _)| *via == layers.mim.via) {
+        cut_layers.push((layers.mim.via, None, None));
+    }
+    for (via, lower, upper) in cut_layers {
+        for cut in layout.rects(via) {
+            let plates: Vec<usize> = if via == layers.mim.via { planes[&layers.mim.plate].overlapping(cut).collect() } else { Vec::new() };
+            let mut joined = Vec::new();
+            if plates.is_empty() {
+                joined.extend(lower.iter().flat_map(|layer| planes[layer].overlapping(cut)));
+                joined.extend(upper.iter().flat_map(|layer| planes[layer].overlapping(cut)));
+            } else {
+                joined.extend(plates);
+                joined.extend(planes[&layers.mim.top].overlapping(cut));
+            }
+            sets.join_all(&joined);
+        }
+    }
+
     // nets, numbered densely
     let mut numbers: HashMap<usize, usize> = HashMap::new();
     let mut net = |sets: &mut Sets, id: usize| {
@@ -323,6 +359,15 @@ pub fn extract(layout: &Layout, layers: &LayerMap) -> Extraction {
             ends: channel.ends.map(|[a, b]| [net(&mut sets, a), net(&mut sets, b)]),
             problem: channel.problem,
         });
+    }
+
+    let mut units = Vec::new();
+    let plates = &planes[&layers.mim.plate];
+    for (rect, id) in plates.rects.iter().zip(&plates.ids) {
+        let mut bottom: Vec<usize> = planes[&layers.mim.bottom].overlapping(rect).map(|piece| net(&mut sets, piece)).collect();
+        bottom.sort_unstable();
+        bottom.dedup();
+        units.push(Unit { rect: *rect, top: net(&mut sets, *id), bottom });
     }
 
     let mut labels = Vec::new();
@@ -347,6 +392,7 @@ pub fn extract(layout: &Layout, layers: &LayerMap) -> Extraction {
         nwell: layout.rects(layers.nwell).to_vec(),
         rows: rows.iter().map(|row| row.bbox).collect(),
         gates,
+        units,
         labels,
         nets: numbers.len(),
     }

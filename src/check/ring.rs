@@ -8,16 +8,17 @@ use super::wells::covered;
 use crate::geom::Rect;
 
 /// Problems with the ring: the taps that face the outside must form one piece, the ring, and
-/// every device diffusion must lie in an area it encloses. Tap shapes inside the ring are free,
-/// joined to it or not, as is the number of areas they divide it into.
-pub fn ring(taps: &[Rect], diffusion: &[Rect]) -> Vec<String> {
+/// every device diffusion and MIM plate must lie in an area it encloses. Tap shapes inside the
+/// ring are free, joined to it or not, as is the number of areas they divide it into.
+pub fn ring(taps: &[Rect], diffusion: &[Rect], plates: &[Rect]) -> Vec<String> {
     if taps.is_empty() {
         return vec!["the top cell has no tap shapes".into()];
     }
+    let enclosed: Vec<(&str, &Rect)> = diffusion.iter().map(|rect| ("diffusion", rect)).chain(plates.iter().map(|rect| ("MIM plate", rect))).collect();
 
     // one cell of margin all round, so that the outside is a single region
-    let outer = Rect::bounding(taps.iter().chain(diffusion).copied()).expect("taps are present").grow(1);
-    let grid = Grid::new(taps.iter().chain(diffusion).chain([&outer]));
+    let outer = Rect::bounding(taps.iter().chain(diffusion).chain(plates).copied()).expect("taps are present").grow(1);
+    let grid = Grid::new(taps.iter().chain(diffusion).chain(plates).chain([&outer]));
     let tap = grid.fill(taps);
 
     // The background is joined corner to corner, so a ring that only meets itself at a corner is open.
@@ -53,14 +54,14 @@ pub fn ring(taps: &[Rect], diffusion: &[Rect]) -> Vec<String> {
         _ => {}
     }
 
-    for rect in diffusion {
+    for (kind, rect) in enclosed {
         let (columns, rows) = grid.span(rect);
         let cells: Vec<usize> =
             rows.flat_map(|row| columns.clone().map(move |column| (column, row))).map(|(column, row)| grid.index(column, row)).collect();
         if cells.iter().any(|&cell| tap[cell]) {
-            problems.push(format!("diffusion {} overlaps a tap", at(rect)));
+            problems.push(format!("{kind} {} overlaps a tap", at(rect)));
         } else if cells.iter().any(|&cell| region[cell] == outside) {
-            problems.push(format!("diffusion {} lies outside the ring", at(rect)));
+            problems.push(format!("{kind} {} lies outside the ring", at(rect)));
         }
     }
     problems
@@ -89,7 +90,7 @@ pub fn well_rings(extraction: &Extraction) -> Vec<String> {
             problems.push(format!("the n-well {place} holds diffusion but no tap"));
             continue;
         }
-        problems.extend(ring(&taps, &diffusion).into_iter().map(|problem| format!("in the n-well {place}, {problem}")));
+        problems.extend(ring(&taps, &diffusion, &[]).into_iter().map(|problem| format!("in the n-well {place}, {problem}")));
     }
     problems
 }
@@ -110,7 +111,7 @@ mod tests {
     #[test]
     fn closed_ring_passes() {
         let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
-        assert!(ring(&frame(0, 0, 3000, 3000, 330), &diffusion).is_empty());
+        assert!(ring(&frame(0, 0, 3000, 3000, 330), &diffusion, &[]).is_empty());
     }
 
     #[test]
@@ -118,7 +119,7 @@ mod tests {
         let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
         let mut taps = frame(0, 0, 3000, 3000, 330);
         taps.remove(1);
-        assert!(ring(&taps, &diffusion)[0].contains("open"));
+        assert!(ring(&taps, &diffusion, &[])[0].contains("open"));
     }
 
     #[test]
@@ -127,15 +128,25 @@ mod tests {
         let taps =
             vec![Rect::new(0, 0, 3000, 330), Rect::new(0, 2670, 2670, 3000), Rect::new(0, 0, 330, 3000), Rect::new(2670, 0, 3000, 2670)];
         let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
-        assert!(!ring(&taps, &diffusion).is_empty());
+        assert!(!ring(&taps, &diffusion, &[]).is_empty());
     }
 
     #[test]
     fn diffusion_outside_or_on_the_ring_fails() {
         let taps = frame(0, 0, 3000, 3000, 330);
-        assert!(ring(&taps, &[Rect::new(3500, 1000, 4000, 2000)])[0].contains("outside"));
-        assert!(ring(&taps, &[Rect::new(2000, 1000, 2800, 2000)])[0].contains("overlaps"));
-        assert!(ring(&taps, &[Rect::new(1000, 1000, 2670, 2000)]).is_empty());
+        assert!(ring(&taps, &[Rect::new(3500, 1000, 4000, 2000)], &[])[0].contains("outside"));
+        assert!(ring(&taps, &[Rect::new(2000, 1000, 2800, 2000)], &[])[0].contains("overlaps"));
+        assert!(ring(&taps, &[Rect::new(1000, 1000, 2670, 2000)], &[]).is_empty());
+    }
+
+    #[test]
+    fn plates_must_lie_inside_the_ring() {
+        let taps = frame(0, 0, 3000, 3000, 330);
+        assert!(ring(&taps, &[], &[Rect::new(1000, 1000, 2000, 2000)]).is_empty());
+        assert_eq!(ring(&taps, &[], &[Rect::new(3500, 1000, 4500, 2000)]), ["MIM plate (3.5, 1)-(4.5, 2) um lies outside the ring"]);
+        let mut open = taps.clone();
+        open.remove(1);
+        assert!(ring(&open, &[], &[Rect::new(1000, 1000, 2000, 2000)])[0].contains("open"));
     }
 
     #[test]
@@ -143,15 +154,15 @@ mod tests {
         let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
         let mut island = frame(0, 0, 3000, 3000, 330);
         island.push(Rect::new(500, 335, 700, 2665));
-        assert!(ring(&island, &diffusion).is_empty());
+        assert!(ring(&island, &diffusion, &[]).is_empty());
 
         // a strip from the bottom side to the top side, and an inner ring around the diffusion
         let mut across = frame(0, 0, 3000, 3000, 330);
         across.push(Rect::new(500, 330, 700, 2670));
-        assert!(ring(&across, &diffusion).is_empty());
+        assert!(ring(&across, &diffusion, &[]).is_empty());
         let mut double = frame(0, 0, 3000, 3000, 330);
         double.extend(frame(600, 600, 2400, 2400, 200));
-        assert!(ring(&double, &diffusion).is_empty());
+        assert!(ring(&double, &diffusion, &[]).is_empty());
     }
 
     #[test]
@@ -159,9 +170,9 @@ mod tests {
         let diffusion = [Rect::new(1000, 1000, 2000, 2000)];
         let mut taps = frame(0, 0, 3000, 3000, 330);
         taps.push(Rect::new(-300, 0, -5, 3000));
-        assert_eq!(ring(&taps, &diffusion), ["the taps form 2 separate pieces"]);
+        assert_eq!(ring(&taps, &diffusion, &[]), ["the taps form 2 separate pieces"]);
         taps.push(Rect::new(-305, 3005, 0, 3300));
-        assert!(ring(&taps, &diffusion)[0].contains("3 separate pieces"));
+        assert!(ring(&taps, &diffusion, &[])[0].contains("3 separate pieces"));
     }
 
     #[test]
@@ -170,15 +181,15 @@ mod tests {
         let mut taps = frame(0, 0, 3000, 3000, 330);
         taps.remove(1);
         taps.push(Rect::new(0, 2200, 3000, 2400));
-        assert!(ring(&taps, &[Rect::new(1000, 1000, 2000, 2000)]).is_empty());
-        assert!(ring(&taps, &[Rect::new(1000, 2500, 2000, 2800)])[0].contains("outside"));
+        assert!(ring(&taps, &[Rect::new(1000, 1000, 2000, 2000)], &[]).is_empty());
+        assert!(ring(&taps, &[Rect::new(1000, 2500, 2000, 2800)], &[])[0].contains("outside"));
     }
 
     #[test]
     fn two_rings_fail() {
         let mut taps = frame(0, 0, 3000, 3000, 330);
         taps.extend(frame(4000, 0, 7000, 3000, 330));
-        let problems = ring(&taps, &[Rect::new(1000, 1000, 2000, 2000)]);
+        let problems = ring(&taps, &[Rect::new(1000, 1000, 2000, 2000)], &[]);
         assert!(problems.iter().any(|problem| problem.contains("2 separate pieces")));
         assert!(problems.iter().any(|problem| problem.contains("2 separate areas")));
     }

@@ -58,9 +58,20 @@ pub struct MosDevice {
     pub fingers: u32,
 }
 
+/// A MIM unit capacitor of the netlist.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MimDevice {
+    pub name: String,
+    pub top: String,
+    pub bottom: String,
+    pub w: i64,
+    pub l: i64,
+}
+
 pub struct Netlist {
     pub pins: Vec<String>,
     pub devices: Vec<MosDevice>,
+    pub caps: Vec<MimDevice>,
 }
 
 fn read_bytes(path: &Path, cell: &str) -> Result<Vec<u8>, CheckError> {
@@ -201,28 +212,55 @@ pub fn read_netlist<K: Kit>(path: &Path, cell: &str) -> Result<Netlist, CheckErr
     let subckt = deck.subckt(cell).ok_or_else(|| garbled(path, cell, format!("no .subckt {cell}")))?;
 
     let mut devices = Vec::new();
+    let mut caps = Vec::new();
     for instance in &subckt.instances {
         let fail = |reason: String| garbled(path, cell, format!("line {}: {}: {reason}", instance.line, instance.name));
+        let length = |key: &str, value: &str| K::parse_spice_length(value).filter(|nm| *nm > 0).ok_or_else(|| fail(format!("{key}={value} is not a length")));
+        let missing = |key: &str| fail(format!("no {key}="));
+
+        // MIM units
+        if instance.model.eq_ignore_ascii_case(K::MIM) {
+            let [top, bottom] = instance.nets.as_slice() else {
+                return Err(fail(format!("{} nets, a MIM capacitor has its top and bottom plates", instance.nets.len())));
+            };
+            let (mut w, mut l) = (None, None);
+            for (key, value) in &instance.params {
+                match key.as_str() {
+                    "w" => w = Some(length(key, value)?),
+                    "l" => l = Some(length(key, value)?),
+                    _ => return Err(fail(format!("unknown parameter {key}={value}"))),
+                }
+            }
+            caps.push(MimDevice {
+                name: instance.name.clone(),
+                top: top.clone(),
+                bottom: bottom.clone(),
+                w: w.ok_or_else(|| missing("w"))?,
+                l: l.ok_or_else(|| missing("l"))?,
+            });
+            continue;
+        }
+
         let [drain, gate, source, body] = instance.nets.as_slice() else {
             return Err(fail(format!("{} nets, a MOS device has drain, gate, source and body", instance.nets.len())));
         };
         let flavour = [K::NMOS, K::PMOS].into_iter().find(|flavour| flavour.model().eq_ignore_ascii_case(&instance.model));
         let Some(flavour) = flavour else {
             return Err(fail(format!(
-                "unknown model {} (the {} MOS models are {} and {})",
+                "unknown model {} (the {} models are {}, {} and {})",
                 instance.model,
                 K::NAME,
                 K::NMOS.model(),
-                K::PMOS.model()
+                K::PMOS.model(),
+                K::MIM
             )));
         };
 
         let (mut w, mut l, mut fingers) = (None, None, None);
         for (key, value) in &instance.params {
-            let length = || K::parse_spice_length(value).filter(|nm| *nm > 0).ok_or_else(|| fail(format!("{key}={value} is not a length")));
             match key.as_str() {
-                "w" => w = Some(length()?),
-                "l" => l = Some(length()?),
+                "w" => w = Some(length(key, value)?),
+                "l" => l = Some(length(key, value)?),
                 finger_key if finger_key == K::FINGER_KEY => {
                     let count = value.parse::<u32>().ok().filter(|count| *count > 0);
                     fingers = Some(count.ok_or_else(|| fail(format!("{key}={value} is not a finger count")))?);
@@ -230,7 +268,6 @@ pub fn read_netlist<K: Kit>(path: &Path, cell: &str) -> Result<Netlist, CheckErr
                 _ => return Err(fail(format!("unknown parameter {key}={value}"))),
             }
         }
-        let missing = |key: &str| fail(format!("no {key}="));
         devices.push(MosDevice {
             name: instance.name.clone(),
             drain: drain.clone(),
@@ -243,7 +280,7 @@ pub fn read_netlist<K: Kit>(path: &Path, cell: &str) -> Result<Netlist, CheckErr
             fingers: fingers.ok_or_else(|| missing(K::FINGER_KEY))?,
         });
     }
-    Ok(Netlist { pins: subckt.pins.clone(), devices })
+    Ok(Netlist { pins: subckt.pins.clone(), devices, caps })
 }
 
 #[cfg(test)]
