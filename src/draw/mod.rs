@@ -1,5 +1,6 @@
 //! Drawing: fingers, taps, rings and straps.
 
+pub mod caps;
 pub mod mirror;
 pub mod rows;
 

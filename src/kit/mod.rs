@@ -132,6 +132,46 @@ pub struct Rules {
     pub nwell_space: i64,
 }
 
+/// Width, space, space beside a wide line and least area of one metal, in nm and nm².
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct MetalRule {
+    pub width: i64,
+    pub space: i64,
+    pub wide_space: i64,
+    pub area: i64,
+}
+
+/// A via's cut size and space, and how far the metals below and above enclose it, in nm.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct ViaRule {
+    pub size: i64,
+    pub space: i64,
+    pub below: i64,
+    pub above: i64,
+}
+
+/// The rules of a MIM capacitor array, in nm.
+///
+/// `metals` run from metal1 up to the top plate's metal and `vias` from via1 up, so via i joins
+/// metals i and i + 1. Enclosures are the larger of a kit's side and end values. A bottom-plate
+/// metal that belongs to no plate around it keeps `foreign_bottom_to_plate` off every plate.
+#[derive(Clone, Debug, PartialEq)]
+pub struct MimRules {
+    pub metals: Vec<MetalRule>,
+    pub vias: Vec<ViaRule>,
+    pub plate_min: i64,
+    pub plate_space: i64,
+    pub bottom_enclose: i64,
+    pub cut: i64,
+    pub cut_space: i64,
+    pub plate_enclose_cut: i64,
+    pub top_enclose_cut: i64,
+    pub top_inset: i64,
+    pub top_to_plate: i64,
+    pub down_via_to_plate: i64,
+    pub foreign_bottom_to_plate: i64,
+}
+
 /// One corner of a kit's models: the library section, supply and temperature.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Corner {
@@ -197,6 +237,8 @@ pub trait Kit: Copy + Debug + Default + PartialEq + 'static {
     fn layers() -> LayerMap;
     /// The drawing rules, or `None` for a kit that nothing is drawn for yet.
     fn rules() -> Option<Rules>;
+    /// The MIM capacitor rules, or `None` for a kit that draws no capacitor.
+    fn mim_rules() -> Option<MimRules>;
     /// A length in nm as the kit's models take it in a netlist.
     fn spice_length(nm: i64) -> String;
     /// The number a netlist length stands for, in nm.

@@ -1,6 +1,6 @@
 //! IHP SG13G2 at 1.2 V.
 
-use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, MimLayers, Models, MosFlavour, Polarity, RoutingLayer, Rules, Upper};
+use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, MetalRule, MimLayers, MimRules, Models, MosFlavour, Polarity, RoutingLayer, Rules, Upper, ViaRule};
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Sg13g2;
@@ -161,6 +161,33 @@ impl Kit for Sg13g2 {
             metal2_space: 240,
             // NW.c1: N+ Activ 310 nm off the NWell
             nwell_space: 310,
+        })
+    }
+
+    // The wide space is Mn.e (M1.e on Metal1), beside a line over 0.39 um (0.3 um) wide. Vmim is
+    // drawn at the PCell's pitch, 0.42 um cuts 0.84 um apart.
+    fn mim_rules() -> Option<MimRules> {
+        let metal = |width, space, wide_space, area| MetalRule { width, space, wide_space, area };
+        let via = |size, space, below, above| ViaRule { size, space, below, above };
+        // The kit's deck applies Mn.e beside any line over 0.195 um, so every track and bus keeps 0.24 um.
+        let metaln = metal(200, 240, 240, 144_000);
+        let vian = via(190, 220, 50, 50);
+        Some(MimRules {
+            metals: vec![metal(160, 180, 220, 90_000), metaln, metaln, metaln, metaln, metal(1640, 1640, 1640, 0)],
+            vias: vec![vian, vian, vian, vian, via(420, 420, 100, 420)],
+            plate_min: 1140,
+            plate_space: 600,
+            bottom_enclose: 600,
+            cut: 420,
+            cut_space: 840,
+            plate_enclose_cut: 360,
+            top_enclose_cut: 420,
+            // the inset keeps the next row's TopMetal1 1.64 um off the tab with a shorter row gap
+            top_inset: 600,
+            top_to_plate: 600,
+            // Magic's MIM.i keeps Via4 0.81 um off the MIM
+            down_via_to_plate: 850,
+            foreign_bottom_to_plate: 0,
         })
     }
 

@@ -1,6 +1,6 @@
 //! SkyWater SKY130 at 1.8 V.
 
-use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, MimLayers, Models, MosFlavour, Polarity, RoutingLayer, Rules, Upper};
+use super::{microns, parse_microns, Corner, Kit, Layer, LayerMap, MetalRule, MimLayers, MimRules, Models, MosFlavour, Polarity, RoutingLayer, Rules, Upper, ViaRule};
 
 #[derive(Clone, Copy, Debug, Default, PartialEq, Eq)]
 pub struct Sky130;
@@ -151,6 +151,31 @@ impl Kit for Sky130 {
             metal2_space: 140,
             // diff/tap.9: n+ diffusion 340 nm off the n-well
             nwell_space: 340,
+        })
+    }
+
+    // The wide space is the one beside a line over 3 um wide. A via's enclosure is the value
+    // that two adjacent edges need, taken all round.
+    fn mim_rules() -> Option<MimRules> {
+        let metal = |width, space, wide_space, area| MetalRule { width, space, wide_space, area };
+        let via = |size, space, below, above| ViaRule { size, space, below, above };
+        Some(MimRules {
+            metals: vec![metal(140, 140, 280, 83_000), metal(140, 140, 280, 67_600), metal(300, 300, 400, 240_000), metal(300, 300, 400, 240_000)],
+            vias: vec![via(150, 170, 85, 85), via(200, 200, 85, 85), via(200, 200, 90, 65)],
+            plate_min: 1000,
+            plate_space: 840,
+            bottom_enclose: 140,
+            cut: 200,
+            cut_space: 200,
+            plate_enclose_cut: 140,
+            top_enclose_cut: 65,
+            top_inset: 0,
+            top_to_plate: 0,
+            // Magic keeps via2 off capm (capm.8), and 300 leaves room for its contact outline
+            down_via_to_plate: 300,
+            // capm.11 as Magic reads it (1.34 um to met3 that does not surround the plate), which
+            // also covers capm.2b (1.2 um between bottom plates taken 0.14 um past capm)
+            foreign_bottom_to_plate: 1340,
         })
     }
 

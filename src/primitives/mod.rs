@@ -1,9 +1,11 @@
 //! The primitives, each described by a plain value and built into a `Cell<K>`.
 
+pub mod cap_array;
 pub mod cascode_mirror;
 pub mod regulated_mirror;
 pub mod simple_mirror;
 
+pub use cap_array::CapArray;
 pub use cascode_mirror::CascodeMirror;
 pub use regulated_mirror::RegulatedMirror;
 pub use simple_mirror::SimpleMirror;
@@ -43,6 +45,9 @@ pub fn cells<K: Kit>() -> Result<Vec<Cell<K>>, Error> {
     }
     for mirror in regulated_mirror::catalogue::<K>() {
         cells.push(mirror.build()?);
+    }
+    for array in cap_array::catalogue::<K>() {
+        cells.push(array.build()?);
     }
     Ok(cells)
 }
