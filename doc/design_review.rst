@@ -72,7 +72,7 @@ The design review of the architecture found twelve failures in the plan before a
      - The dummy and centroid rules were written on gates, and ``cap_array`` has none. A deleted dummy unit or two swapped units of different groups would pass the layout check, LVS and DRC.
      - The rules work on matched units (gate regions for MOS, top-plate shapes for MIM). A capacitor array needs a closed ring of dummy units.
      - For MOS, the check's tests that delete a dummy and a ring segment. For MIM, tests that delete a ``cap_array`` dummy unit and swap two units, both of which must fail (step 4).
-     - MOS half covered. Capacitor half open, step 4, pending row ``lazymirror:study:design_review:DR-10``.
+     - Covered. The MIM tests (``cap_dummy_removed_fails_sizes_and_dummies``, ``cap_units_of_two_groups_swapped_fail_centroids`` in ``tests/check.rs``) run on both kits' built arrays in ``make test``.
    * - DR-11
      - serious
      - The budgets were closed at typical only, and the settling line itself summed to 20.3 ns. At slow_hot (gm about 0.84 times typical) the track-start kick needs 8.5 τ for 0.1 %, so τ0 must be at most 1.26 ns, and the plan's 1.5 ns left 0.3 dB of SFDR margin. At fast_cold the pedestal allows only 0.055 fC of net charge.

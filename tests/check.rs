@@ -8,6 +8,8 @@ use gds21::{GdsBoundary, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsStructR
 use lazymirror::check::{check, CheckError, Report, INVARIANTS};
 use lazymirror::geom::Rect;
 use lazymirror::kit::{microns, sky130, Kit, Layer, MosFlavour, Sg13g2, Sky130};
+use lazymirror::place::Slot;
+use lazymirror::primitives::cap_array::placement;
 
 // scratch folders
 
@@ -304,13 +306,15 @@ fn text(string: &str, layer: Layer, x: i64, y: i64) -> GdsElement {
 
 // built cells
 
-const BUILT: [&str; 6] = [
+const BUILT: [&str; 8] = [
     "simple_mirror_n1x1",
     "simple_mirror_n1x4",
     "simple_mirror_p1x1",
     "cascode_mirror_n1x1",
     "cascode_mirror_p1x1",
     "regulated_mirror_n1x1",
+    "cap_array_1x1",
+    "cap_array_1x2x4",
 ];
 
 /// The cells `lazymirror build` writes for kit `K`, built once per test run.
@@ -1709,4 +1713,165 @@ fn netlist_dummy_not_tied_off_fails() {
 fn well_ring_side_removed_fails_ring() {
     well_ring_side_removed::<Sky130>();
     well_ring_side_removed::<Sg13g2>();
+}
+
+// capacitor arrays
+
+const CAP_ARRAYS: [(&str, &[u32], u32); 2] = [("cap_array_1x1", &[1, 1], 2), ("cap_array_1x2x4", &[1, 2, 4], 1)];
+
+/// The units of a built array: each place's slot, its plate, and the area that holds every shape
+/// of the unit but the column's tracks.
+struct Places {
+    slots: Vec<Slot>,
+    plates: Vec<Rect>,
+    areas: Vec<Rect>,
+}
+
+fn places<K: Kit>(elements: &[GdsElement], ratio: &[u32], units: u32) -> Places {
+    let layers = K::layers();
+    let shapes: Vec<(Layer, Rect)> = elements.iter().filter_map(rect_of).collect();
+    let mut plates: Vec<Rect> = shapes.iter().filter(|(layer, _)| *layer == layers.mim.plate).map(|(_, rect)| *rect).collect();
+    let columns: Vec<i64> = plates.iter().map(|plate| plate.x0).collect::<std::collections::BTreeSet<_>>().into_iter().collect();
+    let rows: Vec<i64> = plates.iter().map(|plate| plate.y0).collect::<std::collections::BTreeSet<_>>().into_iter().rev().collect();
+    let map = placement(ratio, units).unwrap();
+    assert_eq!((rows.len(), columns.len()), (map.len(), map[0].len()), "the plates do not form the placement's grid");
+    let (pitch_x, pitch_y) = (columns[1] - columns[0], rows[0] - rows[1]);
+
+    // the bottom-plate metal around a plate reaches furthest above it, and the unit below ends there
+    plates.sort_by_key(|plate| (-plate.y0, plate.x0));
+    let above = |plate: &Rect| {
+        shapes.iter().filter(|(layer, rect)| *layer == layers.mim.bottom && rect.contains(plate)).map(|(_, rect)| rect.y1 - plate.y1).max().unwrap()
+    };
+    let mut slots = Vec::new();
+    let mut areas = Vec::new();
+    for plate in &plates {
+        let row = rows.iter().position(|y| *y == plate.y0).unwrap();
+        let column = columns.iter().position(|x| *x == plate.x0).unwrap();
+        slots.push(map[row][column]);
+        let margin = above(plate) + 5;
+        let half_gap = (pitch_x - plate.width()) / 2;
+        areas.push(Rect::new(plate.x0 - half_gap, plate.y1 + margin - pitch_y, plate.x1 + half_gap, plate.y1 + margin));
+    }
+    Places { slots, plates, areas }
+}
+
+fn built_cap<K: Kit>(index: usize) -> (Scratch, &'static str, Places) {
+    let (name, ratio, units) = CAP_ARRAYS[index];
+    let (scratch, cell) = built::<K>(name);
+    let library = GdsLibrary::load(scratch.0.join(format!("{cell}.gds"))).unwrap();
+    let places = places::<K>(&library.structs[0].elems, ratio, units);
+    (scratch, cell, places)
+}
+
+/// Every boundary wholly inside `area`, by index.
+fn inside(elements: &[GdsElement], area: &Rect) -> Vec<usize> {
+    (0..elements.len()).filter(|&index| rect_of(&elements[index]).is_some_and(|(_, rect)| area.contains(&rect))).collect()
+}
+
+fn move_by(element: &mut GdsElement, dx: i64, dy: i64) {
+    if let GdsElement::GdsBoundary(shape) = element {
+        shape.xy.iter_mut().for_each(|point| {
+            point.x += dx as i32;
+            point.y += dy as i32;
+        });
+    }
+}
+
+fn cap_dummy_removed<K: Kit>() {
+    for index in 0..CAP_ARRAYS.len() {
+        // a corner and the middle of the top side
+        for pick in [0, 1] {
+            let (scratch, cell, places) = built_cap::<K>(index);
+            let place = if pick == 0 { 0 } else { 1 };
+            assert_eq!(places.slots[place], Slot::Dummy);
+            edit_gds(&scratch.0, cell, |elements| {
+                let gone = inside(elements, &places.areas[place]);
+                assert!(gone.len() > 3, "{cell}: the unit's area holds {} shapes", gone.len());
+                for index in gone.into_iter().rev() {
+                    elements.remove(index);
+                }
+            });
+            let report = run::<K>(&scratch.0, cell);
+            assert_eq!(failing(&report), ["sizes", "dummies"], "{cell}: {:#?}", report.failed);
+            assert!(report.failed.iter().any(|finding| finding.detail.contains("the ring of dummy units has no unit")), "{:#?}", report.failed);
+        }
+    }
+}
+
+fn cap_units_swapped<K: Kit>() {
+    for index in 0..CAP_ARRAYS.len() {
+        let (scratch, cell, places) = built_cap::<K>(index);
+        let first = places.slots.iter().position(|slot| *slot == Slot::Member(0)).unwrap();
+        let second = places.slots.iter().position(|slot| *slot == Slot::Member(1)).unwrap();
+        let (a, b) = (places.plates[first], places.plates[second]);
+        let (dx, dy) = (b.x0 - a.x0, b.y0 - a.y0);
+        edit_gds(&scratch.0, cell, |elements| {
+            let from_first = inside(elements, &places.areas[first]);
+            let from_second = inside(elements, &places.areas[second]);
+            from_first.iter().for_each(|&index| move_by(&mut elements[index], dx, dy));
+            from_second.iter().for_each(|&index| move_by(&mut elements[index], -dx, -dy));
+        });
+        let report = run::<K>(&scratch.0, cell);
+        assert_eq!(failing(&report), ["centroids"], "{cell}: {:#?}", report.failed);
+    }
+}
+
+fn cap_unit_one_step_smaller<K: Kit>() {
+    for index in 0..CAP_ARRAYS.len() {
+        for group in [0, 1] {
+            let (scratch, cell, places) = built_cap::<K>(index);
+            let place = places.slots.iter().position(|slot| *slot == Slot::Member(group)).unwrap();
+            let plate = places.plates[place];
+            edit_gds(&scratch.0, cell, |elements| {
+                let index = (0..elements.len()).find(|&index| rect_of(&elements[index]) == Some((K::layers().mim.plate, plate))).unwrap();
+                resize(&mut elements[index], |rect| Rect::new(rect.x0, rect.y0, rect.x1 - 5, rect.y1));
+            });
+            let report = run::<K>(&scratch.0, cell);
+            // the plate's centre moves by half a step as well
+            assert_eq!(failing(&report), ["sizes", "centroids"], "{cell}: {:#?}", report.failed);
+            assert!(report.failed.iter().any(|finding| finding.detail.contains("is drawn 4.995 x 5 um")), "{:#?}", report.failed);
+        }
+    }
+}
+
+fn cap_views_missing_or_garbled<K: Kit>() {
+    for (name, _, _) in CAP_ARRAYS {
+        missing_views::<K>(&|| built::<K>(name));
+        garbled_gds::<K>(&|| built::<K>(name));
+        let cases: [(&dyn Fn(String) -> String, &str); 4] = [
+            (&|text| text.replacen("xc0_0 top b0 ", "xc0_0 top ", 1), "a MIM capacitor has its top and bottom plates"),
+            (&|text| text.replacen(" w=", " m=2 w=", 1), "unknown parameter m=2"),
+            (&|text| text.replacen(" l=", " l=five", 1), "is not a length"),
+            (&|text| text.replacen(&format!(" {} ", K::MIM), " nokit_cap ", 1), "2 nets and the unknown model nokit_cap"),
+        ];
+        for (edit, words) in cases {
+            let (scratch, cell) = built::<K>(name);
+            edit_text(&scratch.0, &format!("{cell}.spice"), edit);
+            assert_garbled::<K>(&scratch.0, cell, ".spice", words);
+        }
+    }
+}
+
+#[test]
+fn cap_dummy_removed_fails_sizes_and_dummies() {
+    cap_dummy_removed::<Sky130>();
+    cap_dummy_removed::<Sg13g2>();
+}
+
+#[test]
+fn cap_units_of_two_groups_swapped_fail_centroids() {
+    cap_units_swapped::<Sky130>();
+    cap_units_swapped::<Sg13g2>();
+}
+
+#[test]
+fn cap_unit_one_grid_step_smaller_fails_sizes() {
+    cap_unit_one_step_smaller::<Sky130>();
+    cap_unit_one_step_smaller::<Sg13g2>();
+}
+
+#[test]
+fn cap_views_missing_or_garbled_fail() {
+    cap_views_missing_or_garbled::<Sky130>();
+    cap_views_missing_or_garbled::<Sg13g2>();
 }

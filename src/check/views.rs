@@ -241,10 +241,11 @@ pub fn read_netlist<K: Kit>(path: &Path, cell: &str) -> Result<Netlist, CheckErr
             continue;
         }
 
-        let [drain, gate, source, body] = instance.nets.as_slice() else {
-            return Err(fail(format!("{} nets, a MOS device has drain, gate, source and body", instance.nets.len())));
-        };
         let flavour = [K::NMOS, K::PMOS].into_iter().find(|flavour| flavour.model().eq_ignore_ascii_case(&instance.model));
+        let [drain, gate, source, body] = instance.nets.as_slice() else {
+            let unknown = if flavour.is_none() { format!(" and the unknown model {}", instance.model) } else { String::new() };
+            return Err(fail(format!("{} nets{unknown}, a MOS device has drain, gate, source and body", instance.nets.len())));
+        };
         let Some(flavour) = flavour else {
             return Err(fail(format!(
                 "unknown model {} (the {} models are {}, {} and {})",
