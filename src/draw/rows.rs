@@ -14,9 +14,10 @@ use crate::kit::{Kit, Polarity};
 use crate::place::Slot;
 use crate::Error;
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+/// A finger of a device, with its gate net, or a dummy whose gate is on the rail.
+#[derive(Clone, Debug, PartialEq, Eq)]
 pub enum Finger {
-    Device,
+    Device(String),
     Dummy,
 }
 
@@ -28,20 +29,21 @@ pub struct Island {
 }
 
 impl Island {
-    /// A matched row from its slot pattern. Every finger pair shares its member's drain, and the
-    /// strips between pairs and dummies are on the rail.
-    pub fn slots(slots: &[Slot], drains: &[&str], rail: &str) -> Island {
-        let mut strips = vec![rail.to_string()];
+    /// A matched row from its slot pattern. Every finger pair shares its member's drain and
+    /// gate, and the strips between pairs and dummies are on `source`, the rail in a mirror.
+    pub fn slots(slots: &[Slot], drains: &[&str], gates: &[&str], source: &str) -> Island {
+        let mut strips = vec![source.to_string()];
         let mut fingers = Vec::new();
         for slot in slots {
             match slot {
                 Slot::Dummy => {
                     fingers.push(Finger::Dummy);
-                    strips.push(rail.to_string());
+                    strips.push(source.to_string());
                 }
                 Slot::Member(member) => {
-                    fingers.extend([Finger::Device, Finger::Device]);
-                    strips.extend([drains[*member].to_string(), rail.to_string()]);
+                    let finger = Finger::Device(gates[*member].to_string());
+                    fingers.extend([finger.clone(), finger]);
+                    strips.extend([drains[*member].to_string(), source.to_string()]);
                 }
             }
         }
@@ -50,7 +52,7 @@ impl Island {
 
     /// The fingers of one device whose source is not the rail, as in a cascode, between end
     /// dummies whose channel is shorted on that source.
-    pub fn run(source: &str, drain: &str, fingers: u32) -> Result<Island, Error> {
+    pub fn run(source: &str, drain: &str, gate: &str, fingers: u32) -> Result<Island, Error> {
         if fingers == 0 || fingers % 2 != 0 {
             return Err(Error::Place(format!("a run of {fingers} fingers: the fingers share drains in pairs, so the count must be even")));
         }
@@ -59,20 +61,26 @@ impl Island {
             strips.extend([drain.to_string(), source.to_string()]);
         }
         strips.push(source.to_string());
-        let mut fingers = vec![Finger::Device; fingers as usize];
+        let mut fingers = vec![Finger::Device(gate.to_string()); fingers as usize];
         fingers.insert(0, Finger::Dummy);
         fingers.push(Finger::Dummy);
         Ok(Island { strips, fingers })
     }
+
+    fn gates(&self) -> impl Iterator<Item = &str> {
+        self.fingers.iter().filter_map(|finger| match finger {
+            Finger::Device(gate) => Some(gate.as_str()),
+            Finger::Dummy => None,
+        })
+    }
 }
 
-/// A row of one polarity, finger size and gate net.
+/// A row of one polarity and finger size.
 #[derive(Clone, Debug)]
 pub struct Row {
     pub polarity: Polarity,
     pub w: i64,
     pub l: i64,
-    pub gate: String,
     pub islands: Vec<Island>,
 }
 
@@ -152,7 +160,7 @@ fn draw_row<K: Kit>(row: &Row, rail: &str) -> Result<Drawn<K>, Error> {
         return Err(Error::Size(format!("w = {w} nm leaves no room for a contact")));
     }
     for island in &row.islands {
-        if island.strips.len() != island.fingers.len() + 1 || !island.fingers.contains(&Finger::Device) {
+        if island.strips.len() != island.fingers.len() + 1 || island.gates().next().is_none() {
             return Err(Error::Place("an island needs a device finger and one strip more than fingers".into()));
         }
     }
@@ -179,8 +187,13 @@ fn draw_row<K: Kit>(row: &Row, rail: &str) -> Result<Drawn<K>, Error> {
         }
     };
 
-    // tracks: the gate first, then the strips' nets in order
-    let mut nets: Vec<String> = vec![row.gate.clone()];
+    // tracks: the gates first, then the strips' nets in order
+    let mut nets: Vec<String> = Vec::new();
+    for gate in row.islands.iter().flat_map(Island::gates) {
+        if !nets.iter().any(|net| net == gate) {
+            nets.push(gate.to_string());
+        }
+    }
     for island in &row.islands {
         for net in &island.strips {
             if net != rail && !nets.contains(net) {
@@ -218,9 +231,9 @@ fn draw_row<K: Kit>(row: &Row, rail: &str) -> Result<Drawn<K>, Error> {
             let x = finger_x(k as i64);
             let cut_x = x + snap((l - rules.contact) / 2, grid);
             match finger {
-                Finger::Device => {
+                Finger::Device(gate) => {
                     cell.add(layers.poly, Rect::new(x, -rules.poly_endcap, x + l, strap.0));
-                    gate_cuts.push(Rect::new(cut_x, pc_low, cut_x + rules.contact, pc_high));
+                    gate_cuts.push((k, Rect::new(cut_x, pc_low, cut_x + rules.contact, pc_high), gate.as_str()));
                 }
                 Finger::Dummy => {
                     let cut = Rect::new(cut_x, rail_pc_low, cut_x + rules.contact, rail_pc_high);
@@ -232,23 +245,39 @@ fn draw_row<K: Kit>(row: &Row, rail: &str) -> Result<Drawn<K>, Error> {
                 }
             }
         }
-        let first = island.fingers.iter().position(|finger| *finger == Finger::Device).unwrap() as i64;
-        let last = island.fingers.iter().rposition(|finger| *finger == Finger::Device).unwrap() as i64;
-        cell.add(layers.poly, Rect::new(finger_x(first), strap.0, finger_x(last) + l, strap.1));
+        // The strap breaks wherever the gate net changes, so each piece joins the fingers of one gate.
+        let mut pieces: Vec<(usize, usize, &str)> = Vec::new();
+        for (k, finger) in island.fingers.iter().enumerate() {
+            let Finger::Device(gate) = finger else { continue };
+            match pieces.last_mut() {
+                Some((_, last, net)) if *net == gate.as_str() => *last = k,
+                _ => pieces.push((k, k, gate)),
+            }
+        }
+        for &(first, last, _) in &pieces {
+            cell.add(layers.poly, Rect::new(finger_x(first as i64), strap.0, finger_x(last as i64) + l, strap.1));
+        }
 
-        // the strap is contacted over every device finger, each contact with a stub to the gate track
-        for cut in &gate_cuts {
+        // the strap is contacted over every device finger, each contact with a stub to its gate's track
+        for (_, cut, gate) in &gate_cuts {
             cell.add(layers.contact, *cut);
             if let Some((_, local_via)) = local {
                 cell.add(local_via, *cut);
             }
-            stub_up(&mut cell, cut.x0 + rules.contact / 2, pc_low - rules.metal1_enclose_via_end, &row.gate);
+            stub_up(&mut cell, cut.x0 + rules.contact / 2, pc_low - rules.metal1_enclose_via_end, gate);
         }
-        let span = Rect::bounding(gate_cuts.iter().copied()).unwrap();
+        let spans: Vec<Rect> = pieces
+            .iter()
+            .map(|&(first, last, _)| Rect::bounding(gate_cuts.iter().filter(|(k, _, _)| (first..=last).contains(k)).map(|(_, cut, _)| *cut)).unwrap())
+            .collect();
         if let Some((local_layer, _)) = local {
-            cell.add(local_layer, Rect::new(span.x0 - rules.local_enclose_contact_end, pc_low, span.x1 + rules.local_enclose_contact_end, pc_high));
+            for span in &spans {
+                cell.add(local_layer, Rect::new(span.x0 - rules.local_enclose_contact_end, pc_low, span.x1 + rules.local_enclose_contact_end, pc_high));
+            }
         }
-        mark(&mut cell, span);
+        for span in &spans {
+            mark(&mut cell, *span);
+        }
 
         // strips: cuts under a metal1 stub, down to the plate on the rail and up to a track otherwise
         let high = strip_vias.last().unwrap() + rules.via + rules.metal1_enclose_via_end;
@@ -434,7 +463,7 @@ mod tests {
             .iter()
             .zip(island.fingers.iter().map(Some).chain([None]))
             .map(|(strip, finger)| match finger {
-                Some(Finger::Device) => format!("{strip} G "),
+                Some(Finger::Device(gate)) => format!("{strip} {gate} "),
                 Some(Finger::Dummy) => format!("{strip} D "),
                 None => strip.clone(),
             })
@@ -444,9 +473,10 @@ mod tests {
     #[test]
     fn islands() {
         let slots = pattern(&[1, 1], 4, Style::CommonCentroid).unwrap();
-        assert_eq!(text(&Island::slots(&slots, &["a", "b"], "vss")), "vss D vss G a G vss G b G vss G b G vss G a G vss D vss");
-        assert_eq!(text(&Island::run("s", "d", 4).unwrap()), "s D s G d G s G d G s D s");
-        assert!(Island::run("s", "d", 3).is_err());
-        assert!(Island::run("s", "d", 0).is_err());
+        assert_eq!(text(&Island::slots(&slots, &["a", "b"], &["g", "g"], "vss")), "vss D vss g a g vss g b g vss g b g vss g a g vss D vss");
+        assert_eq!(text(&Island::slots(&slots, &["a", "b"], &["g1", "g2"], "s")), "s D s g1 a g1 s g2 b g2 s g2 b g2 s g1 a g1 s D s");
+        assert_eq!(text(&Island::run("s", "d", "g", 4).unwrap()), "s D s g d g s g d g s D s");
+        assert!(Island::run("s", "d", "g", 3).is_err());
+        assert!(Island::run("s", "d", "g", 0).is_err());
     }
 }

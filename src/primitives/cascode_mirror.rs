@@ -81,15 +81,15 @@ impl<K: Kit> CascodeMirror<K> {
         let slots = pattern(&lower.ratio, lower.fingers, Style::CommonCentroid).map_err(|error| Error::Place(format!("{}: {error}", self.name)))?;
         let half = self.upper_fingers / 2;
         let upper_row = vec![
-            Island::run("mid_in", "iin", half)?,
-            Island::run("mid_out", "iout", self.upper_fingers)?,
-            Island::run("mid_in", "iin", half)?,
+            Island::run("mid_in", "iin", "iin", half)?,
+            Island::run("mid_out", "iout", "iin", self.upper_fingers)?,
+            Island::run("mid_in", "iin", "iin", half)?,
         ];
         let polarity = flavour.polarity();
         let plan = Plan {
             rows: vec![
-                Row { polarity, w: lower.w, l: lower.l, gate: "iin".into(), islands: vec![Island::slots(&slots, &["mid_in", "mid_out"], rail)] },
-                Row { polarity, w: upper_w, l: lower.l, gate: "iin".into(), islands: upper_row },
+                Row { polarity, w: lower.w, l: lower.l, islands: vec![Island::slots(&slots, &["mid_in", "mid_out"], &["iin", "iin"], rail)] },
+                Row { polarity, w: upper_w, l: lower.l, islands: upper_row },
             ],
             pins: vec![("iin".into(), Direction::Input), ("iout".into(), Direction::Output), (rail.into(), Direction::Inout)],
             vss: "vss".into(),

@@ -66,13 +66,13 @@ impl<K: Kit> RegulatedMirror<K> {
         let input = place(&[self.kappa, self.kappa, 1], small, Style::Interdigitated)?;
         let amplifier = place(&[1], small, Style::Interdigitated)?;
         let sources = place(&pair.ratio, pair.fingers, Style::CommonCentroid)?;
-        let row = |w: i64, l: i64, polarity: Polarity, gate: &str, islands: Vec<Island>| Row { polarity, w, l, gate: gate.into(), islands };
+        let row = |w: i64, l: i64, polarity: Polarity, islands: Vec<Island>| Row { polarity, w, l, islands };
         let plan = Plan {
             rows: vec![
-                row(mirror.w, mirror.l, Polarity::N, "iin", vec![Island::slots(&input, &["iin", "mid", "kbias"], "vss")]),
-                row(mirror.w, mirror.l, Polarity::N, "mid", vec![Island::slots(&amplifier, &["reg"], "vss")]),
-                row(mirror.w, mirror.l, Polarity::N, "reg", vec![Island::run("mid", "iout", self.cascode)?]),
-                row(pair.w, pair.l, Polarity::P, "kbias", vec![Island::slots(&sources, &["kbias", "reg"], "vdd")]),
+                row(mirror.w, mirror.l, Polarity::N, vec![Island::slots(&input, &["iin", "mid", "kbias"], &["iin"; 3], "vss")]),
+                row(mirror.w, mirror.l, Polarity::N, vec![Island::slots(&amplifier, &["reg"], &["mid"], "vss")]),
+                row(mirror.w, mirror.l, Polarity::N, vec![Island::run("mid", "iout", "reg", self.cascode)?]),
+                row(pair.w, pair.l, Polarity::P, vec![Island::slots(&sources, &["kbias", "reg"], &["kbias"; 2], "vdd")]),
             ],
             pins: vec![
                 ("iin".into(), Direction::Input),
