@@ -1,10 +1,12 @@
 //! The primitives, each described by a plain value and built into a `Cell<K>`.
 
 pub mod cascode_mirror;
+pub mod diff_pair;
 pub mod regulated_mirror;
 pub mod simple_mirror;
 
 pub use cascode_mirror::CascodeMirror;
+pub use diff_pair::DiffPair;
 pub use regulated_mirror::RegulatedMirror;
 pub use simple_mirror::SimpleMirror;
 
@@ -43,6 +45,9 @@ pub fn cells<K: Kit>() -> Result<Vec<Cell<K>>, Error> {
     }
     for mirror in regulated_mirror::catalogue::<K>() {
         cells.push(mirror.build()?);
+    }
+    for pair in diff_pair::catalogue::<K>() {
+        cells.push(pair.build()?);
     }
     Ok(cells)
 }
