@@ -3,6 +3,8 @@
 // each test uses part of this module
 #![allow(dead_code)]
 
+pub mod mismatch;
+
 use std::fs::{self, File};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
