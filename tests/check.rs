@@ -304,13 +304,15 @@ fn text(string: &str, layer: Layer, x: i64, y: i64) -> GdsElement {
 
 // built cells
 
-const BUILT: [&str; 6] = [
+const BUILT: [&str; 8] = [
     "simple_mirror_n1x1",
     "simple_mirror_n1x4",
     "simple_mirror_p1x1",
     "cascode_mirror_n1x1",
     "cascode_mirror_p1x1",
     "regulated_mirror_n1x1",
+    "diff_pair_n",
+    "diff_pair_p",
 ];
 
 /// The cells `lazymirror build` writes for kit `K`, built once per test run.

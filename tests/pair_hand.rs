@@ -29,8 +29,9 @@ const INJECTED_MATCH: f64 = 0.02;
 // A matched schematic must read no offset at all, only rounding.
 const NOMINAL_OFFSET_MV: f64 = 1e-6;
 
-// The lone device's source is on the rail, while the pair's sits 0.2 to 0.35 V off it, which
-// moves gm by 1 to 2 %. 10 % leaves room for that and still catches a factor of 2.
+// The lone device's source is on the rail, while the pair's sits 0.2 to 0.35 V off it, where
+// the body effect moves gm by a few per cent. 10 % leaves room for that and still catches a
+// factor of 2.
 const GM_DECK: &str = "tests/cases/pair_gm.sp";
 const GM_MATCH: f64 = 0.10;
 const CURRENT_MATCH: f64 = 0.01;

@@ -2,13 +2,14 @@
 
 lazymirror is a Rust crate that draws matched-device layout primitives from typed descriptions and writes the SPICE netlist, GDS and LEF of each cell from one Rust object. It serves SKY130 at 1.8 V (`nfet_01v8`, `pfet_01v8`, `cap_mim_m3_1`) and SG13G2 at 1.2 V (`sg13_lv_nmos`, `sg13_lv_pmos`, `cap_cmim`). The first block it builds toward is a fast current-mode track-and-hold.
 
-Today it draws three mirror families on both kits, from one description per cell, each with end dummies on every row and a closed guard ring:
+Today it draws three mirror families and a differential pair on both kits, from one description per cell, each with end dummies on every row and a closed guard ring:
 
 - the simple current mirror of the thesis (section 2.3.1), an interdigitated row of shared-drain finger pairs (`doc/simple_mirror.rst`);
 - the thesis's accurate compact cascode mirror (section 2.3.1), a common-centroid lower pair and an upper pair (1+δ)²/δ² times as wide, with δ fitted from the kit's models (`doc/cascode_mirror.rst`);
-- the survey's regulated-cascode mirror with active feedback (section 2.4, Fig. 5b), whose feedback current I_K = I_IN/κ is copied from the input through a PMOS pair in its own well and ring (`doc/regulated_mirror.rst`).
+- the survey's regulated-cascode mirror with active feedback (section 2.4, Fig. 5b), whose feedback current I_K = I_IN/κ is copied from the input through a PMOS pair in its own well and ring (`doc/regulated_mirror.rst`);
+- an NMOS and a PMOS differential pair on a common source, in one common-centroid row `D A B B A A B B A D`, with rows on the input offset over 40 mismatch samples and the transconductance at a 20 µA tail (`doc/diff_pair.rst`).
 
-Each note gives the hand calculation behind every row and the figures of the sign-off runs: ratio error with the output forced and into a diode-connected load, output resistance, input voltage, compliance and the 3σ ratio error over 40 mismatch samples. `doc/design_review.rst` tracks the findings of the design review, and `doc/layout_check.rst` the layout check. Two planted layout faults (a ring side without taps, rows without end dummies) are patches in `tests/faults/` that every sign-off run applies to a copy and that the layout check must catch.
+Each note gives the hand calculation behind every row and the figures of the sign-off runs: ratio error with the output forced and into a diode-connected load, output resistance, input voltage, compliance and the 3σ ratio error over 40 mismatch samples, and for the pairs the 3σ input offset and the transconductance. `doc/design_review.rst` tracks the findings of the design review, and `doc/layout_check.rst` the layout check. Two planted layout faults (a ring side without taps, rows without end dummies) are patches in `tests/faults/` that every sign-off run applies to a copy and that the layout check must catch.
 
 | cell | devices (SKY130, SG13G2) | ratio |
 |---|---|---|
@@ -18,8 +19,10 @@ Each note gives the hand calculation behind every row and the figures of the sig
 | `cascode_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, lower 4 fingers of 1 µm × 1 µm, upper 16 fingers | 1:1 |
 | `cascode_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, lower 4 fingers of 2 µm × 1 µm, upper 16 fingers | 1:1 |
 | `regulated_mirror_n1x1` | NMOS 8 fingers of 2 µm × 1 µm for M1, M2 and M3, 2 for MA and MK (κ = 4), PMOS pair 4 fingers of 1 µm × 1 µm | 1:1 |
+| `diff_pair_n` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 8 per device | 1:1 |
+| `diff_pair_p` | `pfet_01v8`, `sg13_lv_pmos`, 2 µm × 1 µm fingers, 8 per device | 1:1 |
 
-The ports are `iin iout vss` on the NMOS mirrors, `iin iout vdd` on the PMOS mirrors and `iin iout vdd vss` on the regulated mirror, in that order in every view. The hand values of the cascode mirrors' rows at every corner come from the written netlists:
+The ports are `iin iout vss` on the NMOS mirrors, `iin iout vdd` on the PMOS mirrors, `iin iout vdd vss` on the regulated mirror, and `g1 g2 d1 d2 s` followed by `vss` or `vdd` on the pairs, in that order in every view. The hand values of the cascode mirrors' rows at every corner come from the written netlists:
 
     make cascode-hand
 
