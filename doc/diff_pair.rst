@@ -217,7 +217,7 @@ with σ(V_th) and σ(I)/I of one finger from the kit's model files and g_m/I of 
      - 0.789 mV (2.368 mV)
      - ±3.1 mV
 
-The Rust test ``tests/pair_hand.rs`` makes this prediction from the model files, with the readers that ``tests/sigma_hand.rs`` uses, and compares it with a Monte Carlo of the written cells in plain ngspice. Every copy of a cell draws its own mismatch, so the test repeats both pairs, their probes and their tails 100 times in one deck on the kit's typical mismatch section, with seed 1 and one thread. It predicts for the schematic, where each device is one instance and the kit draws once over its whole area. On SKY130's NMOS that prediction is 12 % lower than the extracted one, because the kit scales the threshold draw by a geometry factor of the instance's width (1.038 for the written 16 µm device against 1.179 for a 2 µm finger). A σ from 100 samples spreads by about 7 %, and the test requires agreement within 25 %, which still catches a factor of 2. It fails when a copy's offset is missing, doubled or not a finite number, and when ngspice reports an error. The test also checks that a matched schematic reads no offset, and the 10 mV read-back given above within 2 %. It took 32 s.
+The Rust test ``tests/pair_hand.rs`` makes this prediction from the model files, with the readers that ``tests/sigma_hand.rs`` uses, and compares it with a Monte Carlo of the written cells in plain ngspice. Every copy of a cell draws its own mismatch, so the test repeats both pairs, their probes and their tails 100 times in one deck on the kit's typical mismatch section, with seed 1 and one thread. It predicts for the schematic, where each device is one instance and the kit draws once over its whole area. On SKY130's NMOS that prediction is 12 % lower than the extracted one, because the kit scales the threshold draw by a geometry factor of the instance's width (1.038 for the written 16 µm device against 1.179 for a 2 µm finger). A σ from 100 samples spreads by about 7 %, and the test requires agreement within 25 %, which still catches a factor of 2. It fails when a copy's offset is missing, doubled or not a finite number, and when ngspice reports an error. The test also checks that a matched schematic reads no offset, and the 10 mV read-back given above within 2 %. The whole test took 32 to 38 s in two runs.
 
 The table gives what ``cargo test --release --test pair_hand -- --nocapture`` printed on 2026-12-24.
 
