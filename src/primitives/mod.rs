@@ -2,11 +2,13 @@
 
 pub mod cap_array;
 pub mod cascode_mirror;
+pub mod diff_pair;
 pub mod regulated_mirror;
 pub mod simple_mirror;
 
 pub use cap_array::CapArray;
 pub use cascode_mirror::CascodeMirror;
+pub use diff_pair::DiffPair;
 pub use regulated_mirror::RegulatedMirror;
 pub use simple_mirror::SimpleMirror;
 
@@ -45,6 +47,9 @@ pub fn cells<K: Kit>() -> Result<Vec<Cell<K>>, Error> {
     }
     for mirror in regulated_mirror::catalogue::<K>() {
         cells.push(mirror.build()?);
+    }
+    for pair in diff_pair::catalogue::<K>() {
+        cells.push(pair.build()?);
     }
     for array in cap_array::catalogue::<K>() {
         cells.push(array.build()?);
