@@ -36,7 +36,9 @@ struct Unit {
     cuts: Vec<Rect>,
     piece: Rect,
     tab: Rect,
-    plate_metal: Rect,
+    /// The bottom-plate metal and its outline, with a hole for the island.
+    plate_metal: Vec<Rect>,
+    plate: Rect,
     island: Rect,
     island_via: Rect,
     /// The via under the plate margin and under the island, by track.
@@ -75,7 +77,9 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, grid: &CapGrid) -> Result<(), Error> {
         .ok_or_else(|| Error::Kit(format!("{}: the MIM's bottom metal must lie two metals up or more, under its top metal", K::NAME)))?;
     let (track_level, bus_level) = (bottom - 1, bottom - 2);
 
-    let tracks: Vec<Track> = [Track::Vss, Track::Top, Track::Vss].into_iter().chain((0..grid.groups).map(Track::Group)).collect();
+    let half = grid.groups / 2;
+    let tracks: Vec<Track> =
+        (0..half).map(Track::Group).chain([Track::Vss, Track::Top, Track::Vss]).chain((half..grid.groups).map(Track::Group)).collect();
     let unit = unit(&mim, bottom, w, l, &tracks, step)?;
     let (track_width, track_pitch) = (unit.track_width, unit.track_pitch);
     let (pitch_x, pitch_y) = pitches(&mim, bottom, &unit, w, l, tracks.len(), step);
@@ -102,10 +106,12 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, grid: &CapGrid) -> Result<(), Error> {
             }
             cell.add(layers.mim.top, at(&unit.piece));
             cell.add(layers.mim.top, at(&unit.tab));
-            cell.add(layers.mim.bottom, at(&unit.plate_metal));
+            for piece in &unit.plate_metal {
+                cell.add(layers.mim.bottom, at(piece));
+            }
             cell.add(layers.mim.bottom, at(&unit.island));
             cell.add(vias[bottom], at(&unit.island_via));
-            // the plate lands on the nearest track of its net, the island on the first
+            // a dummy's plate lands on the vss track right of top, its island on the one left of it
             let plate_index = (0..tracks.len()).rev().find(|&index| tracks[index] == plate_track).unwrap();
             let island_index = tracks.iter().position(|&track| track == island_track).unwrap();
             cell.add(vias[track_level], at(&unit.plate_via[plate_index]));
@@ -113,12 +119,14 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, grid: &CapGrid) -> Result<(), Error> {
         }
     }
 
-    // tracks under every column, from the top bus or the array's top down to the buses
+    // Tracks under every column. The top tracks end under the lowest row of dummies and the
+    // others under the highest, so that no track end of one net faces a bus of another.
     let track_rule = mim.metals[track_level];
     let bus_rule = mim.metals[bus_level];
     let bus_via = mim.vias[bus_level];
-    let array_top = origin(0, 0).1 + unit.plate_metal.y1;
+    let array_top = origin(0, 0).1 + unit.plate.y1;
     let array_bottom = origin(rows - 1, 0).1 + unit.lowest;
+    let (upper_ends, lower_ends) = (origin(0, 0).1 + l / 2, origin(rows - 1, 0).1 + l / 2);
     let top_bus = Rect::new(0, array_top + track_rule.space, columns as i64 * pitch_x, array_top + track_rule.space + track_width);
     let bus_top = |group: usize| array_bottom - bus_rule.space - group as i64 * (track_width + bus_rule.space);
     let buses: Vec<Rect> = (0..grid.groups).map(|group| Rect::new(0, bus_top(group) - track_width, 0, bus_top(group))).collect();
@@ -136,17 +144,17 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, grid: &CapGrid) -> Result<(), Error> {
             last_track = last_track.max(x0 + track_width);
             let via_x = x0 + (track_width - bus_via.size) / 2;
             match track {
-                Track::Top => cell.add(metals[track_level], Rect::new(x0, array_bottom, x0 + track_width, top_bus.y1)),
+                Track::Top => cell.add(metals[track_level], Rect::new(x0, lower_ends, x0 + track_width, top_bus.y1)),
                 Track::Group(group) => {
                     let bus = buses[*group];
-                    cell.add(metals[track_level], Rect::new(x0, bus.y0, x0 + track_width, array_top));
+                    cell.add(metals[track_level], Rect::new(x0, bus.y0, x0 + track_width, upper_ends));
                     let via_y = bus.y0 + (track_width - bus_via.size) / 2;
                     cell.add(vias[bus_level], Rect::new(via_x, via_y, via_x + bus_via.size, via_y + bus_via.size));
                 }
                 Track::Vss => {
                     let via_y = ring_middle - bus_via.size / 2;
                     let low = via_y - bus_via.below.max(bus_via.above);
-                    cell.add(metals[track_level], Rect::new(x0, low, x0 + track_width, array_top));
+                    cell.add(metals[track_level], Rect::new(x0, low, x0 + track_width, upper_ends));
                     vss_ends.push(via_x);
                 }
             }
@@ -218,9 +226,8 @@ fn unit(mim: &MimRules, bottom: usize, w: i64, l: i64, tracks: &[Track], step: i
     }
     let cut_rects = ys.iter().flat_map(|&y| xs.iter().map(move |&x| Rect::new(x, y, x + mim.cut, y + mim.cut))).collect();
 
-    // bottom-plate metal, with the vias to the tracks in a margin below the plate
+    // vias to the tracks in a margin below the plate
     let margin_low = mim.bottom_enclose.max(mim.down_via_to_plate + down.size + down.above);
-    let plate_metal = Rect::new(-mim.bottom_enclose, -margin_low, w + mim.bottom_enclose, l + mim.bottom_enclose);
     let track_x = |index: usize| index as i64 * pitch;
     let via_at = |index: usize, y: i64| {
         let x = track_x(index) + (track_width - down.size) / 2;
@@ -228,12 +235,15 @@ fn unit(mim: &MimRules, bottom: usize, w: i64, l: i64, tracks: &[Track], step: i
     };
     let plate_via: Vec<Rect> = (0..tracks.len()).map(|index| via_at(index, -mim.down_via_to_plate - down.size)).collect();
 
-    // island below the margin, over the first two tracks, with the via up to the tab
-    let island_top = -(margin_low + mim.metals[bottom].wide_space).max(mim.foreign_bottom_to_plate);
+    // island over the top track and the vss track left of it, with the via up to the tab
+    let top_track = tracks.iter().position(|&track| track == Track::Top).filter(|&index| index > 0).ok_or_else(|| Error::Place("no vss track left of top".into()))?;
+    let (left, right) = (top_track - 1, top_track);
+    let space = mim.metals[bottom].wide_space;
+    let island_top = -(margin_low + space).max(mim.foreign_bottom_to_plate);
     let mut height = (island_rule.size + 2 * island_rule.below).max(down.size + 2 * down.above);
-    let middle = snap((track_x(0) + track_x(1) + track_width - island_rule.size) / 2, step);
-    let x0 = (track_x(0) + (track_width - down.size) / 2 - down.above).min(middle - island_rule.below);
-    let x1 = (track_x(1) + (track_width + down.size) / 2 + down.above).max(middle + island_rule.size + island_rule.below);
+    let middle = snap((track_x(left) + track_x(right) + track_width - island_rule.size) / 2, step);
+    let x0 = (track_x(left) + (track_width - down.size) / 2 - down.above).min(middle - island_rule.below);
+    let x1 = (track_x(right) + (track_width + down.size) / 2 + down.above).max(middle + island_rule.size + island_rule.below);
     while (x1 - x0) * height < mim.metals[bottom].area {
         height += 2 * step;
     }
@@ -242,9 +252,21 @@ fn unit(mim: &MimRules, bottom: usize, w: i64, l: i64, tracks: &[Track], step: i
     let island_via = Rect::new(middle, island_via_y, middle + island_rule.size, island_via_y + island_rule.size);
     let down_y = island.y0 + snap((height - down.size) / 2, step);
     let island_via_down: Vec<Rect> = (0..tracks.len()).map(|index| via_at(index, down_y)).collect();
-    if island_via_down[0].x0 - down.above < island.x0 || island_via_down[1].x1 + down.above > island.x1 {
-        return Err(Error::Size("the island does not cover its tracks".into()));
+
+    // The bottom-plate metal surrounds the island, so that the top plate's island and tab face
+    // their own bottom plate only, whatever group the units around belong to.
+    let enclose = mim.bottom_enclose;
+    let hole = island.grow(space);
+    let plate = Rect::new(-enclose, hole.y0 - enclose.max(mim.metals[bottom].width), w + enclose, l + enclose);
+    if hole.x0 - plate.x0 < mim.metals[bottom].width || plate.x1 - hole.x1 < mim.metals[bottom].width {
+        return Err(Error::Size(format!("w = {w} nm leaves no bottom-plate metal beside the island")));
     }
+    let plate_metal = vec![
+        Rect::new(plate.x0, hole.y1, plate.x1, plate.y1),
+        Rect::new(plate.x0, plate.y0, plate.x1, hole.y0),
+        Rect::new(plate.x0, hole.y0, hole.x0, hole.y1),
+        Rect::new(hole.x1, hole.y0, plate.x1, hole.y1),
+    ];
 
     // tab of top metal from the piece down over the island via
     let tab_width = (island_rule.size + 2 * island_rule.above).max(mim.metals[top].width);
@@ -260,11 +282,12 @@ fn unit(mim: &MimRules, bottom: usize, w: i64, l: i64, tracks: &[Track], step: i
         piece,
         tab,
         plate_metal,
+        plate,
         island,
         island_via,
         plate_via,
         island_via_down,
-        lowest: island.y0.min(tab.y0).min(plate_metal.y0),
+        lowest: island.y0.min(tab.y0).min(plate.y0),
         track_width,
         track_pitch: pitch,
     })
@@ -275,7 +298,7 @@ fn pitches(mim: &MimRules, bottom: usize, unit: &Unit, w: i64, l: i64, tracks: u
     let track_level = bottom - 1;
     let (track_pitch, track_width) = (unit.track_pitch, unit.track_width);
     let (wide_bottom, wide_top) = (mim.metals[bottom].wide_space, mim.metals[bottom + 1].wide_space);
-    let (piece, tab, island, plate) = (unit.piece, unit.tab, unit.island, unit.plate_metal);
+    let (piece, tab, island, plate) = (unit.piece, unit.tab, unit.island, unit.plate);
     let enclose = mim.bottom_enclose;
     let across = [
         w + mim.plate_space,

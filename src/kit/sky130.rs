@@ -164,7 +164,8 @@ impl Kit for Sky130 {
             vias: vec![via(150, 170, 85, 85), via(200, 200, 85, 85), via(200, 200, 90, 65)],
             plate_min: 1000,
             plate_space: 840,
-            bottom_enclose: 140,
+            // wider than capm.3 asks, so that the plate shields its neighbours from its top plate
+            bottom_enclose: 600,
             cut: 200,
             cut_space: 200,
             plate_enclose_cut: 140,
