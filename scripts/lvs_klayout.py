@@ -22,6 +22,8 @@ except ImportError as error:
 DECK = ("ihp-sg13g2", "libs.tech", "klayout", "tech", "lvs")
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 PARAMETERS = ("w", "l", "ng")
+CAPACITORS = ("cap_cmim",)
+CAPACITOR_PARAMETERS = ("w", "l")
 VERDICTS = {
     "INFO : Congratulations! Netlists match.": True,
     "ERROR : Netlists don't match": False,
@@ -53,6 +55,25 @@ class Device:
 
     def parallel_key(self):
         return self.model, self.gate, self.bulk, round(self.length * 1e9), frozenset((self.drain, self.source))
+
+    def nets(self):
+        return {self.drain, self.gate, self.source, self.bulk}
+
+
+@dataclass
+class Capacitor:
+    name: str
+    top: str
+    bottom: str
+    model: str
+    width: float
+    length: float
+
+    def shorted(self):
+        return self.top == self.bottom
+
+    def nets(self):
+        return set() if self.shorted() else {self.top, self.bottom}
 
 
 # Our netlist and its CDL form
@@ -97,10 +118,17 @@ def read_netlist(path, cell):
             state = "after"
             cdl.append(line)
         elif state == "inside" and keyword.startswith("x"):
-            devices.append(read_device(words, refuse))
             # The deck reads a device only under its CDL element letter, so the
-            # subcircuit call of the simulation netlist becomes an M line.
-            cdl.append("M" + line.lstrip())
+            # subcircuit call of the simulation netlist becomes an M or a C line.
+            if len(words) > 3 and words[3] in CAPACITORS:
+                capacitor = read_capacitor(words, refuse)
+                devices.append(capacitor)
+                # The deck drops a MIM whose plates share one net from the layout, so a
+                # shorted dummy unit stays out of its netlist too.
+                cdl.append(f"* shorted: {line.strip()}" if capacitor.shorted() else "C" + line.lstrip())
+            else:
+                devices.append(read_device(words, refuse))
+                cdl.append("M" + line.lstrip())
         else:
             refuse("is not understood")
 
@@ -134,6 +162,25 @@ def read_device(words, refuse):
         refuse("has a value out of range")
     drain, gate, source, bulk = (net.lower() for net in words[1:5])
     return Device(words[0].lower(), drain, gate, source, bulk, words[5], length, fingers)
+
+
+def read_capacitor(words, refuse):
+    if len(words) != 4 + len(CAPACITOR_PARAMETERS):
+        refuse(f"is not one {' or '.join(CAPACITORS)} with {', '.join(CAPACITOR_PARAMETERS)}")
+    values = {}
+    for word in words[4:]:
+        key, _, value = word.partition("=")
+        if key.lower() not in CAPACITOR_PARAMETERS or key.lower() in values:
+            refuse(f"has an unexpected parameter {word}")
+        values[key.lower()] = value
+    try:
+        width, length = spice_number(values["w"]), spice_number(values["l"])
+    except ValueError:
+        refuse("has a value that is not a number")
+    if width <= 0 or length <= 0:
+        refuse("has a value out of range")
+    top, bottom = (net.lower() for net in words[1:3])
+    return Capacitor(words[0].lower(), top, bottom, words[3], width, length)
 
 
 # Deck run
@@ -192,11 +239,13 @@ def label(item, netlist_side):
     name = name.lower() if netlist_side else name
     if isinstance(item, db.Device):
         terminals = []
-        for terminal in ("D", "G", "S", "B"):
-            net = item.net_for_terminal(terminal)
+        for definition in item.device_class().terminal_definitions():
+            net = item.net_for_terminal(definition.id())
             net_name = "open" if net is None else net.expanded_name()
-            terminals.append(f"{terminal}={net_name.lower() if netlist_side else net_name}")
-        width, length = item.parameter("W"), item.parameter("L")
+            terminals.append(f"{definition.name}={net_name.lower() if netlist_side else net_name}")
+        # MOS classes name their sizes W and L, the deck's MIM class w and l
+        sizes = {definition.name.upper(): definition.name for definition in item.device_class().parameter_definitions()}
+        width, length = item.parameter(sizes["W"]), item.parameter(sizes["L"])
         return f"{side} device {name} ({item.device_class().name} {' '.join(terminals)} W={width:g}u L={length:g}u)"
     kind = {db.Net: "net", db.Pin: "pin", db.SubCircuit: "subcircuit"}.get(type(item), "object")
     return f"{side} {kind} {name}"
@@ -219,9 +268,10 @@ def pair_findings(pairs):
 
 def finger_findings(xref, pair, devices):
     """Our own ng comparison, which the deck leaves out because it sums fingers into W."""
+    mos = [device for device in devices if isinstance(device, Device)]
     by_name = {device.name: device for device in devices}
     parallel = defaultdict(list)
-    for device in devices:
+    for device in mos:
         parallel[device.parallel_key()].append(device)
 
     findings = []
@@ -232,6 +282,8 @@ def finger_findings(xref, pair, devices):
         ours = by_name.get(netlist.expanded_name().lower())
         if ours is None:
             raise Unusable(f"the report names a netlist device {netlist.expanded_name()} that the netlist does not have")
+        if isinstance(ours, Capacitor):
+            continue
         # The deck combines parallel devices on both sides, so a group of them is
         # compared by its total ng and the fingers merged into its layout device.
         group = parallel[ours.parallel_key()]
@@ -291,12 +343,19 @@ def read_report(folder, cell, pins, devices):
     if drawn_devices != written_devices:
         findings.insert(0, f"{drawn_devices} devices in the layout and {written_devices} in the netlist")
     # The deck's simplification drops a netlist pin whose net has no device before
-    # it compares, so the pin names are compared here.
+    # it compares, so the pin names are compared here. A pin that only shorted
+    # dummies touch has no device on either side, and the deck can't see it.
+    touched = set().union(*(device.nets() for device in devices))
+    compared = [pin for pin in pins if pin in touched]
     drawn_pins = sorted(pin.name().lower() for pin in drawn.each_pin())
-    if drawn_pins != sorted(pins):
-        findings.append(f"pins {' '.join(pins)} in the netlist and {' '.join(drawn_pins)} in the layout")
+    if drawn_pins != sorted(compared):
+        findings.append(f"pins {' '.join(compared)} in the netlist and {' '.join(drawn_pins)} in the layout")
     findings += finger_findings(xref, pair, devices)
-    return not findings, findings, f"{drawn_devices} devices, {len(list(drawn.each_net()))} nets"
+    counts = f"{drawn_devices} devices, {len(list(drawn.each_net()))} nets"
+    unseen = [pin for pin in pins if pin not in touched]
+    if unseen:
+        counts += f", pin {' '.join(unseen)} on shorted dummies only and not compared"
+    return not findings, findings, counts
 
 
 # Cells

@@ -18,7 +18,7 @@ sys.path.insert(0, str(SCRIPT.parent))
 import lvs_klayout  # noqa: E402
 
 
-def edited(netlist, case):
+def edited(netlist, case, cell=CELL):
     """Netlist with the case's '-' line replaced by its '+' lines."""
     removed, added = [], []
     for line in (CASES / f"{case}.txt").read_text().splitlines():
@@ -29,7 +29,7 @@ def edited(netlist, case):
     lines = netlist.splitlines()
     # A case that no longer finds its line must not pass as an unedited copy.
     if len(removed) != 1 or lines.count(removed[0]) != 1:
-        raise AssertionError(f"case {case} does not name exactly one line of the built {CELL} netlist")
+        raise AssertionError(f"case {case} does not name exactly one line of the built {cell} netlist")
     index = lines.index(removed[0])
     return "\n".join(lines[:index] + added + lines[index + 1:]) + "\n"
 
@@ -164,6 +164,63 @@ class LvsKlayout(unittest.TestCase):
                     report.write_text(report_text)
                 with self.assertRaisesRegex(lvs_klayout.Unusable, reason):
                     lvs_klayout.read_report(run, CELL, pins, devices)
+
+
+class CapArrayLvsKlayout(unittest.TestCase):
+    """The deck's MIM devices on the 1:2:4 capacitor array, whose dummies have both plates on vss."""
+
+    cell = "cap_array_1x2x4"
+
+    @classmethod
+    def setUpClass(cls):
+        for suffix in ("gds", "spice"):
+            if not (BUILT / f"{cls.cell}.{suffix}").is_file():
+                raise AssertionError(f"no built {cls.cell}.{suffix} in build/sg13g2, run make views first")
+
+    def setUp(self):
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        self.folder = Path(folder.name)
+        self.cells = self.folder / "cells"
+        self.cells.mkdir()
+
+    def run_case(self, case=None):
+        shutil.copy(BUILT / f"{self.cell}.gds", self.cells)
+        text = (BUILT / f"{self.cell}.spice").read_text()
+        (self.cells / f"{self.cell}.spice").write_text(edited(text, case, self.cell) if case else text)
+        result = subprocess.run([sys.executable, str(SCRIPT), "--runs", str(self.folder / "runs"), str(self.cells)],
+                                capture_output=True, text=True, timeout=1800)
+        lines = [line for line in result.stdout.splitlines() if line.startswith(f"{self.cell} ")]
+        self.assertEqual(len(lines), 1, result.stdout + result.stderr)
+        return result, lines[0]
+
+    def assertMismatch(self, case, reason):
+        result, line = self.run_case(case)
+        self.assertTrue(line.startswith(f"{self.cell} mismatch: kit KLayout LVS"), line)
+        self.assertIn(reason, line)
+        self.assertEqual(result.returncode, 1, result.stdout + result.stderr)
+
+    def test_unedited_copy_matches(self):
+        result, line = self.run_case()
+        self.assertIn(f"{self.cell} match:", line)
+        self.assertIn("3 devices, 4 nets, pin vss on shorted dummies only and not compared", line)
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_unit_one_step_smaller_fails(self):
+        self.assertMismatch("cap_unit_smaller", "netlist device xc2_3 (CAP_CMIM mim_top=top mim_btm=b2 W=4.995u L=5u) has no layout partner")
+
+    def test_bottom_plate_on_wrong_group_fails(self):
+        self.assertMismatch("cap_bottom_wrong_group", "netlist device xc1_0 (CAP_CMIM mim_top=top mim_btm=b2 W=5u L=5u) has no layout partner")
+
+    def test_dummy_on_a_group_fails(self):
+        # the deck merges the dummy with group 0's unit, so two units meet one and the nets differ
+        self.assertMismatch("cap_dummy_on_group", "layout net b0 and netlist net b0 differ")
+
+    def test_garbled_capacitor_line_fails(self):
+        result, line = self.run_case("cap_line_garbled")
+        self.assertTrue(line.startswith(f"{self.cell} error: "), line)
+        self.assertIn("is not one cap_cmim with w, l", line)
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
 
 
 if __name__ == "__main__":
