@@ -59,6 +59,9 @@ class Device:
     def nets(self):
         return {self.drain, self.gate, self.source, self.bulk}
 
+    def shorted_nets(self):
+        return set()
+
 
 @dataclass
 class Capacitor:
@@ -74,6 +77,9 @@ class Capacitor:
 
     def nets(self):
         return set() if self.shorted() else {self.top, self.bottom}
+
+    def shorted_nets(self):
+        return {self.top} if self.shorted() else set()
 
 
 # Our netlist and its CDL form
@@ -239,10 +245,12 @@ def label(item, netlist_side):
     name = name.lower() if netlist_side else name
     if isinstance(item, db.Device):
         terminals = []
-        for definition in item.device_class().terminal_definitions():
-            net = item.net_for_terminal(definition.id())
+        definitions = {definition.name: definition.id() for definition in item.device_class().terminal_definitions()}
+        order = ("D", "G", "S", "B") if set(definitions) == {"D", "G", "S", "B"} else tuple(definitions)
+        for terminal in order:
+            net = item.net_for_terminal(definitions[terminal])
             net_name = "open" if net is None else net.expanded_name()
-            terminals.append(f"{definition.name}={net_name.lower() if netlist_side else net_name}")
+            terminals.append(f"{terminal}={net_name.lower() if netlist_side else net_name}")
         # MOS classes name their sizes W and L, the deck's MIM class w and l
         sizes = {definition.name.upper(): definition.name for definition in item.device_class().parameter_definitions()}
         width, length = item.parameter(sizes["W"]), item.parameter(sizes["L"])
@@ -346,13 +354,14 @@ def read_report(folder, cell, pins, devices):
     # it compares, so the pin names are compared here. A pin that only shorted
     # dummies touch has no device on either side, and the deck can't see it.
     touched = set().union(*(device.nets() for device in devices))
-    compared = [pin for pin in pins if pin in touched]
+    dummies = set().union(*(device.shorted_nets() for device in devices))
+    compared = [pin for pin in pins if pin in touched or pin not in dummies]
     drawn_pins = sorted(pin.name().lower() for pin in drawn.each_pin())
     if drawn_pins != sorted(compared):
         findings.append(f"pins {' '.join(compared)} in the netlist and {' '.join(drawn_pins)} in the layout")
     findings += finger_findings(xref, pair, devices)
     counts = f"{drawn_devices} devices, {len(list(drawn.each_net()))} nets"
-    unseen = [pin for pin in pins if pin not in touched]
+    unseen = [pin for pin in pins if pin not in compared]
     if unseen:
         counts += f", pin {' '.join(unseen)} on shorted dummies only and not compared"
     return not findings, findings, counts

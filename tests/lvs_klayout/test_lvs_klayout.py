@@ -216,6 +216,9 @@ class CapArrayLvsKlayout(unittest.TestCase):
         # the deck merges the dummy with group 0's unit, so two units meet one and the nets differ
         self.assertMismatch("cap_dummy_on_group", "layout net b0 and netlist net b0 differ")
 
+    def test_unconnected_extra_pin_fails(self):
+        self.assertMismatch("cap_pin_extra", "pins top b0 b1 b2 vdd in the netlist and b0 b1 b2 top in the layout")
+
     def test_garbled_capacitor_line_fails(self):
         result, line = self.run_case("cap_line_garbled")
         self.assertTrue(line.startswith(f"{self.cell} error: "), line)

@@ -8,6 +8,8 @@ Today it draws three mirror families on both kits, from one description per cell
 - the thesis's accurate compact cascode mirror (section 2.3.1), a common-centroid lower pair and an upper pair (1+δ)²/δ² times as wide, with δ fitted from the kit's models (`doc/cascode_mirror.rst`);
 - the survey's regulated-cascode mirror with active feedback (section 2.4, Fig. 5b), whose feedback current I_K = I_IN/κ is copied from the input through a PMOS pair in its own well and ring (`doc/regulated_mirror.rst`).
 
+It also draws the unit-capacitor array, 5 µm × 5 µm MIM units (`cap_mim_m3_1`, `cap_cmim`) in ratio groups with one common centroid inside a ring of dummy units (`doc/cap_array.rst`).
+
 Each note gives the hand calculation behind every row and the figures of the sign-off runs: ratio error with the output forced and into a diode-connected load, output resistance, input voltage, compliance and the 3σ ratio error over 40 mismatch samples. `doc/design_review.rst` tracks the findings of the design review, and `doc/layout_check.rst` the layout check. Two planted layout faults (a ring side without taps, rows without end dummies) are patches in `tests/faults/` that every sign-off run applies to a copy and that the layout check must catch.
 
 | cell | devices (SKY130, SG13G2) | ratio |
@@ -18,8 +20,10 @@ Each note gives the hand calculation behind every row and the figures of the sig
 | `cascode_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, lower 4 fingers of 1 µm × 1 µm, upper 16 fingers | 1:1 |
 | `cascode_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, lower 4 fingers of 2 µm × 1 µm, upper 16 fingers | 1:1 |
 | `regulated_mirror_n1x1` | NMOS 8 fingers of 2 µm × 1 µm for M1, M2 and M3, 2 for MA and MK (κ = 4), PMOS pair 4 fingers of 1 µm × 1 µm | 1:1 |
+| `cap_array_1x1` | `cap_mim_m3_1`, `cap_cmim`, two units per group in a 2 × 2 core, 12 dummy units | 1:1 |
+| `cap_array_1x2x4` | `cap_mim_m3_1`, `cap_cmim`, 1, 2 and 4 units in a 3 × 3 core, 18 dummy units | 1:2:4 |
 
-The ports are `iin iout vss` on the NMOS mirrors, `iin iout vdd` on the PMOS mirrors and `iin iout vdd vss` on the regulated mirror, in that order in every view. The hand values of the cascode mirrors' rows at every corner come from the written netlists:
+The ports are `iin iout vss` on the NMOS mirrors, `iin iout vdd` on the PMOS mirrors, `iin iout vdd vss` on the regulated mirror and `top b0 b1 [b2] vss` on the capacitor arrays, in that order in every view. The hand values of the cascode mirrors' rows at every corner come from the written netlists:
 
     make cascode-hand
 
@@ -37,7 +41,7 @@ The tests run the Rust and Python tests, `make`, the layout check of every cell,
 
 The crate's only layout libraries are `gds21` 0.2.0 and `lef21` 0.2.0. The project also needs Rust, ngspice, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, or else `python3`), the open PDKs `sky130A` and `ihp-sg13g2` under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff` runs the kits' DRC, LVS, extraction and our testbenches on the extracted netlists over the locked corners. Its last line decides, and only `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
-Beside the sign-off runs, `make lvs-klayout` (part of `make test`) runs the kit's own KLayout LVS deck on every SG13G2 cell and compares the devices, W, L and nets extracted from its GDS with its SPICE netlist. The deck adds the fingers of a device into one W, so the script also compares each device's `ng` with the gate fingers drawn.
+Beside the sign-off runs, `make lvs-klayout` (part of `make test`) runs the kit's own KLayout LVS deck on every SG13G2 cell and compares the devices, W, L and nets extracted from its GDS with its SPICE netlist. The deck adds the fingers of a device into one W, so the script also compares each device's `ng` with the gate fingers drawn. MIM units go to the deck as `C` lines, and a unit with both plates on one net (a dummy) is left out, because the deck drops it from the layout.
 
 ## Commands
 
