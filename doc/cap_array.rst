@@ -37,7 +37,7 @@ The same two descriptions are built on SKY130 (``cap_mim_m3_1``, capm over met3,
      - bottom plates of group 0, 1 and 2 (``b2`` on ``cap_array_1x2x4`` only)
      - met1, Metal3 (buses below the array)
    * - ``vss``
-     - ground
+     - inout, ground
      - dummy units and the tap ring
      - metal1 of the ring
 
@@ -108,7 +108,7 @@ The pitches follow from the rules between neighbouring units:
      - met3 that does not surround a plate keeps 1.34 µm from it (capm.11 as Magic reads it), in x between a plate and its neighbour's margin and in y between the margin below the island and the next plate
    * - SG13G2
      - 6.44 µm × 8.63 µm
-     - Metal5 wider than 0.39 µm keeps 0.24 µm (Mn.e) between the plates, and TopMetal1 keeps 1.64 µm (TM1.b) between the tab and the next row's piece
+     - Metal5 wider than 0.39 µm keeps 0.24 µm (Mn.e) between neighbouring bottom plates, in x and in y
 
 Magic's sky130 rules keep via2 off the capm, and those of SG13G2 keep Via4 0.81 µm off the MIM (MIM.i), so the bottom-plate vias sit 0.30 µm and 0.85 µm below the plate. The kit's SG13G2 deck applies Mn.e beside any line wider than 0.195 µm, so every Metal2 to Metal5 shape of the array keeps 0.24 µm.
 
