@@ -249,7 +249,7 @@ Signoff's LVS matches both cells on both kits with the dummies in the schematic.
 
 The kit's KLayout deck on SG13G2 (``make lvs-klayout``) drops such a shorted MIM from the extracted layout but keeps it in the schematic, so ``scripts/lvs_klayout.py`` leaves the shorted dummies out of the copy that it hands to the deck, and writes every other unit as a ``C`` line with the ``cap_cmim`` model, its ``w`` and ``l``. The deck merges parallel units of equal size into one device with ``m``. With the dummies gone, ``vss`` touches no device that the deck sees, and the script says so instead of comparing that pin. Its tests in ``tests/lvs_klayout/`` edit the built ``cap_array_1x2x4`` netlist and must fail for a unit one grid step narrower, a unit's bottom plate on the wrong group, a dummy moved onto a group and a capacitor line without its length.
 
-Note that the layout check (``lazymirror check``) does not read two-terminal devices yet, so ``make check`` stops at the first capacitor array.
+The layout check (``lazymirror check``) reads each plate as a unit and checks the units' sizes against the netlist, the common centroid of the groups and the ring of dummy units on the array's outer places (see the layout check's note). Its tests delete a dummy unit, exchange units of two groups and narrow a unit by one grid step on both kits' built arrays, and each must fail.
 
 Sign-off
 --------
