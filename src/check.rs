@@ -117,6 +117,22 @@ fn most_common<T: Ord + Copy>(values: impl IntoIterator<Item = T>) -> Option<T> 
     counts.into_iter().find(|(_, count)| *count == most).map(|(value, _)| value)
 }
 
+/// Each member at its centroid, "NAME at (x, y) nm", when the centroids are not all equal. A
+/// member is given by twice its centres summed in x and y, and their count.
+fn unequal_centroids(members: impl IntoIterator<Item = (String, (i128, i128, i128))>) -> Option<Vec<String>> {
+    let members: Vec<(String, (i128, i128, i128))> = members.into_iter().collect();
+    let (_, first) = members.first()?;
+    let equal = members.iter().all(|(_, other)| other.0 * first.2 == first.0 * other.2 && other.1 * first.2 == first.1 * other.2);
+    if equal {
+        return None;
+    }
+    let at = |(name, (x, y, count)): &(String, (i128, i128, i128))| {
+        let nm = |sum: i128| format!("{:.3}", sum as f64 / (2 * count) as f64);
+        format!("{name} at ({}, {}) nm", nm(*x), nm(*y))
+    };
+    Some(members.iter().map(at).collect())
+}
+
 /// Twice a length in nm, in microns.
 fn half_microns(doubled: i64) -> String {
     format!("{}", doubled as f64 / 2000.0)
@@ -361,16 +377,7 @@ impl Checked<'_> {
 
         let mut problems = Vec::new();
         for (row, members) in sums {
-            let (_, first) = members.iter().next().expect("a group has a member");
-            let equal = members.values().all(|other| other.0 * first.2 == first.0 * other.2 && other.1 * first.2 == first.1 * other.2);
-            if !equal {
-                let list: Vec<String> = members
-                    .iter()
-                    .map(|(name, (x, y, count))| {
-                        let nm = |sum: i128| format!("{:.3}", sum as f64 / (2 * count) as f64);
-                        format!("{name} at ({}, {}) nm", nm(*x), nm(*y))
-                    })
-                    .collect();
+            if let Some(list) = unequal_centroids(members.iter().map(|(name, sum)| (name.to_string(), *sum))) {
                 let places: Vec<String> =
                     (0..rows).filter(|&other| groups.find(other) == row).map(|other| at(&self.extraction.rows[other])).collect();
                 let place = match places.as_slice() {

@@ -5,7 +5,7 @@ use std::collections::{BTreeMap, BTreeSet, HashSet};
 
 use super::extract::{Sets, Unit};
 use super::views::MimDevice;
-use super::{at, most_common, point};
+use super::{at, most_common, point, unequal_centroids};
 use crate::kit::microns;
 
 /// What a drawn unit is: a tied-off dummy, one of a netlist group's units, or neither.
@@ -170,16 +170,7 @@ impl Caps {
 
         let mut problems = Vec::new();
         for members in sums.values().filter(|members| members.len() > 1) {
-            let (_, first) = members.iter().next().expect("a set has a member");
-            let equal = members.values().all(|other| other.0 * first.2 == first.0 * other.2 && other.1 * first.2 == first.1 * other.2);
-            if !equal {
-                let list: Vec<String> = members
-                    .iter()
-                    .map(|(index, (x, y, count))| {
-                        let nm = |sum: i128| format!("{:.3}", sum as f64 / (2 * count) as f64);
-                        format!("{} at ({}, {}) nm", self.groups[*index].label(), nm(*x), nm(*y))
-                    })
-                    .collect();
+            if let Some(list) = unequal_centroids(members.iter().map(|(index, sum)| (self.groups[*index].label(), *sum))) {
                 problems.push(format!("the centroids of the capacitor units differ: {}", list.join(", ")));
             }
         }

@@ -8,7 +8,7 @@ use super::Matched;
 use crate::cell::{Cell, Direction};
 use crate::device::{check_size, Device, Mos};
 use crate::draw::rows::{draw, Island, Plan, Row};
-use crate::kit::{delta, Kit, MosFlavour, Polarity};
+use crate::kit::{delta, Kit, MosFlavour};
 use crate::place::{pattern, Style};
 use crate::Error;
 
@@ -32,10 +32,7 @@ impl<K: Kit> CascodeMirror<K> {
     }
 
     pub fn rail(&self) -> &'static str {
-        match self.lower.flavour.polarity() {
-            Polarity::N => "vss",
-            Polarity::P => "vdd",
-        }
+        self.lower.rail()
     }
 
     /// The upper devices' finger width in nm, on the kit grid.

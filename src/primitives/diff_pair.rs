@@ -4,7 +4,7 @@ use super::Matched;
 use crate::cell::{Cell, Direction};
 use crate::device::{Device, Mos};
 use crate::draw::rows::{draw, Island, Plan, Row};
-use crate::kit::{Kit, MosFlavour, Polarity};
+use crate::kit::{Kit, MosFlavour};
 use crate::place::{pattern, Style};
 use crate::Error;
 
@@ -22,10 +22,7 @@ impl<K: Kit> DiffPair<K> {
 
     /// The body supply: `vss` for NMOS, `vdd` for PMOS.
     pub fn rail(&self) -> &'static str {
-        match self.matched.flavour.polarity() {
-            Polarity::N => "vss",
-            Polarity::P => "vdd",
-        }
+        self.matched.rail()
     }
 
     /// The cell, with ports `g1 g2 d1 d2 s` and the body supply.

@@ -14,7 +14,7 @@ pub use simple_mirror::SimpleMirror;
 
 use crate::cell::Cell;
 use crate::device::check_size;
-use crate::kit::Kit;
+use crate::kit::{Kit, MosFlavour, Polarity};
 use crate::place::Style;
 use crate::Error;
 
@@ -32,6 +32,14 @@ pub struct Matched<K: Kit> {
 impl<K: Kit> Matched<K> {
     pub fn new(flavour: K::Mos, w: i64, l: i64, fingers: u32, ratio: &[u32]) -> Matched<K> {
         Matched { flavour, w, l, fingers, ratio: ratio.to_vec(), style: Style::Interdigitated }
+    }
+
+    /// The body supply: `vss` for NMOS, `vdd` for PMOS.
+    pub fn rail(&self) -> &'static str {
+        match self.flavour.polarity() {
+            Polarity::N => "vss",
+            Polarity::P => "vdd",
+        }
     }
 
     pub fn check(&self, what: &str) -> Result<(), Error> {

@@ -4,7 +4,7 @@ use super::Matched;
 use crate::cell::Cell;
 use crate::device::{Device, Mos};
 use crate::draw::mirror::{draw, MirrorRow};
-use crate::kit::{Kit, MosFlavour, Polarity};
+use crate::kit::{Kit, MosFlavour};
 use crate::place::pattern;
 use crate::Error;
 
@@ -22,10 +22,7 @@ impl<K: Kit> SimpleMirror<K> {
     }
 
     pub fn rail(&self) -> &'static str {
-        match self.matched.flavour.polarity() {
-            Polarity::N => "vss",
-            Polarity::P => "vdd",
-        }
+        self.matched.rail()
     }
 
     /// The cell, with ports `iin iout` and the rail (`vss` or `vdd`).

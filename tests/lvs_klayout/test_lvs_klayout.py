@@ -34,12 +34,16 @@ def edited(netlist, case, cell=CELL):
     return "\n".join(lines[:index] + added + lines[index + 1:]) + "\n"
 
 
-class LvsKlayout(unittest.TestCase):
+class BuiltCell(unittest.TestCase):
+    """A scratch folder of cells for each test, next to a built cell that must exist."""
+
+    cell = CELL
+
     @classmethod
     def setUpClass(cls):
         for suffix in ("gds", "spice"):
-            if not (BUILT / f"{CELL}.{suffix}").is_file():
-                raise AssertionError(f"no built {CELL}.{suffix} in build/sg13g2, run make views first")
+            if not (BUILT / f"{cls.cell}.{suffix}").is_file():
+                raise AssertionError(f"no built {cls.cell}.{suffix} in build/sg13g2, run make views first")
 
     def setUp(self):
         folder = tempfile.TemporaryDirectory()
@@ -47,6 +51,9 @@ class LvsKlayout(unittest.TestCase):
         self.folder = Path(folder.name)
         self.cells = self.folder / "cells"
         self.cells.mkdir()
+
+
+class LvsKlayout(BuiltCell):
 
     def copy(self, case=None, gds=True, netlist=True):
         if gds:
@@ -166,23 +173,10 @@ class LvsKlayout(unittest.TestCase):
                     lvs_klayout.read_report(run, CELL, pins, devices)
 
 
-class CapArrayLvsKlayout(unittest.TestCase):
+class CapArrayLvsKlayout(BuiltCell):
     """The deck's MIM devices on the 1:2:4 capacitor array, whose dummies have both plates on vss."""
 
     cell = "cap_array_1x2x4"
-
-    @classmethod
-    def setUpClass(cls):
-        for suffix in ("gds", "spice"):
-            if not (BUILT / f"{cls.cell}.{suffix}").is_file():
-                raise AssertionError(f"no built {cls.cell}.{suffix} in build/sg13g2, run make views first")
-
-    def setUp(self):
-        folder = tempfile.TemporaryDirectory()
-        self.addCleanup(folder.cleanup)
-        self.folder = Path(folder.name)
-        self.cells = self.folder / "cells"
-        self.cells.mkdir()
 
     def run_case(self, case=None):
         shutil.copy(BUILT / f"{self.cell}.gds", self.cells)
