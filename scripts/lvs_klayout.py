@@ -150,15 +150,20 @@ def read_netlist(path, cell):
     return pins, devices, "\n".join(cdl) + "\n"
 
 
+def parameters(words, allowed, refuse):
+    values = {}
+    for word in words:
+        key, _, value = word.partition("=")
+        if key.lower() not in allowed or key.lower() in values:
+            refuse(f"has an unexpected parameter {word}")
+        values[key.lower()] = value
+    return values
+
+
 def read_device(words, refuse):
     if len(words) != 6 + len(PARAMETERS) or words[5] not in MODELS:
         refuse(f"is not one {' or '.join(MODELS)} with {', '.join(PARAMETERS)}")
-    values = {}
-    for word in words[6:]:
-        key, _, value = word.partition("=")
-        if key.lower() not in PARAMETERS or key.lower() in values:
-            refuse(f"has an unexpected parameter {word}")
-        values[key.lower()] = value
+    values = parameters(words[6:], PARAMETERS, refuse)
     try:
         width, length = spice_number(values["w"]), spice_number(values["l"])
         fingers = int(values["ng"])
@@ -173,12 +178,7 @@ def read_device(words, refuse):
 def read_capacitor(words, refuse):
     if len(words) != 4 + len(CAPACITOR_PARAMETERS):
         refuse(f"is not one {' or '.join(CAPACITORS)} with {', '.join(CAPACITOR_PARAMETERS)}")
-    values = {}
-    for word in words[4:]:
-        key, _, value = word.partition("=")
-        if key.lower() not in CAPACITOR_PARAMETERS or key.lower() in values:
-            refuse(f"has an unexpected parameter {word}")
-        values[key.lower()] = value
+    values = parameters(words[4:], CAPACITOR_PARAMETERS, refuse)
     try:
         width, length = spice_number(values["w"]), spice_number(values["l"])
     except ValueError:
