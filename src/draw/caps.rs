@@ -8,7 +8,7 @@
 //! another place keeps its nets. The `top` tracks join a bus above the array, the others run
 //! down to buses one metal lower, and the `vss` tracks end on the ring.
 
-use super::{cuts, snap, tap_ring};
+use super::{cuts, snap, snap_up, tap_ring};
 use crate::cell::{Cell, Direction, PinUse};
 use crate::geom::Rect;
 use crate::kit::{Kit, Layer, MimRules, Polarity};
@@ -47,10 +47,6 @@ struct Unit {
     lowest: i64,
     track_width: i64,
     track_pitch: i64,
-}
-
-fn up(value: i64, step: i64) -> i64 {
-    -snap(-value, step)
 }
 
 pub fn draw<K: Kit>(cell: &mut Cell<K>, grid: &CapGrid) -> Result<(), Error> {
@@ -173,7 +169,7 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, grid: &CapGrid) -> Result<(), Error> {
     // the ring, with every vss track landed on its lower side through the metals between
     let drawn = cell.bbox().ok_or_else(|| Error::Place("nothing drawn".into()))?;
     let clearance = 500;
-    let inner = Rect::new(snap(drawn.x0 - clearance, step), ring_inner_y0, up(drawn.x1 + clearance, step), up(drawn.y1 + clearance, step));
+    let inner = Rect::new(snap(drawn.x0 - clearance, step), ring_inner_y0, snap_up(drawn.x1 + clearance, step), snap_up(drawn.y1 + clearance, step));
     let sides = tap_ring(cell, inner, Polarity::N)?;
     for level in 1..=bus_level {
         cell.add(metals[level], sides[0]);
@@ -328,6 +324,6 @@ fn pitches(mim: &MimRules, bottom: usize, unit: &Unit, w: i64, l: i64, tracks: u
         l + mim.foreign_bottom_to_plate - plate.y0,
         plate.y1 + mim.foreign_bottom_to_plate,
     ];
-    let pitch = |values: &[i64]| up(*values.iter().max().unwrap(), 2 * step);
+    let pitch = |values: &[i64]| snap_up(*values.iter().max().unwrap(), 2 * step);
     (pitch(&across), pitch(&below))
 }

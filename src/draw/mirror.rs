@@ -6,7 +6,7 @@
 //! stubs also carry the gate contacts. Where the kit has local interconnect, contacts land
 //! on it and vias take them up to metal1; elsewhere metal1 sits on the contacts.
 
-use super::{cuts, snap, tap_ring, Heights};
+use super::{cuts, snap, snap_up, tap_ring, Heights};
 use crate::cell::{Cell, Direction, PinUse};
 use crate::geom::Rect;
 use crate::kit::{Kit, Polarity};
@@ -184,7 +184,7 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, row: &MirrorRow) -> Result<(), Error> {
         (width + rules.diff_to_tap).max(drawn.x1 + rules.metal1_space),
         (w + rules.diff_to_tap).max(input_bus.y1 + rules.metal1_space).max(drawn.y1 + rules.poly_to_tap),
     );
-    let inner_ring = Rect::new(snap(inner_ring.x0, grid), snap(inner_ring.y0, grid), -snap(-inner_ring.x1, grid), -snap(-inner_ring.y1, grid));
+    let inner_ring = Rect::new(snap(inner_ring.x0, grid), snap(inner_ring.y0, grid), snap_up(inner_ring.x1, grid), snap_up(inner_ring.y1, grid));
     let sides = tap_ring(cell, inner_ring, row.polarity)?;
     let outer = inner_ring.grow(rules.tap_width);
 

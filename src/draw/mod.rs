@@ -49,6 +49,11 @@ pub fn snap(value: i64, grid: i64) -> i64 {
     value.div_euclid(grid) * grid
 }
 
+/// Snaps up to the grid.
+pub fn snap_up(value: i64, grid: i64) -> i64 {
+    -snap(-value, grid)
+}
+
 /// Positions of `count` cuts of `size` at pitch `size + space`, centred in [from, to], or empty when none fits.
 pub fn cuts(from: i64, to: i64, size: i64, space: i64, grid: i64) -> Vec<i64> {
     if to - from < size {
@@ -128,5 +133,12 @@ mod tests {
         assert_eq!(cuts(0, 510, 170, 170, 5), vec![0, 340]);
         assert_eq!(cuts(0, 600, 170, 170, 5), vec![45, 385]);
         assert!(cuts(0, 160, 170, 170, 5).is_empty());
+    }
+
+    #[test]
+    fn snaps_both_ways() {
+        assert_eq!((snap(12, 5), snap_up(12, 5)), (10, 15));
+        assert_eq!((snap(-12, 5), snap_up(-12, 5)), (-15, -10));
+        assert_eq!((snap(10, 5), snap_up(10, 5)), (10, 10));
     }
 }

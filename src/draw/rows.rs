@@ -7,7 +7,7 @@
 
 use std::collections::BTreeMap;
 
-use super::{cuts, snap, tap_ring, Heights};
+use super::{cuts, snap, snap_up, tap_ring, Heights};
 use crate::cell::{Cell, Direction, PinUse, Shape};
 use crate::geom::Rect;
 use crate::kit::{Kit, Polarity};
@@ -147,7 +147,7 @@ fn keep_out<K: Kit>(shapes: &[Shape], well_outside: bool) -> Option<Rect> {
     };
     let grown = Rect::bounding(shapes.iter().filter_map(|shape| Some(shape.rect.grow(margin(shape.layer)?))))?;
     let grid = rules.grid;
-    Some(Rect::new(snap(grown.x0, grid), snap(grown.y0, grid), -snap(-grown.x1, grid), -snap(-grown.y1, grid)))
+    Some(Rect::new(snap(grown.x0, grid), snap(grown.y0, grid), snap_up(grown.x1, grid), snap_up(grown.y1, grid)))
 }
 
 fn draw_row<K: Kit>(row: &Row, rail: &str) -> Result<Drawn<K>, Error> {
@@ -175,7 +175,7 @@ fn draw_row<K: Kit>(row: &Row, rail: &str) -> Result<Drawn<K>, Error> {
         return Err(Error::Size(format!("l = {l} nm leaves no room for a gate stub between two strip stubs")));
     }
     let stub_past_diff = stub_half - rules.diff_end_enclose_contact - rules.contact / 2;
-    let gap = -snap(-rules.diff_space.max(rules.metal1_space + 2 * stub_past_diff), grid);
+    let gap = snap_up(rules.diff_space.max(rules.metal1_space + 2 * stub_past_diff), grid);
 
     let Heights { rows, strip_local, strip_vias, pc_low, pc_high, strap, lowest_stub, rail_pc_low, rail_pc_high } =
         Heights::new(&rules, w, local.is_some());
@@ -362,7 +362,7 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, plan: &Plan) -> Result<(), Error> {
             well_rails.extend(tap_ring(&mut drawn.cell, inner, row.polarity)?);
             let well = inner.grow(rules.tap_width + rules.nwell_enclose_tap);
             drawn.cell.add(layers.nwell, well);
-            let dy = top.map_or(0, |top| -snap(-(top + rules.nwell_space - well.y0), grid));
+            let dy = top.map_or(0, |top| snap_up(top + rules.nwell_space - well.y0, grid));
             drawn.shift(0, dy);
             for rail in well_rails.iter_mut() {
                 *rail = rail.shift(0, dy);
@@ -379,7 +379,7 @@ pub fn draw<K: Kit>(cell: &mut Cell<K>, plan: &Plan) -> Result<(), Error> {
     // metal1 columns right of everything, one for each net with tracks in several channels
     let stub_half = (rules.via1 / 2 + rules.metal_enclose_via1).max(rules.via / 2 + rules.metal1_enclose_via);
     let drawn = Rect::bounding(cell.shapes.iter().filter(|shape| shape.layer != layers.nwell).map(|shape| shape.rect)).unwrap();
-    let mut column_x = -snap(-(drawn.x1 + rules.metal1_space), grid);
+    let mut column_x = snap_up(drawn.x1 + rules.metal1_space, grid);
     let mut joined: Vec<String> = Vec::new();
     for (net, _, _) in &tracks {
         if !joined.contains(net) && tracks.iter().filter(|(other, _, _)| other == net).count() > 1 {
