@@ -6,7 +6,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
-use common::{build_views, figure, models, run_ngspice, Models, SKY130_TYPICAL};
+use common::{build_views, figure, models, pdk_root, run_ngspice, Models, SKY130_TYPICAL};
 use lazymirror::device::Device;
 use lazymirror::kit::{Kit, Sg13g2, Sky130};
 use lazymirror::primitives::cap_array;
@@ -217,7 +217,7 @@ fn run_case(case: &Case, root: &Path, pdk_root: &Path, work: &Path) {
 #[test]
 fn group_capacitance_from_the_drawing_matches_the_extracted_cell() {
     let root = PathBuf::from(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT is not set, so the kits' models cannot be found"));
+    let pdk_root = pdk_root("kits'");
     let work = std::env::temp_dir().join(format!("lazymirror_cap_hand_{}", std::process::id()));
     let _ = fs::remove_dir_all(&work);
     let cases = [

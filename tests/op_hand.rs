@@ -8,7 +8,7 @@ use std::path::Path;
 use std::process::Command;
 
 use common::{
-    figure, logical_lines, models, normal, probe_drain, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL,
+    figure, logical_lines, models, normal, pdk_root, probe_drain, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL,
     SKY130_TYPICAL,
 };
 use lazymirror::kit::{delta, Polarity, Sg13g2, Sky130};
@@ -266,14 +266,7 @@ fn lower_device(netlist: &str, cascode: &Cascode, kit: &Kit) -> Result<String, S
 
 fn operating_points_match_hand_calculation(kit: &Kit) {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| {
-        panic!(
-            "PDK_ROOT is not set, so the {} models cannot be found",
-            kit.models.name
-        )
-    });
-    let models =
-        models(&kit.models, Path::new(&pdk_root)).unwrap_or_else(|error| panic!("{error}"));
+    let models = models(&kit.models, &pdk_root(kit.models.name)).unwrap_or_else(|error| panic!("{error}"));
     let name = kit.models.name;
 
     let work =

@@ -3,11 +3,11 @@
 mod common;
 
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::time::Instant;
 
-use common::mismatch::{read, section, sg13g2_mismatch, sky130_mismatch, starts_with, Mismatch};
-use common::{at_corner, build_views, figure, microns, models, run_ngspice, with_header, ModelSet};
+use common::mismatch::{agree, mean, read, section, sg13g2_mismatch, sigma, sky130_mismatch, starts_with, Mismatch};
+use common::{at_corner, build_views, figure, microns, models, pdk_root, run_ngspice, scratch, with_header, ModelSet};
 use lazymirror::kit::{Sg13g2, Sky130};
 use lazymirror::spice_read;
 
@@ -294,40 +294,7 @@ fn offsets(log: &str, prefix: &str, count: usize) -> Result<Vec<f64>, String> {
     (1..=count).map(|copy| figure(log, &format!("{prefix}_offset_mv_{copy}"))).collect()
 }
 
-fn mean(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
-}
-
-fn sigma(values: &[f64]) -> f64 {
-    let centre = mean(values);
-    (values.iter().map(|value| (value - centre).powi(2)).sum::<f64>() / (values.len() - 1) as f64).sqrt()
-}
-
-fn agree(monte_carlo: f64, predicted: f64) -> Result<(), String> {
-    for (what, value) in [("Monte Carlo", monte_carlo), ("predicted", predicted)] {
-        if !(value.is_finite() && value > 0.0) {
-            return Err(format!("{what} sigma is {value} mV"));
-        }
-    }
-    let off = monte_carlo / predicted - 1.0;
-    if off.abs() > TOLERANCE {
-        return Err(format!(
-            "Monte Carlo sigma {monte_carlo:.3} mV is {:+.1} % off the predicted {predicted:.3} mV, limit {} %",
-            100.0 * off,
-            100.0 * TOLERANCE
-        ));
-    }
-    Ok(())
-}
-
 // the comparison
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("lazymirror_pair_{name}_{}", std::process::id()));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 // The written cells of one kit: their sides, and the lines that include their netlists.
 struct Written {
@@ -351,10 +318,6 @@ fn written(kit: &Kit, work: &Path) -> Written {
     found
 }
 
-fn pdk_root(name: &str) -> PathBuf {
-    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| panic!("PDK_ROOT is not set, so the {name} models cannot be found")))
-}
-
 fn offset_matches_monte_carlo(kit: &Kit) {
     let started = Instant::now();
     let name = kit.corners[0].name;
@@ -362,7 +325,7 @@ fn offset_matches_monte_carlo(kit: &Kit) {
     let pdk_root = pdk_root(name);
     let folder = pdk_root.join(kit.corners[0].files.pdk);
     let nominal = models(&kit.corners[0], &pdk_root).unwrap_or_else(|error| panic!("{error}"));
-    let work = scratch(&format!("offset_{name}"));
+    let work = scratch(&format!("pair_offset_{name}"));
     let Written { sides: found, includes: cells, .. } = written(kit, &work);
     let bench = read(&root.join(kit.bench)).unwrap_or_else(|error| panic!("{error}"));
 
@@ -423,7 +386,7 @@ fn offset_matches_monte_carlo(kit: &Kit) {
             mean(&values),
             3.0 * extracted
         );
-        if let Err(error) = agree(monte_carlo, schematic) {
+        if let Err(error) = agree(monte_carlo, schematic, TOLERANCE, "mV") {
             failures.push(format!("{}: {error}", pair.cell));
         }
     }
@@ -456,7 +419,7 @@ fn gm_matches_lone_device(kit: &Kit) {
     let name = kit.corners[0].name;
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let pdk_root = pdk_root(name);
-    let work = scratch(&format!("gm_{name}"));
+    let work = scratch(&format!("pair_gm_{name}"));
     let found = written(kit, &work);
     let bench = read(&root.join(kit.bench)).unwrap_or_else(|error| panic!("{error}"));
     let lone_deck = read(&root.join(GM_DECK)).unwrap_or_else(|error| panic!("{error}"));
@@ -600,15 +563,15 @@ fn offsets_fail_when_missing_or_garbled() {
 
 #[test]
 fn agree_holds_tolerance() {
-    assert!(agree(1.0, 1.0).is_ok());
+    assert!(agree(1.0, 1.0, TOLERANCE, "mV").is_ok());
     for (monte_carlo, predicted) in [(1.24, 1.0), (0.76, 1.0), (1.0, 0.81)] {
-        assert!(agree(monte_carlo, predicted).is_ok(), "{monte_carlo} {predicted}");
+        assert!(agree(monte_carlo, predicted, TOLERANCE, "mV").is_ok(), "{monte_carlo} {predicted}");
     }
     for (monte_carlo, predicted) in [(1.26, 1.0), (0.74, 1.0), (2.0, 1.0), (1.0, 2.0), (1.0, 0.79)] {
-        assert!(agree(monte_carlo, predicted).is_err(), "{monte_carlo} {predicted}");
+        assert!(agree(monte_carlo, predicted, TOLERANCE, "mV").is_err(), "{monte_carlo} {predicted}");
     }
     for (monte_carlo, predicted) in [(0.0, 1.0), (1.0, 0.0), (f64::NAN, 1.0), (1.0, f64::INFINITY), (-1.0, -1.0)] {
-        assert!(agree(monte_carlo, predicted).is_err(), "{monte_carlo} {predicted}");
+        assert!(agree(monte_carlo, predicted, TOLERANCE, "mV").is_err(), "{monte_carlo} {predicted}");
     }
 }
 
@@ -659,7 +622,7 @@ fn sides_read_the_written_pair() {
 
 #[test]
 fn sky130_header_places_the_includes() {
-    let folder = scratch("sky130_header");
+    let folder = scratch("pair_sky130_header");
     let combined = folder.join("libs.tech/combined");
     fs::create_dir_all(&combined).unwrap();
     let library = combined.join("sky130.lib.spice");

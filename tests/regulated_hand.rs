@@ -3,13 +3,13 @@
 mod common;
 
 use std::fs;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use common::{
-    at_corner, build_views, data_rows, figure, logical_lines, microns, probe_drain, run_ngspice, subckt_body, with_header,
+    at_corner, build_views, data_rows, figure, logical_lines, microns, pdk_root, probe_drain, run_ngspice, scratch, subckt_body, with_header,
     ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL,
 };
 use lazymirror::kit::{Sg13g2, Sky130};
@@ -639,26 +639,11 @@ fn agree(hand: &Hand, bench: &Bench) -> Vec<String> {
 
 // the run
 
-fn scratch(name: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!(
-        "lazymirror_regulated_{name}_{}",
-        std::process::id()
-    ));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
 fn hand_matches_bench(kit: &Kit) {
     let _turn = TURN.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| {
-        panic!(
-            "PDK_ROOT is not set, so the {} models cannot be found",
-            kit.name
-        )
-    });
-    let work = scratch(kit.name);
+    let pdk_root = pdk_root(kit.name);
+    let work = scratch(&format!("regulated_{}", kit.name));
 
     // schematic netlist from the crate
     let built = work.join("build");
@@ -684,7 +669,7 @@ fn hand_matches_bench(kit: &Kit) {
     let mut hands = Vec::new();
     let mut failures = Vec::new();
     for corner in &kit.corners {
-        let models: Models = common::models(&corner.models, Path::new(&pdk_root))
+        let models: Models = common::models(&corner.models, &pdk_root)
             .unwrap_or_else(|error| panic!("{error}"));
         let folder = work.join(corner.name);
 
@@ -1286,7 +1271,7 @@ fn search(bench: &str, shape: &str, load_v: Option<f64>) -> Result<f64, String> 
          .control\nset num_threads=1\n{set}{block}\n.endc\n.end\n"
     )
     .replace("v(x)", "v(n1x1_out)");
-    let folder = scratch(&format!("search_{}", SEARCHES.fetch_add(1, Ordering::Relaxed)));
+    let folder = scratch(&format!("regulated_search_{}", SEARCHES.fetch_add(1, Ordering::Relaxed)));
     fs::write(folder.join("deck.sp"), &deck).unwrap();
     let output = Command::new("ngspice")
         .args(["-b", "deck.sp"])

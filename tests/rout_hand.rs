@@ -5,7 +5,7 @@ mod common;
 use std::fs;
 use std::path::{Path, PathBuf};
 
-use common::{build_views, data_rows, figure, logical_lines, normal, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL};
+use common::{build_views, data_rows, figure, logical_lines, normal, pdk_root, run_ngspice, with_header, ModelSet, Models, SG13G2_TYPICAL, SKY130_TYPICAL};
 
 const CELLS: [&str; 3] = [
     "simple_mirror_n1x1",
@@ -234,13 +234,7 @@ fn models(kit: &Kit, pdk_root: &Path) -> Result<Models, String> {
 
 fn rout_matches_hand_calculation(kit: &Kit) {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| {
-        panic!(
-            "PDK_ROOT is not set, so the {} models cannot be found",
-            kit.models.name
-        )
-    });
-    let models = models(kit, Path::new(&pdk_root)).unwrap_or_else(|error| panic!("{error}"));
+    let models = models(kit, &pdk_root(kit.models.name)).unwrap_or_else(|error| panic!("{error}"));
 
     let work = std::env::temp_dir().join(format!(
         "lazymirror_rout_hand_{}_{}",

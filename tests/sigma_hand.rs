@@ -9,9 +9,9 @@ use std::process::Command;
 use std::sync::Mutex;
 use std::time::Instant;
 
-use common::{build_views, figure, logical_lines, microns, models, run_ngspice, subckt_body, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
+use common::{build_views, figure, logical_lines, microns, models, pdk_root, run_ngspice, scratch, subckt_body, with_header, ModelSet, SG13G2_TYPICAL, SKY130_TYPICAL};
 use common::mismatch::{
-    agauss_sigma, assignments, geometry_factor, parameter, read, sg13g2_mismatch, sky130_mismatch, starts_with, template_numbers, FingerSigma, Mismatch,
+    agauss_sigma, agree, assignments, geometry_factor, mean, parameter, read, sg13g2_mismatch, sigma, sky130_mismatch, starts_with, template_numbers, FingerSigma, Mismatch,
     SG13G2_SHIFT, SKY130_NFET_DRAW, SKY130_NFET_SHIFT,
 };
 
@@ -440,16 +440,6 @@ fn sample_figures(samples: &[Sample], name: &str) -> Result<Vec<f64>, String> {
         .collect()
 }
 
-fn mean(values: &[f64]) -> f64 {
-    values.iter().sum::<f64>() / values.len() as f64
-}
-
-fn sigma(values: &[f64]) -> f64 {
-    let centre = mean(values);
-    let squares: f64 = values.iter().map(|value| (value - centre).powi(2)).sum();
-    (squares / (values.len() - 1) as f64).sqrt()
-}
-
 fn seeds_text(samples: &[Sample]) -> String {
     let seeds: Vec<u64> = samples.iter().map(|sample| sample.seed).collect();
     let first = seeds[0];
@@ -460,23 +450,6 @@ fn seeds_text(samples: &[Sample]) -> String {
     }
 }
 
-fn agree(monte_carlo: f64, predicted: f64) -> Result<(), String> {
-    for (what, value) in [("Monte Carlo", monte_carlo), ("predicted", predicted)] {
-        if !(value.is_finite() && value > 0.0) {
-            return Err(format!("{what} sigma is {value} %"));
-        }
-    }
-    let off = monte_carlo / predicted - 1.0;
-    if off.abs() > TOLERANCE {
-        return Err(format!(
-            "Monte Carlo sigma {monte_carlo:.3} % is {:+.1} % off the predicted {predicted:.3} %, limit {} %",
-            100.0 * off,
-            100.0 * TOLERANCE
-        ));
-    }
-    Ok(())
-}
-
 // the comparison
 
 fn sigma_matches_monte_carlo(kit: &Kit) {
@@ -484,17 +457,10 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
     let started = Instant::now();
     let name = kit.models.name;
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-    let pdk_root = std::env::var("PDK_ROOT")
-        .unwrap_or_else(|_| panic!("PDK_ROOT is not set, so the {name} models cannot be found"));
-    let pdk_root = Path::new(&pdk_root);
+    let pdk_root = &pdk_root(name);
     let models = models(&kit.models, pdk_root).unwrap_or_else(|error| panic!("{error}"));
 
-    let work = std::env::temp_dir().join(format!(
-        "lazymirror_sigma_hand_{name}_{}",
-        std::process::id()
-    ));
-    let _ = fs::remove_dir_all(&work);
-    fs::create_dir_all(&work).unwrap();
+    let work = scratch(&format!("sigma_hand_{name}"));
 
     // signoff reads the views from build/KIT, so they are written there by the
     // binary that `make views` runs. No other test writes into build/.
@@ -600,7 +566,7 @@ fn sigma_matches_monte_carlo(kit: &Kit) {
             values.len(),
             seeds_text(samples)
         );
-        if let Err(error) = agree(monte_carlo, predicted) {
+        if let Err(error) = agree(monte_carlo, predicted, TOLERANCE, "%") {
             failures.push(format!("{cell}: {error}"));
         }
     }
@@ -621,14 +587,6 @@ fn sigma_matches_monte_carlo_sg13g2() {
 }
 
 // readers on made-up inputs
-
-fn scratch(name: &str) -> std::path::PathBuf {
-    let folder =
-        std::env::temp_dir().join(format!("lazymirror_sigma_{name}_{}", std::process::id()));
-    let _ = fs::remove_dir_all(&folder);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 const GLOBALS: &str = "\
 .option scale=1.0u
@@ -750,7 +708,7 @@ Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w} nf = {nf}
 ";
 
 fn sky130_folder(name: &str, fets: &str) -> (std::path::PathBuf, String) {
-    let folder = scratch(name);
+    let folder = scratch(&format!("sigma_{name}"));
     let continuous = folder.join("libs.tech/combined/continuous");
     fs::create_dir_all(&continuous).unwrap();
     fs::write(continuous.join("models_global.spice"), GLOBALS).unwrap();
@@ -842,7 +800,7 @@ const SG13G2_INSTANCES: &str = "\
 ";
 
 fn sg13g2_folder(name: &str, instances: &str) -> (std::path::PathBuf, String) {
-    let folder = scratch(name);
+    let folder = scratch(&format!("sigma_{name}"));
     let models = folder.join("libs.tech/ngspice/models");
     fs::create_dir_all(&models).unwrap();
     fs::write(models.join("cornerMOSlv.lib"), SG13G2_CORNER).unwrap();
@@ -921,7 +879,7 @@ fn sample_log(number: usize) -> String {
 
 #[test]
 fn samples_read_every_figure() {
-    let folder = scratch("samples_right");
+    let folder = scratch("sigma_samples_right");
     write_samples(&folder, SAMPLES, &sample_log);
     fs::create_dir_all(folder.join(CORNER)).unwrap();
     let samples = read_samples(&folder, SAMPLES).unwrap();
@@ -935,7 +893,7 @@ fn samples_read_every_figure() {
 
 #[test]
 fn samples_fail_when_one_short() {
-    let folder = scratch("samples_short");
+    let folder = scratch("sigma_samples_short");
     write_samples(&folder, SAMPLES - 1, &sample_log);
     let error = read_samples(&folder, SAMPLES).err().unwrap();
     assert!(error.contains("sample 40 is missing"), "{error}");
@@ -948,7 +906,7 @@ fn samples_fail_when_one_short() {
 
 #[test]
 fn samples_fail_on_missing_or_garbled_figure() {
-    let folder = scratch("samples_figure");
+    let folder = scratch("sigma_samples_figure");
     write_samples(&folder, SAMPLES, &|number| {
         let log = sample_log(number);
         match number {
@@ -968,7 +926,7 @@ fn samples_fail_on_missing_or_garbled_figure() {
 
 #[test]
 fn samples_fail_on_shared_seed_or_other_deck() {
-    let folder = scratch("samples_seed");
+    let folder = scratch("sigma_samples_seed");
     write_samples(&folder, SAMPLES, &sample_log);
     let deck = folder.join(format!("{CORNER}_sample_9/run.sp"));
     fs::write(&deck, "* run at tt\n.option seed=3 \n.end\n").unwrap();
@@ -1108,13 +1066,13 @@ fn prediction_adds_both_devices() {
 
 #[test]
 fn agree_holds_tolerance() {
-    assert!(agree(1.29, 1.0).is_ok());
-    assert!(agree(0.71, 1.0).is_ok());
-    assert!(agree(1.31, 1.0).is_err());
-    assert!(agree(0.69, 1.0).is_err());
-    assert!(agree(2.0, 1.0).is_err());
-    assert!(agree(1.0, 2.0).is_err());
-    assert!(agree(-1.0, 1.0).is_err());
-    assert!(agree(1.0, 0.0).is_err());
-    assert!(agree(f64::NAN, 1.0).is_err());
+    assert!(agree(1.29, 1.0, TOLERANCE, "%").is_ok());
+    assert!(agree(0.71, 1.0, TOLERANCE, "%").is_ok());
+    assert!(agree(1.31, 1.0, TOLERANCE, "%").is_err());
+    assert!(agree(0.69, 1.0, TOLERANCE, "%").is_err());
+    assert!(agree(2.0, 1.0, TOLERANCE, "%").is_err());
+    assert!(agree(1.0, 2.0, TOLERANCE, "%").is_err());
+    assert!(agree(-1.0, 1.0, TOLERANCE, "%").is_err());
+    assert!(agree(1.0, 0.0, TOLERANCE, "%").is_err());
+    assert!(agree(f64::NAN, 1.0, TOLERANCE, "%").is_err());
 }

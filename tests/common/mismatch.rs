@@ -499,6 +499,37 @@ pub fn sg13g2_mismatch(folder: &Path, deck: &str, device: &str) -> Result<Mismat
     })
 }
 
+// samples
+
+pub fn mean(values: &[f64]) -> f64 {
+    values.iter().sum::<f64>() / values.len() as f64
+}
+
+/// The sample standard deviation, over n - 1.
+pub fn sigma(values: &[f64]) -> f64 {
+    let centre = mean(values);
+    let squares: f64 = values.iter().map(|value| (value - centre).powi(2)).sum();
+    (squares / (values.len() - 1) as f64).sqrt()
+}
+
+/// A Monte Carlo sigma against its prediction, both positive and finite, within `tolerance` of it.
+pub fn agree(monte_carlo: f64, predicted: f64, tolerance: f64, unit: &str) -> Result<(), String> {
+    for (what, value) in [("Monte Carlo", monte_carlo), ("predicted", predicted)] {
+        if !(value.is_finite() && value > 0.0) {
+            return Err(format!("{what} sigma is {value} {unit}"));
+        }
+    }
+    let off = monte_carlo / predicted - 1.0;
+    if off.abs() > tolerance {
+        return Err(format!(
+            "Monte Carlo sigma {monte_carlo:.3} {unit} is {:+.1} % off the predicted {predicted:.3} {unit}, limit {} %",
+            100.0 * off,
+            100.0 * tolerance
+        ));
+    }
+    Ok(())
+}
+
 pub fn section<'a>(text: &'a str, name: &str) -> Result<Vec<&'a str>, String> {
     let mut lines = text.lines().skip_while(|line| {
         let words: Vec<&str> = line.split_whitespace().collect();

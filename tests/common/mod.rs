@@ -192,6 +192,21 @@ pub fn probe_drain(netlist: &str, cell: &str, device: &str, source: &str) -> Res
     Ok(lines.join("\n") + "\n")
 }
 
+// run folders
+
+/// The kits' root, where every hand test finds its models.
+pub fn pdk_root(what: &str) -> PathBuf {
+    PathBuf::from(std::env::var("PDK_ROOT").unwrap_or_else(|_| panic!("PDK_ROOT is not set, so the {what} models cannot be found")))
+}
+
+/// An empty folder `lazymirror_NAME_PID` in the temporary directory, for one test's runs.
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("lazymirror_{name}_{}", std::process::id()));
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
 // ngspice runs
 
 pub fn with_header(deck: &str, header: &str) -> Result<String, String> {
