@@ -689,13 +689,17 @@ def main(argv=None):
         corners = read_corners((ROOT / kit.limits).read_text())
         bench = (ROOT / kit.bench).read_text()
         windows, loads = read_windows(bench), read_loads(bench, kit)
+        # the loads' size parameters, which the crate writes from the sizing module
+        mm_load = build / "mm_load.spice"
+        if not mm_load.is_file():
+            raise HandError(f"no {mm_load}, which gives the loads their size")
 
         sigma_pct, finger_sigma = {}, {}
         hands = {}
         with tempfile.TemporaryDirectory() as temporary:
             work = args.work or Path(temporary)
             for corner in corners:
-                text, copies = deck(kit, corner, pdk_root, [cells["n"], cells["p"]], lower, delta, windows, loads)
+                text, copies = deck(kit, corner, pdk_root, [cells["n"], cells["p"], mm_load], lower, delta, windows, loads)
                 names = [name for _, name in copies if "ref" in name]
                 values, sweeps = run_ngspice(text, kit.spiceinit(pdk_root), work / corner.name, pdk_root, names)
                 hands[corner.name] = {p: hand_polarity(values, sweeps, p) for p in ("n", "p")}

@@ -27,10 +27,12 @@ vprobe_p1x1 p1x1_out p1x1_force 0
 * each output again into a diode-connected load of the other polarity: the nmos cell into
 * a pmos sized as the track-and-hold's memory device Mm, the pmos cell into an nmos sized
 * as the nmos cell's lower device
+* Mm's size (mm_w, mm_l, mm_fingers) comes from the sizing module through the configuration's
+* include of build/KIT/mm_load.spice, which the crate writes.
 xn1x1_diode n1x1_in_diode n1x1_out_diode vss cascode_mirror_n1x1
 iref_n1x1_diode vdd n1x1_in_diode 20u
 vload_n1x1 n1x1_load n1x1_out_diode 0
-xload_n1x1 n1x1_load n1x1_load vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8
+xload_n1x1 n1x1_load n1x1_load vdd vdd sky130_fd_pr__pfet_01v8 w={mm_w} l={mm_l} nf={mm_fingers}
 
 xp1x1_diode p1x1_in_diode p1x1_out_diode vdd cascode_mirror_p1x1
 iref_p1x1_diode p1x1_in_diode vss 20u
@@ -39,7 +41,7 @@ xload_p1x1 p1x1_load p1x1_load vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=4
 
 * the Mm-sized diode alone at 30 uA
 iload_30 load_30 vss 30u
-xload_30 load_30 load_30 vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 nf=8
+xload_30 load_30 load_30 vdd vdd sky130_fd_pr__pfet_01v8 w={mm_w} l={mm_l} nf={mm_fingers}
 
 * The extracted cells hold well over a thousand resistors, where KLU solves each point about three times as fast.
 * The rows resolve 0.1 % of the output current, so each point converges to a relative 1e-6, not the default 1e-3.
