@@ -24,7 +24,8 @@ def run(kit, **overrides):
     """Figures that the bench prints with the stand-ins, and the ngspice log."""
     bench, vdd, pmos, nmos = BENCHES[kit]
     values = dict(vdd=vdd, input_n=0.5 * vdd, rout_n=7e6, input_p=0.6 * vdd, rout_p=10e6,
-                  load_sg=0.55 * vdd, load_gs=0.37 * vdd, notch_depth=0.0, notch_at=0.5, notch_width=0.01)
+                  load_sg=0.55 * vdd, load_gs=0.37 * vdd, notch_depth=0.0, notch_at=0.5, notch_width=0.01,
+                  mm_w=1, mm_l=1, mm_fingers=1)
     values.update(overrides)
     standins = STANDINS.read_text().replace("KIT_PMOS", pmos).replace("KIT_NMOS", nmos)
     params = "".join(f".param {name}={value!r}\n" for name, value in values.items())
