@@ -6,13 +6,14 @@ CORES ?= $(shell nproc)
 BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
 DELTA := build/delta
+SIZE_FIT := build/size-fit
 PYTHON_EXE ?= python3
 
-.PHONY: all views check test rust-test python-test ihp-rules lvs-klayout delta cascode-hand signoff clean
+.PHONY: all views check test rust-test python-test ihp-rules lvs-klayout delta size-fit cascode-hand signoff clean
 
 all: views
 
-$(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*_delta.txt')
+$(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*_delta.txt' -o -name '*_square.txt')
 	cargo build --release --locked
 
 views: $(BIN)
@@ -56,6 +57,18 @@ delta: $(BIN)
 		fi; \
 	done; exit $$status
 
+# Square-law tables of the track-and-hold's sizing, fitted afresh, must equal the committed ones
+size-fit: $(BIN)
+	@mkdir -p $(SIZE_FIT)
+	@status=0; for kit in $(KITS); do \
+		table=src/trackhold/$${kit}_square.txt; \
+		if ! $(BIN) size --fit --kit $$kit --out $(SIZE_FIT)/$${kit}_square.txt; then \
+			echo "make size-fit: no new fit to compare with $$table"; status=1; \
+		elif ! cmp $(SIZE_FIT)/$${kit}_square.txt $$table; then \
+			echo "make size-fit: $$table differs from the new fit in $(SIZE_FIT)/$${kit}_square.txt"; status=1; \
+		fi; \
+	done; exit $$status
+
 # Hand values of the cascode mirrors' rows at every corner, from the written netlists
 cascode-hand: views
 	@for kit in $(KITS); do $(PYTHON_EXE) scripts/cascode_hand.py --kit $$kit || exit 1; done
@@ -70,7 +83,7 @@ signoff: views
 		echo "$$config $$(( $$(date +%s) - start )) s" >> $(TIMES); \
 	done; exit $$status
 
-test: rust-test python-test check ihp-rules lvs-klayout delta signoff
+test: rust-test python-test check ihp-rules lvs-klayout delta size-fit signoff
 
 clean:
 	rm -rf build

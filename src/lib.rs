@@ -12,6 +12,7 @@ pub mod ngspice;
 pub mod place;
 pub mod primitives;
 pub mod spice_read;
+pub mod trackhold;
 pub mod write;
 
 use std::fmt;
@@ -27,6 +28,8 @@ pub enum Error {
     Ngspice(String),
     Fit(String),
     Table(String),
+    Square(String),
+    Sizing(String),
 }
 
 impl Error {
@@ -40,6 +43,8 @@ impl Error {
             Error::Ngspice(reason) => Error::Ngspice(format!("{context}: {reason}")),
             Error::Fit(reason) => Error::Fit(format!("{context}: {reason}")),
             Error::Table(reason) => Error::Table(format!("{context}: {reason}")),
+            Error::Square(reason) => Error::Square(format!("{context}: {reason}")),
+            Error::Sizing(reason) => Error::Sizing(format!("{context}: {reason}")),
             Error::Write { cell, view, reason } => Error::Write { cell, view, reason: format!("{context}: {reason}") },
         }
     }
@@ -56,6 +61,8 @@ impl fmt::Display for Error {
             Error::Ngspice(reason) => write!(f, "ngspice: {reason}"),
             Error::Fit(reason) => write!(f, "body-effect fit: {reason}"),
             Error::Table(reason) => write!(f, "delta table: {reason}"),
+            Error::Square(reason) => write!(f, "square-law fit: {reason}"),
+            Error::Sizing(reason) => write!(f, "sizing: {reason}"),
         }
     }
 }

@@ -36,7 +36,7 @@ The main job writes every netlist, GDS and LEF into `build/KIT/`:
 
     make
 
-The tests run the Rust and Python tests, `make`, the layout check of every cell, our own SG13G2 rule measurements, the kit's KLayout LVS on every SG13G2 cell, the body-effect fit and every sign-off run, and fail when any of them fails:
+The tests run the Rust and Python tests, `make`, the layout check of every cell, our own SG13G2 rule measurements, the kit's KLayout LVS on every SG13G2 cell, the body-effect and square-law fits and every sign-off run, and fail when any of them fails:
 
     make test
 
@@ -51,6 +51,8 @@ Beside the sign-off runs, `make lvs-klayout` (part of `make test`) runs the kit'
     lazymirror build --kit KIT [--out DIR]
     lazymirror check CELL --kit KIT [--dir DIR]
     lazymirror delta --kit KIT [--out FILE]
+    lazymirror size --kit KIT
+    lazymirror size --fit --kit KIT [--out FILE]
 
 KIT is `sky130` or `sg13g2`.
 
@@ -60,10 +62,14 @@ KIT is `sky130` or `sg13g2`.
 
 `ihp_rules.py` (run on every SG13G2 cell by `make ihp-rules`) prints the margin of each SG13G2 layout to two rules, LU.b (every part of an N+ area outside an NWell within 20 µm of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and the worst margin of each over all files. It exits 1 when a margin is negative and 2 when a file can't be measured. The kit's DRC deck, which `signoff` runs, checks the same rules as pass or fail only.
 
-`delta` fits the body-effect factor δ = γ / (2√(2φF)) of the kit's NMOS and PMOS at the locked corners of the sign-off and writes the table to FILE, or to standard output. The cascode mirror sizes its upper devices from δ at typical, read with `lazymirror::kit::delta` from the committed tables `src/kit/sky130_delta.txt` and `src/kit/sg13g2_delta.txt`. The fit runs ngspice on the mirror's lower devices (NMOS 4 × 1 µm / 1 µm, PMOS 4 × 2 µm / 1 µm) and reads V_GS at 20 µA with V_DS at the corner's supply, for V_SB from 0 to 0.4 V in 0.05 V steps. A shift of V_GS at constant current is a shift of V_T, so V_GS(V_SB) − V_GS(0) = γ (√(2φF + V_SB) − √(2φF)) is fitted by least squares, with 2φF from 0.3 V to 1.5 V in 1 mV steps. The PMOS uses magnitudes. A fit fails when it misses V_GS by more than 0.1 mV rms or when its best 2φF lies on either end of that range, and so does a run in which ngspice reports an error. `make delta` fits both kits again into `build/delta/` and fails when a table differs from the committed one. The corners are these:
+`delta` fits the body-effect factor δ = γ / (2√(2φF)) of the kit's NMOS and PMOS at the locked corners of the sign-off and writes the table to FILE, or to standard output. The cascode mirror sizes its upper devices from δ at typical, read with `lazymirror::kit::delta` from the committed tables `src/kit/sky130_delta.txt` and `src/kit/sg13g2_delta.txt`. The fit runs ngspice on the mirror's lower devices (NMOS 4 × 1 µm / 1 µm, PMOS 4 × 2 µm / 1 µm) and reads V_GS at 20 µA with V_DS at the corner's supply, for V_SB from 0 to 0.4 V in 0.05 V steps. A shift of V_GS at constant current is a shift of V_T, so V_GS(V_SB) − V_GS(0) = γ (√(2φF + V_SB) − √(2φF)) is fitted by least squares, with 2φF from 0.3 V to 1.5 V in 1 mV steps. The PMOS uses magnitudes. A fit fails when it misses V_GS by more than 0.1 mV rms or when its best 2φF lies on either end of that range, and so does a run in which ngspice reports an error. `make delta` fits both kits again into `build/delta/` and fails when a table differs from the committed one. `make size-fit` does the same for the square-law tables of `size --fit`, in `build/size-fit/`. The corners are these:
 
 | corner | SKY130 | SG13G2 |
 |---|---|---|
 | `typical` | `tt`, 1.80 V, 27 °C | `mos_tt`, 1.20 V, 27 °C |
 | `slow_hot` | `ss`, 1.62 V, 85 °C | `mos_ss`, 1.08 V, 85 °C |
 | `fast_cold` | `ff`, 1.98 V, −40 °C | `mos_ff`, 1.32 V, −40 °C |
+
+`size --fit` fits the square law I_D = β/2 (W/L) (V_GS − V_T)² (1 + λ V_DS) to ngspice sweeps of every device kind and length that the track-and-hold uses, at each of these corners, and writes the table to FILE or to standard output. The committed tables are `src/trackhold/sky130_square.txt` and `src/trackhold/sg13g2_square.txt`, and `lazymirror::trackhold::sizing::table` reads them. A row holds V_T, β per square and λ, fitted over a window of drain current per square that covers the device's role in the block, together with g_m/I_D at five currents across that window and C_gg per gate area from the gate current at 1 MHz. A fit fails when the square law misses V_GS by more than 8 mV rms over the window, when the λ line misses I_D by more than 2 % rms, when a device never reaches the top of its window, and when ngspice reports an error.
+
+`size` reads the committed table and prints the sizes of the track-and-hold, the cascode biases vbc and vb and the settling time constant at every corner, and each line of the architecture's budget table with its value, limit, margin and binding corner. A line that needs the netlist or the loop amplifier is printed as open with its reason and counts as not closed, so `size` exits 1 until every line is closed.
