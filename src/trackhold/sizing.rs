@@ -400,7 +400,7 @@ pub fn sizes<K: Kit>(table: &Table) -> Result<Sizes<K>, Error> {
     // NMOS cascodes, eight fingers or a multiple so that the eighth copy is whole
     let cascode_kind = kinds
         .iter()
-        .find(|kind| kind.polarity == Polarity::N && kind.window == square::CASCODE)
+        .find(|kind| kind.polarity == Polarity::N && kind.role == square::CASCODE)
         .ok_or_else(|| Error::Sizing("no NMOS cascode kind is fitted".to_string()))?;
     let squares = cascode_kind.finger as f64 / cascode_kind.l as f64;
     let cascode_fingers = 8 * (CASCODE_SQUARES_MIN / squares / 8.0).ceil() as u32;
@@ -410,7 +410,7 @@ pub fn sizes<K: Kit>(table: &Table) -> Result<Sizes<K>, Error> {
     // lower mirror devices from the offset budget
     let mirror_lengths: Vec<i64> = kinds
         .iter()
-        .filter(|kind: &&Kind| kind.polarity == Polarity::N && kind.window == square::MIRROR)
+        .filter(|kind: &&Kind| kind.polarity == Polarity::N && kind.role == square::MIRROR)
         .map(|kind| kind.l)
         .collect();
     if mirror_lengths.is_empty() {

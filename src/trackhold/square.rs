@@ -9,16 +9,25 @@ use crate::kit::{microns, Corner, Kit, MosFlavour, Polarity};
 use crate::ngspice;
 use crate::Error;
 
+/// What a device does in the block: the window of drain current per square (A) that the square
+/// law is fitted over, the bias where lambda and C_gg are read, and the lowest |V_DS| (V) of
+/// the lambda fit, which must lie in saturation at that bias.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Role {
+    pub window: (f64, f64),
+    pub bias: f64,
+    pub drain_from: f64,
+}
+
 /// One device kind and length of the block. The fit runs on `fingers` fingers of `finger` by
-/// `l` (nm), and fits the square law between `window.0` and `window.1` of drain current per
-/// square (A).
+/// `l` (nm).
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Kind {
     pub polarity: Polarity,
     pub l: i64,
     pub finger: i64,
     pub fingers: u32,
-    pub window: (f64, f64),
+    pub role: Role,
 }
 
 impl Kind {
@@ -38,18 +47,17 @@ pub fn polarity_name(polarity: Polarity) -> &'static str {
     }
 }
 
-// windows in A per square
-pub const SWITCH: (f64, f64) = (2e-6, 20e-6);
-pub const CASCODE: (f64, f64) = (0.1e-6, 1e-6);
-pub const MIRROR: (f64, f64) = (2e-6, 30e-6);
-pub const MEMORY: (f64, f64) = (0.1e-6, 1e-6);
+pub const SWITCH: Role = Role { window: (2e-6, 20e-6), bias: 10e-6, drain_from: 0.25 };
+pub const CASCODE: Role = Role { window: (0.1e-6, 1e-6), bias: 0.3e-6, drain_from: 0.25 };
+pub const MIRROR: Role = Role { window: (2e-6, 30e-6), bias: 10e-6, drain_from: 0.35 };
+pub const MEMORY: Role = Role { window: (0.1e-6, 1e-6), bias: 0.5e-6, drain_from: 0.25 };
 
 /// The kinds and lengths the block uses, in table order. Add a length here and fit again.
 pub fn kinds<K: Kit>() -> Result<Vec<Kind>, Error> {
     let rules = K::rules().ok_or_else(|| Error::Square(format!("{} has no drawing rules, so no minimum length", K::NAME)))?;
     let pmos_finger = if K::NAME == "sky130" { 2500 } else { 2000 };
-    let nmos = |l, window| Kind { polarity: Polarity::N, l, finger: 2000, fingers: 4, window };
-    let pmos = |l, window| Kind { polarity: Polarity::P, l, finger: pmos_finger, fingers: 4, window };
+    let nmos = |l, role| Kind { polarity: Polarity::N, l, finger: 2000, fingers: 4, role };
+    let pmos = |l, role| Kind { polarity: Polarity::P, l, finger: pmos_finger, fingers: 4, role };
     Ok(vec![
         nmos(rules.min_l, SWITCH),
         nmos(500, CASCODE),
@@ -69,8 +77,7 @@ pub const FIT_POINTS: usize = 9;
 pub const GM_POINTS: usize = 5;
 /// |V_DS| of the gate sweep and of the gate capacitance, as a part of the corner's supply.
 pub const DRAIN_SHARE: f64 = 0.5;
-/// |V_DS| of the lambda fit, from `LAMBDA_FROM` to the gate sweep's |V_DS|, in `LAMBDA_POINTS`.
-pub const LAMBDA_FROM: f64 = 0.25;
+/// Points of the lambda fit, from the role's lowest |V_DS| to the gate sweep's.
 pub const LAMBDA_POINTS: usize = 6;
 pub const MIN_POINTS: usize = 5;
 /// The largest rms miss of V_GS by the square law over the window, in V.
@@ -87,9 +94,9 @@ pub fn log_point(low: f64, high: f64, index: usize, count: usize) -> f64 {
 }
 
 /// |V_DS| of the n-th lambda point at a supply.
-pub fn lambda_drain(supply: f64, index: usize) -> f64 {
+pub fn lambda_drain(role: &Role, supply: f64, index: usize) -> f64 {
     let top = DRAIN_SHARE * supply;
-    LAMBDA_FROM + (top - LAMBDA_FROM) * index as f64 / (LAMBDA_POINTS - 1) as f64
+    role.drain_from + (top - role.drain_from) * index as f64 / (LAMBDA_POINTS - 1) as f64
 }
 
 // fit
@@ -224,29 +231,30 @@ pub fn deck<K: Kit>(kinds: &[Kind], corner: &Corner, header: &str) -> String {
         writeln!(deck, "let gmid = {s}*deriv(id)/(id+1e-18)").unwrap();
         writeln!(deck, "let id_max_{index} = vecmax(id)\nprint id_max_{index}").unwrap();
         // A current that stays under the window skips the measures, so the reader can say so.
-        writeln!(deck, "if id_max_{index} ge {:e}", current(kind.window.1)).unwrap();
+        writeln!(deck, "if id_max_{index} ge {:e}", current(kind.role.window.1)).unwrap();
         for point in 0..FIT_POINTS {
-            let density = log_point(kind.window.0, kind.window.1, point, FIT_POINTS);
+            let density = log_point(kind.role.window.0, kind.role.window.1, point, FIT_POINTS);
             writeln!(deck, "meas dc vgs_{index}_{point} find vgs when id={:e}", current(density)).unwrap();
         }
         for point in 0..GM_POINTS {
-            let density = log_point(kind.window.0, kind.window.1, point, GM_POINTS);
+            let density = log_point(kind.role.window.0, kind.role.window.1, point, GM_POINTS);
             writeln!(deck, "meas dc gmid_{index}_{point} find gmid when id={:e}", current(density)).unwrap();
         }
 
-        // Each analysis opens a plot of its own, so the middle gate voltage is taken at once. It
-        // stays on the gate for the drain sweep and the final AC run.
-        writeln!(deck, "let gate = {s}*vgs_{index}_{}\nalter vg{index} dc = gate", FIT_POINTS / 2).unwrap();
+        // Each analysis opens a plot of its own, so the gate voltage of the bias is taken at
+        // once. It stays on the gate for the drain sweep and the final AC run.
+        writeln!(deck, "meas dc vgb_{index} find vgs when id={:e}", current(kind.role.bias)).unwrap();
+        writeln!(deck, "let gate = {s}*vgb_{index}\nalter vg{index} dc = gate").unwrap();
         writeln!(deck, "dc vd{index} 0 {} {}", s * supply, s * DRAIN_STEP).unwrap();
         writeln!(deck, "let id = {}i(vd{index})", if s > 0.0 { "-" } else { "" }).unwrap();
         for point in 0..LAMBDA_POINTS {
-            writeln!(deck, "meas dc idl_{index}_{point} find id at={:.4}", s * lambda_drain(supply, point)).unwrap();
+            writeln!(deck, "meas dc idl_{index}_{point} find id at={:.4}", s * lambda_drain(&kind.role, supply, point)).unwrap();
         }
         writeln!(deck, "end").unwrap();
     }
 
     // PSP through OSDI reports cgg without the overlap capacitances, so C_gg comes from the
-    // gate current of an AC run on both kits, with every gate at its window's middle.
+    // gate current of an AC run on both kits, with every gate at its bias.
     writeln!(deck, "\nac lin 1 {AC_FREQUENCY:e} {AC_FREQUENCY:e}").unwrap();
     for index in 0..kinds.len() {
         writeln!(deck, "let cgg_{index} = abs(imag(i(vg{index})))/(2*pi*{AC_FREQUENCY:e})\nprint cgg_{index}").unwrap();
@@ -260,7 +268,7 @@ pub fn deck<K: Kit>(kinds: &[Kind], corner: &Corner, header: &str) -> String {
 pub struct Sweep {
     /// (I_D, |V_GS|) over the window.
     pub gate: Vec<(f64, f64)>,
-    /// (|V_DS|, I_D) at the window's middle.
+    /// (|V_DS|, I_D) at the role's bias.
     pub drain: Vec<(f64, f64)>,
     pub gm_per_amp: Vec<f64>,
     /// C_gg in F.
@@ -270,22 +278,22 @@ pub struct Sweep {
 pub fn read_sweep(output: &str, kind: &Kind, index: usize, supply: f64) -> Result<Sweep, Error> {
     let squares = kind.squares();
     let most = ngspice::value(output, &format!("id_max_{index}"))?;
-    if !(most >= kind.window.1 * squares) {
+    if !(most >= kind.role.window.1 * squares) {
         return Err(Error::Square(format!(
             "{} reaches only {:.4} uA with |V_GS| up to the supply, {:.4} uA needed",
             kind.name(),
             most * 1e6,
-            kind.window.1 * squares * 1e6
+            kind.role.window.1 * squares * 1e6
         )));
     }
     let mut gate = Vec::new();
     for point in 0..FIT_POINTS {
-        let current = log_point(kind.window.0, kind.window.1, point, FIT_POINTS) * squares;
+        let current = log_point(kind.role.window.0, kind.role.window.1, point, FIT_POINTS) * squares;
         gate.push((current, ngspice::value(output, &format!("vgs_{index}_{point}"))?));
     }
     let mut drain = Vec::new();
     for point in 0..LAMBDA_POINTS {
-        drain.push((lambda_drain(supply, point), ngspice::value(output, &format!("idl_{index}_{point}"))?));
+        drain.push((lambda_drain(&kind.role, supply, point), ngspice::value(output, &format!("idl_{index}_{point}"))?));
     }
     let mut gm_per_amp = Vec::new();
     for point in 0..GM_POINTS {
@@ -338,7 +346,7 @@ impl Row {
             lambda: law.lambda,
             gate_per_area: sweep.gate_capacitance / area,
             miss: law.miss,
-            window: kind.window,
+            window: kind.role.window,
             gm_per_amp,
         })
     }
@@ -390,17 +398,26 @@ impl Table {
         writeln!(text, "{}: square law I_D = beta/2 (W/L) (V_GS - V_T)^2 (1 + lambda V_DS) of the kit's models, magnitudes", title::<K>()).unwrap();
         writeln!(
             text,
-            "# V_T and beta from V_GS at {FIT_POINTS} currents over the window (uA per square, low:high) at |V_DS| = {DRAIN_SHARE} VDD, lambda from I_D at |V_DS| {LAMBDA_FROM} V to {DRAIN_SHARE} VDD"
+            "# V_T and beta from V_GS at {FIT_POINTS} currents over the window (uA per square, low:high) at |V_DS| = {DRAIN_SHARE} VDD, lambda from I_D at {LAMBDA_POINTS} |V_DS| up to {DRAIN_SHARE} VDD"
         )
         .unwrap();
         writeln!(
             text,
-            "# gm_id at {GM_POINTS} currents spread evenly on a log scale over the window, C_gg from the gate current at {} MHz, both at the window's middle",
+            "# gm_id at {GM_POINTS} currents spread evenly on a log scale over the window, lambda and C_gg (from the gate current at {} MHz) at the bias",
             AC_FREQUENCY / 1e6
         )
         .unwrap();
         for kind in kinds {
-            writeln!(text, "# {}: {} fingers of {} um", kind.name(), kind.fingers, microns(kind.finger)).unwrap();
+            writeln!(
+                text,
+                "# {}: {} fingers of {} um, bias {} uA per square, lambda from |V_DS| = {} V",
+                kind.name(),
+                kind.fingers,
+                microns(kind.finger),
+                window_text(kind.role.bias),
+                kind.role.drain_from
+            )
+            .unwrap();
         }
         writeln!(text, "{}", header()).unwrap();
         for row in &self.rows {
@@ -490,14 +507,15 @@ impl Table {
             let lambda = number_at(5, true)?;
             let gate_per_area = number_at(6, true)? * 1e-15;
             let miss = number_at(7, false)? * 1e-3;
-            if words[8] != format!("{}:{}", window_text(kind.window.0), window_text(kind.window.1)) {
-                return fail(number, format!("window {} is not the fit's {}:{}", words[8], window_text(kind.window.0), window_text(kind.window.1)));
+            let (low, high) = kind.role.window;
+            if words[8] != format!("{}:{}", window_text(low), window_text(high)) {
+                return fail(number, format!("window {} is not the fit's {}:{}", words[8], window_text(low), window_text(high)));
             }
             let mut gm_per_amp = [0.0; GM_POINTS];
             for (point, value) in gm_per_amp.iter_mut().enumerate() {
                 *value = number_at(9 + point, true)?;
             }
-            rows.push(Row { polarity, l, corner: corner.to_string(), threshold, beta, lambda, gate_per_area, miss, window: kind.window, gm_per_amp });
+            rows.push(Row { polarity, l, corner: corner.to_string(), threshold, beta, lambda, gate_per_area, miss, window: kind.role.window, gm_per_amp });
         }
         if !header_seen {
             return Err(Error::Square(format!("{} table: no header `{}`", K::NAME, header())));
@@ -590,7 +608,7 @@ mod tests {
 
     fn drain_points(count: usize) -> Vec<(f64, f64)> {
         (0..count).map(|point| {
-            let drain = lambda_drain(1.2, point.min(LAMBDA_POINTS - 1)) + 0.01 * point.saturating_sub(LAMBDA_POINTS - 1) as f64;
+            let drain = lambda_drain(&MEMORY, 1.2, point.min(LAMBDA_POINTS - 1)) + 0.01 * point.saturating_sub(LAMBDA_POINTS - 1) as f64;
             (drain, 40e-6 * (1.0 + LAMBDA * drain))
         })
         .collect()
@@ -684,14 +702,14 @@ mod tests {
     // sweep output
 
     fn kind() -> Kind {
-        Kind { polarity: Polarity::N, l: 1000, finger: 2000, fingers: 4, window: (0.1e-6, 1e-6) }
+        Kind { polarity: Polarity::N, l: 1000, finger: 2000, fingers: 4, role: CASCODE }
     }
 
     fn output(kind: &Kind, index: usize, supply: f64) -> String {
         let squares = kind.squares();
-        let mut text = format!("id_max_{index} = {:e}\n", 100.0 * kind.window.1 * squares);
+        let mut text = format!("id_max_{index} = {:e}\n", 100.0 * kind.role.window.1 * squares);
         for point in 0..FIT_POINTS {
-            let current = log_point(kind.window.0, kind.window.1, point, FIT_POINTS) * squares;
+            let current = log_point(kind.role.window.0, kind.role.window.1, point, FIT_POINTS) * squares;
             let gate = THRESHOLD + (2.0 * current / (BETA * squares)).sqrt();
             writeln!(text, "vgs_{index}_{point}             =  {gate:.6e}").unwrap();
         }
@@ -699,7 +717,7 @@ mod tests {
             writeln!(text, "gmid_{index}_{point} = {:.6e}", 20.0 - point as f64).unwrap();
         }
         for point in 0..LAMBDA_POINTS {
-            writeln!(text, "idl_{index}_{point} = {:.6e}", 4e-6 * (1.0 + LAMBDA * lambda_drain(supply, point))).unwrap();
+            writeln!(text, "idl_{index}_{point} = {:.6e}", 4e-6 * (1.0 + LAMBDA * lambda_drain(&kind.role, supply, point))).unwrap();
         }
         writeln!(text, "cgg_{index} = 4.2e-14").unwrap();
         text
@@ -718,7 +736,7 @@ mod tests {
 
     #[test]
     fn sweep_fails_when_the_current_falls_short() {
-        let need = kind().window.1 * kind().squares();
+        let need = kind().role.window.1 * kind().squares();
         let text = output(&kind(), 0, 1.8);
         let short = text.replace(&format!("id_max_0 = {:e}", 100.0 * need), &format!("id_max_0 = {:e}", 0.999 * need));
         let error = read_sweep(&short, &kind(), 0, 1.8).unwrap_err().to_string();
@@ -766,13 +784,20 @@ mod tests {
     }
 
     #[test]
-    fn kinds_are_unique() {
-        for kinds in [kinds::<Sky130>().unwrap(), kinds::<Sg13g2>().unwrap()] {
+    fn kinds_are_unique_and_their_biases_inside() {
+        fn check<K: Kit>() {
+            let kinds = kinds::<K>().unwrap();
             for (index, kind) in kinds.iter().enumerate() {
                 assert!(kinds[..index].iter().all(|other| (other.polarity, other.l) != (kind.polarity, kind.l)), "{kind:?}");
-                assert!(kind.window.0 < kind.window.1, "{kind:?}");
+                let (low, high) = kind.role.window;
+                assert!(low < kind.role.bias && kind.role.bias < high, "{kind:?}");
+                for corner in K::MODELS.corners {
+                    assert!(kind.role.drain_from < DRAIN_SHARE * corner.supply() - 0.1, "{kind:?} {}", corner.name);
+                }
             }
         }
+        check::<Sky130>();
+        check::<Sg13g2>();
     }
 
     // table
@@ -790,7 +815,7 @@ mod tests {
                     lambda: 0.1,
                     gate_per_area: 5e-15,
                     miss: 2e-3,
-                    window: kind.window,
+                    window: kind.role.window,
                     gm_per_amp: [20.0, 16.0, 12.0, 9.0, 7.0],
                 });
             }
@@ -876,8 +901,8 @@ mod tests {
     #[test]
     fn gm_per_amp_is_read_between_points() {
         let kinds = kinds::<Sky130>().unwrap();
-        let row = rows(&kinds).into_iter().find(|row| row.window == CASCODE).unwrap();
-        let (low, high) = CASCODE;
+        let row = rows(&kinds).into_iter().find(|row| row.window == CASCODE.window).unwrap();
+        let (low, high) = CASCODE.window;
         assert!((row.gm_per_amp_at(low).unwrap() - 20.0).abs() < 1e-9);
         assert!((row.gm_per_amp_at(high).unwrap() - 7.0).abs() < 1e-9);
         let second = log_point(low, high, 1, GM_POINTS);
