@@ -28,9 +28,10 @@ pub const MIRROR_OVERDRIVE: f64 = 0.3;
 pub const COMPLIANCE: f64 = 0.05;
 pub const CASCODE_SQUARES_MIN: f64 = 64.0;
 pub const FINGER_MAX: i64 = 4000;
-/// S1's on-resistance times the largest g_m of Mm. The switch adds a second pole to the
-/// track loop, and at this ratio it stays well damped.
-pub const SWITCH_SHARE: f64 = 0.25;
+/// S1's on-resistance times the largest g_m of Mm. S1 splits the track loop's capacitance into
+/// the hold node's C_h and the cell node's C_cn, and the loop stays damped while R gm is below
+/// C²/(4 C_h C_cn), 1.7 or more with the allowance for C_cn. A larger S1 only adds charge.
+pub const SWITCH_SHARE: f64 = 1.0;
 
 // supply, in A
 pub const SUPPLY_MAX: f64 = 150e-6;
@@ -919,11 +920,14 @@ pub fn report<K: Kit>() -> Result<Report, Error> {
     }
     writeln!(
         text,
-        "xch     {:<14} {} um x {} um, {:.1} fF",
+        "xch     {:<14} {} um x {} um, {:.1} fF at {} fF/um2, sides grown by {} um, {} aF/um of perimeter",
         K::MIM,
         microns(sizes.hold.w),
         microns(sizes.hold.l),
-        sizes.hold_capacitance * 1e15
+        sizes.hold_capacitance * 1e15,
+        trim(sizes.plan.mim_area * 1e15),
+        trim(sizes.plan.mim_grow),
+        trim(sizes.plan.mim_perimeter * 1e18)
     )
     .unwrap();
 

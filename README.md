@@ -70,6 +70,6 @@ KIT is `sky130` or `sg13g2`.
 | `slow_hot` | `ss`, 1.62 V, 85 °C | `mos_ss`, 1.08 V, 85 °C |
 | `fast_cold` | `ff`, 1.98 V, −40 °C | `mos_ff`, 1.32 V, −40 °C |
 
-`size --fit` fits the square law I_D = β/2 (W/L) (V_GS − V_T)² (1 + λ V_DS) to ngspice sweeps of every device kind and length that the track-and-hold uses, at each of these corners, and writes the table to FILE or to standard output. The committed tables are `src/trackhold/sky130_square.txt` and `src/trackhold/sg13g2_square.txt`, and `lazymirror::trackhold::sizing::table` reads them. A row holds V_T, β per square and λ, fitted over a window of drain current per square that covers the device's role in the block, together with g_m/I_D at five currents across that window and C_gg per gate area from the gate current at 1 MHz. A fit fails when the square law misses V_GS by more than 8 mV rms over the window, when the λ line misses I_D by more than 2 % rms, when a device never reaches the top of its window, and when ngspice reports an error.
+`size --fit` fits the square law I_D = β/2 (W/L) (V_GS − V_T)² (1 + λ V_DS) to ngspice sweeps of every device kind and length that the track-and-hold uses, at each of these corners, and writes the table to FILE or to standard output. The committed tables are `src/trackhold/sky130_square.txt` and `src/trackhold/sg13g2_square.txt`, and `lazymirror::trackhold::sizing::table` reads them. A row holds V_T, β per square and λ, fitted over a window of drain current per square that covers the device's role in the block, together with g_m/I_D at five currents across that window. λ and C_gg per gate area (from the gate current at 1 MHz, because PSP through OSDI reports C_gg without the overlaps) are read at a bias that stands for the role. A fit fails when the square law misses V_GS by more than 8 mV rms over the window, when the λ line misses I_D by more than 2 % rms, when a device never reaches the top of its window, and when ngspice reports an error.
 
 `size` reads the committed table and prints the sizes of the track-and-hold, the cascode biases vbc and vb and the settling time constant at every corner, and each line of the architecture's budget table with its value, limit, margin and binding corner. A line that needs the netlist or the loop amplifier is printed as open with its reason and counts as not closed, so `size` exits 1 until every line is closed.
