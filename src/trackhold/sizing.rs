@@ -176,6 +176,7 @@ impl Law {
     }
 }
 
+/// The laws of kit `K`'s devices, from a square-law table and the committed body-effect table.
 pub struct Laws<'a, K: Kit> {
     table: &'a Table,
     body: DeltaTable,

@@ -103,7 +103,7 @@ pub fn lambda_drain(role: &Role, supply: f64, index: usize) -> f64 {
 
 /// The square-law parameters of one kind at one corner.
 #[derive(Clone, Debug, PartialEq)]
-pub struct Law {
+pub struct SquareLaw {
     /// |V_T| in V.
     pub threshold: f64,
     /// Current factor per square, A/V².
@@ -118,7 +118,7 @@ pub struct Law {
 ///
 /// `gate` holds (I_D, |V_GS|) at |V_DS| = `drain`, and `lambda_points` (|V_DS|, I_D) at one
 /// V_GS. V_GS is regressed on sqrt(I_D), so the miss is the one in V_GS that the sizing sees.
-pub fn fit(gate: &[(f64, f64)], drain: f64, squares: f64, lambda_points: &[(f64, f64)]) -> Result<Law, Error> {
+pub fn fit(gate: &[(f64, f64)], drain: f64, squares: f64, lambda_points: &[(f64, f64)]) -> Result<SquareLaw, Error> {
     let fail = |reason: String| Err(Error::Square(reason));
     for (what, points) in [("gate", gate), ("drain", lambda_points)] {
         if points.len() < MIN_POINTS {
@@ -164,7 +164,7 @@ pub fn fit(gate: &[(f64, f64)], drain: f64, squares: f64, lambda_points: &[(f64,
     if !(miss <= GATE_MISS_MAX) {
         return fail(format!("the square law misses V_GS by {:.3} mV rms, limit {:.3} mV", miss * 1e3, GATE_MISS_MAX * 1e3));
     }
-    Ok(Law { threshold, beta, lambda, miss })
+    Ok(SquareLaw { threshold, beta, lambda, miss })
 }
 
 // least-squares slope and intercept
