@@ -690,7 +690,7 @@ def main(argv=None):
         bench = (ROOT / kit.bench).read_text()
         windows, loads = read_windows(bench), read_loads(bench, kit)
         # the loads' size parameters, which the crate writes from the sizing module
-        mm_load = build / "mm_load.spice"
+        mm_load = build / "bench" / "mm_load.spice"
         if not mm_load.is_file():
             raise HandError(f"no {mm_load}, which gives the loads their size")
 

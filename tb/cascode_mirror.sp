@@ -28,7 +28,7 @@ vprobe_p1x1 p1x1_out p1x1_force 0
 * a pmos sized as the track-and-hold's memory device Mm, the pmos cell into an nmos sized
 * as the nmos cell's lower device
 * Mm's size (mm_w, mm_l, mm_fingers) comes from the sizing module through the configuration's
-* include of build/KIT/mm_load.spice, which the crate writes.
+* include of build/KIT/bench/mm_load.spice, which the crate writes.
 xn1x1_diode n1x1_in_diode n1x1_out_diode vss cascode_mirror_n1x1
 iref_n1x1_diode vdd n1x1_in_diode 20u
 vload_n1x1 n1x1_load n1x1_out_diode 0

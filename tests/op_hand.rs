@@ -8,7 +8,7 @@ use std::path::Path;
 use std::process::Command;
 
 use common::{
-    figure, logical_lines, models, normal, pdk_root, probe_drain, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL,
+    figure, listed_miss, logical_lines, models, normal, pdk_root, probe_drain, run_ngspice, with_header, ModelSet, SG13G2_TYPICAL,
     SKY130_TYPICAL,
 };
 use lazymirror::kit::{delta, Polarity, Sg13g2, Sky130};
@@ -352,24 +352,6 @@ fn operating_points_match_hand_calculation(kit: &Kit) {
 
     assert!(failures.is_empty(), "{}", failures.join("\n"));
     fs::remove_dir_all(&work).unwrap();
-}
-
-/// A comparison that fails must be listed in `signoff/pending` as `lazymirror:miss:NAME`, and a
-/// listed one that passes must have its row dropped.
-fn listed_miss(name: &str, outcome: Result<f64, String>) -> Result<(), String> {
-    let pending = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
-    let text = fs::read_to_string(&pending).map_err(|error| format!("signoff/pending: {error}"))?;
-    let row = format!("lazymirror:miss:{name}");
-    let listed = text.lines().any(|line| line.split_whitespace().next() == Some(row.as_str()));
-    match (outcome, listed) {
-        (Ok(_), false) => Ok(()),
-        (Err(error), true) => {
-            println!("  listed miss {row}: {error}");
-            Ok(())
-        }
-        (Ok(_), true) => Err(format!("the comparison holds now, so the row {row} must be dropped from signoff/pending")),
-        (Err(error), false) => Err(format!("{error}, and signoff/pending does not list {row}")),
-    }
 }
 
 #[test]

@@ -2,7 +2,7 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 
 use lazymirror::kit::{DeltaTable, Kit, Sg13g2, Sky130, KIT_NAMES};
-use lazymirror::trackhold::{sizing, square};
+use lazymirror::trackhold::{self, sizing, square};
 use lazymirror::{check, fit, primitives, write};
 
 const USAGE: &str = "usage:
@@ -41,6 +41,18 @@ fn build<K: Kit>(dir: PathBuf) -> Result<(), String> {
         write::all(cell, &dir).map_err(|error| error.to_string())?;
         println!("wrote {} views of {}", K::NAME, cell.name);
     }
+
+    // the block has no layout yet, so only its netlist is written
+    let block = trackhold::cell::<K>().map_err(|error| error.to_string())?;
+    let path = dir.join(format!("{}.spice", block.name));
+    std::fs::write(&path, write::spice::netlist(&block)).map_err(|error| format!("can't write {}: {error}", path.display()))?;
+    println!("wrote the {} netlist of {}", K::NAME, block.name);
+
+    let bench = dir.join("bench");
+    std::fs::create_dir_all(&bench).map_err(|error| format!("can't make {}: {error}", bench.display()))?;
+    let path = bench.join("mm_load.spice");
+    std::fs::write(&path, trackhold::mm_load::<K>().map_err(|error| error.to_string())?).map_err(|error| format!("can't write {}: {error}", path.display()))?;
+    println!("wrote the {} bench load {}", K::NAME, path.display());
     Ok(())
 }
 

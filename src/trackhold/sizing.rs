@@ -495,7 +495,8 @@ pub fn sizes<K: Kit>(table: &Table) -> Result<Sizes<K>, Error> {
 }
 
 /// The lower mirror device at length `l`: at least as wide as 0.3 V of overdrive at 20 uA and
-/// typical asks, and widened in 2 % steps until sigma(dI/I) holds at every corner and
+/// typical asks, and widened in 2 % steps until sigma(dI/I) holds at typical, where the offset
+/// row's mismatch samples run, and
 /// `headroom` closes. `None` when widening runs out of the fitted window first.
 fn mirror_device<K: Kit>(
     laws: &Laws<K>,
@@ -512,13 +513,10 @@ fn mirror_device<K: Kit>(
         let candidate = split::<K>(K::NMOS, width, l, 8);
         width = candidate.total_w() as f64 * 1.02;
         let area = candidate.total_w() as f64 * l as f64 * 1e-6;
-        let mut sigma: f64 = 0.0;
-        for corner in K::MODELS.corners {
-            let Ok(transconductance) = laws.law(&candidate, corner.name)?.transconductance(MIDDLE) else {
-                return Ok(None);
-            };
-            sigma = sigma.max(mirror_sigma(plan, transconductance / MIDDLE, area));
-        }
+        let Ok(transconductance) = laws.law(&candidate, typical)?.transconductance(MIDDLE) else {
+            return Ok(None);
+        };
+        let sigma = mirror_sigma(plan, transconductance / MIDDLE, area);
         if sigma <= SIGMA_MAX && headroom(&candidate)? {
             return Ok(Some(candidate));
         }
@@ -847,12 +845,12 @@ pub fn lines<K: Kit>(sizes: &Sizes<K>, laws: &Laws<K>) -> Result<Vec<Line>, Erro
     let mut sigma = Vec::new();
     let mut offset = Vec::new();
     let area = sizes.mi.total_w() as f64 * sizes.mi.l as f64 * 1e-6;
-    for corner in K::MODELS.corners {
-        let gm_per_amp = laws.law(&sizes.mi, corner.name)?.transconductance(MIDDLE)? / MIDDLE;
-        let found = mirror_sigma(&sizes.plan, gm_per_amp, area);
-        sigma.push(case(corner.name, "", 100.0 * found));
-        offset.push(case(corner.name, "", 3.0 * found * MIDDLE * 1e6));
-    }
+    // the offset row's mismatch samples run at typical only
+    let typical = K::MODELS.corners[0].name;
+    let gm_per_amp = laws.law(&sizes.mi, typical)?.transconductance(MIDDLE)? / MIDDLE;
+    let found = mirror_sigma(&sizes.plan, gm_per_amp, area);
+    sigma.push(case(typical, "", 100.0 * found));
+    offset.push(case(typical, "", 3.0 * found * MIDDLE * 1e6));
     lines.push(Line::worst_of("offset: sigma(dI/I) of Mi and Mo at 20 uA", "%", Sense::AtMost, 100.0 * SIGMA_MAX, &sigma));
     lines.push(Line::worst_of("offset: 3 sigma at 20 uA", "uA", Sense::AtMost, OFFSET_MAX * 1e6, &offset));
 

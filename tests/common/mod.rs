@@ -192,6 +192,26 @@ pub fn probe_drain(netlist: &str, cell: &str, device: &str, source: &str) -> Res
     Ok(lines.join("\n") + "\n")
 }
 
+// listed misses
+
+/// A comparison that fails must be listed in `signoff/pending` as `lazymirror:miss:NAME`, and a
+/// listed one that passes must have its row dropped.
+pub fn listed_miss(name: &str, outcome: Result<f64, String>) -> Result<(), String> {
+    let pending = Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
+    let text = fs::read_to_string(&pending).map_err(|error| format!("signoff/pending: {error}"))?;
+    let row = format!("lazymirror:miss:{name}");
+    let listed = text.lines().any(|line| line.split_whitespace().next() == Some(row.as_str()));
+    match (outcome, listed) {
+        (Ok(_), false) => Ok(()),
+        (Err(error), true) => {
+            println!("  listed miss {row}: {error}");
+            Ok(())
+        }
+        (Ok(_), true) => Err(format!("the comparison holds now, so the row {row} must be dropped from signoff/pending")),
+        (Err(error), false) => Err(format!("{error}, and signoff/pending does not list {row}")),
+    }
+}
+
 // run folders
 
 /// The kits' root, where every hand test finds its models.
