@@ -24,8 +24,12 @@ PHASES = ("track", "hold")
 STEP = "20p"
 
 # Inductors this large pass the forced DC values and are open over the whole sweep.
-CHOKE = "1e9"
-SWEEP = "dec 100 1k 100g"
+CHOKE = "1e12"
+SWEEP = "dec 100 10 100g"
+
+# A loop gain whose phase leads its minimum phase by more than this has a pole in the right half-plane,
+# where the Bode phase margin says nothing about stability. Right-half-plane zeros only lag.
+LEAD = 20
 
 MOS_MODEL = re.compile(r"(?i)(sky130_fd_pr__[np]fet\w*|sg13_[lh]v_[np]mos)$")
 NEEDED = ("g", "hn", "cn", "mkd", "bt", "bb", "dt", "db")
@@ -238,18 +242,30 @@ def loop_gains(folder, header, netlist, values):
     return frequency, gains
 
 
+def minimum_phase(frequency, magnitude, index):
+    """Phase in degrees that Bode's gain-phase relation gives at one frequency of the sweep."""
+    place = np.log(frequency / frequency[index])
+    slope = np.diff(np.log(magnitude)) / np.diff(place)
+    middle = (place[:-1] + place[1:]) / 2
+    return math.degrees(np.sum(slope * np.log(1 / np.tanh(np.abs(middle) / 2)) * np.diff(place)) / math.pi)
+
+
 def phase_margin(frequency, gain, where):
     """Phase margin in degrees at the worst unity-gain crossing, and the crossing frequency."""
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 90:
-        raise Failure(f"{where}: the loop gain at {frequency[0]:.3g} Hz has a phase of {phase[0]:.1f} deg, so the loop is not negative feedback")
     crossings = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
     if magnitude[0] < 1 or not len(crossings):
         raise Failure(f"{where}: the loop gain has no unity-gain crossing between {frequency[0]:.3g} and {frequency[-1]:.3g} Hz "
                       f"(|T| from {magnitude[0]:.3g} to {magnitude[-1]:.3g})")
+    if abs(phase[0]) > 90:
+        raise Failure(f"{where}: the loop gain at {frequency[0]:.3g} Hz has a phase of {phase[0]:.1f} deg, so the loop is not negative feedback")
     margins = []
     for n in crossings:
+        lead = phase[n] - minimum_phase(frequency, magnitude, n)
+        if lead > LEAD:
+            raise Failure(f"{where}: at {frequency[n] / 1e6:.4g} MHz the loop gain leads the phase that its magnitude "
+                          f"implies by {lead:.1f} deg, so the broken loop has a right-half-plane pole and no phase margin applies")
         fraction = math.log(magnitude[n]) / (math.log(magnitude[n]) - math.log(magnitude[n + 1]))
         at = math.exp(math.log(frequency[n]) + fraction * math.log(frequency[n + 1] / frequency[n]))
         margins.append((180 + phase[n] + fraction * (phase[n + 1] - phase[n]), at))

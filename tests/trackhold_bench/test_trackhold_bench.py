@@ -241,6 +241,22 @@ class Stability(unittest.TestCase):
         # the gates carry most of g's capacitance, so the voltage injection alone is far from the loop gain
         self.check((45.0, 50.0, 65.0, 62.0), c_g=0.05e-12, c_gate=1e-12, r_g=2e5)
 
+    def test_positive_feedback_fails(self):
+        settings = {f"gm_{name}": -3e-5 for name in ("track_minus", "track_plus", "hold_minus", "hold_plus")}
+        code, figures, log = run_stability(**settings)
+        self.assertNotEqual(code, 0)
+        self.assertIn("not negative feedback", log)
+        self.assertNotIn("phase_margin_deg", figures)
+
+    def test_right_half_plane_pole_fails(self):
+        # a negative capacitance on the sensed node puts a pole in the right half-plane, whose lead
+        # at the crossing would otherwise read as a wide margin
+        settings = {f"gm_{name}": 3e-5 for name in ("track_minus", "track_plus", "hold_minus", "hold_plus")}
+        code, figures, log = run_stability(c_sense=-2e-12, **settings)
+        self.assertNotEqual(code, 0)
+        self.assertIn("right-half-plane pole", log)
+        self.assertNotIn("phase_margin_deg", figures)
+
     def test_step_worst_node_and_input(self):
         margins = (70.0, 70.0, 70.0, 70.0)
         cases = [
