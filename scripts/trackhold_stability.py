@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Phase margin of the track-and-hold's output mirror loop, and the cell node's step at the phase changes.
-
-The loop is broken at the lower gates (net g) and measured with Tian's two injections, in track and
-in hold at -FS and +FS. A clocked transient first gives the steps of cn and mkd and the charge states
-that the AC operating points need.
-"""
+"""Phase margin of the track-and-hold's output mirror loop, and the cell node's step at the phase changes."""
 
 import math
 import os
@@ -194,7 +189,12 @@ def step_mv(values):
 
 
 def loop_deck(header, netlist, values):
-    """Both injections at each phase and input, as eight copies of the broken cell."""
+    """Both injections at each phase and input, as eight copies of the broken cell.
+
+    A held clock leaves charge states undefined at DC, so we force them through chokes to their values
+    in the clocked transient: the bootstrap capacitor in track, and the hold node and the dummy's
+    bootstrap capacitor in hold.
+    """
     lines = ["* track-and-hold output mirror loop gain, broken at the lower gates", supplies(header, netlist),
              "vtrack trk_track 0 {vdd}", "vhold trk_hold 0 0"]
     vectors = []
@@ -222,7 +222,9 @@ def loop_deck(header, netlist, values):
 
 def loop_gains(folder, header, netlist, values):
     deck, vectors = loop_deck(header, netlist, values)
-    simulate(folder, "loop", deck)
+    log = simulate(folder, "loop", deck)
+    if "Transient op finished" in log:
+        print("trackhold_stability: note: the operating point converged only by ngspice's transient fallback", file=sys.stderr)
     try:
         table = np.loadtxt(folder / "loop.txt", ndmin=2)
     except (OSError, ValueError) as error:

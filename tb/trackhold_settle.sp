@@ -11,14 +11,10 @@ ibias ibias 0 5u
 vout load iout 0
 xload load supply mm_load
 
-* Each reading is taken at the end of a 20 ns hold. A 200 ns track at the same input gives
-* its reference, and one more plain period keeps the input step out of that reference's hold.
-*   0 to 220 ns     reference at 10 uA, read at 220 ns
-*   220 to 260 ns   period at 10 uA, input to 30 uA 1 ns before its end
-*   260 to 300 ns   20 ns track, read at 300 ns
-*   300 to 520 ns   reference at 30 uA, read at 520 ns
-*   520 to 600 ns   the same down to 10 uA, read at 600 ns
-*   600 to 1180 ns  both directions again with a 10 ns track, read at 820, 890, 1110 and 1180 ns
+* Each reading is taken at the end of a 20 ns hold. Every test track has its own 200 ns reference
+* track at the same input, and one plain period keeps the input step out of that reference's hold.
+* The 20 ns tracks are read at 300 and 600 ns against 520 and 220 ns, the 10 ns tracks at 890 and
+* 1180 ns against 1110 and 820 ns.
 vtrk trk 0 pwl(0 0 0.1n {vdd} 200n {vdd} 200.1n 0
 + 220n 0 220.1n {vdd} 240n {vdd} 240.1n 0
 + 260n 0 260.1n {vdd} 280n {vdd} 280.1n 0

@@ -1,5 +1,4 @@
-* Stand-in track-and-hold whose held output, settling, tail, loop gain and node steps are
-* known in closed form. The test sets every parameter and names the kit's MOS and load.
+* Stand-in track-and-hold whose readings are known in closed form, with every parameter set by the test
 
 .subckt trackhold iin iout ibias trk vdd vddck vss
 vsense vdd iin 0
