@@ -160,7 +160,7 @@ def supplies(header, netlist):
 def transient(folder, header, netlist):
     """Settled cn and mkd at the ends of periods 2 and 3, and the charge states for the AC runs."""
     lines = ["* track-and-hold cell node and Mk's drain across the phase changes", supplies(header, netlist),
-             "vtrk trk 0 pulse(0 {vdd} 0 0.1n 0.1n 19.9n 40n)"]
+             "vtrk trk 0 pulse({vdd} 0 20n 0.1n 0.1n 19.9n 40n)"]
     for side, amps in INPUTS.items():
         lines += [f"x{side} iin_{side} iout_{side} ibias_{side} trk vdd vddck vss {CELL}",
                   f"iin_{side} iin_{side} 0 {amps!r}", f"ibias_{side} ibias_{side} 0 5u",

@@ -4,8 +4,8 @@ vddck vddck 0 {vdd}
 vss vss 0 0
 vsupply supply 0 {vdd}
 
-* 25 MHz, 20 ns track then 20 ns hold
-vtrk trk 0 pulse(0 {vdd} 0 0.1n 0.1n 19.9n 40n)
+* 25 MHz, starting with a 20 ns track, where the operating point is defined
+vtrk trk 0 pulse({vdd} 0 20n 0.1n 0.1n 19.9n 40n)
 
 * one cell for each input: 20 uA plus -FS, -FS/2, 0, +FS/2 and +FS
 xdut1 iin1 iout1 ibias1 trk vdd vddck vss trackhold

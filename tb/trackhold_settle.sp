@@ -11,38 +11,40 @@ ibias ibias 0 5u
 vout load iout 0
 xload load supply mm_load
 
-* Each reading is taken at the end of a 20 ns hold. Every test track has its own 200 ns reference
-* track at the same input, and one plain period keeps the input step out of that reference's hold.
-* The 20 ns tracks are read at 300 and 600 ns against 520 and 220 ns, the 10 ns tracks at 890 and
-* 1180 ns against 1110 and 820 ns.
-vtrk trk 0 pwl(0 0 0.1n {vdd} 200n {vdd} 200.1n 0
-+ 220n 0 220.1n {vdd} 240n {vdd} 240.1n 0
-+ 260n 0 260.1n {vdd} 280n {vdd} 280.1n 0
-+ 300n 0 300.1n {vdd} 500n {vdd} 500.1n 0
-+ 520n 0 520.1n {vdd} 540n {vdd} 540.1n 0
-+ 560n 0 560.1n {vdd} 580n {vdd} 580.1n 0
-+ 600n 0 600.1n {vdd} 800n {vdd} 800.1n 0
-+ 820n 0 820.1n {vdd} 840n {vdd} 840.1n 0
-+ 860n 0 860.1n {vdd} 870n {vdd} 870.1n 0
-+ 890n 0 890.1n {vdd} 1090n {vdd} 1090.1n 0
-+ 1110n 0 1110.1n {vdd} 1130n {vdd} 1130.1n 0
-+ 1150n 0 1150.1n {vdd} 1160n {vdd} 1160.1n 0)
-iin iin 0 pwl(0 10u 259n 10u 259.1n 30u 559n 30u 559.1n 10u
-+ 859n 10u 859.1n 30u 1149n 30u 1149.1n 10u)
+* The clock starts in track, where the operating point is defined, and two plain periods bring
+* up the bootstrap before the first reading. Each reading is taken at the end of a 20 ns hold.
+* Every test track has its own 200 ns reference track at the same input, and one plain period
+* keeps the input step out of that reference's hold. The 20 ns tracks are read at 380 and 680 ns
+* against 600 and 300 ns, the 10 ns tracks at 970 and 1260 ns against 1190 and 900 ns.
+vtrk trk 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
++ 80n 0 80.1n {vdd} 280n {vdd} 280.1n 0
++ 300n 0 300.1n {vdd} 320n {vdd} 320.1n 0
++ 340n 0 340.1n {vdd} 360n {vdd} 360.1n 0
++ 380n 0 380.1n {vdd} 580n {vdd} 580.1n 0
++ 600n 0 600.1n {vdd} 620n {vdd} 620.1n 0
++ 640n 0 640.1n {vdd} 660n {vdd} 660.1n 0
++ 680n 0 680.1n {vdd} 880n {vdd} 880.1n 0
++ 900n 0 900.1n {vdd} 920n {vdd} 920.1n 0
++ 940n 0 940.1n {vdd} 950n {vdd} 950.1n 0
++ 970n 0 970.1n {vdd} 1170n {vdd} 1170.1n 0
++ 1190n 0 1190.1n {vdd} 1210n {vdd} 1210.1n 0
++ 1230n 0 1230.1n {vdd} 1240n {vdd} 1240.1n 0)
+iin iin 0 pwl(0 10u 339n 10u 339.1n 30u 639n 30u 639.1n 10u
++ 939n 10u 939.1n 30u 1229n 30u 1229.1n 10u)
 
 .control
 set num_threads=1
 
-tran 10p 1181n 0 20p
+tran 10p 1261n 0 20p
 
-meas tran reference_low_20 find i(vout) at=220n
-meas tran rise_20 find i(vout) at=300n
-meas tran reference_high_20 find i(vout) at=520n
-meas tran fall_20 find i(vout) at=600n
-meas tran reference_low_10 find i(vout) at=820n
-meas tran rise_10 find i(vout) at=890n
-meas tran reference_high_10 find i(vout) at=1110n
-meas tran fall_10 find i(vout) at=1180n
+meas tran reference_low_20 find i(vout) at=300n
+meas tran rise_20 find i(vout) at=380n
+meas tran reference_high_20 find i(vout) at=600n
+meas tran fall_20 find i(vout) at=680n
+meas tran reference_low_10 find i(vout) at=900n
+meas tran rise_10 find i(vout) at=970n
+meas tran reference_high_10 find i(vout) at=1190n
+meas tran fall_10 find i(vout) at=1260n
 
 * worst direction in % of the 10 uA full scale
 let rise = abs(rise_20 - reference_high_20)
