@@ -146,37 +146,41 @@ def printed(log, names):
     return values
 
 
-def supplies(header, netlist):
+def circuit(title, header, netlist, amps):
+    """One cell at one input, with its load, in the bench's supplies."""
     return "\n".join([
+        title,
         f'.include "{header}"',
         f'.include "{netlist}"',
         "vdd vdd 0 {vdd}",
         "vddck vddck 0 {vdd}",
         "vss vss 0 0",
         "vsupply supply 0 {vdd}",
+        f"iin iin 0 {amps!r}",
+        "ibias ibias 0 5u",
+        "vout load iout 0",
+        "xload load supply mm_load",
     ])
 
 
 def transient(folder, header, netlist):
     """Settled cn and mkd at the ends of periods 2 and 3, and the charge states for the AC runs."""
-    lines = ["* track-and-hold cell node and Mk's drain across the phase changes", supplies(header, netlist),
-             "vtrk trk 0 pulse({vdd} 0 20n 0.1n 0.1n 19.9n 40n)"]
+    values = {}
     for side, amps in INPUTS.items():
-        lines += [f"x{side} iin_{side} iout_{side} ibias_{side} trk vdd vddck vss {CELL}",
-                  f"iin_{side} iin_{side} 0 {amps!r}", f"ibias_{side} ibias_{side} 0 5u",
-                  f"vout_{side} load_{side} iout_{side} 0", f"xload_{side} load_{side} supply mm_load"]
-    names, control = [], [".control", "set num_threads=1", f"tran 10p 121n 0 {STEP}"]
-    # ends of track 2, hold 2, track 3 and hold 3
-    for side in INPUTS:
-        for net in ("cn", "mkd"):
-            for time in (60, 80, 100, 120):
+        lines = [circuit("* track-and-hold cell node and Mk's drain across the phase changes", header, netlist, amps),
+                 f"xdut iin iout ibias trk vdd vddck vss {CELL}",
+                 "vtrk trk 0 pulse({vdd} 0 20n 0.1n 0.1n 19.9n 40n)",
+                 ".control", "set num_threads=1", f"tran 10p 121n 0 {STEP}"]
+        names = []
+        # ends of track 2, hold 2, track 3 and hold 3
+        for net, times in (("cn", (60, 80, 100, 120)), ("mkd", (60, 80, 100, 120)),
+                           ("hn", (120,)), ("bt", (100,)), ("bb", (100,)), ("dt", (120,)), ("db", (120,))):
+            for time in times:
                 names.append(f"{net}_{side}_{time}")
-                control.append(f"meas tran {names[-1]} find v(x{side}.{net}) at={time}n")
-        for net, time in (("hn", 120), ("bt", 100), ("bb", 100), ("dt", 120), ("db", 120)):
-            names.append(f"{net}_{side}_{time}")
-            control.append(f"meas tran {names[-1]} find v(x{side}.{net}) at={time}n")
-    log = simulate(folder, "transient", "\n".join(lines + control + [".endc", ".end", ""]))
-    return printed(log, names)
+                lines.append(f"meas tran {names[-1]} find v(xdut.{net}) at={time}n")
+        log = simulate(folder, f"transient_{side}", "\n".join(lines + [".endc", ".end", ""]))
+        values |= printed(log, names)
+    return values
 
 
 def step_mv(values):
@@ -188,56 +192,56 @@ def step_mv(values):
     return 1e3 * max(steps)
 
 
-def loop_deck(header, netlist, values):
-    """Both injections at each phase and input, as eight copies of the broken cell.
+def loop_deck(header, netlist, values, phase, side):
+    """The broken cell at one phase and input, with the voltage injection and then the current injection.
 
     A held clock leaves charge states undefined at DC, so we force them through chokes to their values
     in the clocked transient: the bootstrap capacitor in track, and the hold node and the dummy's
     bootstrap capacitor in hold.
     """
-    lines = ["* track-and-hold output mirror loop gain, broken at the lower gates", supplies(header, netlist),
-             "vtrack trk_track 0 {vdd}", "vhold trk_hold 0 0"]
-    vectors = []
-    for phase in PHASES:
-        for side, amps in INPUTS.items():
-            for injection in ("v", "i"):
-                tag = f"{phase}_{side}_{injection}"
-                voltage_ac, current_ac = ("ac 1", "ac 0") if injection == "v" else ("ac 0", "ac 1")
-                lines += [f"x{tag} iin_{tag} iout_{tag} ibias_{tag} trk_{phase} vdd vddck vss "
-                          f"g_{tag} gb_{tag} hn_{tag} bt_{tag} bb_{tag} dt_{tag} db_{tag} {CELL}_broken",
-                          f"iin_{tag} iin_{tag} 0 {amps!r}", f"ibias_{tag} ibias_{tag} 0 5u",
-                          f"vout_{tag} load_{tag} iout_{tag} 0", f"xload_{tag} load_{tag} supply mm_load",
-                          f"vinj_{tag} gb_{tag} g_{tag} dc 0 {voltage_ac}", f"iinj_{tag} 0 g_{tag} dc 0 {current_ac}"]
-                if phase == "track":
-                    boot = values[f"bt_{side}_100"] - values[f"bb_{side}_100"]
-                    lines += [f"lboot_{tag} bt_{tag} bf_{tag} {CHOKE}", f"vboot_{tag} bf_{tag} bb_{tag} dc {boot!r}"]
-                else:
-                    dummy = values[f"dt_{side}_120"] - values[f"db_{side}_120"]
-                    lines += [f"lhold_{tag} hn_{tag} hf_{tag} {CHOKE}", f"vhn_{tag} hf_{tag} 0 dc {values[f'hn_{side}_120']!r}",
-                              f"ldummy_{tag} dt_{tag} df_{tag} {CHOKE}", f"vdummy_{tag} df_{tag} db_{tag} dc {dummy!r}"]
-                vectors.append(f"v(g_{tag})" if injection == "v" else f"i(vinj_{tag})")
-    control = [".control", "set num_threads=1", f"ac {SWEEP}", "wrdata loop.txt " + " ".join(vectors), ".endc", ".end", ""]
-    return "\n".join(lines + control), vectors
+    lines = [circuit("* track-and-hold output mirror loop gain, broken at the lower gates", header, netlist, INPUTS[side]),
+             f"xdut iin iout ibias trk vdd vddck vss g gb hn bt bb dt db {CELL}_broken",
+             "vtrk trk 0 {vdd}" if phase == "track" else "vtrk trk 0 0",
+             "vinj gb g dc 0 ac 1", "iinj 0 g dc 0 ac 0"]
+    if phase == "track":
+        boot = values[f"bt_{side}_100"] - values[f"bb_{side}_100"]
+        lines += [f"lboot bt boot {CHOKE}", f"vboot boot bb dc {boot!r}"]
+    else:
+        dummy = values[f"dt_{side}_120"] - values[f"db_{side}_120"]
+        lines += [f"lhold hn hold {CHOKE}", f"vhold hold 0 dc {values[f'hn_{side}_120']!r}",
+                  f"ldummy dt dummy {CHOKE}", f"vdummy dummy db dc {dummy!r}"]
+    control = [".control", "set num_threads=1",
+               f"ac {SWEEP}", f"wrdata {phase}_{side}_voltage.txt v(g)",
+               "alter vinj acmag = 0", "alter iinj acmag = 1",
+               f"ac {SWEEP}", f"wrdata {phase}_{side}_current.txt i(vinj)", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+def response(path, frequency=None):
+    """One complex AC vector that wrdata wrote, on the same frequencies as the other."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise Failure(f"the AC result {path.name} cannot be read: {error}") from None
+    if table.shape[1] != 3 or len(table) < 2 or not np.all(np.isfinite(table)):
+        raise Failure(f"the AC result {path.name} is garbled: {table.shape} values, {np.sum(~np.isfinite(table))} not finite")
+    if frequency is not None and (len(table) != len(frequency) or not np.allclose(table[:, 0], frequency)):
+        raise Failure(f"the AC result {path.name} is not on the frequencies of the other injection")
+    return table[:, 0], table[:, 1] + 1j * table[:, 2]
 
 
 def loop_gains(folder, header, netlist, values):
-    deck, vectors = loop_deck(header, netlist, values)
-    log = simulate(folder, "loop", deck)
-    if "Transient op finished" in log:
-        print("trackhold_stability: note: the operating point converged only by ngspice's transient fallback", file=sys.stderr)
-    try:
-        table = np.loadtxt(folder / "loop.txt", ndmin=2)
-    except (OSError, ValueError) as error:
-        raise Failure(f"the AC results cannot be read: {error}") from None
-    if table.shape[1] != 3 * len(vectors) or not np.all(np.isfinite(table)):
-        raise Failure(f"the AC results are garbled: {table.shape[1]} columns, {np.sum(~np.isfinite(table))} not finite")
-    frequency = table[:, 0]
-    columns = iter(table[:, 3 * n + 1] + 1j * table[:, 3 * n + 2] for n in range(len(vectors)))
     gains = {}
     for phase in PHASES:
         for side in INPUTS:
+            log = simulate(folder, f"loop_{phase}_{side}", loop_deck(header, netlist, values, phase, side))
+            if "Transient op finished" in log:
+                print(f"trackhold_stability: note: in {phase} at {side} FS the operating point converged only by "
+                      "ngspice's transient fallback", file=sys.stderr)
             # series voltage injection: v(gb) - v(g) = 1; shunt current injection: 1 A into g
-            driven, through = next(columns), -next(columns)
+            frequency, driven = response(folder / f"{phase}_{side}_voltage.txt")
+            _, through = response(folder / f"{phase}_{side}_current.txt", frequency)
+            through = -through
             voltage_gain = -driven / (driven + 1)
             current_gain = (1 - through) / through
             gains[phase, side] = (voltage_gain * current_gain - 1) / (voltage_gain + current_gain + 2)
