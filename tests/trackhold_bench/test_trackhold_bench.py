@@ -95,22 +95,22 @@ def held_error(amps, pedestal, gain, slope, slope_fs, at=HOLD_AT_READING):
     return 100 * (pedestal + gain * offset + (slope + slope_fs * offset / 10e-6) * at) / FULL_SCALE
 
 
-def loop_margin(gm_amplifier, p):
+def loop_margin(gm_amplifier, settings):
     """Phase margin of the stand-in's two-pole loop: every lower gate loads g in the closed loop."""
-    low_gain = p["gm_lower"] * p["r_sense"] * gm_amplifier * p["r_g"]
-    first = p["r_sense"] * p["c_sense"]
-    second = p["r_g"] * (p["c_g"] + 4 * p["c_gate"])
+    low_gain = settings["gm_lower"] * settings["r_sense"] * gm_amplifier * settings["r_g"]
+    first = settings["r_sense"] * settings["c_sense"]
+    second = settings["r_g"] * (settings["c_g"] + 4 * settings["c_gate"])
     a, b, c = (first * second) ** 2, first ** 2 + second ** 2, 1 - low_gain ** 2
     omega = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
     return 180 - math.degrees(math.atan(omega * first) + math.atan(omega * second))
 
 
-def gm_for(margin, p):
+def gm_for(margin, settings):
     """Amplifier transconductance that gives this phase margin, by bisection (the margin falls with gm)."""
-    low, high = 1.1 / (p["gm_lower"] * p["r_sense"] * p["r_g"]), 1.0
+    low, high = 1.1 / (settings["gm_lower"] * settings["r_sense"] * settings["r_g"]), 1.0
     for _ in range(200):
         middle = math.sqrt(low * high)
-        low, high = (middle, high) if loop_margin(middle, p) > margin else (low, middle)
+        low, high = (middle, high) if loop_margin(middle, settings) > margin else (low, middle)
     return math.sqrt(low * high)
 
 
@@ -211,8 +211,8 @@ class SampledError(unittest.TestCase):
 
 class Stability(unittest.TestCase):
     def margins(self, track_minus, track_plus, hold_minus, hold_plus, **overrides):
-        p = dict(DEFAULTS, **overrides)
-        return {f"gm_{name}": gm_for(margin, p) for name, margin in
+        settings = dict(DEFAULTS, **overrides)
+        return {f"gm_{name}": gm_for(margin, settings) for name, margin in
                 (("track_minus", track_minus), ("track_plus", track_plus), ("hold_minus", hold_minus), ("hold_plus", hold_plus))}
 
     def check(self, margins, kit="sg13g2", **overrides):
