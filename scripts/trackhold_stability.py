@@ -157,6 +157,8 @@ def circuit(title, header, netlist, amps):
         "vss vss 0 0",
         "vsupply supply 0 {vdd}",
         f"iin iin 0 {amps!r}",
+        # the step row resolves a fraction of a mV near 1 V, below the default tolerance
+        ".options reltol=1e-5",
         "ibias ibias 0 5u",
         "vout load iout 0",
         "xload load supply mm_load",
