@@ -37,7 +37,7 @@ foreach index 1 2 3 4 5
   setplot const
   let now = amps[$index - 1]
   alter iin dc = $&now
-  tran 10p 201n 0 20p
+  tran 10p 201n 0 10p
   meas tran held find i(vout) at=200n
   meas tran early find i(vout) at=198n
   let error = 1e7 * (held - const.now)

@@ -39,7 +39,7 @@ iin iin 0 pwl(0 10u 339n 10u 339.1n 30u 639n 30u 639.1n 10u
 .control
 set num_threads=1
 
-tran 10p 1261n 0 20p
+tran 10p 1261n 0 10p
 
 meas tran reference_low_20 find i(vout) at=300n
 meas tran rise_20 find i(vout) at=380n
