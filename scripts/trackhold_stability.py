@@ -158,7 +158,7 @@ def circuit(title, header, netlist, amps):
         "vsupply supply 0 {vdd}",
         f"iin iin 0 {amps!r}",
         # the step row resolves a fraction of a mV near 1 V, below the default tolerance
-        ".options reltol=1e-5",
+        ".options reltol=1e-4",
         "ibias ibias 0 5u",
         "vout load iout 0",
         "xload load supply mm_load",

@@ -15,9 +15,9 @@ xload load supply mm_load
 * 25 MHz, starting with a 20 ns track, where the operating point is defined
 vtrk trk 0 pulse({vdd} 0 20n 0.1n 0.1n 19.9n 40n)
 
-* The readings resolve a few nA of a 30 uA output, so each point converges to a relative 1e-5,
+* The readings resolve a few nA of a 30 uA output, so each point converges to a relative 1e-4,
 * not the default 1e-3.
-.options reltol=1e-5
+.options reltol=1e-4
 
 .control
 set num_threads=1

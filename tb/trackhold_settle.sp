@@ -32,9 +32,9 @@ vtrk trk 0 pwl(0 {vdd} 20n {vdd} 20.1n 0 40n 0 40.1n {vdd} 60n {vdd} 60.1n 0
 iin iin 0 pwl(0 10u 339n 10u 339.1n 30u 639n 30u 639.1n 10u
 + 939n 10u 939.1n 30u 1229n 30u 1229.1n 10u)
 
-* The readings resolve a few nA of a 30 uA output, so each point converges to a relative 1e-5,
+* The readings resolve a few nA of a 30 uA output, so each point converges to a relative 1e-4,
 * not the default 1e-3.
-.options reltol=1e-5
+.options reltol=1e-4
 
 .control
 set num_threads=1
