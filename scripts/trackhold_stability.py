@@ -15,7 +15,8 @@ PORTS = "iin iout ibias trk vdd vddck vss"
 INPUTS = {"minus": 10e-6, "plus": 30e-6}
 PHASES = ("track", "hold")
 
-# maximum transient step
+# Step-halving at typical, 20 ps against 10 ps: step_mv 8.7147 and 8.7432 on SG13G2, 25.0990 and 25.1716
+# on SKY130, phase_margin_deg unchanged (63.5449, 59.0057), and equal on the stand-in.
 STEP = "20p"
 
 # Inductors this large pass the forced DC values and are open over the whole sweep.

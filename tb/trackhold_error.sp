@@ -33,6 +33,9 @@ let amps[1] = 15u
 let amps[2] = 20u
 let amps[3] = 25u
 let amps[4] = 30u
+* Step-halving at typical, 10 ps against 5 ps: total_pct 1.2315 and 1.2226, pedestal_pct 0.2136 and
+* 0.2166, tail_pct 0.1548 and 0.1569 on SG13G2, total_pct 2.0849 and 1.4569, pedestal_pct 0.9636 and
+* 0.5256, tail_pct 0.1619 and 0.1643 on SKY130, equal to seven digits on the stand-in.
 foreach index 1 2 3 4 5
   setplot const
   let now = amps[$index - 1]
