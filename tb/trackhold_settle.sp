@@ -40,7 +40,8 @@ iin iin 0 pwl(0 10u 339n 10u 339.1n 30u 639n 30u 639.1n 10u
 set num_threads=1
 
 * Step-halving at typical, 10 ps against 5 ps: error_pct 5.7997 and 5.8032, error_10ns_pct 16.8706
-* and 16.8879 on SG13G2, equal to seven digits on the stand-in.
+* and 16.8879 on SG13G2, error_pct 9.0126 and 9.0052, error_10ns_pct 54.1758 and 53.8641 on SKY130,
+* equal to seven digits on the stand-in.
 tran 10p 1261n 0 10p
 
 meas tran reference_low_20 find i(vout) at=300n
