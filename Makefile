@@ -18,10 +18,12 @@ $(BIN): Cargo.toml Cargo.lock $(shell find src -name '*.rs' -o -name '*_delta.tx
 views: $(BIN)
 	@for kit in $(KITS); do $(BIN) build --kit $$kit --out build/$$kit || exit 1; done
 
-# Layout invariants of every written cell, read back from its files
+# Layout invariants of every written cell, read back from its files. mm_load.spice is the
+# benches' Mm size, not a cell.
 check: views
 	@for kit in $(KITS); do \
 		for spice in build/$$kit/*.spice; do \
+			[ "$$(basename $$spice)" = mm_load.spice ] && continue; \
 			$(BIN) check $$(basename $$spice .spice) --kit $$kit --dir build/$$kit || exit 1; \
 		done; \
 	done

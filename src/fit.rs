@@ -7,6 +7,7 @@ use std::thread;
 use crate::device::Mos;
 use crate::kit::{Corner, DeltaRow, Kit, MosFlavour, Polarity};
 use crate::ngspice;
+use crate::primitives::cascode_mirror;
 use crate::Error;
 
 /// The drain current every V_GS is read at, in A.
@@ -135,10 +136,11 @@ pub fn fit(points: &[Point]) -> Result<BodyFit, Error> {
 
 /// The cascode mirror's lower devices, which the fit is made for.
 pub fn fit_device<K: Kit>(polarity: Polarity) -> Mos<K> {
-    match polarity {
-        Polarity::N => Mos::new(K::NMOS, 1000, 1000, 4),
-        Polarity::P => Mos::new(K::PMOS, 2000, 1000, 4),
-    }
+    let cell = match polarity {
+        Polarity::N => "cascode_mirror_n1x1",
+        Polarity::P => "cascode_mirror_p1x1",
+    };
+    cascode_mirror::lower_device::<K>(cell).unwrap_or_else(|| panic!("the cascode catalogue has no {cell}"))
 }
 
 fn tag(polarity: Polarity) -> &'static str {
