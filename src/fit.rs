@@ -428,7 +428,7 @@ mod tests {
         assert!(sky130.contains("\nalter vbp dc = 0.40\ndc vgp 0 -1.62 -0.002\n"), "{sky130}");
 
         let sg13g2 = deck::<Sg13g2>(&Sg13g2::MODELS.corners[0], "");
-        assert!(sg13g2.contains("\nxmn dn gn 0 bn sg13_lv_nmos w=4u l=1u ng=4\n"), "{sg13g2}");
+        assert!(sg13g2.contains("\nxmn dn gn 0 bn sg13_lv_nmos w=24u l=12u ng=4\n"), "{sg13g2}");
         assert!(sg13g2.contains("\nxmp dp gp 0 bp sg13_lv_pmos w=8u l=1u ng=4\n"), "{sg13g2}");
         assert_eq!(sg13g2.matches("\nprint vgs_").count(), 2 * (SOURCE_BULK_STEPS + 1));
         assert_eq!(sg13g2.matches("\nalter vbn dc = 0.00\n").count(), 1);

@@ -5,7 +5,7 @@ lazymirror is a Rust crate that draws matched-device layout primitives from type
 Today it draws three mirror families, a differential pair and a capacitor array on both kits, from one description per cell, each with end dummies on every row and a closed guard ring:
 
 - the simple current mirror of the thesis (section 2.3.1), an interdigitated row of shared-drain finger pairs (`doc/simple_mirror.rst`);
-- the thesis's accurate compact cascode mirror (section 2.3.1), a common-centroid lower pair and an upper pair (1+δ)²/δ² times as wide, with δ fitted from the kit's models (`doc/cascode_mirror.rst`);
+- the thesis's accurate compact cascode mirror (section 2.3.1), a common-centroid lower pair and an upper pair of (1+δ)²/δ² times their W/L, with δ fitted from the kit's models (`doc/cascode_mirror.rst`);
 - the survey's regulated-cascode mirror with active feedback (section 2.4, Fig. 5b), whose feedback current I_K = I_IN/κ is copied from the input through a PMOS pair in its own well and ring (`doc/regulated_mirror.rst`);
 - an NMOS and a PMOS differential pair on a common source, in one common-centroid row `D A B B A A B B A D`, with rows on the input offset over 40 mismatch samples and the transconductance at a 20 µA tail (`doc/diff_pair.rst`).
 
@@ -18,7 +18,7 @@ Each note gives the hand calculation behind every row and the figures of the sig
 | `simple_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 4 per device | 1:1 |
 | `simple_mirror_n1x4` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 2 per unit | 1:4 |
 | `simple_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, 5 µm × 1 µm fingers, 8 per device | 1:1 |
-| `cascode_mirror_n1x1` | `nfet_01v8`, `sg13_lv_nmos`, lower 4 fingers of 1 µm × 1 µm, upper 16 fingers | 1:1 |
+| `cascode_mirror_n1x1` | `nfet_01v8`, lower 4 fingers of 1 µm × 1 µm, upper 16 fingers of 21.8 µm × 3 µm; `sg13_lv_nmos`, lower 4 fingers of 6 µm × 12 µm, upper 36 fingers of 26.5 µm × 6 µm | 1:1 |
 | `cascode_mirror_p1x1` | `pfet_01v8`, `sg13_lv_pmos`, lower 4 fingers of 2 µm × 1 µm, upper 16 fingers | 1:1 |
 | `regulated_mirror_n1x1` | NMOS 8 fingers of 2 µm × 1 µm for M1, M2 and M3, 2 for MA and MK (κ = 4), PMOS pair 4 fingers of 1 µm × 1 µm | 1:1 |
 | `diff_pair_n` | `nfet_01v8`, `sg13_lv_nmos`, 2 µm × 1 µm fingers, 8 per device | 1:1 |
@@ -60,7 +60,7 @@ KIT is `sky130` or `sg13g2`.
 
 `ihp_rules.py` (run on every SG13G2 cell by `make ihp-rules`) prints the margin of each SG13G2 layout to two rules, LU.b (every part of an N+ area outside an NWell within 20 µm of a substrate tie) and the wide-metal spacing rules (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), and the worst margin of each over all files. It exits 1 when a margin is negative and 2 when a file can't be measured. The kit's DRC deck, which `signoff` runs, checks the same rules as pass or fail only.
 
-`delta` fits the body-effect factor δ = γ / (2√(2φF)) of the kit's NMOS and PMOS at the locked corners of the sign-off and writes the table to FILE, or to standard output. The cascode mirror sizes its upper devices from δ at typical, read with `lazymirror::kit::delta` from the committed tables `src/kit/sky130_delta.txt` and `src/kit/sg13g2_delta.txt`. The fit runs ngspice on the mirror's lower devices (NMOS 4 × 1 µm / 1 µm, PMOS 4 × 2 µm / 1 µm) and reads V_GS at 20 µA with V_DS at the corner's supply, for V_SB from 0 to 0.4 V in 0.05 V steps. A shift of V_GS at constant current is a shift of V_T, so V_GS(V_SB) − V_GS(0) = γ (√(2φF + V_SB) − √(2φF)) is fitted by least squares, with 2φF from 0.3 V to 1.5 V in 1 mV steps. The PMOS uses magnitudes. A fit fails when it misses V_GS by more than 0.1 mV rms or when its best 2φF lies on either end of that range, and so does a run in which ngspice reports an error. `make delta` fits both kits again into `build/delta/` and fails when a table differs from the committed one. The corners are these:
+`delta` fits the body-effect factor δ = γ / (2√(2φF)) of the kit's NMOS and PMOS at the locked corners of the sign-off and writes the table to FILE, or to standard output. The cascode mirror sizes its upper devices from δ at typical, read with `lazymirror::kit::delta` from the committed tables `src/kit/sky130_delta.txt` and `src/kit/sg13g2_delta.txt`. The fit runs ngspice on the mirror's lower devices as the catalogue gives them (NMOS 4 × 1 µm / 1 µm on SKY130 and 4 × 6 µm / 12 µm on SG13G2, PMOS 4 × 2 µm / 1 µm) and reads V_GS at 20 µA with V_DS at the corner's supply, for V_SB from 0 to 0.4 V in 0.05 V steps. A shift of V_GS at constant current is a shift of V_T, so V_GS(V_SB) − V_GS(0) = γ (√(2φF + V_SB) − √(2φF)) is fitted by least squares, with 2φF from 0.3 V to 1.5 V in 1 mV steps. The PMOS uses magnitudes. A fit fails when it misses V_GS by more than 0.1 mV rms or when its best 2φF lies on either end of that range, and so does a run in which ngspice reports an error. `make delta` fits both kits again into `build/delta/` and fails when a table differs from the committed one. The corners are these:
 
 | corner | SKY130 | SG13G2 |
 |---|---|---|
