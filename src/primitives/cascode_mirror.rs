@@ -23,7 +23,7 @@ pub struct CascodeMirror<K: Kit> {
     pub upper_l: i64,
 }
 
-/// The upper-to-lower width ratio (1+δ)²/δ² of thesis equation 2.14.
+/// The upper-to-lower W/L ratio (1+δ)²/δ² of thesis equation 2.14.
 pub fn upper_ratio(delta: f64) -> f64 {
     ((1.0 + delta) / delta).powi(2)
 }
@@ -130,11 +130,36 @@ pub fn lower_device<K: Kit>(name: &str) -> Option<Mos<K>> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::kit::{Polarity, Sg13g2, Sky130};
 
     #[test]
     fn thesis_ratio() {
         // the thesis's delta = 1.6 gives about three
         assert!((upper_ratio(1.6) - 2.640625).abs() < 1e-9);
         assert!((upper_ratio(0.25) - 25.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn upper_width_follows_its_length() {
+        let mut mirror = catalogue::<Sky130>().remove(0);
+        mirror.upper_l = mirror.lower.l;
+        let short = mirror.upper_w().unwrap();
+        mirror.upper_l = 3 * mirror.lower.l;
+        let long = mirror.upper_w().unwrap();
+        assert!((long - 3 * short).abs() <= 10, "{short} nm at L, {long} nm at 3 L");
+
+        let ratio = upper_ratio(delta::<Sky130>(Polarity::N, "typical").unwrap());
+        let upper = long as f64 * mirror.upper_fingers as f64 / mirror.upper_l as f64;
+        let lower = mirror.lower.w as f64 * mirror.lower.fingers as f64 / mirror.lower.l as f64;
+        assert!((upper / lower / ratio - 1.0).abs() < 1e-3, "{upper} against {ratio} times {lower}");
+    }
+
+    #[test]
+    fn lower_device_of_each_catalogue_cell() {
+        let nmos = lower_device::<Sg13g2>("cascode_mirror_n1x1").unwrap();
+        let entry = catalogue::<Sg13g2>().remove(0);
+        assert_eq!((nmos.w, nmos.l, nmos.fingers), (entry.lower.w, entry.lower.l, entry.lower.fingers));
+        assert!(lower_device::<Sky130>("cascode_mirror_p1x1").is_some());
+        assert!(lower_device::<Sky130>("cascode_mirror_n1x4").is_none());
     }
 }
