@@ -7,6 +7,7 @@ use std::thread;
 use crate::device::Mos;
 use crate::kit::{Corner, DeltaRow, Kit, MosFlavour, Polarity};
 use crate::ngspice;
+use crate::primitives::cascode_mirror;
 use crate::Error;
 
 /// The drain current every V_GS is read at, in A.
@@ -135,10 +136,11 @@ pub fn fit(points: &[Point]) -> Result<BodyFit, Error> {
 
 /// The cascode mirror's lower devices, which the fit is made for.
 pub fn fit_device<K: Kit>(polarity: Polarity) -> Mos<K> {
-    match polarity {
-        Polarity::N => Mos::new(K::NMOS, 1000, 1000, 4),
-        Polarity::P => Mos::new(K::PMOS, 2000, 1000, 4),
-    }
+    let cell = match polarity {
+        Polarity::N => "cascode_mirror_n1x1",
+        Polarity::P => "cascode_mirror_p1x1",
+    };
+    cascode_mirror::lower_device::<K>(cell).unwrap_or_else(|| panic!("the cascode catalogue has no {cell}"))
 }
 
 fn tag(polarity: Polarity) -> &'static str {
@@ -426,7 +428,7 @@ mod tests {
         assert!(sky130.contains("\nalter vbp dc = 0.40\ndc vgp 0 -1.62 -0.002\n"), "{sky130}");
 
         let sg13g2 = deck::<Sg13g2>(&Sg13g2::MODELS.corners[0], "");
-        assert!(sg13g2.contains("\nxmn dn gn 0 bn sg13_lv_nmos w=4u l=1u ng=4\n"), "{sg13g2}");
+        assert!(sg13g2.contains("\nxmn dn gn 0 bn sg13_lv_nmos w=24u l=12u ng=4\n"), "{sg13g2}");
         assert!(sg13g2.contains("\nxmp dp gp 0 bp sg13_lv_pmos w=8u l=1u ng=4\n"), "{sg13g2}");
         assert_eq!(sg13g2.matches("\nprint vgs_").count(), 2 * (SOURCE_BULK_STEPS + 1));
         assert_eq!(sg13g2.matches("\nalter vbn dc = 0.00\n").count(), 1);
