@@ -1,7 +1,9 @@
 # lazymirror: views of every cell, tests and sign-off
 
 KITS := sky130 sg13g2
-CONFIGS := $(KITS:%=signoff/primitives_%.toml)
+# cells whose layout is not drawn yet, so only their netlist is written
+NO_LAYOUT := trackhold
+CONFIGS := $(KITS:%=signoff/primitives_%.toml) $(KITS:%=signoff/trackhold_%.toml)
 CORES ?= $(shell nproc)
 BIN := target/release/lazymirror
 TIMES := build/signoff-times.txt
@@ -23,7 +25,12 @@ views: $(BIN)
 check: views
 	@for kit in $(KITS); do \
 		for spice in build/$$kit/*.spice; do \
-			$(BIN) check $$(basename $$spice .spice) --kit $$kit --dir build/$$kit || exit 1; \
+			cell=$$(basename $$spice .spice); \
+			if echo " $(NO_LAYOUT) " | grep -q " $$cell "; then \
+				[ ! -e build/$$kit/$$cell.gds ] || { echo "make check: $$cell has a layout but is listed in NO_LAYOUT"; exit 1; }; \
+				echo "not checked: $$kit $$cell has no layout drawn yet"; continue; \
+			fi; \
+			$(BIN) check $$cell --kit $$kit --dir build/$$kit || exit 1; \
 		done; \
 	done
 
@@ -36,6 +43,7 @@ python-test: views
 	$(PYTHON_EXE) -m unittest discover -s tests/lvs_klayout
 	$(PYTHON_EXE) -m unittest discover -s tests/cascode_hand
 	$(PYTHON_EXE) -m unittest discover -s tests/cascode_bench
+	$(PYTHON_EXE) -m unittest discover -s tests/trackhold_bench
 
 # Own LU.b and wide-metal spacing margins of every SG13G2 cell
 ihp-rules: views
@@ -43,7 +51,7 @@ ihp-rules: views
 
 # Kit KLayout LVS deck on every SG13G2 cell, one run folder per cell
 lvs-klayout: views
-	$(PYTHON_EXE) scripts/lvs_klayout.py --runs build/lvs_klayout build/sg13g2
+	$(PYTHON_EXE) scripts/lvs_klayout.py --runs build/lvs_klayout $(NO_LAYOUT:%=--no-layout %) build/sg13g2
 
 # Body-effect tables fitted afresh from the models must equal the committed ones
 delta: $(BIN)

@@ -393,6 +393,8 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Run the kit's KLayout LVS deck on every cell of a folder.")
     parser.add_argument("folder", type=Path, help="folder with CELL.gds and CELL.spice")
     parser.add_argument("--runs", type=Path, default=Path("build/lvs_klayout"), help="run folders, one per cell")
+    parser.add_argument("--no-layout", action="append", default=[], metavar="CELL",
+                        help="a cell whose layout is not drawn yet, so only its netlist is written")
     options = parser.parse_args(arguments)
 
     cells = sorted({path.stem for pattern in ("*.gds", "*.spice") for path in options.folder.glob(pattern)})
@@ -402,6 +404,13 @@ def main(arguments):
 
     errors = mismatches = 0
     for cell in cells:
+        if cell in options.no_layout:
+            if (options.folder / f"{cell}.gds").is_file():
+                print(f"{cell} error: it is listed as having no layout, but {cell}.gds exists")
+                errors += 1
+            else:
+                print(f"{cell} not run: no layout drawn yet, netlist only")
+            continue
         try:
             matched, findings, counts, seconds = check_cell(cell, options.folder, options.runs)
         except Unusable as error:

@@ -38,15 +38,21 @@ def read(path):
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
-def draw(kit, waves, out):
+def window(wave, start, stop):
+    keep = [index for index, t in enumerate(wave["time"]) if start <= t <= stop]
+    if len(keep) < 10:
+        raise WaveError(f"only {len(keep)} points between {start} and {stop} s")
+    return {name: [values[index] for index in keep] for name, values in wave.items()}
+
+
+def draw(kit, waves, out, step):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     figure, axes = plt.subplots(3, 1, sharex=True, figsize=(7.5, 7.0))
     for corner, wave in waves.items():
-        start = wave["time"][0]
-        time = [1e9 * (t - start) for t in wave["time"]]
+        time = [1e9 * (t - step) for t in wave["time"]]
         axes[0].plot(time, [-1e6 * i for i in wave["i(vout)"]], label=corner)
         axes[1].plot(time, wave["v(xdut.hn)"], label=f"hn, {corner}")
         axes[1].plot(time, wave["v(xdut.vrep)"], linestyle=":", label=f"vrep, {corner}")
@@ -59,7 +65,7 @@ def draw(kit, waves, out):
     for axis in axes:
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=6, ncol=3)
-    figure.suptitle(f"trackhold on {kit}: 10 to 30 uA step, 20 ns track, 20 ns hold")
+    figure.suptitle(f"trackhold on {kit}: input step from 10 to 30 uA 1 ns before a 20 ns track, then a 20 ns hold", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)
 
@@ -68,6 +74,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw one track-hold cycle at each corner.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--out", required=True, type=Path)
+    parser.add_argument("--start", type=float, default=330e-9, help="first time drawn, in s")
+    parser.add_argument("--stop", type=float, default=385e-9, help="last time drawn, in s")
+    parser.add_argument("--step", type=float, default=339e-9, help="time of the input step, in s")
     parser.add_argument("waves", nargs="+", help="CORNER=FILE, one for each corner")
     args = parser.parse_args(argv)
     try:
@@ -76,10 +85,10 @@ def main(argv=None):
             corner, _, path = item.partition("=")
             if corner not in CORNERS or not path:
                 raise WaveError(f"{item!r} is not CORNER=FILE with a corner of {CORNERS}")
-            waves[corner] = read(path)
+            waves[corner] = window(read(path), args.start, args.stop)
         if sorted(waves) != sorted(CORNERS):
             raise WaveError(f"corners {sorted(waves)}, all of {CORNERS} needed")
-        draw(args.kit, waves, args.out)
+        draw(args.kit, waves, args.out, args.step)
     except WaveError as error:
         print(f"trackhold_waves error: {error}", file=sys.stderr)
         return 2

@@ -61,6 +61,11 @@ let rise = abs(rise_10 - reference_high_10)
 let fall = abs(fall_10 - reference_low_10)
 let error_10ns_pct = 1e7 * (rise + fall + abs(rise - fall)) / 2
 print error_pct error_10ns_pct
+
+* the waveforms of the run, for the design note's plots
+set wr_singlescale
+set wr_vecnames
+wrdata trackhold_wave.txt v(trk) i(vout) v(xdut.hn) v(xdut.cn) v(xdut.kd) v(xdut.vrep)
 .endc
 
 .end

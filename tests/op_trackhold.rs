@@ -5,7 +5,7 @@ mod common;
 use std::collections::BTreeMap;
 use std::fs;
 
-use common::{listed_miss, pdk_root, scratch};
+use common::{listed_miss, pdk_root, run_ngspice, scratch, Models};
 use lazymirror::kit::{Corner, Kit, Sg13g2, Sky130};
 use lazymirror::ngspice;
 use lazymirror::trackhold::sizing::{self, Laws, Phase, Quantity, Signal, POINT_DEVICES};
@@ -77,6 +77,19 @@ fn parameter(kit: &str, device: &str, model: &str, what: &str) -> String {
 
 // decks
 
+/// SG13G2 keeps its MIM model apart from the MOS corners.
+fn mim_models(kit: &str, corner: &Corner, pdk_root: &std::path::Path) -> String {
+    if kit != "sg13g2" {
+        return String::new();
+    }
+    let section = match corner.name {
+        "slow_hot" => "cap_wcs",
+        "fast_cold" => "cap_bcs",
+        _ => "cap_typ",
+    };
+    format!(".lib {} {section}\n", pdk_root.join("ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib").display())
+}
+
 const NODES: [&str; 4] = ["hn", "cn", "kd", "vrep"];
 
 fn deck(kit: &str, header: &str, devices: &BTreeMap<String, (Vec<String>, String)>, phase: Phase, current: f64, hold_node: Option<f64>) -> String {
@@ -127,14 +140,16 @@ fn voltage(output: &str, net: &str) -> Result<f64, String> {
     ngspice::value(output, &name).map_err(|error| error.to_string())
 }
 
-/// A device's simulated point, as magnitudes: V_GS, V_DS, I_D, g_m and V_DS - V_DSAT.
+/// A device's simulated point, with a PMOS read as an NMOS would be: V_GS, V_DS, I_D, g_m and
+/// V_DS - V_DSAT. A device the steering turns off keeps its sign, so its gate reads below its source.
 fn simulated(kit: &str, output: &str, device: &str, terminals: &[String], model: &str) -> Result<[f64; 5], String> {
     let [drain, gate, source] = [&terminals[0], &terminals[1], &terminals[2]].map(|net| voltage(output, net));
     let (drain, gate, source) = (drain?, gate?, source?);
+    let sign = if model.contains("pfet") || model.contains("pmos") { -1.0 } else { 1.0 };
     let read = |what: &str| ngspice::value(output, &parameter(kit, device, model, what)).map_err(|error| error.to_string());
     let (id, gm, vdsat) = (read("id")?, read("gm")?, read("vdsat")?);
-    let vds = (drain - source).abs();
-    Ok([(gate - source).abs(), vds, id.abs(), gm.abs(), vds - vdsat.abs()])
+    let vds = sign * (drain - source);
+    Ok([sign * (gate - source), vds, id.abs(), gm.abs(), vds - vdsat.abs()])
 }
 
 // the comparison
@@ -155,12 +170,21 @@ fn compare<K: Kit>(name: &str) {
     let mut misses: BTreeMap<String, Vec<String>> = BTreeMap::new();
     for corner in K::MODELS.corners {
         let setup = ngspice::setup(&K::MODELS, corner, &pdk_root).unwrap();
-        let header = format!("{}.include {}\n.include {}\n", setup.header, work.join("trackhold.spice").display(), work.join("mm_load.spice").display());
+        let header = format!(
+            "{}{}.include {}\n.include {}\n",
+            setup.header,
+            mim_models(name, corner, &pdk_root),
+            work.join("trackhold.spice").display(),
+            work.join("mm_load.spice").display()
+        );
         for signal in [Signal::MinusFs, Signal::PlusFs] {
             let run = |phase: Phase, hold_node: Option<f64>| -> String {
                 let folder = work.join(format!("{}_{}_{:?}", corner.name, signal.current() * 1e6, phase));
                 let text = deck(name, &header, &devices, phase, signal.current(), hold_node);
-                ngspice::run(&folder, &text, &setup).unwrap_or_else(|error| panic!("{name} {}: {error}", corner.name))
+                // ngspice logs a failed gmin or source stepping before it tries the next way
+                // to the point, so only an error or an abort counts here.
+                let models = Models { header: String::new(), spiceinit: setup.spiceinit.clone(), pdk_root: pdk_root.clone(), pdk: K::MODELS.pdk };
+                run_ngspice(&folder, &text, &models)
             };
             let track = run(Phase::Track, None);
             let hold_node = voltage(&track, "hn").unwrap();
@@ -183,14 +207,16 @@ fn compare<K: Kit>(name: &str) {
 
     // every comparison name, so that one which now holds must have its row dropped
     let mut failures = Vec::new();
-    let mut names: Vec<String> = POINT_DEVICES
-        .iter()
-        .flat_map(|device| TOLERANCES.iter().map(move |(_, tag, _)| format!("op_trackhold:{name}:{device}_{tag}")))
-        .collect();
+    let mut names: Vec<String> = POINT_DEVICES.iter().map(|device| format!("op_trackhold:{name}:{device}")).collect();
     names.push(format!("op_trackhold:{name}:loop_input"));
     for miss in &names {
         let outcome = match misses.get(miss) {
-            Some(cases) => Err(format!("{} of 12 cases off, first {}", cases.len(), cases[0])),
+            Some(cases) => {
+                let mut tags: Vec<&str> = cases.iter().filter_map(|case| case.split(' ').next()).collect();
+                tags.sort_unstable();
+                tags.dedup();
+                Err(format!("{} comparisons off ({}), first {}", cases.len(), tags.join(" "), cases[0]))
+            }
             None => Ok(0.0),
         };
         if let Err(error) = listed_miss(miss, outcome) {
@@ -227,7 +253,7 @@ fn check_point<K: Kit>(
                 continue;
             };
             if let Err(error) = agree(values[index], expected, *tolerance) {
-                misses.entry(format!("op_trackhold:{name}:{device}_{tag}")).or_default().push(format!("{at}: {error}"));
+                misses.entry(format!("op_trackhold:{name}:{device}")).or_default().push(format!("{tag} at {at}: {error}"));
             }
         }
     }
@@ -301,4 +327,83 @@ fn the_deck_forces_the_hold_node_in_hold_only() {
     assert!(track.contains("vtrk trk 0 {vdd}\n") && !track.contains("vhold"));
     assert!(hold.contains("vtrk trk 0 0\n") && hold.contains("vhold xdut.hn 0 0.700000000\n"));
     assert!(track.contains("iin iin 0 3e-5\n") && track.contains("print @m.xdut.xmm.msky130_fd_pr__pfet_01v8[vdsat]\n"));
+}
+
+// tau0 against the settle transient
+
+/// The module's tau0 may differ from the fitted one by this share.
+const TAU_TOLERANCE: f64 = 0.30;
+const STEP_AT: f64 = 5e-9;
+
+/// A 1 uA step at 20 uA in track, at typical; the time constant of the hold node is read where
+/// it has covered 1 - 1/e of its move.
+fn settle_deck(header: &str) -> String {
+    format!(
+        "* track-and-hold settling time constant in track\n{header}\
+vdd vdd 0 {{vdd}}\nvck vddck 0 {{vdd}}\nvss vss 0 0\nvtrk trk 0 {{vdd}}\nibias ibias 0 5u\n\
+iin iin 0 pwl(0 20u {STEP_AT:e} 20u {:e} 21u)\n\
+vsupply supply 0 {{vdd}}\nvprobe iout load 0\nxload load supply mm_load\n\
+xdut iin iout ibias trk vdd vddck vss trackhold\n\
+.control\nset num_threads=1\ntran 1p 40n 0 1p\n\
+meas tran start find v(xdut.hn) at={STEP_AT:e}\nmeas tran end find v(xdut.hn) at=40n\n\
+let level = start + 0.63212 * (end - start)\n\
+meas tran crossed when v(xdut.hn)=level fall=1\n\
+let tau_fitted = crossed - {STEP_AT:e}\nprint tau_fitted\n.endc\n.end\n",
+        STEP_AT + 10e-12
+    )
+}
+
+fn tau_fitted(output: &str) -> Result<f64, String> {
+    let tau = ngspice::value(output, "tau_fitted").map_err(|error| error.to_string())?;
+    if !(tau > 0.0) {
+        return Err(format!("the fitted time constant is {tau} s"));
+    }
+    Ok(tau)
+}
+
+fn tau_matches<K: Kit>(name: &str) {
+    let pdk_root = pdk_root(name);
+    let work = scratch(&format!("tau_trackhold_{name}"));
+    fs::write(work.join("trackhold.spice"), block::netlist::<K>().unwrap()).unwrap();
+    fs::write(work.join("mm_load.spice"), block::mm_load::<K>().unwrap()).unwrap();
+    let typical = &K::MODELS.corners[0];
+    let setup = ngspice::setup(&K::MODELS, typical, &pdk_root).unwrap();
+    let header = format!(
+        "{}{}.include {}\n.include {}\n",
+        setup.header,
+        mim_models(name, typical, &pdk_root),
+        work.join("trackhold.spice").display(),
+        work.join("mm_load.spice").display()
+    );
+    let models = Models { header: String::new(), spiceinit: setup.spiceinit.clone(), pdk_root: pdk_root.clone(), pdk: K::MODELS.pdk };
+    let fitted = tau_fitted(&run_ngspice(&work.join("run"), &settle_deck(&header), &models)).unwrap();
+
+    let table = sizing::table::<K>().unwrap();
+    let laws = Laws::<K>::new(&table).unwrap();
+    let predicted = sizing::sizes::<K>(&table).unwrap().tau(&laws, typical.name, 20e-6).unwrap();
+    println!("{name}: tau0 {:.3} ns from the module, {:.3} ns fitted", predicted * 1e9, fitted * 1e9);
+    let outcome = match (fitted / predicted - 1.0).abs() <= TAU_TOLERANCE {
+        true => Ok(fitted),
+        false => Err(format!("fitted {:.3} ns against {:.3} ns from the module", fitted * 1e9, predicted * 1e9)),
+    };
+    listed_miss(&format!("op_trackhold:{name}:tau0"), outcome).unwrap();
+    fs::remove_dir_all(&work).unwrap();
+}
+
+#[test]
+fn tau0_matches_the_settle_transient_sky130() {
+    tau_matches::<Sky130>("sky130");
+}
+
+#[test]
+fn tau0_matches_the_settle_transient_sg13g2() {
+    tau_matches::<Sg13g2>("sg13g2");
+}
+
+#[test]
+fn a_missing_or_negative_fit_fails() {
+    assert!((tau_fitted("tau_fitted = 1.2e-09\n").unwrap() - 1.2e-9).abs() < 1e-18);
+    for broken in ["", "tau_fitted = -1e-10\n", "tau_fitted = 0\n", "tau_fitted = x\n"] {
+        assert!(tau_fitted(broken).is_err(), "{broken}");
+    }
 }

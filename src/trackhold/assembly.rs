@@ -102,25 +102,23 @@ impl<'a, K: Kit> Netlist<'a, K> {
     }
 }
 
-/// The nets that set the dummy switch's bootstrap apart from the main one.
+/// Where the kits' designs differ inside the shared part.
 #[derive(Clone, Copy, Debug)]
 pub struct Choices {
-    /// The clock pair that turns the dummy on: (on in hold, on in track).
-    pub dummy_clocks: (&'static str, &'static str),
     /// The gate net of the input dump's cascode.
     pub dump_cascode_gate: &'static str,
     /// The midpoint switch as a transmission gate rather than an NMOS alone.
     pub midpoint_gate: bool,
 }
 
-/// The memory cell, its T-switch and both bootstrap loops, the input steering and dump, and the
-/// output mirror with its cascode and sense steering.
+/// The memory cell, its T-switch and bootstrap loop, the input steering and dump, and the output
+/// mirror.
 pub fn core<K: Kit>(net: &mut Netlist<K>, choices: &Choices) -> Result<(), Error> {
     // memory cell
     net.pmos("xmm", ["md", "hn", "vdd", "vdd"], "mm")?;
     net.pmos("xmc", ["cn", "vbc", "md", "vdd"], "mc")?;
     net.pmos("xmk", ["mkd", "hn", "vdd", "vdd"], "mm")?;
-    net.pmos("xmkc", ["kd", "vbc", "mkd", "vdd"], "mkc")?;
+    net.pmos("xmkc", ["kd", "vbc", "mkd", "vdd"], "mc")?;
     net.pmos("xmr", ["mrd", "vrep", "vdd", "vdd"], "mr")?;
     net.pmos("xmrc", ["vrep", "vbc", "mrd", "vdd"], "mrc")?;
     net.mim("xch", "hn", "vdd", "hold")?;
@@ -147,27 +145,13 @@ pub fn core<K: Kit>(net: &mut Netlist<K>, choices: &Choices) -> Result<(), Error
     net.nmos("xbpd", ["bpd", "sampb", "vss", "vss"], "pull_down")?;
     net.nmos("xbpc", ["bg", "vdd", "bpd", "bpd"], "pull_cascode")?;
 
-    // dummy's bootstrap, on in hold and referred to vrep
-    let (hold, track) = choices.dummy_clocks;
-    net.mim("xdcb", "dt", "db", "dummy_boot")?;
-    net.pmos("xdch", ["dt", "dg", "vdd", "dt"], "charge")?;
-    net.nmos("xdbn", ["db", track, "vss", "vss"], "bottom_n")?;
-    net.pmos("xdbp", ["db", hold, "vss", "vdd"], "bottom_p")?;
-    net.nmos("xdtn", ["db", hold, "vrep", "vss"], "bottom_n")?;
-    net.pmos("xdtp", ["db", track, "vrep", "vdd"], "bottom_p")?;
-    net.pmos("xdtg", ["dg", "dpg", "dt", "dt"], "top_gate")?;
-    net.pmos("xdpu", ["dpg", hold, "vdd", "vdd"], "pull_up")?;
-    net.nmos("xdpg", ["dpg", hold, "db", "vss"], "pull_bottom")?;
-    net.nmos("xdpd", ["dpd", track, "vss", "vss"], "pull_down")?;
-    net.nmos("xdpc", ["dg", "vdd", "dpd", "dpd"], "pull_cascode")?;
-
     // input steering and dump
     net.nmos("xin_n", ["iin", "steer", "cn", "vss"], "input_n")?;
     net.pmos("xin_p", ["iin", "steerb", "cn", "vdd"], "input_p")?;
     net.nmos("xdu_n", ["iin", "steerb", "dn", "vss"], "input_n")?;
     net.pmos("xdu_p", ["iin", "steer", "dn", "vdd"], "input_p")?;
-    net.pmos("xdm", ["dmd", "dn", "vdd", "vdd"], "mm")?;
-    net.pmos("xdmc", ["dn", choices.dump_cascode_gate, "dmd", "vdd"], "mc")?;
+    net.pmos("xdm", ["dmd", "dn", "vdd", "vdd"], "dump")?;
+    net.pmos("xdmc", ["dn", choices.dump_cascode_gate, "dmd", "vdd"], "dump_cascode")?;
 
     // output mirror
     net.nmos("xmi", ["x", "g", "vss", "vss"], "mi")?;
@@ -178,31 +162,19 @@ pub fn core<K: Kit>(net: &mut Netlist<K>, choices: &Choices) -> Result<(), Error
     net.nmos("xmcb", ["kd", "cgb", "x", "vss"], "cascode")?;
     net.nmos("xmoc", ["iout", "vb", "y", "vss"], "cascode")?;
     net.nmos("xmo2c", ["vrep", "vb", "y2", "vss"], "cascode_eighth")?;
-    net.nmos("xmcd", ["kd", "cgd", "yd", "vss"], "cascode")?;
-
-    // split-cascode gates: vb or vss
-    for (gate, on, off) in [("cga", "steerb", "steer"), ("cgb", "steer", "steerb"), ("cgd", "steerb", "steer")] {
-        let name = &gate[2..];
-        net.nmos(&format!("xg{name}n"), [gate, on, "vb", "vss"], "gate_n")?;
-        net.pmos(&format!("xg{name}p"), [gate, off, "vb", "vdd"], "gate_p")?;
-        net.nmos(&format!("xg{name}z"), [gate, off, "vss", "vss"], "gate_n")?;
-    }
-
-    // sense: kd in track, cn in hold
-    net.nmos("xskn", ["sense", "steer", "kd", "vss"], "sense_n")?;
-    net.pmos("xskp", ["sense", "steerb", "kd", "vdd"], "sense_p")?;
-    net.nmos("xscn", ["sense", "steerb", "cn", "vss"], "sense_n")?;
-    net.pmos("xscp", ["sense", "steer", "cn", "vdd"], "sense_p")
+    net.nmos("xmcd", ["kd", "cgd", "yd", "vss"], "cascode")
 }
 
-/// The block of kit `K`: the sizing module's devices, and the kit's own choices for the rest.
+/// The block of kit `K`: the memory cell, its replica, the hold capacitor and the output mirror's
+/// lower devices from the sizing module, and the kit's own choices for the rest. The sampling
+/// switch, its dummy and the NMOS cascodes are the kit's simulated trims, not the module's sizes.
 pub fn trackhold<K: Kit>(sizes: &Sizes<K>) -> Result<Cell<K>, Error> {
     let mut design = match K::NAME {
         "sky130" => kits::sky130_design(),
         _ => kits::sg13g2_design(),
     };
     let mos = |mos: &Mos<K>| Size { w: mos.total_w(), l: mos.l, fingers: mos.fingers };
-    for (role, device) in [("mm", &sizes.mm), ("mc", &sizes.mc), ("mr", &sizes.mr), ("mrc", &sizes.mrc), ("mi", &sizes.mi), ("mo2", &sizes.mo2), ("cascode", &sizes.cascode), ("cascode_eighth", &sizes.cascode_eighth), ("s1", &sizes.s1), ("dummy", &sizes.dummy)] {
+    for (role, device) in [("mm", &sizes.mm), ("mc", &sizes.mc), ("mr", &sizes.mr), ("mrc", &sizes.mrc), ("mi", &sizes.mi), ("mo2", &sizes.mo2)] {
         design.mos.insert(role, mos(device));
     }
     design.mim.insert("hold", (sizes.hold.w, sizes.hold.l));

@@ -833,8 +833,8 @@ pub fn lines<K: Kit>(sizes: &Sizes<K>, laws: &Laws<K>) -> Result<Vec<Line>, Erro
         distortion.push(case(corner.name, "", 20.0 * hd2.log10()));
     }
     lines.push(Line::worst_of("settling: track-start kick, 8.5 tau", "ns", Sense::AtMost, SETTLE_TIME * 1e9, &kick));
-    lines.push(Line::open("settling: output mirror loop tau", "ns", Sense::AtMost, 5.0, "the loop amplifier is not designed yet"));
-    lines.push(Line::open("settling: loop phase margin at +FS", "deg", Sense::AtLeast, 60.0, "the loop amplifier is not designed yet"));
+    lines.push(Line::open("settling: output mirror loop tau", "ns", Sense::AtMost, 5.0, "the module has no model of the loop amplifier; the stability bench measures the loop"));
+    lines.push(Line::open("settling: loop phase margin at +FS", "deg", Sense::AtLeast, 60.0, "the module has no model of the loop amplifier; the stability bench measures the loop"));
     lines.push(Line::worst_of("tracking distortion: HD2 = tau w m / 4 at 20 uA", "dB", Sense::AtMost, HD2_MAX_DB, &distortion));
 
     // held errors that need the netlist
@@ -957,6 +957,11 @@ pub fn report<K: Kit>() -> Result<Report, Error> {
         slow_hot.overdrive(PLUS_FS, slow_hot.diode(PLUS_FS)),
         laws.law(&sizes.mi, K::MODELS.corners[0].name)?.overdrive(MIDDLE, MIRROR_OVERDRIVE),
         sizes.mi.total_w() as f64 * sizes.mi.l as f64 * 1e-6
+    )
+    .unwrap();
+    writeln!(
+        text,
+        "The netlist takes xs1, xsd and the NMOS cascodes from the kit's simulated trims instead (src/trackhold/kits.rs)."
     )
     .unwrap();
 

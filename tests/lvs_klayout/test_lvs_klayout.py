@@ -62,8 +62,8 @@ class LvsKlayout(BuiltCell):
             text = (BUILT / f"{CELL}.spice").read_text()
             (self.cells / f"{CELL}.spice").write_text(edited(text, case) if case else text)
 
-    def run_script(self, env=None):
-        return subprocess.run([sys.executable, str(SCRIPT), "--runs", str(self.folder / "runs"), str(self.cells)],
+    def run_script(self, env=None, options=()):
+        return subprocess.run([sys.executable, str(SCRIPT), "--runs", str(self.folder / "runs"), *options, str(self.cells)],
                               capture_output=True, text=True, env=env, timeout=1800)
 
     def line(self, result, cell=CELL):
@@ -128,6 +128,18 @@ class LvsKlayout(BuiltCell):
         result = self.run_script()
         self.assertIn(f"{CELL} match:", self.line(result))
         self.assertCannotRun(result, "no GDS orphan.gds", "orphan")
+
+    def test_netlist_of_a_cell_without_layout_is_named_and_not_run(self):
+        self.copy()
+        shutil.copy(BUILT / f"{CELL}.spice", self.cells / "orphan.spice")
+        result = self.run_script(options=("--no-layout", "orphan"))
+        self.assertIn(f"{CELL} match:", self.line(result))
+        self.assertEqual(self.line(result, "orphan"), "orphan not run: no layout drawn yet, netlist only")
+        self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+
+    def test_a_cell_listed_without_layout_that_has_one_fails(self):
+        self.copy()
+        self.assertCannotRun(self.run_script(options=("--no-layout", CELL)), "listed as having no layout")
 
     def test_gds_without_netlist_fails(self):
         self.copy(netlist=False)
