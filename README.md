@@ -9,6 +9,8 @@ Today it draws three mirror families, a differential pair and a capacitor array 
 - the survey's regulated-cascode mirror with active feedback (section 2.4, Fig. 5b), whose feedback current I_K = I_IN/κ is copied from the input through a PMOS pair in its own well and ring (`doc/regulated_mirror.rst`);
 - an NMOS and a PMOS differential pair on a common source, in one common-centroid row `D A B B A A B B A D`, with rows on the input offset over 40 mismatch samples and the transconductance at a 20 µA tail (`doc/diff_pair.rst`).
 
+It writes the track-and-hold, the block the library is for, as a schematic netlist on both kits (`build/KIT/trackhold.spice`), sized by the crate's sizing module from square-law fits of the kits' models. Its layout comes later, and on the schematic it still misses most of its rows (`doc/trackhold.rst`, `signoff/pending`).
+
 It also draws the unit-capacitor array, 5 µm × 5 µm MIM units (`cap_mim_m3_1`, `cap_cmim`) in ratio groups with one common centroid inside a ring of dummy units (`doc/cap_array.rst`).
 
 Each note gives the hand calculation behind every row and the figures of the sign-off runs: ratio error with the output forced and into a diode-connected load, output resistance, input voltage, compliance and the 3σ ratio error over 40 mismatch samples, for the pairs the 3σ input offset and the transconductance, and for the capacitor arrays each group's capacitance and its ratio error. `doc/design_review.rst` tracks the findings of the design review, and `doc/layout_check.rst` the layout check. Two planted layout faults (a ring side without taps, rows without end dummies) are patches in `tests/faults/` that every sign-off run applies to a copy and that the layout check must catch.
@@ -44,7 +46,7 @@ The tests run the Rust and Python tests, `make`, the layout check of every cell,
 
 The crate's only layout libraries are `gds21` 0.2.0 and `lef21` 0.2.0. The project also needs Rust, ngspice, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, or else `python3`), the open PDKs `sky130A` and `ihp-sg13g2` under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff` runs the kits' DRC, LVS, extraction and our testbenches on the extracted netlists over the locked corners. Its last line decides, and only `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
-Beside the sign-off runs, `make lvs-klayout` (part of `make test`) runs the kit's own KLayout LVS deck on every SG13G2 cell and compares the devices, W, L and nets extracted from its GDS with its SPICE netlist. The deck adds the fingers of a device into one W, so the script also compares each device's `ng` with the gate fingers drawn. MIM units go to the deck as `C` lines, and a unit with both plates on one net (a dummy) is left out, because the deck drops it from the layout.
+Beside the sign-off runs, `make lvs-klayout` (part of `make test`) runs the kit's own KLayout LVS deck on every SG13G2 cell and compares the devices, W, L and nets extracted from its GDS with its SPICE netlist. The deck adds the fingers of a device into one W, so the script also compares each device's `ng` with the gate fingers drawn. MIM units go to the deck as `C` lines, and a unit with both plates on one net (a dummy) is left out, because the deck drops it from the layout. A cell whose layout is not drawn yet (`NO_LAYOUT` in the Makefile, now the track-and-hold) is named as not run, and the run fails if that cell has a GDS after all.
 
 ## Commands
 
