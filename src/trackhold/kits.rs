@@ -17,6 +17,8 @@ pub fn sky130_design() -> Design {
     design.mos.insert("cascode_eighth", Size::um(1.2, 0.15, 1));
     design.mos.insert("s1", Size::um(0.84, 0.15, 1));
     design.mos.insert("dummy", Size::um(0.65, 0.15, 1));
+    design.mos.insert("ls", Size::um(20.0, 0.15, 4));
+    design.mos.insert("lc", Size::um(2.0, 2.0, 1));
     design.mos.insert("a1", Size::um(40.0, 0.15, 4));
     design.mos.insert("a2", Size::um(40.0, 0.15, 4));
     design.mos.insert("a3", Size::um(29.6, 2.0, 4));
@@ -86,7 +88,9 @@ pub fn sky130_design() -> Design {
     design.mos.insert("pull_cascode", Size::um(1.0, 0.15, 1));
     design.mos.insert("pull_down", Size::um(1.0, 0.15, 1));
     design.mos.insert("pull_up", Size::um(0.42, 0.15, 1));
-    design.mos.insert("rl1", Size::um(1.55, 1.0, 1));
+    // am's triode load is twice ao's, so that am stays above the raised tail when the pair is fully
+    // steered
+    design.mos.insert("rl1", Size::um(3.1, 1.0, 1));
     design.mos.insert("rl2", Size::um(1.55, 1.0, 1));
     design.mos.insert("rrd", Size::um(10.0, 0.5, 1));
     design.mos.insert("rrp", Size::um(20.0, 2.0, 2));
@@ -106,6 +110,7 @@ pub fn sky130_design() -> Design {
     design.mos.insert("t2p", Size::um(2.0, 0.15, 1));
     design.mos.insert("top_gate", Size::um(0.84, 0.15, 1));
     design.mim.insert("boot", (5000, 5000));
+    design.mim.insert("cc", (16000, 16000));
     design.mim.insert("cs", (9000, 9000));
     design.mim.insert("cvb", (20000, 20000));
     design.mim.insert("cvbc", (10000, 10000));
@@ -140,8 +145,16 @@ pub fn sky130_rest<K: Kit>(net: &mut Netlist<K>) -> Result<(), Error> {
     net.pmos("xskp", ["sense", "steerb", "kd", "vdd"], "skp")?;
     net.nmos("xscn", ["sense", "steerb", "cn", "vss"], "scn")?;
     net.pmos("xscp", ["sense", "steer", "cn", "vdd"], "scp")?;
-    net.nmos("xa1", ["am", "sense", "tail", "tail"], "a1")?;
-    net.nmos("xa2", ["ao", "vrep", "tail", "tail"], "a2")?;
+    // level shifters: the pair's inputs sit a PMOS V_SG above the sensed node and vrep, so its tail
+    // stays in saturation down to vrep at ss, 1.62 V and -40 C; each MIM carries the fast part
+    net.pmos("xls1", ["vss", "sense", "sp", "sp"], "ls")?;
+    net.pmos("xls2", ["vss", "vrep", "vp", "vp"], "ls")?;
+    net.pmos("xlc1", ["sp", "ibias", "vdd", "vdd"], "lc")?;
+    net.pmos("xlc2", ["vp", "ibias", "vdd", "vdd"], "lc")?;
+    net.mim("xcc1", "sense", "sp", "cc")?;
+    net.mim("xcc2", "vrep", "vp", "cc")?;
+    net.nmos("xa1", ["am", "sp", "tail", "tail"], "a1")?;
+    net.nmos("xa2", ["ao", "vp", "tail", "tail"], "a2")?;
     net.pmos("xa3", ["am", "ibias", "vdd", "vdd"], "a3")?;
     net.pmos("xa4", ["ao", "ibias", "vdd", "vdd"], "a4")?;
     net.pmos("xrl1", ["am", "vss", "ar", "vdd"], "rl1")?;
