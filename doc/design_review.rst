@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the architecture found twelve failures in the plan before any design work began, and a second reading of the plan against the specification found two more (DR-13 and DR-14). The plan now contains the fix for each of them. Step 3, the cascode mirrors, found two more in the plan's use of the thesis's cascode mirror and of the layout check (DR-15 and DR-16), and a review of step 3's results and of the active-input mirror found DR-17 to DR-28. The table gives every finding's failing case, its fix, the test or run that covers it and its state at step 5. Step numbers are those of the architecture, section Order of work.
+The design review of the architecture found twelve failures in the plan before any design work began, and a second reading of the plan against the specification found two more (DR-13 and DR-14). The plan now contains the fix for each of them. Step 3, the cascode mirrors, found two more in the plan's use of the thesis's cascode mirror and of the layout check (DR-15 and DR-16), a review of step 3's results and of the active-input mirror found DR-17 to DR-28, and the crossings of the specification's ranges found DR-29. The table gives every finding's failing case, its fix, the test or run that covers it and its state at step 5. Step numbers are those of the architecture, section Order of work.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The design review of the architecture found twelve failures in the plan before a
      - The mirror's output error is (V_iout − V_in)/R_out, and the diode load holds ``iout`` far from a diode-input mirror's input (186 nA on SG13G2 at fast_cold).
      - With the active input the mirror's input sits at the replica of the hold voltage, close to the load's voltage.
      - The ``sampled_error`` row at three corners.
-     - Open. ``sampled_error`` misses on the schematic of both kits (3.65 % and 10.0 % of FS at worst).
+     - Open. ``sampled_error`` misses on the schematic of both kits (4.01 % and 10.0 % of FS at worst).
    * - DR-22
      - serious
      - The cell node's step at the start of hold couples through Cgd(Mm) onto the hold node.
@@ -162,7 +162,7 @@ The design review of the architecture found twelve failures in the plan before a
      - The loop was sized at −FS and the wrong corner, and Mr's path costs phase margin.
      - τ sized at slow_hot −FS, the phase margin at +FS with Mr's path, ``ibias`` 5 µA and Mr an eighth of Mm.
      - The ``phase_margin`` and ``supply`` rows.
-     - Open. The phase margin misses on both kits (41.3° and 51.3° at worst), and ``supply`` comes in part 2.
+     - Open. The phase margin misses on both kits (48.5° and 51.3° at worst), and ``supply`` comes in part 2.
    * - DR-26
      - serious
      - A pair's output cannot reach the lower gates at fast_cold.
@@ -181,5 +181,11 @@ The design review of the architecture found twelve failures in the plan before a
      - Mr has its own cascode, a copy of Mc on Mc's bias.
      - The ``step`` row.
      - Open. Mr has its cascode, but ``step`` misses on both kits.
+   * - DR-29
+     - serious
+     - SKY130's NMOS pair turned off at vrep = 0.42 V (ss, 1.62 V, −40 °C).
+     - PMOS followers with MIM bypass lift its inputs.
+     - The crossings' ``error`` bench.
+     - Open: +FS held 43 % low there (follower headroom).
 
 A finding is closed when its covering test or run passes in CI, and its pending row is then dropped.

@@ -1,7 +1,7 @@
 Track-and-hold
 ==============
 
-The track-and-hold is a second-generation switched-current memory cell. A PMOS memory device Mm with a PMOS cascode Mc stores the input current on its gate, the hold node ``hn``, and an NMOS cascode output mirror with an active input copies the held current to ``iout``. The crate writes it as one netlist per kit (``build/KIT/trackhold.spice``), from the sizing module and from each kit's own part of the design. Its layout is drawn in steps 6 and 7, so every row below is measured on the schematic. At this stage the block runs on both kits at all three corners, but it misses most of its rows (see Results).
+The track-and-hold is a second-generation switched-current memory cell. A PMOS memory device Mm with a PMOS cascode Mc stores the input current on its gate, the hold node ``hn``, and an NMOS cascode output mirror with an active input copies the held current to ``iout``. The crate writes it as one netlist per kit (``build/KIT/trackhold.spice``), from the sizing module and from each kit's own part of the design. Its layout is drawn in steps 6 and 7, so every row below is measured on the schematic. At this stage the block runs on both kits at all three corners, and it misses most of its rows (see Results). On SKY130 at the slow_cold crossing (ss, 1.62 V, −40 °C) its output stops at about 25.7 µA, so it holds inputs only up to about +FS/2 there (see Weaknesses).
 
 Operation
 ---------
@@ -43,7 +43,7 @@ The sampling switch is an NMOS T-switch in an isolated p-well whose body is the 
 Devices
 -------
 
-The table gives the devices that the two kits share, as ``lazymirror build`` writes them (total width, length and fingers, in µm). The source of each size is the sizing module (``size``) or the kit's design in ``src/trackhold/kits.rs`` (``kit``). The kits' bias branches, loop amplifiers, dummy bootstraps, steering switches and clocks are listed there as well. SKY130's netlist holds 115 devices and SG13G2's 126.
+The table gives the devices that the two kits share, as ``lazymirror build`` writes them (total width, length and fingers, in µm). The source of each size is the sizing module (``size``) or the kit's design in ``src/trackhold/kits.rs`` (``kit``). The kits' bias branches, loop amplifiers, dummy bootstraps, steering switches and clocks are listed there as well. SKY130's netlist holds 121 devices and SG13G2's 126.
 
 .. list-table::
    :header-rows: 1
@@ -150,7 +150,7 @@ Kit differences
 
 The two kits were designed apart from one plan, so their loops differ. Each change from the plan was kept because simulation called for it.
 
-On SKY130 the loop amplifier is an NMOS pair with PMOS current sources and triode PMOS loads returned to a level node, and an NMOS source follower (body on ``g``, 25 µA sink) drives the lower gates. The gain from the sensed node to ``g`` is only 1 to 4. A replica branch fed by an eighth-width copy of Mk (``xfk``, ``xfkc``) sets the level node, so ``g`` sits where Mi carries the held current. A 0.67 pF MIM from ``g`` to ``vrep`` (``xcx``) cancels the positive feedback through Mo2 and Mr near crossover. The dummy's bootstrap runs on ``steer``, so the dummy closes only after S1 has opened, and the dump cascode's gate is on vss, because ``dn`` kicked ``vbc`` by 30 mV through it.
+On SKY130 the loop amplifier is an NMOS pair with PMOS current sources and triode PMOS loads returned to a level node, and an NMOS source follower (body on ``g``, 25 µA sink) drives the lower gates. The pair does not see the sensed node and ``vrep`` themselves. Each input comes from a PMOS source follower at L = 0.15 µm on 0.5 µA (``xls1``, ``xls2``, body on the source), which lifts it by a V_SG, and a 0.5 pF MIM across each follower (``xcc1``, ``xcc2``) carries the fast part of the signal. ``vrep`` is VDD less Mr's V_SG, which is large on this kit's PMOS devices, so it spans 0.42 to 0.87 V over the three corners and the four crossings of the specification's ranges. At 0.42 V (ss, 1.62 V, −40 °C) it leaves an NMOS pair no room for its V_GS and its tail sink. With the shift, the tail sits at 0.43 V or more in track at every corner and crossing (ngspice ``.op`` of the written netlist in track at 10, 20 and 30 µA, 2026-12-26). The am side's triode load is twice as wide as the ao side's, so am stays above the raised tail when a large step steers the whole tail current to that side. The gain from the sensed node to ``g`` is only 1 to 4. A replica branch fed by an eighth-width copy of Mk (``xfk``, ``xfkc``) sets the level node, so ``g`` sits where Mi carries the held current. A 0.67 pF MIM from ``g`` to ``vrep`` (``xcx``) cancels the positive feedback through Mo2 and Mr near crossover. The dummy's bootstrap runs on ``steer``, so the dummy closes only after S1 has opened, and the dump cascode's gate is on vss, because ``dn`` kicked ``vbc`` by 30 mV through it.
 
 On SG13G2 the amplifier compares the sensed node with ``vrh``, the cell node sampled at the end of track, not with ``vrep``. That removes Mr's positive feedback from the loop. A fast pair with triode loads is ac-coupled to the follower's gate, and a nA integrator sets the follower's DC level. The sense net carries a 2.4 pF MIM, and a second delayed clock pair (``sampd``) switches the sense, reference and ``cga``/``cgd`` switches behind S1's edge. The split cascodes are turned off by pulling their gates to their sources rather than to vss.
 
@@ -246,7 +246,7 @@ The benches use a maximum time step of 10 ps (settle, error) and 20 ps (stabilit
 Results
 -------
 
-The figures come from ``signoff run signoff/trackhold_KIT.toml -j 2`` on 2026-12-24 on the netlists of commit 8e48590, on the schematic. No row is met. The SG13G2 ``error`` bench finds no operating point at fast_cold, and its ``stability`` bench none at slow_hot and fast_cold, so those rows have no value there.
+The figures come from ``signoff run signoff/trackhold_KIT.toml``, on the schematic: on SKY130 with ``-j 3`` on 2026-12-26 on the netlist of commit 3713214, on SG13G2 with ``-j 2`` on 2026-12-24 on the netlist of commit 8e48590, which is SG13G2's netlist today. No row is met at every corner. The SG13G2 ``error`` bench finds no operating point at fast_cold, and its ``stability`` bench none at slow_hot and fast_cold, so those rows have no value there.
 
 .. list-table:: SKY130
    :header-rows: 1
@@ -258,39 +258,39 @@ The figures come from ``signoff run signoff/trackhold_KIT.toml -j 2`` on 2026-12
      - fast_cold
    * - ``settle.error_pct``
      - ≤ 0.1
-     - 8.56
-     - 16.58
-     - 7.91
+     - 9.53
+     - 17.02
+     - 10.20
    * - ``settle.error_10ns_pct`` (stretch)
      - ≤ 0.1
-     - 61.79
-     - 27.33
-     - 19.27
+     - 28.94
+     - 42.20
+     - 33.71
    * - ``error.total_pct``
      - ≤ 1.5
-     - 1.91
-     - 2.26
-     - 3.65
+     - 1.67
+     - 1.72
+     - 4.01
    * - ``error.pedestal_pct``
      - ≤ 1.0
-     - 0.51
-     - 2.08
-     - 1.80
+     - 0.39
+     - 1.24
+     - 2.34
    * - ``error.tail_pct``
      - ≤ 0.1
-     - 0.82
-     - 1.57
-     - 2.41
+     - 0.64
+     - 1.15
+     - 0.78
    * - ``stability.phase_margin_deg``
      - ≥ 60
-     - 52.6
-     - 58.6
-     - 41.3
+     - 55.6
+     - 60.4
+     - 48.5
    * - ``stability.step_mv``
      - ≤ 5
-     - 34.8
-     - 34.8
-     - 29.0
+     - 24.8
+     - 40.5
+     - 18.4
 
 .. list-table:: SG13G2
    :header-rows: 1
@@ -338,15 +338,53 @@ The figures come from ``signoff run signoff/trackhold_KIT.toml -j 2`` on 2026-12
 
 The SG13G2 design met ``error.total_pct`` at typical (1.29 %) and the phase margin in hold at every corner with its own sizes (Mi of 36 µm², Mc at L = 0.4 µm, Mo2 trimmed to 1.09 µm). With the module's Mi of 60 µm² and Mc at 0.5 µm it falls to the figures above. The droop, SFDR, offset, supply and stress rows have their benches in step 5, part 2.
 
+SKY130's crossings of the specification's ranges run the shortest bench, ``error``, outside CI (``signoff run signoff/trackhold_sky130_crossings.toml -j 3``, 2026-12-26, commit 3713214):
+
+.. list-table:: SKY130, crossings
+   :header-rows: 1
+
+   * - row
+     - limit
+     - typical
+     - slow_cold
+     - fast_hot_low
+     - fast devices, slow passives
+     - slow devices, fast passives
+   * - ``error.total_pct``
+     - ≤ 1.5
+     - 1.67
+     - 43.39
+     - 0.54
+     - 1.38
+     - 2.23
+   * - ``error.pedestal_pct``
+     - ≤ 1.0
+     - 0.39
+     - 1.69
+     - 0.10
+     - 0.50
+     - 0.53
+   * - ``error.tail_pct``
+     - ≤ 0.1
+     - 0.64
+     - 0.60
+     - 0.89
+     - 0.46
+     - 0.63
+
+At slow_cold the output stops at about 25.7 µA (see Weaknesses), so +FS/2 is held 6.3 % high and +FS 43.4 % low. A DC sweep in track with an ideal input (ngspice ``.op`` of the same netlist at 10, 15, 20, 25 and 30 µA, 2026-12-26) holds the output within 0.7 % of FS at ss, tt and ff devices at 1.62 V and −40, 0 and 27 °C, at 1.8 V and −40 °C and at 1.98 V and −40 °C, except at +FS at ss, 1.62 V and −40 °C (−39.9 %).
+
+On SG13G2 only the slow_cold crossing (ss, 1.08 V, −40 °C) was run, on the ``error`` bench: it holds −FS within 0.98 % and finds no operating point from −FS/2 on. An ngspice ``.op`` in track with a nodeset on the loop's nodes (2026-12-26) puts the sensed node within 2 mV of ``vrh`` at 10, 20 and 30 µA there, with the fast pair's tail at 0.11 to 0.17 V, so that amplifier's inputs stay in range.
+
 .. figure:: trackhold_sky130_cycle.png
 
-   One cycle of the settle bench on SKY130 at each corner: ``iout``, ``hn`` with ``vrep``, and ``cn`` with ``kd``. Drawn by ``scripts/trackhold_waves.py`` from the waveforms that the settle bench writes (``signoff sim signoff/trackhold_sky130.toml settle --schematic``, 2026-12-24, commit 8e48590 with the bench's ``wrdata`` line).
+   One cycle of the settle bench on SKY130 at each corner: ``iout``, ``hn`` with ``vrep``, and ``cn`` with ``kd``. Drawn by ``scripts/trackhold_waves.py`` from the waveforms that the settle bench wrote in ``signoff run signoff/trackhold_sky130.toml -j 3`` (2026-12-26, commit 3713214).
 
 .. figure:: trackhold_sg13g2_cycle.png
 
    The same on SG13G2.
 
-The plots show where the time goes. After the input step the output mirror overshoots and rings for 10 to 15 ns, and ``vrep`` follows the held current only slowly. In hold ``kd`` falls by 0.5 to 0.8 V, because Md sinks more than Mk sources and nothing holds Mk's dump node, and Mkc shields Mk's drain from only part of that move.
+The plots show where the time goes. After the input step the output mirror settles over 10 to 15 ns, and ``vrep`` follows the held current only slowly. At slow_hot the cell node stays about 0.5 V above ``vrep`` through the hold after the step. In hold ``kd`` falls by 0.5 to 0.8 V, because Md sinks more than Mk sources and nothing holds Mk's dump node, and Mkc shields Mk's drain from only part of that move.
 
 Recorded attempts
 -----------------
@@ -356,6 +394,7 @@ The designers kept these attempts on their own sizes (quick decks at a 20 ps ste
 * SKY130 pedestal: three dummy trims left ``error.pedestal_pct`` above 1 % at fast_cold (2.58 % with the final trim) and the final one above it at slow_hot (1.90 %). By the architecture, the memory cell should move to two-step (S²I) fine sampling.
 * SG13G2 pedestal: three dummy trims left 1.22 % at slow_hot, against −0.17 % at typical and −0.75 % at fast_cold.
 * SKY130 loop: a 10 nA servo integrating the sensed node onto 0.5 pF gave a DC gain above 25 but latched at slow_hot with Mi in triode (``error.total_pct`` 131 %). A high-gain stage with a lag network left a slow closed-loop pole with several percent of a 20 µA step after 38 ns.
+* SKY130 output at slow_cold: the loop's NMOS follower (60 µm × 0.15 µm on 26 µA) was made twice as wide, four times as wide, twice as wide on three quarters of its current and twice as wide on half of it, each with the level-shifted inputs and equal triode loads (own ``error`` bench runs at the three corners and at the crossings, 2026-12-26). Its V_GS at ss and −40 °C fell by 26 to 49 mV, and slow_cold's ``error.total_pct`` fell from 42 % to 5.0 to 7.5 %, but the loop rang: ``error.total_pct`` rose to 2.7 to 16 % at the other corners, against 0.6 to 4.3 % before.
 * SG13G2 loop: a lag network with a gain near 1 at crossover left the sensed node off for microseconds after a step and railed ``kd`` and ``cn``. The ac-coupled stage with its integrator replaced it.
 
 Weaknesses
@@ -364,3 +403,5 @@ Weaknesses
 * Both bootstrap loops overstress their devices (up to 2.3 V on SKY130 and 1.51 V on SG13G2 across the charging PMOS) and forward-bias junctions by up to 0.73 V in the designers' quick runs. At hold start the gate pull-down starts before the top-plate switch opens. The stress bench of part 2 will measure it.
 * The operating point of both designs is fragile. SG13G2 needs a nodeset on the follower gate in the designers' decks, and the benches find no operating point at some corners. SKY130 has latch states at power-up with ``g`` at 0.
 * Mk's dump node ``kd`` floats in hold (see the plots).
+* On SKY130 at ss, 1.62 V and −40 °C the NMOS follower that drives the lower gates tops out at ``g`` = 0.90 V: ``ao`` rises to 50 mV below VDD, and the follower needs 0.67 V of V_GS on its 26 µA. Mi needs 0.93 V for 30 µA there, so the output stops at about 25.7 µA, and the crossings' ``sampled_error`` row misses by 43 % of FS. A wider follower or a smaller current, the two ways to lower that V_GS, made the loop ring (see Recorded attempts).
+* SG13G2's fast pair has little headroom at its slow_cold crossing: its tail sits at 0.11 V at +FS.

@@ -46,6 +46,8 @@ The tests run the Rust and Python tests, `make`, the layout check of every cell,
 
 The crate's only layout libraries are `gds21` 0.2.0 and `lef21` 0.2.0. The project also needs Rust, ngspice, Magic, Netgen, KLayout with its Python module (in `$PYTHON_EXE`, or else `python3`), the open PDKs `sky130A` and `ihp-sg13g2` under `$PDK_ROOT`, and `signoff`, the machine's sign-off command. `signoff` runs the kits' DRC, LVS, extraction and our testbenches on the extracted netlists over the locked corners. Its last line decides, and only `SIGNOFF PASS` is signed off. Items that are not met yet are listed in `signoff/pending`, which CI prints.
 
+The SKY130 track-and-hold's crossings of the specification's ranges (slow and cold at low supply, fast and hot at low supply, passives against transistors) run once outside CI, on the shortest bench: `signoff run signoff/trackhold_sky130_crossings.toml -j 3`. Their open rows are in `signoff/pending` too.
+
 Beside the sign-off runs, `make lvs-klayout` (part of `make test`) runs the kit's own KLayout LVS deck on every SG13G2 cell and compares the devices, W, L and nets extracted from its GDS with its SPICE netlist. The deck adds the fingers of a device into one W, so the script also compares each device's `ng` with the gate fingers drawn. MIM units go to the deck as `C` lines, and a unit with both plates on one net (a dummy) is left out, because the deck drops it from the layout. A cell whose layout is not drawn yet (`NO_LAYOUT` in the Makefile, now the track-and-hold) is named as not run, and the run fails if that cell has a GDS after all.
 
 ## Commands
