@@ -1,7 +1,7 @@
 Track-and-hold
 ==============
 
-The track-and-hold is a second-generation switched-current memory cell. A PMOS memory device Mm with a PMOS cascode Mc stores the input current on its gate, the hold node ``hn``, and an NMOS cascode output mirror with an active input copies the held current to ``iout``. The crate writes it as one netlist per kit (``build/KIT/trackhold.spice``), from the sizing module and from each kit's own part of the design. Its layout is drawn in steps 6 and 7, so every row below is measured on the schematic. At this stage the block runs on both kits at all three corners, and it misses most of its rows (see Results). On SKY130 at the slow_cold crossing (ss, 1.62 V, −40 °C) its output stops at about 25.7 µA, so it holds inputs only up to about +FS/2 there (see Weaknesses).
+The track-and-hold is a second-generation switched-current memory cell. A PMOS memory device Mm with a PMOS cascode Mc stores the input current on its gate, the hold node ``hn``, and an NMOS cascode output mirror with an active input copies the held current to ``iout``. The crate writes it as one netlist per kit (``build/KIT/trackhold.spice``), from the sizing module and from each kit's own part of the design. Its layout is drawn in steps 6 and 7, so every row below is measured on the schematic. At this stage the block runs on both kits at all three corners, and it misses most of its rows (see Results). On SKY130 at the slow_cold crossing (ss, 1.62 V, −40 °C) its output stops at about 25.7 µA, so the held error there is 6.3 % of FS at +FS/2 and 43 % at +FS (see Weaknesses).
 
 Operation
 ---------
@@ -150,7 +150,7 @@ Kit differences
 
 The two kits were designed apart from one plan, so their loops differ. Each change from the plan was kept because simulation called for it.
 
-On SKY130 the loop amplifier is an NMOS pair with PMOS current sources and triode PMOS loads returned to a level node, and an NMOS source follower (body on ``g``, 25 µA sink) drives the lower gates. The pair does not see the sensed node and ``vrep`` themselves. Each input comes from a PMOS source follower at L = 0.15 µm on 0.5 µA (``xls1``, ``xls2``, body on the source), which lifts it by a V_SG, and a 0.5 pF MIM across each follower (``xcc1``, ``xcc2``) carries the fast part of the signal. ``vrep`` is VDD less Mr's V_SG, which is large on this kit's PMOS devices, so it spans 0.42 to 0.87 V over the three corners and the four crossings of the specification's ranges. At 0.42 V (ss, 1.62 V, −40 °C) it leaves an NMOS pair no room for its V_GS and its tail sink. With the shift, the tail sits at 0.43 V or more in track at every corner and crossing (ngspice ``.op`` of the written netlist in track at 10, 20 and 30 µA, 2026-12-26). The am side's triode load is twice as wide as the ao side's, so am stays above the raised tail when a large step steers the whole tail current to that side. The gain from the sensed node to ``g`` is only 1 to 4. A replica branch fed by an eighth-width copy of Mk (``xfk``, ``xfkc``) sets the level node, so ``g`` sits where Mi carries the held current. A 0.67 pF MIM from ``g`` to ``vrep`` (``xcx``) cancels the positive feedback through Mo2 and Mr near crossover. The dummy's bootstrap runs on ``steer``, so the dummy closes only after S1 has opened, and the dump cascode's gate is on vss, because ``dn`` kicked ``vbc`` by 30 mV through it.
+On SKY130 the loop amplifier is an NMOS pair with PMOS current sources and triode PMOS loads returned to a level node, and an NMOS source follower (body on ``g``, 26 µA sink) drives the lower gates. The pair does not see the sensed node and ``vrep`` themselves. Each input comes from a PMOS source follower at L = 0.15 µm on 0.5 µA (``xls1``, ``xls2``, body on the source), which lifts it by a V_SG, and a 0.5 pF MIM across each follower (``xcc1``, ``xcc2``) carries the fast part of the signal. ``vrep`` is VDD less Mr's V_SG, which is large on this kit's PMOS devices, so it spans 0.42 to 0.87 V over the three corners and the four crossings of the specification's ranges. At 0.42 V (ss, 1.62 V, −40 °C) it leaves an NMOS pair no room for its V_GS and its tail sink. With the shift, the tail sits at 0.43 V or more in track at every corner and crossing (ngspice ``.op`` of the written netlist in track at 10, 20 and 30 µA, 2026-12-26). The am side's triode load is twice as wide as the ao side's, so am stays above the raised tail when a large step steers the whole tail current to that side. The gain from the sensed node to ``g`` is only 1 to 4. A replica branch fed by an eighth-width copy of Mk (``xfk``, ``xfkc``) sets the level node, so ``g`` sits where Mi carries the held current. A 0.67 pF MIM from ``g`` to ``vrep`` (``xcx``) cancels the positive feedback through Mo2 and Mr near crossover. The dummy's bootstrap runs on ``steer``, so the dummy closes only after S1 has opened, and the dump cascode's gate is on vss, because ``dn`` kicked ``vbc`` by 30 mV through it.
 
 On SG13G2 the amplifier compares the sensed node with ``vrh``, the cell node sampled at the end of track, not with ``vrep``. That removes Mr's positive feedback from the loop. A fast pair with triode loads is ac-coupled to the follower's gate, and a nA integrator sets the follower's DC level. The sense net carries a 2.4 pF MIM, and a second delayed clock pair (``sampd``) switches the sense, reference and ``cga``/``cgd`` switches behind S1's edge. The split cascodes are turned off by pulling their gates to their sources rather than to vss.
 
@@ -394,7 +394,7 @@ The designers kept these attempts on their own sizes (quick decks at a 20 ps ste
 * SKY130 pedestal: three dummy trims left ``error.pedestal_pct`` above 1 % at fast_cold (2.58 % with the final trim) and the final one above it at slow_hot (1.90 %). By the architecture, the memory cell should move to two-step (S²I) fine sampling.
 * SG13G2 pedestal: three dummy trims left 1.22 % at slow_hot, against −0.17 % at typical and −0.75 % at fast_cold.
 * SKY130 loop: a 10 nA servo integrating the sensed node onto 0.5 pF gave a DC gain above 25 but latched at slow_hot with Mi in triode (``error.total_pct`` 131 %). A high-gain stage with a lag network left a slow closed-loop pole with several percent of a 20 µA step after 38 ns.
-* SKY130 output at slow_cold: the loop's NMOS follower (60 µm × 0.15 µm on 26 µA) was made twice as wide, four times as wide, twice as wide on three quarters of its current and twice as wide on half of it, each with the level-shifted inputs and equal triode loads (own ``error`` bench runs at the three corners and at the crossings, 2026-12-26). Its V_GS at ss and −40 °C fell by 26 to 49 mV, and slow_cold's ``error.total_pct`` fell from 42 % to 5.0 to 7.5 %, but the loop rang: ``error.total_pct`` rose to 2.7 to 16 % at the other corners, against 0.6 to 4.3 % before.
+* SKY130 output at slow_cold: the loop's NMOS follower (60 µm × 0.15 µm on 26 µA) was made twice as wide, four times as wide, twice as wide on three quarters of its current and twice as wide on half of it, each with the level-shifted inputs and equal triode loads (own ``error`` bench runs at the three corners and at the crossings, 2026-12-26). Its V_GS at ss and −40 °C fell by 26 to 49 mV, and slow_cold's ``error.total_pct`` fell from 42 % to 5.0 to 7.5 %, but the loop rang: ``error.total_pct`` rose to 2.7 to 16 % at the other corners, against 0.6 to 4.3 % before. With the final, unequal triode loads, twice as wide, twice as wide on three quarters of the current and the same width on half of it gave 7.3 to 7.9 % at slow_cold and 3.4 to 11 % at the other corners.
 * SG13G2 loop: a lag network with a gain near 1 at crossover left the sensed node off for microseconds after a step and railed ``kd`` and ``cn``. The ac-coupled stage with its integrator replaced it.
 
 Weaknesses
