@@ -1,7 +1,7 @@
 Track-and-hold
 ==============
 
-The track-and-hold is a second-generation switched-current memory cell. A PMOS memory device Mm with a PMOS cascode Mc stores the input current on its gate, the hold node ``hn``, and an NMOS cascode output mirror with an active input copies the held current to ``iout``. The crate writes it as one netlist per kit (``build/KIT/trackhold.spice``), from the sizing module and from each kit's own part of the design. Its layout is drawn in steps 6 and 7, so every row below is measured on the schematic. At this stage the block runs on both kits at all three corners, and it misses most of its rows (see Results). On SKY130 at the slow_cold crossing (ss, 1.62 V, −40 °C) its output stops at about 25.7 µA, so the held error there is 6.3 % of FS at +FS/2 and 43 % at +FS (see Weaknesses).
+The track-and-hold is a second-generation switched-current memory cell. A PMOS memory device Mm with a PMOS cascode Mc stores the input current on its gate, the hold node ``hn``, and an NMOS cascode output mirror with an active input copies the held current to ``iout``. The crate writes it as one netlist per kit (``build/KIT/trackhold.spice``), from the sizing module and from each kit's own part of the design. Its layout is drawn in steps 6 and 7, so every row below is measured on the schematic. At this stage the block runs on both kits at all three corners, but on SKY130 it stops tracking at low supply and cold, at the slow_cold crossing (ss, 1.62 V, −40 °C; see Weaknesses), and it misses most of its rows (see Results).
 
 Operation
 ---------
@@ -336,7 +336,7 @@ The figures come from ``signoff run signoff/trackhold_KIT.toml``, on the schemat
      - no value
      - no value
 
-The SG13G2 design met ``error.total_pct`` at typical (1.29 %) and the phase margin in hold at every corner with its own sizes (Mi of 36 µm², Mc at L = 0.4 µm, Mo2 trimmed to 1.09 µm). With the module's Mi of 60 µm² and Mc at 0.5 µm it falls to the figures above. The droop, SFDR, offset, supply and stress rows have their benches in step 5, part 2.
+The SG13G2 design met ``error.total_pct`` at typical (1.29 %) and the phase margin in hold at every corner with its own sizes (Mi of 36 µm², Mc at L = 0.4 µm, Mo2 trimmed to 1.09 µm). With the module's Mi of 60 µm² and Mc at 0.5 µm it falls to the figures above. The droop and SFDR rows already fail on the SKY130 schematic, and the stress row fails on both kits' schematics (see Weaknesses). The benches of all five rows, droop, SFDR, offset, supply and stress, come in step 5, part 2.
 
 SKY130's crossings of the specification's ranges run the shortest bench, ``error``, outside CI (``signoff run signoff/trackhold_sky130_crossings.toml -j 3``, 2026-12-26, commit 3713214):
 
